@@ -1,0 +1,66 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+JOBS ?= 2
+
+OTA_SIZING := designs/ota/sizing.toml
+
+.PHONY: all venv ota views signoff test clean sweeps
+
+all: venv ota signoff
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e ".[test]"
+	touch $@
+
+# OTA VIEWS
+# The build writes its own netlist, and the sign-off's rebuilt check holds the committed one equal to it.
+build/ota/ota.spice: $(OTA_SIZING) src/linsize/netlist.py src/linsize/sizing.py src/linsize/kit.py | venv
+	$(PY) -m linsize.netlist $(OTA_SIZING) $@
+
+views: build/ota/ota.spice
+	cp build/ota/ota.spice designs/ota/ota.spice
+
+build/ota/ota.tcl: $(OTA_SIZING) $(wildcard src/linsize/layout/*.py) src/linsize/sizing.py | venv
+	$(PY) -m linsize.layout.ota $(OTA_SIZING) $@
+
+build/ota/ota.gds: build/ota/ota.tcl
+	cd build/ota && magic -dnull -noconsole -rcfile $(MAGICRC) ota.tcl > magic.log 2>&1 < /dev/null || { tail -n 30 magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -n 30 build/ota/magic.log; exit 1; }
+
+ota: build/ota/ota.spice build/ota/ota.gds
+
+# SIGN-OFF
+signoff: ota
+	signoff run signoff/ota.toml -j $(JOBS)
+
+test: venv ota
+	$(PY) -m pytest -q
+	signoff run signoff/ota.toml -j $(JOBS)
+
+clean:
+	rm -rf build
+
+# FINGER SWEEPS
+SWEEP_PROCESSES := tt sf fs
+SWEEP_TEMPERATURES := -40 27 85
+
+sweeps: | venv
+	@for process in $(SWEEP_PROCESSES); do for temperature in $(SWEEP_TEMPERATURES); do \
+	  folder=build/sweeps/$$process/$$temperature; mkdir -p $$folder; \
+	  $(PY) -m linsize.kit $$process $$folder/models.spice || exit 1; \
+	  echo ".temp $$temperature" > $$folder/temperature.spice; \
+	  printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $$folder/.spiceinit; \
+	  cp designs/ota/sweeps/fingers.sp $$folder/; \
+	  (cd $$folder && SPICE_USERINIT_DIR=$$PWD ngspice -b fingers.sp > fingers.log 2>&1) || { tail $$folder/fingers.log; exit 1; }; \
+	  if grep -qiE '^(error|fatal)' $$folder/fingers.log; then grep -iE '^(error|fatal)' $$folder/fingers.log | head; exit 1; fi; \
+	  grep '^ROW' $$folder/fingers.log | sed "s/^ROW/$$process $$temperature/"; \
+	done; done > build/sweeps/fingers.txt
+	@cat build/sweeps/fingers.txt

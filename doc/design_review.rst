@@ -1,0 +1,114 @@
+Design review findings
+======================
+
+The plan of linsize had a review before any design work, and a second one read the plan and the specification
+later. Each finding below is kept with its failing case, its severity, what we did about it and the test or run
+that covers it. Where the covering part belongs to later work, the row says so and ``signoff/pending`` holds that
+part under its own key.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With RZ = 1/gm8 the zero only cancels the right-half-plane zero, so shorting RZ costs 2 to 6 deg and the
+       rz_shorted fault is not caught.
+     - high
+     - RZ is sized to place a left-half-plane zero near two to three times the unity-gain frequency. The first
+       sizing uses RZ of 18 um (about 17 kOhm), chosen from a scan of 16 to 24 um by the worst loop phase margin.
+     - The fault entry comes with the planted faults (``planted:rz_shorted``).
+   * - R2
+     - No common-mode window at -40 C and 1.08 V: n1 falls with VSG8 at sf and the tail starves at fs.
+     - high
+     - vcm = 0.6 V, an NMOS pair in weak inversion, M8 wide, and VDS - VDSAT recorded for every device at sf and fs,
+       -40 C, 1.08 V. The tail sink M5 keeps the least margin (22 mV at fs).
+     - ``benches/ota/headroom.sp`` with ``signoff sim --schematic``; the sign-off rows at all 63 points. The
+       optimiser's constraint comes with the sizer (``sizer:optimiser``).
+   * - R3
+     - The lecture's p2 drops C1 CL/CM, and gm1/CM reads 25% above the .ac crossing.
+     - high
+     - The first sizing was taken from ngspice sweeps and full-bench runs, not from the lecture's formulas.
+     - The engine and its proof (``engine:*``).
+   * - R4
+     - Halving M8 alone is no gain fault, because I7 is fixed by M7.
+     - medium
+     - The fault halves M7 and M8 together and names phase margin. Gain cannot move much with a fixed stage current.
+     - The fault entry (``planted:stage2_half``).
+   * - R5
+     - A psrr bench with AC on vdd alone reads about 0 dB.
+     - medium
+     - psrr and cmrr print the ratio to the differential gain.
+     - The stretch benches (``ota:spec:psrr``, ``ota:spec:cmrr``).
+   * - R6
+     - A failed point passes for a figure in a reset loop, and meas on an empty plot prints 0.
+     - high
+     - The sign-off decks run one point a process. The batch evaluator keeps the planned tags and restarts.
+     - ``signoff`` voids a run on any ngspice error. The evaluator's test comes with the sizer (``sizer:batch``).
+   * - R7
+     - One wide device and N fingers pick different model bins, so the optimiser and the extracted netlist
+       disagree by up to 2x in weak inversion.
+     - high
+     - The netlist writer draws each finger as its own instance of width wf, as the layout does.
+     - ``tests/test_sizing.py`` (finger instances), ``tests/test_extracted.py`` (schematic and extracted .op within
+       2% at tt).
+   * - R8
+     - Off mux channels forward-bias their wells.
+     - high
+     - Switched bodies, and benches that hold the unselected inputs at the far end of the range.
+     - The mux (``mux:design``).
+   * - R9
+     - The optimum sits on the limits with nominal passives and no parasitics.
+     - high
+     - The first sizing keeps margin on every binding row on the schematic, and the sign-off runs on the extracted
+       netlist with R and C. The two passive corners are locked in the specification.
+     - ``signoff run signoff/ota.toml`` (spec); guard bands come with the optimiser (``sizer:optimiser``).
+   * - R10
+     - The swing triangle never reaches the lower rail at 1.08 V.
+     - medium
+     - The ramp runs from 2 vcm - vdd - 0.1 V to 2 vcm + 0.1 V, midscale is at out = vcm, and a band edge that is
+       not found voids the figure.
+     - ``benches/ota/swing.sp`` at all 63 points.
+   * - R11
+     - The least-area design gives up the stretch rows.
+     - medium
+     - Not yet addressed: the stretch benches and the optimiser's second objective are later work.
+     - ``ota:spec:*`` stretch rows and ``sizer:optimiser``.
+   * - R12
+     - The time budgets did not add up.
+     - medium
+     - CI is counted in ngspice runs and one whole run is timed with ``signoff run -j 2``.
+     - The verification section of the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - The passive crossings were to run only the shortest bench, ``op``, which no passive can move. Phase margin
+       moves with RZ and CM against the transistors.
+     - high
+     - The sign-off configuration adds the corners ss_rc_low and ff_rc_high, so every binding row (loop, ac, op,
+       swing) runs there at all nine temperatures and supplies.
+     - ``signoff run signoff/ota.toml`` (81 points a binding row).
+   * - S2
+     - The mux benches were to measure one channel while the rows cover every channel, so a dead channel could ship.
+     - high
+     - The mux is not built yet. Its ``ron`` bench must step all four select codes (36 values) and ``isolation``
+       must drive each unselected input for every code (12 values).
+     - The mux (``mux:design``).

@@ -1,0 +1,98 @@
+"""SKY130 facts that the writers and the simulations share."""
+
+import os
+import re
+from pathlib import Path
+
+KIT_PREFIX = "sky130_fd_pr__"
+
+# DEVICE KINDS
+MOS = {
+    "nfet_01v8_lvt": {"polarity": "n", "min_l": 0.35, "min_w": 0.42},
+    "pfet_01v8_lvt": {"polarity": "p", "min_l": 0.35, "min_w": 0.42},
+}
+MIM = {"cap_mim_m3_1": {"min_side": 2.0, "max_side": 30.0}}
+RESISTOR = {"res_high_po_0p35": {"width": 0.35, "min_l": 0.50}}
+
+# PASSIVES AT NOMINAL
+MIM_FF_PER_UM2 = 2.0
+MIM_EDGE_GROWTH_UM = 0.15     # sw_cap_mim_dw, added to each side
+HIGH_PO_OHM_PER_SQ = 325.0
+HIGH_PO_HEAD_OHM_SQ = 345.8   # one head, on the r0 side
+HIGH_PO_LENGTH_GROWTH_UM = 0.247
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+class KitError(ValueError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "sky130A").is_dir():
+        raise KitError("PDK_ROOT must name a folder that holds sky130A")
+    return Path(root)
+
+
+def model_name(kind):
+    if kind not in MOS and kind not in MIM and kind not in RESISTOR:
+        raise KitError(f"{kind!r} is not a device kind of this kit")
+    return KIT_PREFIX + kind
+
+
+def mim_farads(width_um, length_um):
+    side_w = width_um + MIM_EDGE_GROWTH_UM
+    side_l = length_um + MIM_EDGE_GROWTH_UM
+    return MIM_FF_PER_UM2 * 1e-15 * side_w * side_l
+
+
+def high_po_ohms(length_um):
+    width = RESISTOR["res_high_po_0p35"]["width"]
+    head = HIGH_PO_HEAD_OHM_SQ / (width + 0.1558)
+    return head + HIGH_PO_OHM_PER_SQ * (length_um + HIGH_PO_LENGTH_GROWTH_UM) / width
+
+
+def section_lines(process, root=None):
+    """The model cards of one section of the combined library, with the files it calls written out."""
+    if process not in PROCESSES:
+        raise KitError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
+    library = Path(root or pdk_root()) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    return list(_section(library, process))
+
+
+def _section(path, name):
+    text = path.read_text()
+    found = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not found:
+        raise KitError(f"{path} has no section {name}")
+    for line in found[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(prog="python -m linsize.kit", description="write one model section of the combined library")
+    parser.add_argument("process", choices=PROCESSES)
+    parser.add_argument("output")
+    arguments = parser.parse_args(argv)
+    try:
+        lines = section_lines(arguments.process)
+    except KitError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.output).write_text("\n".join(lines) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,73 @@
+"""Writes a block's schematic netlist from its sizing, one instance a finger."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import kit, sizing
+
+DIFFUSION_UM = 0.29   # source and drain length of an unshared finger
+
+
+def finger_line(instance, nets, kind, wf, length):
+    area = wf * DIFFUSION_UM
+    perimeter = 2 * (wf + DIFFUSION_UM)
+    terminals = " ".join(nets[terminal] for terminal in sizing.TERMINALS)
+    return (f"X{instance} {terminals} {kit.model_name(kind)} w={wf:g} l={length:g} nf=1 "
+            f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g} "
+            f"nrd={DIFFUSION_UM / wf:.6g} nrs={DIFFUSION_UM / wf:.6g} sa=0 sb=0 sd=0")
+
+
+def dummy_nets(row, design):
+    rail = "vss" if kit.MOS[row.kind]["polarity"] == "n" else "vdd"
+    return dict.fromkeys(sizing.TERMINALS, rail)
+
+
+def lines(design, source="the sizing file"):
+    out = [f"* {design.block}: written by linsize.netlist from {source}; edit the sizing, not this file",
+           f".subckt {design.block} {' '.join(design.ports)}"]
+
+    out.append("* TRANSISTORS")
+    for device in design.devices:
+        for finger in range(1, device.fingers + 1):
+            out.append(finger_line(f"{device.name}_{finger}", device.nets, device.kind, device.wf, device.l))
+
+    out.append("* DUMMIES")
+    for row in design.rows:
+        first = design.device(row.devices[0])
+        for index in range(1, 2 * row.dummies + 1):
+            out.append(finger_line(f"D{row.name}_{index}", dummy_nets(row, design), row.kind, first.wf, first.l))
+
+    out.append("* PASSIVES")
+    for capacitor in design.capacitors:
+        out.append(f"X{capacitor.name} {capacitor.top} {capacitor.bottom} {kit.model_name(capacitor.kind)} "
+                   f"w={capacitor.w:g} l={capacitor.l:g}")
+    for resistor in design.resistors:
+        out.append(f"X{resistor.name} {resistor.r0} {resistor.r1} {resistor.body} {kit.model_name(resistor.kind)} l={resistor.l:g}")
+    out.append(f".ends {design.block}")
+    return out
+
+
+def write(sizing_path, netlist_path):
+    design = sizing.load(sizing_path)
+    text = "\n".join(lines(design, Path(sizing_path).as_posix())) + "\n"
+    Path(netlist_path).parent.mkdir(parents=True, exist_ok=True)
+    Path(netlist_path).write_text(text)
+    return design
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m linsize.netlist")
+    parser.add_argument("sizing")
+    parser.add_argument("netlist")
+    arguments = parser.parse_args(argv)
+    try:
+        write(arguments.sizing, arguments.netlist)
+    except (sizing.SizingError, kit.KitError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,220 @@
+"""Reads and checks a block's sizing file."""
+
+import dataclasses
+import math
+import tomllib
+from pathlib import Path
+
+from . import kit
+
+TERMINALS = ("d", "g", "s", "b")
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Mos:
+    name: str
+    kind: str
+    nets: dict
+    fingers: int
+    wf: float
+    l: float
+    row: str
+
+    @property
+    def width(self):
+        return self.fingers * self.wf
+
+
+@dataclasses.dataclass(frozen=True)
+class Row:
+    name: str
+    kind: str
+    devices: tuple
+    dummies: int
+    pattern: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Capacitor:
+    name: str
+    kind: str
+    top: str
+    bottom: str
+    w: float
+    l: float
+
+    @property
+    def farads(self):
+        return kit.mim_farads(self.w, self.l)
+
+
+@dataclasses.dataclass(frozen=True)
+class Resistor:
+    name: str
+    kind: str
+    r0: str
+    r1: str
+    body: str
+    l: float
+
+    @property
+    def ohms(self):
+        return kit.high_po_ohms(self.l)
+
+
+@dataclasses.dataclass(frozen=True)
+class Sizing:
+    block: str
+    ports: tuple
+    conditions: dict
+    devices: tuple
+    rows: tuple
+    capacitors: tuple
+    resistors: tuple
+    path: Path = None
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise KeyError(name)
+
+    def row(self, name):
+        for row in self.rows:
+            if row.name == name:
+                return row
+        raise KeyError(name)
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: no sizing file")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not TOML ({error})") from None
+    try:
+        return parse(table, path)
+    except SizingError as error:
+        raise SizingError(f"{path}: {error}") from None
+
+
+def parse(table, path=None):
+    block = _need(table, "block", dict, "the file")
+    name = _need(block, "name", str, "[block]")
+    ports = tuple(_need(block, "ports", list, "[block]"))
+    conditions = {key: _number(block, key, "[block]") for key in ("vcm", "ibias_ua", "cload_pf")}
+    devices = tuple(_mos(entry) for entry in _need(table, "device", list, "the file"))
+    names = [device.name for device in devices]
+    if len(set(names)) != len(names):
+        raise SizingError("two devices share a name")
+    rows = tuple(_row(entry, devices) for entry in table.get("row", []))
+    capacitors = tuple(_capacitor(entry) for entry in table.get("capacitor", []))
+    resistors = tuple(_resistor(entry) for entry in table.get("resistor", []))
+    every = names + [part.name for part in capacitors + resistors]
+    if len(set(every)) != len(every):
+        raise SizingError("two devices share a name")
+    for device in devices:
+        if sum(device.name in row.devices for row in rows) != 1:
+            raise SizingError(f"device {device.name} must stand in exactly one row")
+    return Sizing(name, ports, conditions, devices, rows, capacitors, resistors, path)
+
+
+def _need(table, key, kind, where):
+    if key not in table:
+        raise SizingError(f"{where} has no {key}")
+    value = table[key]
+    if not isinstance(value, kind) or isinstance(value, bool):
+        raise SizingError(f"{where}: {key} must be a {kind.__name__}, not {value!r}")
+    return value
+
+
+def _number(table, key, where):
+    value = _need(table, key, (int, float), where) if key in table else None
+    if value is None:
+        raise SizingError(f"{where} has no {key}")
+    if not math.isfinite(value) or value <= 0:
+        raise SizingError(f"{where}: {key} must be a positive number, not {value!r}")
+    return float(value)
+
+
+def _mos(entry):
+    name = _need(entry, "name", str, "a [[device]]")
+    where = f"device {name}"
+    kind = _need(entry, "kind", str, where)
+    if kind not in kit.MOS:
+        raise SizingError(f"{where}: kind {kind!r} is not one of {', '.join(kit.MOS)}")
+    nets = _need(entry, "nets", dict, where)
+    if sorted(nets) != sorted(TERMINALS) or not all(isinstance(net, str) and net for net in nets.values()):
+        raise SizingError(f"{where}: nets must name d, g, s and b")
+    fingers = _need(entry, "fingers", int, where)
+    if fingers < 1:
+        raise SizingError(f"{where}: fingers must be 1 or more, not {fingers}")
+    wf, length = _number(entry, "wf", where), _number(entry, "l", where)
+    limits = kit.MOS[kind]
+    if length < limits["min_l"] - 1e-9:
+        raise SizingError(f"{where}: l = {length:g} um is under the {limits['min_l']:g} um that {kind} has a model for")
+    if wf < limits["min_w"] - 1e-9:
+        raise SizingError(f"{where}: wf = {wf:g} um is under the {limits['min_w']:g} um that {kind} has a model for")
+    for value, label in ((wf, "wf"), (length, "l")):
+        if abs(value * 200 - round(value * 200)) > 1e-6:
+            raise SizingError(f"{where}: {label} = {value:g} um is off the 5 nm grid")
+    return Mos(name, kind, dict(nets), fingers, wf, length, _need(entry, "row", str, where))
+
+
+def _row(entry, devices):
+    name = _need(entry, "name", str, "a [[row]]")
+    where = f"row {name}"
+    members = [device for device in devices if device.row == name]
+    listed = _need(entry, "devices", list, where)
+    if sorted(listed) != sorted(device.name for device in members):
+        raise SizingError(f"{where}: devices {listed} differ from those that name the row")
+    kinds = {device.kind for device in members}
+    shapes = {(device.wf, device.l) for device in members}
+    if len(kinds) != 1 or len(shapes) != 1:
+        raise SizingError(f"{where}: every device of a row has one kind, one wf and one l")
+    dummies = _need(entry, "dummies", int, where)
+    if dummies < 1:
+        raise SizingError(f"{where}: needs a dummy at each end")
+    pattern = entry.get("pattern", "")
+    if not isinstance(pattern, str):
+        raise SizingError(f"{where}: pattern must be a string")
+    if pattern:
+        letters = sorted(set(pattern))
+        if len(letters) != len(members):
+            raise SizingError(f"{where}: pattern {pattern} needs one letter a device")
+        for letter, device in zip(letters, sorted(members, key=lambda one: one.name)):
+            if device.fingers % pattern.count(letter):
+                raise SizingError(f"{where}: {device.name} has {device.fingers} fingers, not a multiple of its {pattern.count(letter)} units")
+    return Row(name, kinds.pop(), tuple(listed), dummies, pattern)
+
+
+def _capacitor(entry):
+    name = _need(entry, "name", str, "a [[capacitor]]")
+    where = f"capacitor {name}"
+    kind = _need(entry, "kind", str, where)
+    if kind not in kit.MIM:
+        raise SizingError(f"{where}: kind {kind!r} is not one of {', '.join(kit.MIM)}")
+    w, length = _number(entry, "w", where), _number(entry, "l", where)
+    limits = kit.MIM[kind]
+    for value, label in ((w, "w"), (length, "l")):
+        if not limits["min_side"] <= value <= limits["max_side"]:
+            raise SizingError(f"{where}: {label} = {value:g} um is outside {limits['min_side']:g} to {limits['max_side']:g} um")
+    return Capacitor(name, kind, _need(entry, "top", str, where), _need(entry, "bottom", str, where), w, length)
+
+
+def _resistor(entry):
+    name = _need(entry, "name", str, "a [[resistor]]")
+    where = f"resistor {name}"
+    kind = _need(entry, "kind", str, where)
+    if kind not in kit.RESISTOR:
+        raise SizingError(f"{where}: kind {kind!r} is not one of {', '.join(kit.RESISTOR)}")
+    length = _number(entry, "l", where)
+    if length < kit.RESISTOR[kind]["min_l"]:
+        raise SizingError(f"{where}: l = {length:g} um is under {kit.RESISTOR[kind]['min_l']:g} um")
+    return Resistor(name, kind, _need(entry, "r0", str, where), _need(entry, "r1", str, where), _need(entry, "body", str, where), length)

@@ -1,0 +1,4 @@
+[block]
+name = "ota"
+ports = ["inp"
+vcm = 0.6

@@ -1,0 +1,92 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from linsize import netlist, sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+OTA = ROOT / "designs/ota/sizing.toml"
+
+
+# LIMITS OF THE KIT
+def test_length_just_under_limit_fails():
+    with pytest.raises(sizing.SizingError, match=r"l = 0.345 um is under the 0.35 um"):
+        sizing.load(CASES / "sizing_short_l.toml")
+
+
+def test_width_just_under_limit_fails():
+    with pytest.raises(sizing.SizingError, match=r"wf = 0.415 um is under the 0.42 um"):
+        sizing.load(CASES / "sizing_narrow_w.toml")
+
+
+def test_smallest_device_loads():
+    design = sizing.load(CASES / "sizing_smallest.toml")
+    assert design.device("M1").wf == 0.42 and design.device("M1").l == 0.35
+
+
+# BROKEN FILES
+def test_missing_file_fails():
+    with pytest.raises(sizing.SizingError, match="no sizing file"):
+        sizing.load(CASES / "absent.toml")
+
+
+def test_garbled_file_fails():
+    with pytest.raises(sizing.SizingError, match="not TOML"):
+        sizing.load(CASES / "sizing_garbled.toml")
+
+
+def test_missing_condition_fails():
+    with pytest.raises(sizing.SizingError, match="has no cload_pf"):
+        sizing.load(CASES / "sizing_no_load.toml")
+
+
+def test_pattern_that_splits_a_finger_fails():
+    table = {
+        "block": {"name": "x", "ports": ["a"], "vcm": 0.6, "ibias_ua": 5, "cload_pf": 2},
+        "device": [{"name": name, "kind": "nfet_01v8_lvt", "nets": {"d": "a", "g": "a", "s": "a", "b": "a"},
+                    "fingers": fingers, "wf": 1.0, "l": 1.0, "row": "pair"} for name, fingers in (("M1", 3), ("M2", 4))],
+        "row": [{"name": "pair", "devices": ["M1", "M2"], "dummies": 1, "pattern": "ABBA"}],
+    }
+    with pytest.raises(sizing.SizingError, match="M1 has 3 fingers"):
+        sizing.parse(table)
+
+
+# SCHEMATIC NETLIST
+def instances(text):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and "fet" in line:
+            device = re.sub(r"_\d+$", "", words[0][1:])
+            size = dict(word.split("=") for word in words[6:])
+            found.setdefault(device, []).append((float(size["w"]), float(size["l"]), size["nf"]))
+    return found
+
+
+def test_committed_netlist_is_the_written_one():
+    design = sizing.load(OTA)
+    expected = "\n".join(netlist.lines(design, "designs/ota/sizing.toml")) + "\n"
+    assert (ROOT / "designs/ota/ota.spice").read_text() == expected
+
+
+def test_every_finger_is_an_instance_of_width_wf():
+    design = sizing.load(OTA)
+    found = instances((ROOT / "designs/ota/ota.spice").read_text())
+    for device in design.devices:
+        assert found[device.name] == [(device.wf, device.l, "1")] * device.fingers
+
+
+def test_no_multiplier_on_any_instance():
+    text = (ROOT / "designs/ota/ota.spice").read_text()
+    assert not re.search(r"(?im)^x.*\b(m|mult)\s*=", text)
+
+
+def test_dummies_sit_on_their_rail():
+    design = sizing.load(OTA)
+    found = [line.split() for line in netlist.lines(design) if line.startswith("XD")]
+    assert len(found) == 2 * sum(row.dummies for row in design.rows)
+    for words in found:
+        rail = "vss" if "nfet" in words[5] else "vdd"
+        assert words[1:5] == [rail] * 4
