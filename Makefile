@@ -60,7 +60,7 @@ sweeps: | venv
 	  printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $$folder/.spiceinit; \
 	  cp designs/ota/sweeps/fingers.sp $$folder/; \
 	  (cd $$folder && SPICE_USERINIT_DIR=$$PWD ngspice -b fingers.sp > fingers.log 2>&1) || { tail $$folder/fingers.log; exit 1; }; \
-	  if grep -qiE '^(error|fatal)' $$folder/fingers.log; then grep -iE '^(error|fatal)' $$folder/fingers.log | head; exit 1; fi; \
+	  if grep -qiE '^(error|fatal)|failed' $$folder/fingers.log; then grep -iE '^(error|fatal)|failed' $$folder/fingers.log | head; exit 1; fi; \
 	  grep '^ROW' $$folder/fingers.log | sed "s/^ROW/$$process $$temperature/"; \
 	done; done > build/sweeps/fingers.txt
 	@cat build/sweeps/fingers.txt

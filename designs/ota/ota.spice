@@ -88,5 +88,5 @@ XDdriver_1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.5 nf=1 ad=1.16 as
 XDdriver_2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 * PASSIVES
 XCM nz out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XRZ n1 nz vss sky130_fd_pr__res_high_po_0p35 l=18
+XRZ n1 nz vss sky130_fd_pr__res_high_po_0p35 l=16.5
 .ends ota

@@ -1,0 +1,110 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+from scipy.optimize import brentq
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches/ota"
+CASES = Path(__file__).parent / "cases"
+
+GAIN = 1000.0
+POLE1_HZ = 1e4
+POLE2_HZ = 2e7
+
+
+def run_bench(name, cell, folder, vdd=1.2, changes=""):
+    """The bench as the sign-off runs it: its own lines, the corner's temperature and vdd, and the cell."""
+    deck = (BENCHES / f"{name}.sp").read_text().split("\n", 1)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset numdgt=10\n")
+    text = f"{deck[0]}\n.temp 27\n.include {CASES / cell}\n{deck[1]}"
+    text = text.replace("\n.end\n", f"\n.param vdd={vdd}\n{changes}\n.end\n")
+    (folder / "bench.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)), timeout=300)
+    values = {}
+    for name_found, value in re.findall(r"(?m)^\s*([a-z_]\w*)\s*=\s*(\S+)", done.stdout):
+        try:
+            values[name_found] = float(value)
+        except ValueError:
+            values[name_found] = math.nan
+    errors = re.findall(r"(?im)^\s*(error.*|.*failed!.*)$", done.stdout + done.stderr)
+    return values, errors
+
+
+def loop_gain(frequency):
+    return GAIN / ((1 + 1j * frequency / POLE1_HZ) * (1 + 1j * frequency / POLE2_HZ))
+
+
+def hand_crossing():
+    crossing = brentq(lambda frequency: abs(loop_gain(frequency)) - 1, 1e5, 1e9)
+    margin = 180 + math.degrees(math.atan2(loop_gain(crossing).imag, loop_gain(crossing).real))
+    return crossing, margin
+
+
+# HAND CALCULATIONS
+def test_hand_figures_are_those_of_a_two_pole_amplifier():
+    crossing, margin = hand_crossing()
+    assert 8.5e6 < crossing < 9.5e6
+    assert 64 < margin < 67
+
+
+# OPEN LOOP
+def test_ac_bench_reads_the_two_pole_stand_in(tmp_path):
+    values, errors = run_bench("ac", "ota_two_pole.spice", tmp_path)
+    assert not errors
+    crossing, margin = hand_crossing()
+    assert values["gain_db"] == pytest.approx(20 * math.log10(abs(loop_gain(1))), abs=0.05)
+    assert values["gbw_mhz"] == pytest.approx(crossing / 1e6, rel=0.01)
+    assert values["pm_deg"] == pytest.approx(margin, abs=0.5)
+
+
+# LOOP GAIN
+def test_loop_bench_reads_the_two_pole_stand_in(tmp_path):
+    values, errors = run_bench("loop", "ota_two_pole.spice", tmp_path)
+    assert not [error for error in errors if not re.search(r"f180|tdb_at_180", error)]
+    crossing, margin = hand_crossing()
+    assert values["gain_db"] == pytest.approx(60, abs=0.05)
+    assert values["ugf_mhz"] == pytest.approx(crossing / 1e6, rel=0.01)
+    assert values["pm_deg"] == pytest.approx(margin, abs=0.5)
+
+
+def test_loop_bench_sees_a_third_pole(tmp_path):
+    third = tmp_path / "three_pole.spice"
+    text = (CASES / "ota_two_pole.spice").read_text()
+    text = text.replace("G2 mid out n1 mid", "G3 mid n3 n1 mid 1e-3\nR3 n3 mid 1k\nC3 n3 mid 7.957747p\nG2 mid out n3 mid")
+    third.write_text(text)
+    values, _ = run_bench("loop", third, tmp_path / "run")
+    _, margin = hand_crossing()
+    assert values["pm_deg"] < margin - 10
+
+
+# SUPPLY CURRENT
+def test_op_bench_counts_the_reference(tmp_path):
+    values, errors = run_bench("op", "ota_two_pole.spice", tmp_path)
+    assert not errors
+    assert values["idd_ua"] == pytest.approx(1.2 / 30e3 * 1e6 + 5, rel=1e-4)
+
+
+# OUTPUT SWING
+def soft_clip_swing():
+    """Band edges of out = 0.6 + 0.35 tanh(A u / 0.35) in a gain of -1, where the slope is 1/(1 + 2/A)."""
+    middle = 1 / (1 + 2 / GAIN)
+    edge = brentq(lambda x: 1 / (1 + 2 / (GAIN / math.cosh(x) ** 2)) - 0.95 * middle, 0, 5)
+    return 2 * 0.35 * math.tanh(edge)
+
+
+def test_swing_bench_finds_the_band_edges(tmp_path):
+    values, errors = run_bench("swing", "ota_soft_clip.spice", tmp_path)
+    assert not errors
+    assert values["swing_vpp"] == pytest.approx(soft_clip_swing(), abs=0.005)
+
+
+def test_swing_ramp_ending_inside_the_band_gives_no_figure(tmp_path):
+    values, errors = run_bench("swing", "ota_linear.spice", tmp_path)
+    assert errors
+    assert not math.isfinite(values.get("swing_vpp", math.nan))

@@ -1,0 +1,56 @@
+# linsize
+
+linsize sizes analog blocks on SKY130 for the least layout area that meets a fixed specification, and proves
+each sizing on a real layout. The first block is a two-stage Miller OTA (NMOS input pair, PMOS mirror load, PMOS
+common-source second stage, Miller capacitor with a nulling resistor). A 4:1 transmission-gate mux in front of it
+comes later.
+
+A sizing lives in one file, `designs/ota/sizing.toml`. The schematic netlist and the layout are both written from
+it, so every view follows a change of the sizing.
+
+## Set-up and use
+
+On a fresh machine, from the repository's root:
+
+| command | does |
+|---|---|
+| `make` | builds the Python environment, writes the OTA's netlist and layout from its sizing, and signs the OTA off |
+| `make test` | runs the pytest suite, then `signoff run` on every configuration, and fails when either fails |
+
+Both need `PDK_ROOT` with `sky130A` in it (default `/opt/pdk`), and ngspice 45, Magic, Netgen and KLayout on the
+path. They also need the machine's sign-off command, `signoff`, which is the project's sign-off. Its last line
+gives the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed stands in `signoff/pending`, which CI prints at the end of every run.
+
+Other targets: `make ota` (netlist and GDS under `build/ota`), `make views` (copies the written netlist over the
+committed `designs/ota/ota.spice`), `make sweeps` (the LVT finger sweeps behind the first sizing).
+
+## Repository
+
+| path | holds |
+|---|---|
+| `src/linsize/` | the sizing tool: kit facts, sizing reader, netlist writer, layout writer |
+| `designs/ota/` | `sizing.toml`, the written `ota.spice`, and the finger sweep deck |
+| `benches/ota/` | ngspice decks for the sign-off (op, ac, loop, swing) and the headroom deck |
+| `signoff/` | `ota.toml` and `mux.toml`, the locked specification tables, `pending` |
+| `tests/` | pytest; `cases/` holds the tests' own inputs |
+| `doc/` | the first sizing report and the project's table of design-review findings |
+
+## Specification
+
+The specification tables are `signoff/ota.limits.toml` and `signoff/mux.limits.toml`, locked copies that are
+never edited. The OTA's configuration adds two corners of its own, ss with low and ff with high passives, so that
+every binding row also runs where the MiM and the poly resistor move against the transistors.
+
+## Verification
+
+`make test` runs, in this order:
+
+- pytest: the sizing reader and the netlist writer at and past each kit limit, the layout script against the
+  netlist, the benches against linear stand-ins whose figures are known by hand, and the extracted netlist's
+  operating point against the schematic's at tt (within 2%).
+- `signoff run signoff/ota.toml`: DRC, LVS, extraction with R and C, every binding row at 81 points on the
+  extracted netlist, and the check that the committed netlist equals the one just written.
+- `signoff run signoff/mux.toml`: the mux's rows, all open until the mux is built.
+
+Figures and timings are in `doc/ota_first_sizing.md`, each with the run that made it.
