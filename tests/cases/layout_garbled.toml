@@ -1,0 +1,5 @@
+[block]
+name = "ota"
+ports = ["inp", "inn"
+[[device]]
+name = M1
