@@ -25,8 +25,9 @@ $(VENV)/.done: pyproject.toml
 build/ota/ota.spice: $(OTA_SIZING) src/linsize/netlist.py src/linsize/sizing.py src/linsize/kit.py | venv
 	$(PY) -m linsize.netlist $(OTA_SIZING) $@
 
-views: build/ota/ota.spice
+views: build/ota/ota.spice build/ota/ota.gds
 	cp build/ota/ota.spice designs/ota/ota.spice
+	cp build/ota/ota.lef designs/ota/ota.lef
 
 build/ota/ota.tcl: $(OTA_SIZING) $(wildcard src/linsize/layout/*.py) src/linsize/sizing.py | venv
 	$(PY) -m linsize.layout.ota $(OTA_SIZING) $@

@@ -13,7 +13,7 @@ Xdut inp inn out ibias vdd vss ota
 Cload out 0 {cload}
 
 .control
-tran 20n 100u
+tran 100n 100u
 let slope = deriv(v(out))
 meas tran tmid when v(out)=v(inp) fall=1
 meas tran slope_mid find slope at=$&tmid
