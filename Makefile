@@ -22,15 +22,15 @@ $(VENV)/.done: pyproject.toml
 
 # OTA VIEWS
 # The build writes its own netlist, and the sign-off's rebuilt check holds the committed one equal to it.
-build/ota/ota.spice: $(OTA_SIZING) src/linsize/netlist.py src/linsize/sizing.py src/linsize/kit.py | venv
-	$(PY) -m linsize.netlist $(OTA_SIZING) $@
+build/ota/ota.spice: $(OTA_SIZING) src/linsize/netlist.py src/linsize/sizing.py src/linsize/kit.py src/linsize/cli.py | venv
+	$(PY) -m linsize.cli netlist $(OTA_SIZING) $@
 
 views: build/ota/ota.spice build/ota/ota.gds
 	cp build/ota/ota.spice designs/ota/ota.spice
 	cp build/ota/ota.lef designs/ota/ota.lef
 
 build/ota/ota.tcl: $(OTA_SIZING) $(wildcard src/linsize/layout/*.py) src/linsize/sizing.py | venv
-	$(PY) -m linsize.layout.ota $(OTA_SIZING) $@
+	$(PY) -m linsize.cli layout $(OTA_SIZING) $@
 
 build/ota/ota.gds: build/ota/ota.tcl
 	cd build/ota && magic -dnull -noconsole -rcfile $(MAGICRC) ota.tcl > magic.log 2>&1 < /dev/null || { tail -n 30 magic.log; exit 1; }
@@ -56,7 +56,7 @@ SWEEP_TEMPERATURES := -40 27 85
 sweeps: | venv
 	@for process in $(SWEEP_PROCESSES); do for temperature in $(SWEEP_TEMPERATURES); do \
 	  folder=build/sweeps/$$process/$$temperature; mkdir -p $$folder; \
-	  $(PY) -m linsize.kit $$process $$folder/models.spice || exit 1; \
+	  $(PY) -m linsize.cli models $$process $$folder/models.spice || exit 1; \
 	  echo ".temp $$temperature" > $$folder/temperature.spice; \
 	  printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $$folder/.spiceinit; \
 	  cp designs/ota/sweeps/fingers.sp $$folder/; \

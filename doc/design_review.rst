@@ -22,9 +22,12 @@ First review
      - With RZ = 1/gm8 the zero only cancels the right-half-plane zero, so shorting RZ costs 2 to 6 deg and the
        rz_shorted fault is not caught.
      - high
-     - RZ is sized to place a left-half-plane zero near two to three times the unity-gain frequency. The first
-       sizing uses RZ of 18 um (about 17 kOhm), chosen from a scan of 16 to 24 um by the worst loop phase margin.
-     - The fault entry comes with the planted faults (``planted:rz_shorted``).
+     - RZ is sized to place a left-half-plane zero above the unity-gain frequency. The first sizing uses a strip
+       of 16.5 um (about 16.2 kOhm), chosen from a scan of 14 to 24 um by the worst loop phase margin over 81
+       points. With RZ replaced by a wire in the schematic netlist, loop phase margin fell below 55 deg at all
+       81 points (41.7 to 54.6 deg), so the fault is within reach of spec:phase_margin.
+     - That run was a one-off on the schematic. The fault entry comes with the planted faults
+       (``planted:rz_shorted``).
    * - R2
      - No common-mode window at -40 C and 1.08 V: n1 falls with VSG8 at sf and the tail starves at fs.
      - high
@@ -103,8 +106,10 @@ Second review
      - The passive crossings were to run only the shortest bench, ``op``, which no passive can move. Phase margin
        moves with RZ and CM against the transistors.
      - high
-     - The sign-off configuration adds the corners ss_rc_low and ff_rc_high, so every binding row (loop, ac, op,
-       swing) runs there at all nine temperatures and supplies.
+     - The case held in kind. On the schematic with RZ = 18 um, ff_rc_high gave 60.0 deg at -40 C and 1.32 V,
+       8.7 deg under the worst of the locked corners (68.7 deg). The sign-off configuration now adds the corners
+       ss_rc_low and ff_rc_high, so every binding row (loop, ac, op, swing) runs there at all nine temperatures
+       and supplies, and RZ was moved to 16.5 um, where the worst of all 81 points is 65.6 deg.
      - ``signoff run signoff/ota.toml`` (81 points a binding row).
    * - S2
      - The mux benches were to measure one channel while the rows cover every channel, so a dead channel could ship.

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from linsize import kit, netlist, sizing
+from linsize import cli, kit, netlist, sizing
 from linsize.layout import ota
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -55,7 +55,7 @@ def netlist_devices(lines):
 
 def write_script(sizing_path, folder):
     script = folder / "ota.tcl"
-    assert ota.main([str(sizing_path), str(script)]) == 0
+    assert cli.main(["layout", str(sizing_path), str(script)]) == 0
     return script
 
 
@@ -84,7 +84,7 @@ def test_pair_is_common_centroid(tmp_path):
 
 # SIZES THE WRITER CAN'T DRAW
 def test_off_grid_width_fails(tmp_path, capsys):
-    assert ota.main([str(CASES / "layout_off_grid.toml"), str(tmp_path / "ota.tcl")]) == 1
+    assert cli.main(["layout", str(CASES / "layout_off_grid.toml"), str(tmp_path / "ota.tcl")]) == 1
     assert "row driver: wf = 4.005 um can't be drawn" in capsys.readouterr().err
     assert not (tmp_path / "ota.tcl").exists()
 
@@ -96,12 +96,12 @@ def test_narrow_row_fails():
 
 # BROKEN SIZING FILES
 def test_missing_sizing_fails(tmp_path, capsys):
-    assert ota.main([str(CASES / "absent.toml"), str(tmp_path / "ota.tcl")]) == 1
+    assert cli.main(["layout", str(CASES / "absent.toml"), str(tmp_path / "ota.tcl")]) == 1
     assert "no sizing file" in capsys.readouterr().err
 
 
 def test_garbled_sizing_fails(tmp_path, capsys):
-    assert ota.main([str(CASES / "layout_garbled.toml"), str(tmp_path / "ota.tcl")]) == 1
+    assert cli.main(["layout", str(CASES / "layout_garbled.toml"), str(tmp_path / "ota.tcl")]) == 1
     assert "not TOML" in capsys.readouterr().err
 
 

@@ -1,4 +1,4 @@
-* ota: written by linsize.netlist from designs/ota/sizing.toml; edit the sizing, not this file
+* ota: written by linsize netlist from designs/ota/sizing.toml; edit the sizing, not this file
 .subckt ota inp inn out ibias vdd vss
 * TRANSISTORS
 XM1_1 n2 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0

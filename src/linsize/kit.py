@@ -53,6 +53,11 @@ def high_po_ohms(length_um):
     return head + HIGH_PO_OHM_PER_SQ * (length_um + HIGH_PO_LENGTH_GROWTH_UM) / width
 
 
+def write_section(process, output):
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text("\n".join(section_lines(process)) + "\n")
+
+
 def section_lines(process, root=None):
     """The model cards of one section of the combined library, with the files it calls written out."""
     if process not in PROCESSES:
@@ -74,25 +79,3 @@ def _section(path, name):
             yield f".include {path.parent / words[1]}"
         elif line.startswith("."):
             yield line
-
-
-def main(argv=None):
-    import argparse
-    import sys
-
-    parser = argparse.ArgumentParser(prog="python -m linsize.kit", description="write one model section of the combined library")
-    parser.add_argument("process", choices=PROCESSES)
-    parser.add_argument("output")
-    arguments = parser.parse_args(argv)
-    try:
-        lines = section_lines(arguments.process)
-    except KitError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
-    Path(arguments.output).write_text("\n".join(lines) + "\n")
-    return 0
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())

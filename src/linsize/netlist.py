@@ -1,7 +1,5 @@
 """Writes a block's schematic netlist from its sizing, one instance a finger."""
 
-import argparse
-import sys
 from pathlib import Path
 
 from . import kit, sizing
@@ -24,7 +22,7 @@ def dummy_nets(row, design):
 
 
 def lines(design, source="the sizing file"):
-    out = [f"* {design.block}: written by linsize.netlist from {source}; edit the sizing, not this file",
+    out = [f"* {design.block}: written by linsize netlist from {source}; edit the sizing, not this file",
            f".subckt {design.block} {' '.join(design.ports)}"]
 
     out.append("* TRANSISTORS")
@@ -54,20 +52,3 @@ def write(sizing_path, netlist_path):
     Path(netlist_path).parent.mkdir(parents=True, exist_ok=True)
     Path(netlist_path).write_text(text)
     return design
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m linsize.netlist")
-    parser.add_argument("sizing")
-    parser.add_argument("netlist")
-    arguments = parser.parse_args(argv)
-    try:
-        write(arguments.sizing, arguments.netlist)
-    except (sizing.SizingError, kit.KitError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,6 +1,4 @@
-import argparse
 import dataclasses
-import sys
 from pathlib import Path
 
 from .. import kit, netlist, sizing
@@ -600,20 +598,3 @@ def write(sizing_path, script_path):
     Path(script_path).parent.mkdir(parents=True, exist_ok=True)
     Path(script_path).write_text(text)
     return design
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m linsize.layout.ota")
-    parser.add_argument("sizing")
-    parser.add_argument("script")
-    arguments = parser.parse_args(argv)
-    try:
-        write(arguments.sizing, arguments.script)
-    except (sizing.SizingError, kit.KitError, LayoutError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -42,6 +42,12 @@ The specification tables are `signoff/ota.limits.toml` and `signoff/mux.limits.t
 never edited. The OTA's configuration adds two corners of its own, ss with low and ff with high passives, so that
 every binding row also runs where the MiM and the poly resistor move against the transistors.
 
+## Mux
+
+The 4:1 transmission-gate mux is not built yet, and `signoff/mux.toml` holds its rows open. Its `ron` bench will
+step all four select codes over the input range (36 values) and `isolation` will drive each unselected input
+for every code (12 values), so that a dead or misrouted channel fails a row.
+
 ## Verification
 
 `make test` runs, in this order:
