@@ -39,12 +39,15 @@ build/ota/ota.gds: build/ota/ota.tcl
 ota: build/ota/ota.spice build/ota/ota.gds
 
 # SIGN-OFF
+CONFIGURATIONS := signoff/ota.toml signoff/mux.toml
+
 signoff: ota
-	signoff run signoff/ota.toml -j $(JOBS)
+	@status=0; for configuration in $(CONFIGURATIONS); do \
+	  signoff run $$configuration -j $(JOBS) || status=1; done; exit $$status
 
 test: venv ota
-	$(PY) -m pytest -q
-	signoff run signoff/ota.toml -j $(JOBS)
+	@status=0; $(PY) -m pytest -q || status=1; \
+	for configuration in $(CONFIGURATIONS); do signoff run $$configuration -j $(JOBS) || status=1; done; exit $$status
 
 clean:
 	rm -rf build

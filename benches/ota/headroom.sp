@@ -19,6 +19,9 @@ let margin_m5 = abs(@m.xdut.xm5_1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xd
 let margin_m6 = abs(@m.xdut.xm6_1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm6_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let margin_m7 = abs(@m.xdut.xm7_1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm7_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let margin_m8 = abs(@m.xdut.xm8_1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm8_1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let tail_v = v(xdut.tail)
+let vdsat_m5 = abs(@m.xdut.xm5_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+print tail_v vdsat_m5
 print margin_m1 margin_m2 margin_m3 margin_m4 margin_m5 margin_m6 margin_m7 margin_m8
 .endc
 .end
