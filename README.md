@@ -59,4 +59,10 @@ for every code (12 values), so that a dead or misrouted channel fails a row.
   extracted netlist, and the check that the committed netlist equals the one just written.
 - `signoff run signoff/mux.toml`: the mux's rows, all open until the mux is built.
 
-Figures and timings are in `doc/ota_first_sizing.md`, each with the run that made it.
+One whole CI run was timed on a clean clone of commit 8882f22 with an empty HOME, held to two cores by taskset,
+so that `nproc` gave 2 and `signoff run` ran with `-j 2`. It took 10.0 min (597 s) in all. The OTA's sign-off
+made 324 ngspice runs (op, ac, loop and swing at 81 points each) in 536 s, and pytest made 16 more in 13 s. On
+one core, at ss, -40 C and 1.08 V on the extracted netlist with R and C, a run took 1.3 s for op, 2.8 s for ac,
+3.1 s for loop and 5.3 s for swing, of which about 1 s is the loading of the models.
+
+The figures of the first sizing are in `doc/ota_first_sizing.md`, each with the run that made it.

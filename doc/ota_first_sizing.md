@@ -91,3 +91,44 @@ The unity-gain follower sits at rest with the input at vcm.
 Every device keeps a positive margin. The tail sink M5 at fs is the tightest, as the plan's headroom analysis
 expected: 22 mV in weak inversion, where VDSAT is about 50 mV and the current still holds within 20% of its
 mirror value.
+
+## Figures after extraction
+
+From `signoff run signoff/ota.toml -j 2` inside `.ci/run` on a clean clone of commit 8882f22, on the layout that
+`make ota` draws from this sizing. Every binding row runs on the extracted netlist with R and C, at 81 points.
+DRC (Magic and KLayout), LVS and extraction passed, and the verdict was SIGNOFF PASS.
+
+| row | limit | worst after extraction | where | on the schematic |
+|---|---|---|---|---|
+| dc_gain | at least 60 dB | 62.03 dB | sf, -40 C, 1.08 V | 62.13 dB |
+| gbw | at least 5 MHz | 7.47 MHz | fs, 85 C, 1.08 V | 8.14 MHz |
+| phase_margin | at least 55 deg | 65.9 deg | ff_rc_low, 85 C, 1.2 V | 65.6 deg |
+| supply_current | at most 80 uA | 40.7 uA | sf, 85 C, 1.32 V | 40.7 uA |
+| output_swing | at least 0.6 V | 0.940 V | sf, 85 C, 1.08 V | 0.942 V |
+| area | at most 5,000 um2 | 1,811 um2 | bounding box, 80.4 x 22.5 um | |
+
+Extraction added 315 fF of wiring capacitance. It lowered the worst unity-gain frequency by 8% and moved the worst
+phase margin by less than 1 deg.
+
+The stretch rows (offset sigma, noise, psrr, slew) and the measured rows have no benches yet and stand in
+`signoff/pending`.
+
+## Schematic against extraction at tt
+
+The pytest case `tests/test_extracted.py` runs the follower at rest, at tt, 27 C and 1.2 V, on the schematic
+netlist and on `build/extracted/ota.spice`. At commit 8882f22 the two agreed within 0.14%.
+
+| figure | schematic | extracted | difference |
+|---|---|---|---|
+| supply current | 40.319 uA | 40.263 uA | -0.14% |
+| n1 | 623.4 mV | 622.6 mV | -0.13% |
+| tail | 141.7 mV | 141.6 mV | -0.07% |
+| out | 599.0 mV | 599.0 mV | 0.00% |
+
+## Layout
+
+The layout writer (`linsize layout`) places the PMOS rows (mirror load, then the driver) in an n-well inside an
+N+ ring on vdd, and the NMOS rows (input pair in A B B A with end dummies, the sink row below it) inside a P+ ring
+on vss. RZ is one straight strip beside the pair row, on the pair's n1 track. To keep the block small, the MiM
+sits on metal 3 and 4 over the right end of the driver and sink rows, and the extracted netlist carries its
+coupling to the wiring beneath.
