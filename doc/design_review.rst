@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The plan of linsize had a review before any design work, and a second one read the plan and the specification
-later. Each finding below is kept with its failing case, its severity, what we did about it and the test or run
+The architecture of linsize had a review before any design work, and a second one read the architecture and
+the specification later. Each finding below is kept with its failing case, its severity, what we did about it and the test or run
 that covers it. Where the covering part belongs to later work, the row says so and ``signoff/pending`` holds that
 part under its own key.
 

@@ -53,7 +53,7 @@ for every code (12 values), so that a dead or misrouted channel fails a row.
 `make test` runs, in this order:
 
 - pytest: the sizing reader and the netlist writer at and past each kit limit, the layout script against the
-  netlist, the benches against linear stand-ins whose figures are known by hand, and the extracted netlist's
+  netlist, the benches against stand-ins whose figures follow in closed form, and the extracted netlist's
   operating point against the schematic's at tt (within 2%).
 - `signoff run signoff/ota.toml`: DRC, LVS, extraction with R and C, every binding row at 81 points on the
   extracted netlist, and the check that the committed netlist equals the one just written.

@@ -88,7 +88,7 @@ The unity-gain follower sits at rest with the input at vcm.
 | M7 | 548 | 549 |
 | M8 | 377 | 350 |
 
-Every device keeps a positive margin. The tail sink M5 at fs is the tightest, as the plan's headroom analysis
+Every device keeps a positive margin. The tail sink M5 at fs is the tightest, as the architecture's headroom analysis
 expected: 22 mV in weak inversion, where VDSAT is about 50 mV and the current still holds within 20% of its
 mirror value.
 
