@@ -104,7 +104,17 @@ def test_swing_bench_finds_the_band_edges(tmp_path):
     assert values["swing_vpp"] == pytest.approx(soft_clip_swing(), abs=0.005)
 
 
+def test_swing_ramp_ending_inside_the_band_on_one_side_gives_no_figure(tmp_path):
+    one_sided = tmp_path / "one_sided.spice"
+    text = (CASES / "ota_soft_clip.spice").read_text()
+    one_sided.write_text(text.replace("0.6 + 0.35*tanh(1000*(v(inp) - v(inn))/0.35)",
+                                      "0.6 + max(-0.35*tanh(1000*(v(inn) - v(inp))/0.35), 1000*(v(inp) - v(inn)))"))
+    values, errors = run_bench("swing", one_sided, tmp_path / "run")
+    assert any("ramp ends inside the 5% slope band" in error for error in errors)
+    assert not math.isfinite(values.get("swing_vpp", math.nan))
+
+
 def test_swing_ramp_ending_inside_the_band_gives_no_figure(tmp_path):
     values, errors = run_bench("swing", "ota_linear.spice", tmp_path)
-    assert errors
+    assert any("ramp ends inside the 5% slope band" in error for error in errors)
     assert not math.isfinite(values.get("swing_vpp", math.nan))

@@ -18,6 +18,11 @@ let slope = deriv(v(out))
 meas tran tmid when v(out)=v(inp) fall=1
 meas tran slope_mid find slope at=$&tmid
 let off_band = abs(slope/slope_mid - 1)
+let band_start = off_band[0]
+let band_end = off_band[length(off_band) - 1]
+if band_start < 0.05 | band_end < 0.05
+  echo "Error: the ramp ends inside the 5% slope band, so the swing is not measured"
+end
 meas tran t_high when off_band=0.05 fall=last to=$&tmid
 meas tran t_low when off_band=0.05 rise=1 from=$&tmid
 meas tran out_high find v(out) at=$&t_high
