@@ -66,7 +66,8 @@ def test_ac_bench_reads_the_two_pole_stand_in(tmp_path):
 # LOOP GAIN
 def test_loop_bench_reads_the_two_pole_stand_in(tmp_path):
     values, errors = run_bench("loop", "ota_two_pole.spice", tmp_path)
-    assert not [error for error in errors if not re.search(r"f180|tdb_at_180", error)]
+    assert not errors
+    assert "gm_db" not in values
     crossing, margin = hand_crossing()
     assert values["gain_db"] == pytest.approx(60, abs=0.05)
     assert values["ugf_mhz"] == pytest.approx(crossing / 1e6, rel=0.01)
@@ -78,9 +79,12 @@ def test_loop_bench_sees_a_third_pole(tmp_path):
     text = (CASES / "ota_two_pole.spice").read_text()
     text = text.replace("G2 mid out n1 mid", "G3 mid n3 n1 mid 1e-3\nR3 n3 mid 1k\nC3 n3 mid 7.957747p\nG2 mid out n3 mid")
     third.write_text(text)
-    values, _ = run_bench("loop", third, tmp_path / "run")
+    values, errors = run_bench("loop", third, tmp_path / "run")
     _, margin = hand_crossing()
+    assert not errors
     assert values["pm_deg"] < margin - 10
+    # Poles at 10 kHz, 20 MHz and 20 MHz: the phase reaches -180 deg at 20 MHz, where |T| = 1000 / (2000 x 2).
+    assert values["gm_db"] == pytest.approx(20 * math.log10(4), abs=0.1)
 
 
 # SUPPLY CURRENT

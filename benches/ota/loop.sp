@@ -30,9 +30,12 @@ meas ac phase_at_ugf find tph when tdb=0
 let ugf_mhz = ugf/1e6
 let pm_deg = 180 + phase_at_ugf
 print ugf_mhz pm_deg
-meas ac f180 when tph=-180
-meas ac tdb_at_180 find tdb when tph=-180
-let gm_db = -tdb_at_180
-print gm_db
+* Gain margin exists only where the phase reaches -180 deg inside the sweep.
+let past_180 = vecmax(tph lt -180)
+if past_180 > 0
+  meas ac tdb_at_180 find tdb when tph=-180
+  let gm_db = -tdb_at_180
+  print gm_db
+end
 .endc
 .end
