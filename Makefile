@@ -29,7 +29,7 @@ views: build/ota/ota.spice build/ota/ota.gds
 	cp build/ota/ota.spice designs/ota/ota.spice
 	cp build/ota/ota.lef designs/ota/ota.lef
 
-build/ota/ota.tcl: $(OTA_SIZING) $(wildcard src/linsize/layout/*.py) src/linsize/sizing.py | venv
+build/ota/ota.tcl: $(OTA_SIZING) $(wildcard src/linsize/layout/*.py) src/linsize/sizing.py src/linsize/netlist.py src/linsize/kit.py src/linsize/cli.py | venv
 	$(PY) -m linsize.cli layout $(OTA_SIZING) $@
 
 build/ota/ota.gds: build/ota/ota.tcl

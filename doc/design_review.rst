@@ -23,7 +23,7 @@ First review
        rz_shorted fault is not caught.
      - high
      - RZ is sized to place a left-half-plane zero above the unity-gain frequency. The first sizing uses a strip
-       of 16.5 um (about 16.2 kOhm), chosen from a scan of 14 to 24 um by the worst loop phase margin over 81
+       of 16.5 um (about 16.2 kOhm), chosen from a scan of 14 to 18 um by the worst loop phase margin over 81
        points. With RZ replaced by a wire in the schematic netlist, loop phase margin fell below 55 deg at all
        81 points (41.7 to 54.6 deg), so the fault is within reach of spec:phase_margin.
      - That run was a one-off on the schematic. The fault entry comes with the planted faults

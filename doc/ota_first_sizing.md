@@ -50,13 +50,14 @@ The fingers were then sized in full-bench runs on the schematic (`signoff sim si
 
 - With L = 1 um in the second stage and the mirror, gain fell to 55.7 dB at fs, 85 C, 1.08 V. Longer sinks
   (2 um) and a 1.5 um driver and mirror raised it above 62 dB.
-- A pair of 8 fingers at L = 2 um cost 10 deg of phase margin against 4 fingers at L = 1 um, so the pair stays
-  at L = 1 um. Six fingers a side give the tail sink 22 mV of headroom at fs, -40 C, against 11 mV with four, for
-  0.5 dB of gain.
+- A pair of 8 fingers at L = 2 um gave 48.7 deg of phase margin at ff_rc_low, 85 C, 1.2 V, against 58.1 deg with
+  4 fingers at L = 1 um, so the pair stays at L = 1 um. Six fingers a side give the tail sink 22 mV of headroom
+  at fs, -40 C, against 11 mV with four, for 0.5 dB of gain.
 - CM was raised from 0.4 pF to about 1 pF, trading unity-gain frequency (still above 8 MHz) for phase margin.
-- RZ was scanned from 14 to 24 um with the two passive crossings in the corner set. Phase margin peaks near
-  17 um and falls off a cliff above it (60 deg at 18 um, 47 deg at 24 um), where the zero drops below the
-  unity-gain frequency at ss with high passives. We took 16.5 um, on the safe side of the peak.
+- With CM at 22 um and the two passive crossings in the corner set, RZ was scanned from 14 to 18 um. The worst
+  phase margin over 81 points was 63.5, 64.4, 65.3 and 65.9 deg at 14, 15, 16 and 17 um, and 60.0 deg at 18 um,
+  where ff_rc_high at -40 C and 1.32 V became the worst point. An earlier scan with CM at 20 um and without the
+  crossings had fallen to 47 deg at 24 um. We took 16.5 um, below the fall.
 
 ## Figures on the schematic
 
