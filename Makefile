@@ -8,7 +8,7 @@ JOBS ?= 2
 
 OTA_SIZING := designs/ota/sizing.toml
 
-.PHONY: all venv ota views signoff test clean sweeps
+.PHONY: all venv ota views signoff test clean sweeps proof
 
 all: venv ota signoff
 
@@ -47,10 +47,16 @@ signoff: ota
 
 test: venv ota
 	@status=0; $(PY) -m pytest -q || status=1; \
+	$(PY) -m linsize.cli proof -j $(JOBS) || status=1; \
 	for configuration in $(CONFIGURATIONS); do signoff run $$configuration -j $(JOBS) || status=1; done; exit $$status
 
 clean:
 	rm -rf build
+
+# ENGINE PROOF
+# Ten sizings drawn with a fixed seed; the report goes to doc/engine_proof.md and the misses to signoff/pending.
+proof: | venv
+	$(PY) -m linsize.cli proof -j $(JOBS)
 
 # FINGER SWEEPS
 SWEEP_PROCESSES := tt sf fs

@@ -1,9 +1,11 @@
 """linsize command line."""
 
 import argparse
+import os
 import sys
+from pathlib import Path
 
-from . import kit, netlist, sizing
+from . import engine, kit, netlist, proof, sizing
 from .layout import ota
 
 
@@ -11,6 +13,19 @@ WRITERS = {
     "netlist": (netlist.write, "schematic netlist, one instance a finger"),
     "layout": (ota.write, "Magic Tcl script that draws the OTA"),
 }
+
+
+def run_proof(arguments):
+    command = (f"linsize proof --seed {arguments.seed} --count {arguments.count} --draws {arguments.draws}")
+    results, rejected = proof.run(arguments.seed, arguments.count, arguments.draws, arguments.jobs, arguments.folder)
+    text, table = proof.report(results, rejected, command, arguments.seed, proof.revision())
+    Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.report).write_text(text)
+    lines = proof.pending_rows(table)
+    proof.update_pending(arguments.pending, lines)
+    print(f"engine proof: {len(results)} sizings, {len(table)} figures, {len(lines)} misses; report {arguments.report}")
+    for line in lines:
+        print(line)
 
 
 def main(argv=None):
@@ -23,13 +38,23 @@ def main(argv=None):
     command = commands.add_parser("models", help="write one section of the kit's combined model library")
     command.add_argument("process", choices=kit.PROCESSES)
     command.add_argument("output")
+    command = commands.add_parser("proof", help="hold the equation engine against ngspice on drawn sizings")
+    command.add_argument("--seed", type=int, default=1)
+    command.add_argument("--count", type=int, default=10, help="sizings kept")
+    command.add_argument("--draws", type=int, default=60, help="most sizings drawn before the proof gives up")
+    command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    command.add_argument("--folder", default="build/proof")
+    command.add_argument("--report", default="doc/engine_proof.md")
+    command.add_argument("--pending", default="signoff/pending")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "models":
             kit.write_section(arguments.process, arguments.output)
+        elif arguments.command == "proof":
+            run_proof(arguments)
         else:
             WRITERS[arguments.command][0](arguments.sizing, arguments.output)
-    except (sizing.SizingError, kit.KitError, ota.LayoutError) as error:
+    except (sizing.SizingError, kit.KitError, ota.LayoutError, engine.EngineError, proof.ProofError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

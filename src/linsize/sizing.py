@@ -218,3 +218,34 @@ def _resistor(entry):
     if length < kit.RESISTOR[kind]["min_l"]:
         raise SizingError(f"{where}: l = {length:g} um is under {kit.RESISTOR[kind]['min_l']:g} um")
     return Resistor(name, kind, _need(entry, "r0", str, where), _need(entry, "r1", str, where), _need(entry, "body", str, where), length)
+
+
+# WRITER
+def _value(value):
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, float):
+        return repr(value)
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {_value(item)}" for key, item in value.items()) + "}"
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(_value(item) for item in value) + "]"
+    return str(value)
+
+
+def dumps(design, header=()):
+    """The sizing as TOML that load() reads back to an equal sizing."""
+    out = [f"# {line}" for line in header]
+    out += ["[block]", f"name = {_value(design.block)}", f"ports = {_value(design.ports)}"]
+    out += [f"{key} = {_value(value)}" for key, value in design.conditions.items()]
+    for device in design.devices:
+        out += ["", "[[device]]"]
+        out += [f"{field.name} = {_value(getattr(device, field.name))}" for field in dataclasses.fields(device)]
+    for row in design.rows:
+        out += ["", "[[row]]"]
+        out += [f"{field.name} = {_value(getattr(row, field.name))}" for field in dataclasses.fields(row)]
+    for part, table in [(capacitor, "capacitor") for capacitor in design.capacitors] + \
+                       [(resistor, "resistor") for resistor in design.resistors]:
+        out += ["", f"[[{table}]]"]
+        out += [f"{field.name} = {_value(getattr(part, field.name))}" for field in dataclasses.fields(part)]
+    return "\n".join(out) + "\n"

@@ -1,0 +1,261 @@
+import math
+import re
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from linsize import kit, proof, sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+TEMPLATE = sizing.load(ROOT / "designs/ota/sizing.toml")
+
+
+# TOLERANCES
+@pytest.mark.parametrize("figure, simulated, inside, outside", [
+    ("gain_db", 60.0, 61.0, 61.001),
+    ("gain_db", 60.0, 59.0, 58.999),
+    ("pm_deg", 60.0, 62.999, 63.001),
+    ("pm_deg", 60.0, 57.001, 56.999),
+    ("gbw", 10e6, 11.49e6, 11.51e6),
+    ("gbw", 10e6, 8.51e6, 8.49e6),
+    ("ugf", 10e6, 11.49e6, 11.51e6),
+    ("zero", -20e6, -24.9e6, -25.1e6),
+    ("zero", -20e6, -15.1e6, -14.9e6),
+    ("thermal_100k", 30e-9, 37.4e-9, 37.6e-9),
+    ("flicker_1k", 30e-9, 22.6e-9, 22.4e-9),
+])
+def test_comparison_flags_a_value_just_past_its_tolerance(figure, simulated, inside, outside):
+    assert proof.compare(figure, inside, simulated)[1]
+    assert not proof.compare(figure, outside, simulated)[1]
+
+
+def test_zero_on_the_wrong_side_misses_however_near():
+    assert not proof.compare("zero", 20e6, -20e6)[1]
+    assert not proof.compare("zero", -20e6, 20e6)[1]
+
+
+@pytest.mark.parametrize("predicted, simulated", [(None, 1.0), (1.0, None), (math.nan, 1.0), (1.0, math.inf)])
+def test_missing_figure_is_a_miss(predicted, simulated):
+    error, within = proof.compare("gbw", predicted, simulated)
+    assert not within and not math.isfinite(error)
+
+
+def test_unknown_figure_fails():
+    with pytest.raises(proof.ProofError, match="no tolerance"):
+        proof.compare("slew", 1.0, 1.0)
+
+
+# PICKING
+def test_nearest_zero_whatever_the_order():
+    zeros = [-11.7e6, -8.4e6, 220e6]
+    assert proof.matching_zero(zeros, -12e6) == -11.7e6
+    assert proof.matching_zero(list(reversed(zeros)), -12e6) == -11.7e6
+    assert proof.matching_zero(zeros, -8e6) == -8.4e6
+    assert proof.matching_zero(list(reversed(zeros)), -8e6) == -8.4e6
+
+
+def test_no_zero_gives_none():
+    assert proof.matching_zero([], -12e6) is None
+    assert proof.matching_zero([-12e6], math.inf) is None
+
+
+def test_real_zeros_leave_out_complex_pairs_and_keep_the_sign():
+    found = {"zero(1)": complex(-7.3e7, 0), "zero(2)": complex(1.4e9, 1.5e8), "zero(3)": complex(1.4e9, -1.5e8),
+             "pole(1)": complex(-2.6e4, 0)}
+    assert proof.real_zeros(found) == [pytest.approx(-7.3e7 / (2 * math.pi))]
+
+
+def finger(vds, vdsat):
+    return {"vds": vds, "vdsat": vdsat}
+
+
+def test_headroom_keeps_the_least_in_both_orders():
+    fingers = {"M5": [finger(0.30, 0.10)], "M2": [finger(0.40, 0.10), finger(0.15, 0.11)]}
+    assert proof.headroom(fingers) == (pytest.approx(0.04), "M2")
+    reordered = {"M2": [finger(0.15, 0.11), finger(0.40, 0.10)], "M5": [finger(0.30, 0.10)]}
+    assert proof.headroom(reordered) == (pytest.approx(0.04), "M2")
+
+
+def test_headroom_in_weak_inversion_counts_four_kt_over_q():
+    four = 4 * proof.THERMAL_VOLTAGE
+    assert four == pytest.approx(0.1034, abs=2e-4)
+    assert proof.headroom({"M7": [finger(0.11, 0.05)]})[0] == pytest.approx(0.11 - four)
+    assert proof.headroom({"M7": [finger(four - 0.001, 0.05)]})[0] < 0
+    assert proof.headroom({"M8": [finger(-0.5, -0.2)]})[0] == pytest.approx(0.3)
+
+
+# AC DATA
+def write_two_pole(path, gain=1000.0, pole1=1e4, pole2=2e7, rows=None):
+    frequency = np.logspace(-1, 9, 1001)
+    response = gain / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    data = np.column_stack([frequency, abs(response), frequency, phase])
+    np.savetxt(path / "ac.txt", data[:rows] if rows else data)
+    return response
+
+
+def test_ac_reading_against_the_two_pole_closed_form(tmp_path):
+    write_two_pole(tmp_path)
+    found = proof.response(tmp_path)
+    # |A| = 1: omega^2 from the quadratic, as in the engine's tests.
+    a, b, c = 1 / (1e4 * 2e7) ** 2, 1 / 1e4 ** 2 + 1 / 2e7 ** 2, 1 - 1000.0 ** 2
+    crossing = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - math.degrees(math.atan(crossing / 1e4) + math.atan(crossing / 2e7))
+    assert found["gain_db"] == pytest.approx(60.0, abs=1e-3)
+    assert found["ugf"] == pytest.approx(crossing, rel=1e-3)
+    assert found["pm_deg"] == pytest.approx(margin, abs=0.05)
+    assert found["corner"] == pytest.approx(1e4, rel=1e-3)
+    assert found["gbw"] == pytest.approx(1000 * 1e4, rel=0.01)
+
+
+def test_missing_or_garbled_ac_data_fails(tmp_path):
+    with pytest.raises(proof.ProofError, match="wrote no data"):
+        proof.response(tmp_path)
+    (tmp_path / "ac.txt").write_text("1 2 3\nnot numbers\n")
+    with pytest.raises(proof.ProofError, match="unreadable"):
+        proof.response(tmp_path)
+
+
+def test_ac_data_that_never_crosses_fails(tmp_path):
+    write_two_pole(tmp_path, rows=700)
+    with pytest.raises(proof.ProofError, match="never falls through 1"):
+        proof.response(tmp_path)
+
+
+# LOGS
+def test_values_reads_numbers_and_complex_pairs():
+    found = proof.values("a = 1.5e-3\nzero(1) = -7.3e7,0.000000e+00\n", "here")
+    assert found == {"a": 1.5e-3, "zero(1)": complex(-7.3e7, 0)}
+
+
+@pytest.mark.parametrize("body, message", [("a = fish\n", "a has no number"), ("a 1.0\n", "unparsed line")])
+def test_garbled_value_fails(body, message):
+    with pytest.raises(proof.ProofError, match=message):
+        proof.values(body, "here")
+
+
+def test_blocks_between_tags():
+    text = "noise\nBEGIN op\nx = 1\nEND op\nBEGIN pz\nzero(1) = 1,0\nEND pz\n"
+    assert proof.blocks(text) == {"op": "x = 1\n", "pz": "zero(1) = 1,0\n"}
+    with pytest.raises(proof.ProofError, match="printed twice"):
+        proof.blocks(text + "BEGIN op\nx = 2\nEND op\n")
+
+
+def test_error_in_the_log_fails_but_gmin_stepping_does_not():
+    proof.check_log("Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n", "", "here")
+    with pytest.raises(proof.ProofError, match="could not find a valid modelname"):
+        proof.check_log("", "Error: could not find a valid modelname\n", "here")
+    with pytest.raises(proof.ProofError, match="singular"):
+        proof.check_log("Warning: singular matrix: check node n1\n", "", "here")
+
+
+def test_operating_point_with_a_finger_missing_fails():
+    design = TEMPLATE
+    found = {f"@{name}[{parameter}]": 1.0 for names in proof.finger_names(design).values()
+             for name in names for parameter in proof.PARAMETERS}
+    operating = proof.operating_point(found, design, "here")
+    assert len(operating["M8"]) == design.device("M8").fingers
+    del found["@m.xdut.xm8_24.msky130_fd_pr__pfet_01v8_lvt[gds]"]
+    with pytest.raises(proof.ProofError, match=r"xm8_24.*\[gds\]"):
+        proof.operating_point(found, design, "here")
+
+
+# NOISE LISTING
+NOISE = {
+    "frequency": 1e5, "onoise_spectrum": 5e-6, "inoise_spectrum": 5e-8,
+    "onoise.m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt": 4e-6,
+    "onoise.m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt.id": 3e-6,
+    "onoise.m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt.1overf": 2e-6,
+    "onoise.m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt.igs": 0.0,
+    "onoise_r.xdut.xrz.x0.rbody": 2e-6,
+    "onoise_r.xdut.xrz.x0.rbody_thermal": 2e-6,
+    "onoise_r.xdut.xrz.x0.rbody_1overf": 0.0,
+    "onoise_rc": math.sqrt(5e-6 ** 2 - 3e-6 ** 2 - 2e-6 ** 2 - 2e-6 ** 2),
+    "onoise_rc_thermal": math.sqrt(5e-6 ** 2 - 3e-6 ** 2 - 2e-6 ** 2 - 2e-6 ** 2),
+}
+
+
+def test_noise_parts_are_referred_by_the_reported_gain():
+    parts = proof.noise_parts(dict(NOISE), "here")
+    assert parts["thermal"] == pytest.approx(math.hypot(3e-6, 2e-6) / 100)
+    assert parts["flicker"] == pytest.approx(2e-6 / 100)
+    assert parts["bench"] == pytest.approx(NOISE["onoise_rc"] / 100)
+
+
+def test_noise_parts_that_do_not_add_up_fail():
+    found = dict(NOISE, **{"onoise.m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt.id": 1e-6})
+    with pytest.raises(proof.ProofError, match="parts add to"):
+        proof.noise_parts(found, "here")
+
+
+def test_unknown_noise_part_fails():
+    found = dict(NOISE, **{"onoise.m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt.gidl": 0.0})
+    with pytest.raises(proof.ProofError, match="of no known kind"):
+        proof.noise_parts(found, "here")
+
+
+def test_noise_listing_without_the_total_fails():
+    found = dict(NOISE)
+    del found["onoise_spectrum"]
+    with pytest.raises(proof.ProofError, match="no onoise_spectrum"):
+        proof.noise_parts(found, "here")
+
+
+def test_flicker_fit_recovers_density_and_slope():
+    name = "onoise.m.x_m3.msky130_fd_pr__pfet_01v8_lvt.1overf"
+    low = {name: math.sqrt(2e-20 / 1e3 ** 1.2)}
+    high = {name: math.sqrt(2e-20 / 1e5 ** 1.2)}
+    density, slope = proof.flicker_fit(low, high, "M3", "here")
+    assert slope == pytest.approx(1.2)
+    assert density == pytest.approx(2e-20)
+    with pytest.raises(proof.ProofError, match="M4 has 0 flicker parts"):
+        proof.flicker_fit(low, high, "M4", "here")
+
+
+# DRAWS
+def test_draws_repeat_for_a_seed_and_stay_in_the_kit():
+    first = [proof.draw(TEMPLATE, np.random.default_rng(7)) for _ in range(1)]
+    again = [proof.draw(TEMPLATE, np.random.default_rng(7)) for _ in range(1)]
+    assert first[0].devices == again[0].devices
+    generator = np.random.default_rng(3)
+    for _ in range(20):
+        design = proof.draw(TEMPLATE, generator)
+        reread = sizing.parse(tomllib.loads(sizing.dumps(design)))
+        assert reread.devices == design.devices and reread.resistors == design.resistors
+        for device in design.devices:
+            assert device.wf >= kit.MOS[device.kind]["min_w"] and device.l >= kit.MOS[device.kind]["min_l"]
+            assert round(device.wf * 100) == pytest.approx(device.wf * 100) and round(device.l * 100) == pytest.approx(device.l * 100)
+
+
+# PENDING LIST
+def test_pending_block_is_replaced_and_the_rest_kept(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# PARTS\nsizer:tables  not built\n\n# ENGINE PROOF\n# old\nengine:proof:s01:gbw  old\n\n# MUX\nmux:x  y\n")
+    proof.update_pending(path, ["engine:proof:s02:pm_deg  miss"])
+    text = path.read_text()
+    assert "engine:proof:s01:gbw" not in text and "engine:proof:s02:pm_deg  miss" in text
+    assert text.startswith("# PARTS\nsizer:tables  not built\n\n# ENGINE PROOF\n")
+    assert text.endswith("\n\n# MUX\nmux:x  y\n")
+
+
+def test_pending_block_is_added_and_says_when_nothing_missed(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# PARTS\nsizer:tables  not built\n")
+    proof.update_pending(path, [])
+    assert path.read_text().endswith("\n\n# ENGINE PROOF\n# Written by linsize proof: one row a figure of a drawn "
+                                     "sizing that misses its tolerance.\n# The last proof missed no tolerance.\n")
+    with pytest.raises(proof.ProofError, match="no pending list"):
+        proof.update_pending(tmp_path / "absent", [])
+
+
+def test_committed_report_and_pending_list_agree():
+    report = (ROOT / "doc/engine_proof.md").read_text()
+    missed = {(sizing_name, figure) for sizing_name, figure in
+              re.findall(r"(?m)^\| (s\d\d) \| (.+?) \(.*\| miss \|$", report)}
+    names = {name: figure for figure, name in proof.FIGURE_NAMES.items()}
+    expected = {f"engine:proof:{sizing_name}:{names[figure]}" for sizing_name, figure in missed}
+    listed = set(re.findall(r"(?m)^(engine:proof:\S+)", (ROOT / "signoff/pending").read_text()))
+    assert listed == expected

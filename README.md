@@ -23,24 +23,40 @@ gives the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOF
 that failed stands in `signoff/pending`, which CI prints at the end of every run.
 
 Other targets: `make ota` (netlist and GDS under `build/ota`), `make views` (copies the written netlist over the
-committed `designs/ota/ota.spice`), `make sweeps` (the LVT finger sweeps behind the first sizing).
+committed `designs/ota/ota.spice`), `make sweeps` (the LVT finger sweeps behind the first sizing), `make proof`
+(the equation engine against ngspice, below).
 
 ## Repository
 
 | path | holds |
 |---|---|
-| `src/linsize/` | the sizing tool: kit facts, sizing reader, netlist writer, layout writer |
-| `designs/ota/` | `sizing.toml`, the written `ota.spice`, and the finger sweep deck |
+| `src/linsize/` | the sizing tool: kit facts, sizing reader and writer, netlist writer, layout writer, equation engine and its proof |
+| `designs/ota/` | `sizing.toml`, the written `ota.spice`, the finger sweep deck, and the proof's open-loop and device-noise decks |
 | `benches/ota/` | ngspice decks for the sign-off (op, ac, loop, swing) and the headroom deck |
 | `signoff/` | `ota.toml` and `mux.toml`, the locked specification tables, `pending` |
 | `tests/` | pytest; `cases/` holds the tests' own inputs |
-| `doc/` | the first sizing report and the project's table of design-review findings |
+| `doc/` | the first sizing report, the engine proof report, and the project's table of design-review findings |
 
 ## Specification
 
 The specification tables are `signoff/ota.limits.toml` and `signoff/mux.limits.toml`, locked copies that are
 never edited. The OTA's configuration adds two corners of its own, ss with low and ff with high passives, so that
 every binding row also runs where the MiM and the poly resistor move against the transistors.
+
+## Equation engine
+
+`linsize.engine` codes the lecture's analysis of the two-stage Miller OTA (Two Stage Miller OTA, ECEN474 Lecture
+18). It takes a sizing and the small-signal parameters of M1 to M8 (gm, gds and five terminal capacitances each,
+all fingers together) and returns the DC gain, the lecture's poles after pole splitting, the roots of the full
+two-pole denominator, GBW as gm1/CM, the unity-gain frequency and phase margin from the full transfer function
+with the zero, the zero itself, RZ for a zero at infinity and on p2, the third pole 1/(RZ C1), and the
+input-referred thermal and flicker noise. Node capacitances are summed from the nets in the sizing, so n1 and out
+carry every device capacitance that lands on them.
+
+`make proof` (`linsize proof`) draws sizings with a fixed seed, keeps the first ten with every device in
+saturation at tt, feeds the engine with ngspice's .op, and sets its figures against .ac, .pz and .noise. The report
+is `doc/engine_proof.md`, written by the proof with the command and commit that made it, and every miss becomes a
+row of `signoff/pending` under `engine:proof:`. Misses do not fail the run, but a proof that can't run does.
 
 ## Mux
 
@@ -55,6 +71,8 @@ for every code (12 values), so that a dead or misrouted channel fails a row.
 - pytest: the sizing reader and the netlist writer at and past each kit limit, the layout script against the
   netlist, the benches against stand-ins whose figures follow in closed form, and the extracted netlist's
   operating point against the schematic's at tt (within 2%).
+- `linsize proof`: the equation engine against ngspice on ten drawn sizings at tt, which rewrites the engine
+  block of `signoff/pending` with its misses.
 - `signoff run signoff/ota.toml`: DRC, LVS, extraction with R and C, every binding row at 81 points on the
   extracted netlist, and the check that the committed netlist equals the one just written.
 - `signoff run signoff/mux.toml`: the mux's rows, all open until the mux is built.
