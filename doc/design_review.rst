@@ -38,8 +38,16 @@ First review
    * - R3
      - The lecture's p2 drops C1 CL/CM, and gm1/CM reads 25% above the .ac crossing.
      - high
-     - The first sizing was taken from ngspice sweeps and full-bench runs, not from the lecture's formulas.
-     - The engine and its proof (``engine:*``).
+     - The first sizing was taken from ngspice sweeps and full-bench runs, not from the lecture's formulas. The
+       engine solves the full two-pole denominator and the unity-gain frequency apart from gm1/CM. In the proof
+       (``linsize proof --seed 1``, code at commit bcc7871) gm1/CM read 3.5% to 11.9% above \|A\| f, and the
+       solved crossing fell within 9.8% of the .ac crossing. The lecture's phase margin read 7.5 to 66 deg above
+       .ac at all ten sizings, because its third pole 1/(RZ C1) falls near the crossing. With that pole added,
+       five of ten came within 3 deg and the rest missed by 3.6 to 13.9 deg either way. The mirror's pole is not
+       in the lecture's analysis. ngspice's channel thermal noise for the NMOS pair is 1.2 to 1.4 times 4kT gm
+       against the lecture's 2/3, so the engine's thermal figure read 18% to 26% low.
+     - ``tests/test_engine.py`` (each formula at a hand point), ``doc/engine_proof.md``, and the misses under
+       ``engine:proof:`` in ``signoff/pending``.
    * - R4
      - Halving M8 alone is no gain fault, because I7 is fixed by M7.
      - medium
