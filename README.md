@@ -57,7 +57,7 @@ carry every device capacitance that lands on them.
 saturation at tt, feeds the engine with ngspice's .op, and sets its figures against .ac, .pz and .noise. The report
 is `doc/engine_proof.md`, written by the proof with the command and commit that made it, and every miss becomes a
 row of `signoff/pending` under `engine:proof:`. Misses do not fail the run, but a proof that can't run does.
-The proof drives each device's flicker density from a one-finger .noise at that device's operating point, so the
+The proof takes each device's flicker density from a one-finger .noise at that device's operating point, so the
 engine's flicker figure tests the referral to the input, not the kit's flicker model.
 
 In the committed report (code at commit bcc7871, seed 1) gain, GBW, the unity-gain frequency, the zero and flicker
