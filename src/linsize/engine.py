@@ -1,6 +1,7 @@
 """The lecture's analysis of the two-stage Miller OTA, fed with small-signal parameters."""
 
 import dataclasses
+import functools
 import math
 import numbers
 
@@ -155,7 +156,7 @@ class Ota:
     def p2_lecture(self):
         return self.gm8 / (self.c1 + self.cl) / (2 * math.pi)
 
-    @property
+    @functools.cached_property
     def denominator(self):
         """a1 and a2 of 1 + a1 s + a2 s^2, the two-pole denominator with the C1 CL/CM term."""
         c1, cl, cm, g1, gl = self.c1, self.cl, self.cm, self.g1, self.gl
@@ -163,7 +164,7 @@ class Ota:
         second = (c1 * cl + c1 * cm + cm * cl) / (g1 * gl)
         return first, second
 
-    @property
+    @functools.cached_property
     def poles(self):
         """p1 and p2 in Hz, the roots of the full denominator; None where the two are complex."""
         first, second = self.denominator
@@ -218,7 +219,7 @@ class Ota:
         first, second = self.denominator
         return self.gain * (1 - s * self.zero_time) / (1 + first * s + second * s * s)
 
-    @property
+    @functools.cached_property
     def ugf(self):
         if self.gain <= 1:
             raise EngineError(f"gain {self.gain:.3g} V/V: no unity-gain frequency")
@@ -292,15 +293,6 @@ class Ota:
         thermal = {name: 8 * self._kt() / 3 * device.gm for name, device in self.devices.items()}
         flicker = {name: device.flicker / frequency ** device.flicker_slope for name, device in self.devices.items()}
         return Noise(self._referred(thermal, frequency), self._referred(flicker, frequency))
-
-    def figures(self):
-        return {
-            "gain_db": self.gain_db, "gbw_hz": self.gbw, "ugf_hz": self.ugf, "pm_deg": self.phase_margin,
-            "pm_p3_deg": self.phase_margin_p3, "zero_hz": self.zero, "p1_hz": self.p1, "p2_hz": self.p2,
-            "p1_lecture_hz": self.p1_lecture, "p2_lecture_hz": self.p2_lecture, "p3_hz": self.p3,
-            "rz_infinite_ohm": self.rz_infinite, "rz_on_p2_ohm": self.rz_on_p2,
-            "noise_lecture_v": self.noise_lecture,
-        }
 
 
 def _passive(value, parts, name, unit, allow_zero=False):
