@@ -47,6 +47,7 @@ signoff: ota
 
 test: venv ota
 	@status=0; $(PY) -m pytest -q || status=1; \
+	$(PY) -m linsize.cli check build/ota/ota.gds || status=1; \
 	$(PY) -m linsize.cli proof -j $(JOBS) || status=1; \
 	for configuration in $(CONFIGURATIONS); do signoff run $$configuration -j $(JOBS) || status=1; done; exit $$status
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from linsize import netlist, sizing
+from linsize import arrangement, netlist, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -83,10 +83,28 @@ def test_no_multiplier_on_any_instance():
     assert not re.search(r"(?im)^x.*\b(m|mult)\s*=", text)
 
 
-def test_dummies_sit_on_their_rail():
+def test_dummies_take_the_net_of_the_strip_they_touch():
     design = sizing.load(OTA)
-    found = [line.split() for line in netlist.lines(design) if line.startswith("XD")]
-    assert len(found) == 2 * sum(row.dummies for row in design.rows)
-    for words in found:
-        rail = "vss" if "nfet" in words[5] else "vdd"
-        assert words[1:5] == [rail] * 4
+    for row in design.rows:
+        rail = "vss" if "nfet" in row.kind else "vdd"
+        lines = [line.split() for line in netlist.lines(design) if line.startswith(("XM", f"XD{row.name}_"))]
+        found = [words for words in lines if words[0].startswith(f"XD{row.name}_")]
+        assert len(found) == 2 * row.dummies
+        members = [words for words in lines if words[0][1:].rsplit("_", 1)[0] in row.devices]
+        ends = {net for words in members for net in (words[1], words[3])}
+        for words in found:
+            drain, gate, source, body = words[1:5]
+            assert gate == body == rail
+            assert drain == source and drain in ends | {rail}
+
+
+def test_pair_dummies_share_the_pair_diffusion():
+    design = sizing.load(OTA)
+    pair = design.row("pair")
+    fingers = arrangement.fingers(pair, design)
+    assert [finger.device for finger in fingers[:pair.dummies]] == [None] * pair.dummies
+    assert fingers[pair.dummies].device == "M1" and fingers[-pair.dummies - 1].device == "M1"
+    assert fingers[0].nets["d"] == fingers[pair.dummies].nets["d"] != "vss"
+    assert fingers[0].sa == pytest.approx(0.29)
+    length = design.device("M1").l
+    assert fingers[pair.dummies].sa == pytest.approx(0.29 + pair.dummies * (length + 0.29))

@@ -50,7 +50,9 @@ def test_sink_vdsat_agrees_with_the_ota_at_fs_cold(tmp_path):
     done = subprocess.run(["signoff", "sim", "signoff/ota.toml", "headroom", "--schematic", "--corner", "fs",
                            "--at", "temp=-40", "--at", "vdd=1.08"], cwd=ROOT, capture_output=True, text=True, timeout=300)
     found = dict(re.findall(r"(\w+)=([-\d.e+]+)", next(line for line in done.stdout.splitlines() if line.startswith("headroom"))))
-    assert float(found["margin_m5"]) == pytest.approx(float(found["tail_v"]) - float(found["vdsat_m5"]), abs=1e-4)
+    floor = max(float(found["vdsat_m5"]), float(found["four_vt"]))
+    assert float(found["four_vt"]) == pytest.approx(4 * 1.380649e-23 * 233.15 / 1.602176634e-19, rel=1e-4)
+    assert float(found["headroom_m5"]) == pytest.approx(float(found["tail_v"]) - floor, abs=1e-4)
     assert float(found["vdsat_m5"]) == pytest.approx(rows["sink", "1u"]["vdsat"], rel=0.1)
 
 

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from . import engine, kit, netlist, proof, sizing
+from .checks import layout as layout_checks
 from .layout import ota
 
 
@@ -28,6 +29,17 @@ def run_proof(arguments):
         print(line)
 
 
+def run_checks(arguments):
+    failed = False
+    for name, check in layout_checks.CHECKS.items():
+        problems = check(arguments.gds)
+        print(f"checks:{name} {'fail' if problems else 'pass'}")
+        for problem in problems:
+            print(f"  {problem}")
+        failed = failed or bool(problems)
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="linsize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -46,15 +58,20 @@ def main(argv=None):
     command.add_argument("--folder", default="build/proof")
     command.add_argument("--report", default="doc/engine_proof.md")
     command.add_argument("--pending", default="signoff/pending")
+    command = commands.add_parser("check", help="the own layout checks: closed tap rings and end dummies")
+    command.add_argument("gds")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "models":
             kit.write_section(arguments.process, arguments.output)
         elif arguments.command == "proof":
             run_proof(arguments)
+        elif arguments.command == "check":
+            return run_checks(arguments)
         else:
             WRITERS[arguments.command][0](arguments.sizing, arguments.output)
-    except (sizing.SizingError, kit.KitError, ota.LayoutError, engine.EngineError, proof.ProofError) as error:
+    except (sizing.SizingError, kit.KitError, ota.LayoutError, engine.EngineError, proof.ProofError,
+            layout_checks.CheckError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -19,7 +19,11 @@ MIM_FF_PER_UM2 = 2.0
 MIM_EDGE_GROWTH_UM = 0.15     # sw_cap_mim_dw, added to each side
 HIGH_PO_OHM_PER_SQ = 325.0
 HIGH_PO_HEAD_OHM_SQ = 345.8   # one head, on the r0 side
+HIGH_PO_HEAD_GROWTH_UM = 0.1558
 HIGH_PO_LENGTH_GROWTH_UM = 0.247
+HIGH_PO_WIDTH_LOSS_UM = 0.001
+HIGH_PO_NARROW_UM = 0.69      # below this drawn width the body narrows further
+HIGH_PO_NARROW_SLOPE = 0.0672
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
@@ -47,9 +51,15 @@ def mim_farads(width_um, length_um):
     return MIM_FF_PER_UM2 * 1e-15 * side_w * side_l
 
 
+def high_po_width(drawn_um):
+    """Electrical width of a res_high_po body at nominal poly CD, with the model's narrow-width correction."""
+    return drawn_um - HIGH_PO_WIDTH_LOSS_UM - HIGH_PO_NARROW_SLOPE * max(HIGH_PO_NARROW_UM - drawn_um, 0.0)
+
+
 def high_po_ohms(length_um):
-    width = RESISTOR["res_high_po_0p35"]["width"]
-    head = HIGH_PO_HEAD_OHM_SQ / (width + 0.1558)
+    """Body and head of res_high_po_0p35 at nominal sheet resistance and the model's 30 C."""
+    width = high_po_width(RESISTOR["res_high_po_0p35"]["width"])
+    head = HIGH_PO_HEAD_OHM_SQ / (width + HIGH_PO_HEAD_GROWTH_UM)
     return head + HIGH_PO_OHM_PER_SQ * (length_um + HIGH_PO_LENGTH_GROWTH_UM) / width
 
 

@@ -2,39 +2,30 @@
 
 from pathlib import Path
 
-from . import kit, sizing
+from . import arrangement, kit, sizing
 
 DIFFUSION_UM = 0.29   # source and drain length of an unshared finger
 
 
-def finger_line(instance, nets, kind, wf, length):
+def finger_line(instance, nets, kind, wf, length, sa=0.0, sb=0.0):
+    """One finger. Under the kit's scale option sa and sb are read in um, so they carry no suffix."""
     area = wf * DIFFUSION_UM
     perimeter = 2 * (wf + DIFFUSION_UM)
     terminals = " ".join(nets[terminal] for terminal in sizing.TERMINALS)
     return (f"X{instance} {terminals} {kit.model_name(kind)} w={wf:g} l={length:g} nf=1 "
             f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g} "
-            f"nrd={DIFFUSION_UM / wf:.6g} nrs={DIFFUSION_UM / wf:.6g} sa=0 sb=0 sd=0")
-
-
-def dummy_nets(row, design):
-    rail = "vss" if kit.MOS[row.kind]["polarity"] == "n" else "vdd"
-    return dict.fromkeys(sizing.TERMINALS, rail)
+            f"nrd={DIFFUSION_UM / wf:.6g} nrs={DIFFUSION_UM / wf:.6g} sa={sa:g} sb={sb:g} sd=0")
 
 
 def lines(design, source="the sizing file"):
     out = [f"* {design.block}: written by linsize netlist from {source}; edit the sizing, not this file",
            f".subckt {design.block} {' '.join(design.ports)}"]
 
-    out.append("* TRANSISTORS")
-    for device in design.devices:
-        for finger in range(1, device.fingers + 1):
-            out.append(finger_line(f"{device.name}_{finger}", device.nets, device.kind, device.wf, device.l))
-
-    out.append("* DUMMIES")
     for row in design.rows:
+        out.append(f"* ROW {row.name.upper()}")
         first = design.device(row.devices[0])
-        for index in range(1, 2 * row.dummies + 1):
-            out.append(finger_line(f"D{row.name}_{index}", dummy_nets(row, design), row.kind, first.wf, first.l))
+        for finger in arrangement.fingers(row, design):
+            out.append(finger_line(finger.name, finger.nets, row.kind, first.wf, first.l, finger.sa, finger.sb))
 
     out.append("* PASSIVES")
     for capacitor in design.capacitors:

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import engine, kit, netlist, sizing
+from . import arrangement, engine, kit, netlist, sizing
 
 ROOT = Path(__file__).resolve().parents[2]
 DECKS = ROOT / "designs/ota/proof"
@@ -149,6 +149,7 @@ def open_loop_deck(design, models):
 def device_noise_deck(design, operating, models):
     """One finger of each device at its own operating point, with a noise run at each proof frequency."""
     fingers, runs = [], ["op", 'echo "BEGIN currents"']
+    drawn = {finger.name: finger for row in design.rows for finger in arrangement.fingers(row, design)}
     for device in design.devices:
         first = operating[device.name][0]
         tag = device.name.lower()
@@ -158,7 +159,8 @@ def device_noise_deck(design, operating, models):
                     f"Vd_{tag} d_{tag} 0 dc {sign * first['vds']:.10g}",
                     f"Vb_{tag} b_{tag} 0 dc {sign * first['vbs']:.10g}",
                     f"H_{tag} sense_{tag} 0 Vd_{tag} 1",
-                    netlist.finger_line(f"_{tag}", nets, device.kind, device.wf, device.l)]
+                    netlist.finger_line(f"_{tag}", nets, device.kind, device.wf, device.l,
+                                        drawn[f"{device.name}_1"].sa, drawn[f"{device.name}_1"].sb)]
         runs.append(f"print @m.x_{tag}.m{kit.model_name(device.kind)}[id]")
     runs.append('echo "END currents"')
     for device in design.devices:

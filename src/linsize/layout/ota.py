@@ -1,7 +1,7 @@
 import dataclasses
 from pathlib import Path
 
-from .. import kit, netlist, sizing
+from .. import arrangement, kit, sizing
 
 
 class LayoutError(ValueError):
@@ -11,7 +11,6 @@ class LayoutError(ValueError):
 # GENERATOR GEOMETRY
 # Lengths in nm, as Magic's sky130 generators draw a device with guard 0 and gate contacts at both ends.
 STRIP = 290                           # diffusion between two gates, and at each end of a unit
-STRIP_METAL = 115                     # half width of the metal1 on a strip
 GATE_CONTACT = {"n": 275, "p": 320}   # gate contact centre beyond the diffusion edge
 PAD_HALF = 115                        # half height of the metal1 on a gate contact
 PAD_INSET = 20                        # gate contact metal1 inside the gate edge
@@ -169,8 +168,7 @@ class Row:
         self.length = drawable(first.l, f"row {row.name}: l")
         self.pitch = self.length + STRIP
         self.pad = self.width // 2 + GATE_CONTACT[self.polarity]
-        dummy = netlist.dummy_nets(row, design)
-        self.rail = dummy["b"]
+        self.rail = arrangement.rail(row)
         for name in row.devices:
             device = design.device(name)
             if device.nets["b"] != self.rail:
@@ -178,63 +176,32 @@ class Row:
                                   f"here is the {'substrate' if self.polarity == 'n' else 'n-well'} on {self.rail}")
             if device.nets["g"] == self.rail:
                 raise LayoutError(f"device {name}: a gate on the rail {self.rail} is drawn only for dummies")
-        self.units = self._units(row, design, dummy)
+        self.units = arrangement.units(row, design)
         self.tracks = {}
         self.place(0, 0)
-
-    def _units(self, row, design, dummy):
-        members = [design.device(name) for name in row.devices]
-        if row.pattern:
-            letters = sorted(set(row.pattern))
-            by_letter = dict(zip(letters, sorted(members, key=lambda device: device.name)))
-            order = [by_letter[letter] for letter in row.pattern]
-        else:
-            order = members
-        units = [Unit(f"D{row.name}_1", row.dummies, dummy["g"], dummy["s"], dummy["d"], True)]
-        seen = {}
-        for device in order:
-            seen[device.name] = seen.get(device.name, 0) + 1
-            fingers = device.fingers // order.count(device)
-            units.append(Unit(f"{device.name}_{seen[device.name]}", fingers, device.nets["g"],
-                              device.nets["s"], device.nets["d"], False))
-        units.append(Unit(f"D{row.name}_2", row.dummies, dummy["g"], dummy["s"], dummy["d"], True))
-        return units
-
-    @staticmethod
-    def _orient(unit, last, following):
-        options = [(unit.source, unit.drain), (unit.drain, unit.source)]
-        for option in options:
-            if option[0] == last:
-                return option
-        if following:
-            for option in options:
-                if option[unit.fingers % 2] in (following.source, following.drain):
-                    return option
-        return options[0]
 
     def place(self, left, centre):
         self.left, self.centre = left, centre
         self.strips, self.gates, self.instances = [], [], []
-        edge = last = None
-        for index, unit in enumerate(self.units):
-            following = self.units[index + 1] if index + 1 < len(self.units) else None
-            nets = self._orient(unit, last, following)
-            shared = edge is not None and nets[0] == last
+        edge = None
+        for unit in self.units:
+            shared = edge is not None and unit.shared
             start = left if edge is None else edge - STRIP if shared else edge + BREAK
             for strip in range(1 if shared else 0, unit.fingers + 1):
-                self.strips.append((start + STRIP // 2 + strip * self.pitch, nets[strip % 2]))
+                self.strips.append((start + STRIP // 2 + strip * self.pitch, unit.strips[strip]))
             for finger in range(unit.fingers):
                 self.gates.append((start + STRIP + self.length // 2 + finger * self.pitch, unit.gate, unit.dummy))
             size = unit.fingers * self.pitch + STRIP
             params = {"w": self.width, "l": self.length, "nf": unit.fingers}
             self.instances.append(Instance(unit.name, self.kind, start + size // 2, centre, params))
             edge = start + size
-            last = nets[unit.fingers % 2]
         self.right = edge
 
     @property
     def gate_nets(self):
-        return list(dict.fromkeys(net for _, net, dummy in self.gates if not dummy))
+        """Device gate nets, then the rail that holds the dummies' gates."""
+        nets = list(dict.fromkeys(net for _, net, dummy in self.gates if not dummy))
+        return nets + [self.rail] if any(dummy for _, _, dummy in self.gates) else nets
 
     @property
     def strip_nets(self):
@@ -267,7 +234,7 @@ class Row:
             self.tracks[("strip", net)] = Track(net, y, *reach, min(xs), max(xs))
         for index, net in enumerate(self.gate_nets):
             y = self.centre + self.pad + GATE_TRACK + index * GATE_PITCH
-            xs = [x for x, other, dummy in self.gates if other == net and not dummy]
+            xs = [x for x, other, _ in self.gates if other == net]
             self.tracks[("gate", net)] = Track(net, y, *reach, min(xs), max(xs))
 
     def track(self, net):
@@ -291,18 +258,11 @@ class Row:
         for net, dummy, xs in runs:
             x0, x1 = xs[0] - half, xs[-1] + half
             drawing.rect("m1", x0, bottom - PAD_HALF - PAD_GROWTH, x1, bottom + PAD_HALF)
-            if not dummy:
-                track = self.tracks[("gate", net)]
-                drawing.rect("m1", x0, top - PAD_HALF, x1, track.y + TRACK)
-                for x in xs:
-                    drawing.via1(x, track.y)
-                track.cover(x0, x1)
-                continue
-
-            # dummy gates tied to the outer strip of their unit
-            outer = self.strips[0][0] if xs[0] == self.gates[0][0] else self.strips[-1][0]
-            drawing.rect("m1", min(x0, outer - STRIP_METAL), top - PAD_HALF, max(x1, outer + STRIP_METAL), top + PAD_HALF)
-            drawing.rect("m1", outer - STRIP_METAL, self.centre + self.width // 2 - DRAW_GRID, outer + STRIP_METAL, top)
+            track = self.tracks[("gate", net)]
+            drawing.rect("m1", x0, top - PAD_HALF, x1, track.y + TRACK)
+            for x in xs:
+                drawing.via1(x, track.y)
+            track.cover(x0, x1)
 
         for track in self.tracks.values():
             drawing.rect("m2", track.left, track.y - TRACK, track.right, track.y + TRACK)
@@ -498,10 +458,12 @@ def plan(design):
                  n_ring_right + RING + WELL_MARGIN, n_ring_top + RING + WELL_MARGIN)
     ends = {sink: (ring_left, p_ring_right), pair: (ring_left,), load: (ring_left,), driver: (n_ring_right,)}
     for row, sides in ends.items():
-        track = row.track(row.rail)
-        for x in sides:
-            drawing.via1(x, track.y)
-            track.cover(x - VIA1 - VIA1_END, x + VIA1 + VIA1_END)
+        for track in (row.track(row.rail), row.tracks.get(("gate", row.rail))):
+            if track is None:
+                continue
+            for x in sides:
+                drawing.via1(x, track.y)
+                track.cover(x - VIA1 - VIA1_END, x + VIA1 + VIA1_END)
 
     for row in rows.values():
         row.draw(drawing)
