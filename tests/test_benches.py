@@ -108,6 +108,16 @@ def test_swing_bench_finds_the_band_edges(tmp_path):
     assert values["swing_vpp"] == pytest.approx(soft_clip_swing(), abs=0.005)
 
 
+def test_swing_bench_gives_the_open_loop_gain_at_midscale_and_at_the_edges(tmp_path):
+    # At the edge the stand-in's own gain is A / cosh^2(x), where 1/(1 + 2/A) falls to 95% of midscale.
+    values, errors = run_bench("swing", "ota_soft_clip.spice", tmp_path)
+    assert not errors
+    middle = 1 / (1 + 2 / GAIN)
+    edge = brentq(lambda x: 1 / (1 + 2 / (GAIN / math.cosh(x) ** 2)) - 0.95 * middle, 0, 5)
+    assert values["gain_mid_vv"] == pytest.approx(GAIN, rel=0.02)
+    assert values["gain_edge_vv"] == pytest.approx(GAIN / math.cosh(edge) ** 2, rel=0.02)
+
+
 def test_swing_ramp_ending_inside_the_band_on_one_side_gives_no_figure(tmp_path):
     one_sided = tmp_path / "one_sided.spice"
     text = (CASES / "ota_soft_clip.spice").read_text()

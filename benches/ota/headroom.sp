@@ -44,7 +44,8 @@ let headroom_m8 = vds_m8 - max(vdsat_m8, four_vt)
 let tail_ratio = @m.xdut.xm5_1.msky130_fd_pr__nfet_01v8_lvt[id]/@m.xdut.xm6_1.msky130_fd_pr__nfet_01v8_lvt[id]
 let stage_ratio = @m.xdut.xm7_1.msky130_fd_pr__nfet_01v8_lvt[id]/@m.xdut.xm6_1.msky130_fd_pr__nfet_01v8_lvt[id]
 let tail_v = v(xdut.tail)
-print four_vt tail_v vdsat_m5 tail_ratio stage_ratio
+let n1_v = v(xdut.n1)
+print four_vt tail_v n1_v vdsat_m5 tail_ratio stage_ratio
 print headroom_m1 headroom_m2 headroom_m3 headroom_m4 headroom_m5 headroom_m6 headroom_m7 headroom_m8
 .endc
 .end

@@ -105,12 +105,24 @@ def draw(template, generator):
               for row in ("pair", "load", "sink", "driver")}
     fingers = {"M1": 2 * pair_units, "M2": 2 * pair_units, "M3": load_fingers, "M4": load_fingers,
                "M5": tail, "M6": bias, "M7": stage, "M8": driver}
+    for name, units in pattern_units(template).items():
+        fingers[name] = units * math.ceil(fingers[name] / units)
     devices = tuple(dataclasses.replace(device, fingers=fingers[device.name], wf=shapes[device.row][0],
                                         l=shapes[device.row][1]) for device in template.devices)
     side = _step(generator, *SPACE["CM"], step=0.5)
     capacitors = tuple(dataclasses.replace(part, w=side, l=side) for part in template.capacitors)
     resistors = tuple(dataclasses.replace(part, l=_step(generator, *SPACE["RZ"], step=0.5)) for part in template.resistors)
     return dataclasses.replace(template, devices=devices, capacitors=capacitors, resistors=resistors, path=None)
+
+
+def pattern_units(design):
+    """How many units each device of a patterned row is split into."""
+    units = {}
+    for row in design.rows:
+        if row.pattern:
+            for letter, name in zip(sorted(set(row.pattern)), sorted(row.devices)):
+                units[name] = row.pattern.count(letter)
+    return units
 
 
 def describe(design):
