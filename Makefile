@@ -8,7 +8,7 @@ JOBS ?= 2
 
 OTA_SIZING := designs/ota/sizing.toml
 
-.PHONY: all venv ota views signoff test clean sweeps proof
+.PHONY: all venv ota views signoff test clean sweeps proof mirror
 
 all: venv ota signoff
 
@@ -75,3 +75,15 @@ sweeps: | venv
 	  grep '^ROW' $$folder/fingers.log | sed "s/^ROW/$$process $$temperature/"; \
 	done; done > build/sweeps/fingers.txt
 	@cat build/sweeps/fingers.txt
+
+# TAIL MIRROR
+# I5/I6 of one finger pair against M5's VDS at fs and -40 C, where the tail has the least headroom.
+mirror: | venv
+	@folder=build/sweeps/mirror; mkdir -p $$folder; \
+	$(PY) -m linsize.cli models fs $$folder/models.spice || exit 1; \
+	echo ".temp -40" > $$folder/temperature.spice; \
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $$folder/.spiceinit; \
+	cp designs/ota/sweeps/mirror.sp $$folder/; \
+	(cd $$folder && SPICE_USERINIT_DIR=$$PWD ngspice -b mirror.sp > mirror.log 2>&1) || { tail $$folder/mirror.log; exit 1; }; \
+	if grep -qiE '^(error|fatal)|failed' $$folder/mirror.log; then grep -iE '^(error|fatal)|failed' $$folder/mirror.log | head; exit 1; fi; \
+	echo "VDS (V), I5/I6 at L = 2 um, I5/I6 at L = 4 um"; grep '^ROW' $$folder/mirror.log | sed 's/^ROW //'

@@ -125,3 +125,54 @@ Second review
      - The mux is not built yet. Its ``ron`` bench must step all four select codes (36 values) and ``isolation``
        must drive each unselected input for every code (12 values).
      - The mux (``mux:design``).
+
+Review of the first cut
+-----------------------
+
+A review of the signed-off first cut (layout, benches and report, with runs on copies of the netlist at commit
+a633b10) found four faults that the sign-off cannot see. The figures after each repair are in the section Repairs
+of ``doc/ota_first_sizing.md``, each with its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The pair's dummies sat on islands of their own with source and drain on vss, so M1's end fingers saw
+       0.29 um of diffusion on one side. With the drawn sa and sb the follower's offset moved by 3.4 mV.
+     - high
+     - Dummies take the net of the strip they touch, with the gate on the rail, and the pair has two a side. One
+       module orders the rows for the netlist and the layout, and the netlist carries the drawn sa and sb. The
+       offset at tt is -0.36 mV with them and -0.98 mV without.
+     - ``tests/test_checks.py`` (sa and sb against the GDS, and ``checks:rings`` and ``checks:dummies`` on the
+       built layout and on copies with one ring gap, missing dummies and a floating dummy gate);
+       ``linsize check`` in ``make test``.
+   * - D2
+     - The nulling zero fell to 8.3 MHz at ff_rc_high, -40 C, 1.32 V, below a loop crossing of 15.9 MHz, and
+       ``kit.high_po_ohms`` read 6.7% low.
+     - medium
+     - The resistor sum takes the model's narrow-width correction. RZ is 11 um and CM 24 um, chosen by fz over the
+       crossing at all 81 points. After extraction fz is at least 1.34 times the crossing and the worst phase
+       margin is 66.4 deg.
+     - ``tests/test_kit.py``; ``benches/ota/zero.sp`` with ``zero.py`` and ``tests/test_zero.py``;
+       ``doc/ota_headroom.md``.
+   * - D3
+     - The tail sink ran at 72 mV of VDS at fs, -40 C, 1.08 V, with I5/I6 = 0.839. VDS - VDSAT > 0 is no criterion
+       in weak inversion.
+     - medium
+     - Headroom is VDS - max(VDSAT, 4 kT/q) with 20 mV of margin. The sink row is M7 M5 M6 M7. No sizing holds the
+       tail within 5%: the best reached is 0.843 at that point, and the reason and the attempts are in the report.
+     - ``tests/test_headroom.py``, whose tail and M5 cases fail and stand as ``tests:tail_mirror`` and
+       ``tests:headroom_m5`` in ``signoff/pending``.
+   * - D4
+     - The swing bench's 100 us ramp read up to 52.6 mV high.
+     - medium
+     - The ramp takes 1 ms; halving its rate moved no point by more than 1.0 mV. The bench prints the open-loop gain
+       at midscale and at the band edges.
+     - ``tests/test_benches.py`` (the soft-clip stand-in's gain at its edges); the sign-off's output_swing row.
+

@@ -11,7 +11,8 @@ Cload out 0 {cload}
 .control
 op
 let idd_ua = -i(vdd)*1e6
-print idd_ua
+let offset_mv = 1000*(v(out) - v(inp))
+print idd_ua offset_mv
 print v(out) v(xdut.n1) v(xdut.tail)
 .endc
 .end

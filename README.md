@@ -24,18 +24,19 @@ that failed stands in `signoff/pending`, which CI prints at the end of every run
 
 Other targets: `make ota` (netlist and GDS under `build/ota`), `make views` (copies the written netlist over the
 committed `designs/ota/ota.spice`), `make sweeps` (the LVT finger sweeps behind the first sizing), `make proof`
-(the equation engine against ngspice, below).
+(the equation engine against ngspice, below), `make mirror` (the tail mirror's current against its VDS at fs and
+-40 C).
 
 ## Repository
 
 | path | holds |
 |---|---|
-| `src/linsize/` | the sizing tool: kit facts, sizing reader and writer, netlist writer, layout writer, equation engine and its proof |
+| `src/linsize/` | the sizing tool: kit facts, sizing reader and writer, row arrangement, netlist writer, layout writer, own layout checks, equation engine and its proof |
 | `designs/ota/` | `sizing.toml`, the written `ota.spice`, the finger sweep deck, and the proof's open-loop and device-noise decks |
-| `benches/ota/` | ngspice decks for the sign-off (op, ac, loop, swing) and the headroom deck |
+| `benches/ota/` | ngspice decks for the sign-off (op, ac, loop, swing), and the headroom and zero decks for `signoff sim --schematic` |
 | `signoff/` | `ota.toml` and `mux.toml`, the locked specification tables, `pending` |
 | `tests/` | pytest; `cases/` holds the tests' own inputs |
-| `doc/` | the first sizing report, the engine proof report, and the project's table of design-review findings |
+| `doc/` | the sizing report with its repairs, the headroom table and its generator, the engine proof report, and the project's table of design-review findings |
 
 ## Specification
 
@@ -76,8 +77,12 @@ for every code (12 values), so that a dead or misrouted channel fails a row.
 `make test` runs, in this order:
 
 - pytest: the sizing reader and the netlist writer at and past each kit limit, the layout script against the
-  netlist, the benches against stand-ins whose figures follow in closed form, and the extracted netlist's
-  operating point against the schematic's at tt (within 2%).
+  netlist, the benches against stand-ins whose figures follow in closed form, the extracted netlist's
+  operating point against the schematic's at tt (within 2%), the own layout checks on the built GDS and on
+  copies with one fault each, and the headroom of every device at all 81 points on the schematic. Two headroom
+  cases fail and are marked xfail with strict=True; they stand in `signoff/pending` under `tests:`.
+- `linsize check build/ota/ota.gds`: `checks:rings` (every island with gates lies in a closed tap ring of its own
+  kind) and `checks:dummies` (both end gates of every island are on its rail), in KLayout's Python.
 - `linsize proof`: the equation engine against ngspice on ten drawn sizings at tt, which rewrites the engine
   block of `signoff/pending` with its misses.
 - `signoff run signoff/ota.toml`: DRC, LVS, extraction with R and C, every binding row at 81 points on the
