@@ -40,10 +40,10 @@ First review
      - high
      - The first sizing was taken from ngspice sweeps and full-bench runs, not from the lecture's formulas. The
        engine solves the full two-pole denominator and the unity-gain frequency apart from gm1/CM. In the proof
-       (``linsize proof --seed 1``, code at commit bcc7871) gm1/CM read 3.5% to 11.9% above \|A\| f, and the
-       solved crossing fell within 9.8% of the .ac crossing. The lecture's phase margin read 7.5 to 66 deg above
+       (``linsize proof --seed 1``, code at commit 8a72633) gm1/CM read 3.0% to 11.8% above \|A\| f, and the
+       solved crossing fell within 10.7% of the .ac crossing. The lecture's phase margin read 8.8 to 65.3 deg above
        .ac at all ten sizings, because its third pole 1/(RZ C1) falls near the crossing. With that pole added,
-       five of ten came within 3 deg and the rest missed by 3.6 to 13.9 deg either way. The mirror's pole is not
+       six of ten came within 3 deg and the rest missed by 4.7 to 13.4 deg either way. The mirror's pole is not
        in the lecture's analysis. ngspice's channel thermal noise for the NMOS pair is 1.2 to 1.4 times 4kT gm
        against the lecture's 2/3, so the engine's thermal figure read 18% to 26% low.
      - ``tests/test_engine.py`` (each formula at a hand point), ``doc/engine_proof.md``, and the misses under

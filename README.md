@@ -61,10 +61,10 @@ row of `signoff/pending` under `engine:proof:`. Misses do not fail the run, but 
 The proof takes each device's flicker density from a one-finger .noise at that device's operating point, so the
 engine's flicker figure tests the referral to the input, not the kit's flicker model.
 
-In the committed report (code at commit bcc7871, seed 1) gain, GBW, the unity-gain frequency, the zero and flicker
-noise met their tolerances at all ten sizings. The lecture's phase margin missed at all ten, and missed at five
+In the committed report (code at commit 8a72633, seed 1) gain, GBW, the unity-gain frequency, the zero and flicker
+noise met their tolerances at all ten sizings. The lecture's phase margin missed at all ten, and missed at four
 with the third pole 1/(RZ C1) added. Thermal noise missed at one sizing by 26%, because the kit's channel noise
-is above the lecture's 8kT/3 gm. The proof took 12 s with `-j 8` on this machine.
+is above the lecture's 8kT/3 gm. The proof took 6 s with `-j 8` on this machine, and gave the same report again.
 
 ## Mux
 
