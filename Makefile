@@ -4,11 +4,11 @@ PY := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-JOBS ?= 2
+JOBS ?= $(shell nproc)
 
 OTA_SIZING := designs/ota/sizing.toml
 
-.PHONY: all venv ota views signoff test clean sweeps proof mirror
+.PHONY: all venv ota views signoff test clean sweeps proof mirror mc
 
 all: venv ota signoff
 
@@ -49,7 +49,8 @@ test: venv ota
 	@status=0; $(PY) -m pytest -q || status=1; \
 	$(PY) -m linsize.cli check build/ota/ota.gds || status=1; \
 	$(PY) -m linsize.cli proof -j $(JOBS) || status=1; \
-	for configuration in $(CONFIGURATIONS); do signoff run $$configuration -j $(JOBS) || status=1; done; exit $$status
+	for configuration in $(CONFIGURATIONS); do signoff run $$configuration -j $(JOBS) || status=1; done; \
+	$(PY) -m linsize.cli step-gbw build/signoff/ota/spec/values.csv || status=1; exit $$status
 
 clean:
 	rm -rf build
@@ -87,3 +88,9 @@ mirror: | venv
 	(cd $$folder && SPICE_USERINIT_DIR=$$PWD ngspice -b mirror.sp > mirror.log 2>&1) || { tail $$folder/mirror.log; exit 1; }; \
 	if grep -qiE '^(error|fatal)|failed' $$folder/mirror.log; then grep -iE '^(error|fatal)|failed' $$folder/mirror.log | head; exit 1; fi; \
 	echo "VDS (V), I5/I6 at L = 2 um, I5/I6 at L = 4 um"; grep '^ROW' $$folder/mirror.log | sed 's/^ROW //'
+
+# MISMATCH
+# 500 fixed-seed samples of the follower's offset on the extracted netlist; the report goes to doc/ota_mismatch.md.
+mc: ota
+	signoff sim signoff/ota.toml offset --samples 500 -j $(JOBS) --out build/mc > build/mc.log 2>&1 || { tail build/mc.log; exit 1; }
+	$(PY) doc/mismatch_report.py build/mc $$(git rev-parse --short HEAD)

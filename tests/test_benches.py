@@ -132,3 +132,102 @@ def test_swing_ramp_ending_inside_the_band_gives_no_figure(tmp_path):
     values, errors = run_bench("swing", "ota_linear.spice", tmp_path)
     assert any("ramp ends inside the 5% slope band" in error for error in errors)
     assert not math.isfinite(values.get("swing_vpp", math.nan))
+
+
+# STRETCH AND MEASURED ROWS
+def variant(tmp_path, case, old, new):
+    path = tmp_path / f"variant_{case}"
+    text = (CASES / case).read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def no_figure(values, errors, name):
+    return bool(errors) or not math.isfinite(values.get(name, math.nan))
+
+
+def test_slew_bench_reads_both_edges_and_keeps_the_lesser(tmp_path):
+    values, errors = run_bench("slew", "ota_slew.spice", tmp_path)
+    assert not errors
+    assert values["rising_vus"] == pytest.approx(4.0, rel=0.01)
+    assert values["falling_vus"] == pytest.approx(3.0, rel=0.01)
+    assert values["slew_vus"] == pytest.approx(3.0, rel=0.01)
+
+
+def test_slew_bench_keeps_the_lesser_with_the_edges_swapped(tmp_path):
+    swapped = variant(tmp_path, "ota_slew.spice", "8u), -6u)", "6u), -8u)")
+    values, errors = run_bench("slew", swapped, tmp_path / "run")
+    assert not errors
+    assert values["rising_vus"] == pytest.approx(3.0, rel=0.01)
+    assert values["slew_vus"] == pytest.approx(3.0, rel=0.01)
+
+
+def test_slew_just_under_its_limit_reads_under_it(tmp_path):
+    slow = variant(tmp_path, "ota_slew.spice", "8u), -6u)", "5.98u), -5.98u)")
+    values, errors = run_bench("slew", slow, tmp_path / "run")
+    assert not errors
+    assert values["slew_vus"] == pytest.approx(2.99, rel=0.002) and values["slew_vus"] < 3
+
+
+def test_offset_bench_reads_the_offset_in_the_follower(tmp_path):
+    values, errors = run_bench("offset", "ota_offset.spice", tmp_path)
+    assert not errors
+    assert values["offset_mv"] == pytest.approx(2 * 1000 / 1001, rel=1e-4)
+    negative = variant(tmp_path, "ota_offset.spice", "+ 2m)", "- 3.01m)")
+    values, errors = run_bench("offset", negative, tmp_path / "run")
+    assert values["offset_mv"] == pytest.approx(-3.01 * 1000 / 1001, rel=1e-4)
+
+
+def test_cmrr_bench_is_the_ratio_of_differential_to_common_mode_gain(tmp_path):
+    values, errors = run_bench("cmrr", "ota_rejection.spice", tmp_path)
+    assert not errors
+    # Differential drive on inp alone also carries half a volt of common mode: 1000 + 0.05 against 0.1.
+    assert values["cmrr_db"] == pytest.approx(20 * math.log10(1000.05 / 0.1), abs=0.01)
+
+
+def test_psrr_bench_is_the_ratio_of_differential_to_supply_gain(tmp_path):
+    values, errors = run_bench("psrr", "ota_rejection.spice", tmp_path)
+    assert not errors
+    assert values["psrr_db"] == pytest.approx(20 * math.log10(1000.05 / 0.05), abs=0.01)
+
+
+def test_psrr_just_under_its_limit_reads_under_it(tmp_path):
+    leaky = variant(tmp_path, "ota_rejection.spice", "0.05*(v(vdd) - 1.2)", "3.17*(v(vdd) - 1.2)")
+    values, errors = run_bench("psrr", leaky, tmp_path / "run")
+    assert not errors
+    assert values["psrr_db"] == pytest.approx(20 * math.log10(1000.05 / 3.17), abs=0.01) and values["psrr_db"] < 50
+
+
+def test_zout_bench_reads_the_output_resistance(tmp_path):
+    values, errors = run_bench("zout", "ota_output_resistance.spice", tmp_path)
+    assert not errors
+    assert values["zout_kohm"] == pytest.approx(47.0, rel=1e-3)
+
+
+def test_noise_bench_reads_a_resistor_as_four_kt_r(tmp_path):
+    values, errors = run_bench("noise", "ota_resistor_noise.spice", tmp_path)
+    assert not errors
+    kt = 1.380649e-23 * 300.15
+    assert values["noise_nv"] == pytest.approx(math.sqrt(4 * kt * 10e3) * 1e9, rel=0.005)
+
+
+def test_noise_just_over_its_limit_reads_over_it(tmp_path):
+    noisy = variant(tmp_path, "ota_resistor_noise.spice", "Rn inp inside 10k", "Rn inp inside 152k")
+    values, errors = run_bench("noise", noisy, tmp_path / "run")
+    kt = 1.380649e-23 * 300.15
+    assert not errors
+    assert values["noise_nv"] == pytest.approx(math.sqrt(4 * kt * 152e3) * 1e9, rel=0.005) and values["noise_nv"] > 50
+
+
+def test_step_bench_reads_the_crossing_of_a_one_pole_loop(tmp_path):
+    values, errors = run_bench("step", "ota_one_pole.spice", tmp_path)
+    assert not errors
+    assert values["gbw_mhz"] == pytest.approx(10.0, rel=0.01)
+
+
+@pytest.mark.parametrize("bench, name", [("slew", "slew_vus"), ("step", "gbw_mhz"), ("cmrr", "cmrr_db"),
+                                         ("psrr", "psrr_db"), ("noise", "noise_nv")])
+def test_dead_stand_in_gives_no_figure(tmp_path, bench, name):
+    values, errors = run_bench(bench, "ota_dead.spice", tmp_path)
+    assert no_figure(values, errors, name), values

@@ -259,3 +259,13 @@ def test_committed_report_and_pending_list_agree():
     expected = {f"engine:proof:{sizing_name}:{names[figure]}" for sizing_name, figure in missed}
     listed = set(re.findall(r"(?m)^(engine:proof:\S+)", (ROOT / "signoff/pending").read_text()))
     assert listed == expected
+
+
+# HAND FIGURES
+def test_hand_figures_of_the_committed_sizing(tmp_path):
+    found = proof.hand(ROOT / "designs/ota/sizing.toml", tmp_path)
+    assert found["slew_vus"] == pytest.approx(found["tail_ua"] / found["cm_pf"], rel=1e-9)
+    assert 4.0 < found["tail_ua"] < 5.5 and 1.1 < found["cm_pf"] < 1.25
+    # The lecture's white floor and ngspice's thermal part at 100 kHz stay within a factor of two.
+    assert 0.5 < found["noise_lecture_nv"] / found["thermal_100k_nv"] < 2
+    assert found["noise_100k_nv"] == pytest.approx(math.hypot(found["thermal_100k_nv"], found["flicker_100k_nv"]), rel=0.05)

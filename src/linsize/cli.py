@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import engine, kit, netlist, proof, sizing
 from .checks import layout as layout_checks
+from .checks import step as step_check
 from .layout import ota
 
 
@@ -40,6 +41,15 @@ def run_checks(arguments):
     return 1 if failed else 0
 
 
+def run_step_check(arguments):
+    figures = step_check.read(arguments.values)
+    verdict = step_check.judge(figures["step"], figures["ac"], figures["margin"])
+    print(f"checks:step_gbw {'pass' if verdict['pass'] else 'fail'}: step {figures['step']:.4g} MHz over ac "
+          f"{figures['ac']:.4g} MHz is {verdict['ratio']:.3f}, against {verdict['expected']:.3f} for a two-pole loop "
+          f"at {figures['margin']:.1f} deg ({100 * verdict['error']:+.1f}%, tolerance {100 * step_check.TOLERANCE:g}%)")
+    return 0 if verdict["pass"] else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="linsize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -60,6 +70,11 @@ def main(argv=None):
     command.add_argument("--pending", default="signoff/pending")
     command = commands.add_parser("check", help="the own layout checks: closed tap rings and end dummies")
     command.add_argument("gds")
+    command = commands.add_parser("hand", help="slew as I5/CM and the lecture's white noise from a sizing's .op at tt")
+    command.add_argument("sizing")
+    command.add_argument("--folder", default="build/hand")
+    command = commands.add_parser("step-gbw", help="hold step.gbw_mhz against ac.gbw_mhz at tt from a sign-off run")
+    command.add_argument("values", help="values.csv of a signoff run")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "models":
@@ -68,10 +83,15 @@ def main(argv=None):
             run_proof(arguments)
         elif arguments.command == "check":
             return run_checks(arguments)
+        elif arguments.command == "hand":
+            for name, value in proof.hand(arguments.sizing, arguments.folder).items():
+                print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+        elif arguments.command == "step-gbw":
+            return run_step_check(arguments)
         else:
             WRITERS[arguments.command][0](arguments.sizing, arguments.output)
     except (sizing.SizingError, kit.KitError, ota.LayoutError, engine.EngineError, proof.ProofError,
-            layout_checks.CheckError) as error:
+            layout_checks.CheckError, step_check.StepError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

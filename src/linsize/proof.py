@@ -647,3 +647,29 @@ def revision():
         return "outside a git checkout"
     state = "with uncommitted changes" if dirty.stdout.strip() else "clean tree"
     return f"commit {head.stdout.strip()}, {state}, {datetime.date.today().isoformat()}"
+
+
+# HAND FIGURES
+def hand(sizing_path, folder="build/hand"):
+    """Slew and white noise of one sizing at tt from its own .op: I5/CM and the lecture's 8kT/3 formula.
+
+    ngspice's input-referred thermal part and total at 100 kHz come from the same deck, for the report.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    models = folder / "models.spice"
+    kit.write_section(PROCESS, models)
+    design = sizing.load(sizing_path)
+    result, fingers, found, _ = simulate(0, design, folder, models.resolve())
+    where = str(folder / "open_loop.sp")
+    op = values(found["op"], where)
+    cm = op["@c.xdut.xcm.c1[capacitance]"]
+    rz = op["@r.xdut.xrz.x0.rbody[resistance]"] + op["@r.xdut.xrz.x0.rhead[resistance]"]
+    tail = sum(entry["id"] for entry in fingers["M5"])
+    ota = engine.Ota(design, small_signal(fingers), cm=cm, rz=rz, temperature=TEMPERATURE)
+    spectrum = values(found[f"noise {NOISE_FREQUENCIES[1]:g}"], where)
+    parts = noise_parts(spectrum, where)
+    return {"tail_ua": tail * 1e6, "cm_pf": cm * 1e12, "slew_vus": tail / cm / 1e6,
+            "noise_lecture_nv": ota.noise_lecture * 1e9, "thermal_100k_nv": parts["thermal"] * 1e9,
+            "flicker_100k_nv": parts["flicker"] * 1e9, "noise_100k_nv": spectrum["inoise_spectrum"] * 1e9,
+            "headroom_mv": result.headroom * 1e3, "tightest": result.tightest}
