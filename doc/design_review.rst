@@ -26,8 +26,9 @@ First review
        of 16.5 um (about 16.2 kOhm), chosen from a scan of 14 to 18 um by the worst loop phase margin over 81
        points. With RZ replaced by a wire in the schematic netlist, loop phase margin fell below 55 deg at all
        81 points (41.7 to 54.6 deg), so the fault is within reach of spec:phase_margin.
-     - That run was a one-off on the schematic. The fault entry comes with the planted faults
-       (``planted:rz_shorted``).
+     - The ``rz_shorted`` fault in ``signoff/ota.toml``: on the repaired sizing, RZ as a wire took the worst phase
+       margin from 66.4 to 45.7 deg on the schematic, and the sign-off's faults check catches it on
+       spec:phase_margin.
    * - R2
      - No common-mode window at -40 C and 1.08 V: n1 falls with VSG8 at sf and the tail starves at fs.
      - high
@@ -52,12 +53,14 @@ First review
      - Halving M8 alone is no gain fault, because I7 is fixed by M7.
      - medium
      - The fault halves M7 and M8 together and names phase margin. Gain cannot move much with a fixed stage current.
-     - The fault entry (``planted:stage2_half``).
+     - The ``stage2_half`` fault: on the repaired sizing the worst phase margin fell from 66.4 to 51.4 deg and
+       the worst gain moved by +0.08 dB on the schematic, and the faults check catches it on spec:phase_margin.
    * - R5
      - A psrr bench with AC on vdd alone reads about 0 dB.
      - medium
      - psrr and cmrr print the ratio to the differential gain.
-     - The stretch benches (``ota:spec:psrr``, ``ota:spec:cmrr``).
+     - ``benches/ota/psrr.sp`` and ``cmrr.sp``, each tested on a stand-in with set gains in
+       ``tests/test_benches.py``.
    * - R6
      - A failed point passes for a figure in a reset loop, and meas on an empty plot prints 0.
      - high
@@ -90,8 +93,10 @@ First review
    * - R11
      - The least-area design gives up the stretch rows.
      - medium
-     - Not yet addressed: the stretch benches and the optimiser's second objective are later work.
-     - ``ota:spec:*`` stretch rows and ``sizer:optimiser``.
+     - The first sizing meets every stretch row at the nine corners after extraction: offset sigma 2.02 mV over
+       30 samples and 2.22 mV over 500, noise 33.2 nV/rtHz, psrr 55.3 dB and slew 3.14 V/us at their worst. The
+       optimiser's second objective is later work.
+     - ``doc/ota_characterisation.md``, ``doc/ota_mismatch.md``; ``sizer:optimiser``.
    * - R12
      - The time budgets did not add up.
      - medium

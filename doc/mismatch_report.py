@@ -27,9 +27,10 @@ def main():
     figures = {}
     with (folder / "spec/values.csv").open(newline="") as handle:
         for entry in csv.DictReader(handle):
-            figures[entry["row"]] = (float(entry["value"]), entry["where"], entry["netlist"])
-    if "offset_sigma" not in figures or not samples:
-        sys.exit(f"{folder}: no offset_sigma row or no samples")
+            if entry["where"].split(",")[0] == "tt":
+                figures[entry["row"]] = (float(entry["value"]), entry["where"], entry["netlist"])
+    if "offset_sigma" not in figures or "offset_systematic" not in figures or not samples:
+        sys.exit(f"{folder}: no offset rows at tt or no samples")
     sigma, where, netlist = figures["offset_sigma"]
     count = int(re.search(r"sigma of (\d+) samples", where)[1])
     if count != len(samples) or not math.isclose(statistics.stdev(samples), sigma, rel_tol=1e-6):
@@ -40,7 +41,7 @@ def main():
 
 Written by `python3 doc/mismatch_report.py` after `make mc`, which ran `signoff sim signoff/ota.toml offset
 --samples 500 --out build/mc` on commit {commit}. The bench is the unity-gain follower at rest at tt, 27 C and
-1.2 V, on the {netlist} netlist, with the kit's mismatch and fixed seeds.
+1.2 V, on the {'extracted' if netlist == 'layout' else netlist} netlist, with the kit's mismatch and fixed seeds.
 
 | figure | value |
 |---|---|

@@ -18,14 +18,15 @@ On a fresh machine, from the repository's root:
 | `make test` | runs the pytest suite, then `signoff run` on every configuration, and fails when either fails |
 
 Both need `PDK_ROOT` with `sky130A` in it (default `/opt/pdk`), and ngspice 45, Magic, Netgen and KLayout on the
-path. They also need the machine's sign-off command, `signoff`, which is the project's sign-off. Its last line
+path. Both use as many jobs as `nproc` gives (`make JOBS=N` sets another count); on an 8-core machine `make` then
+signs the OTA off in about 5 minutes. They also need the machine's sign-off command, `signoff`, which is the project's sign-off. Its last line
 gives the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed stands in `signoff/pending`, which CI prints at the end of every run.
 
 Other targets: `make ota` (netlist and GDS under `build/ota`), `make views` (copies the written netlist over the
 committed `designs/ota/ota.spice`), `make sweeps` (the LVT finger sweeps behind the first sizing), `make proof`
 (the equation engine against ngspice, below), `make mirror` (the tail mirror's current against its VDS at fs and
--40 C).
+-40 C), `make mc` (500 mismatch samples of the offset, report in `doc/ota_mismatch.md`).
 
 ## Repository
 
@@ -33,10 +34,10 @@ committed `designs/ota/ota.spice`), `make sweeps` (the LVT finger sweeps behind 
 |---|---|
 | `src/linsize/` | the sizing tool: kit facts, sizing reader and writer, row arrangement, netlist writer, layout writer, own layout checks, equation engine and its proof |
 | `designs/ota/` | `sizing.toml`, the written `ota.spice`, the finger sweep deck, and the proof's open-loop and device-noise decks |
-| `benches/ota/` | ngspice decks for the sign-off (op, ac, loop, swing), and the headroom and zero decks for `signoff sim --schematic` |
+| `benches/ota/` | ngspice decks for the sign-off (op, ac, loop, swing, slew, offset, cmrr, psrr, zout, noise, step), and the headroom, zero and input-range decks for `signoff sim --schematic` |
 | `signoff/` | `ota.toml` and `mux.toml`, the locked specification tables, `pending` |
-| `tests/` | pytest; `cases/` holds the tests' own inputs |
-| `doc/` | the sizing report with its repairs, the headroom table and its generator, the engine proof report, and the project's table of design-review findings |
+| `tests/` | pytest; `cases/` holds the tests' own inputs, `faults/` the patches that plant the faults |
+| `doc/` | the sizing report with its repairs, the characterisation, mismatch and headroom reports with their generators, the engine proof report, and the project's table of design-review findings |
 
 ## Specification
 
@@ -86,8 +87,12 @@ for every code (12 values), so that a dead or misrouted channel fails a row.
 - `linsize proof`: the equation engine against ngspice on ten drawn sizings at tt, which rewrites the engine
   block of `signoff/pending` with its misses.
 - `signoff run signoff/ota.toml`: DRC, LVS, extraction with R and C, every binding row at 81 points on the
-  extracted netlist, and the check that the committed netlist equals the one just written.
+  extracted netlist, the stretch and measured rows at the nine corners with offset sigma over 30 mismatch
+  samples, the four planted faults (cm_third, rz_shorted and stage2_half on phase margin, tail_open on lvs), and
+  the check that the committed netlist and LEF equal the ones just written.
 - `signoff run signoff/mux.toml`: the mux's rows, all open until the mux is built.
+- `linsize step-gbw build/signoff/ota/spec/values.csv`: `checks:step_gbw`, the step bench's unity-gain frequency
+  against the open-loop crossing at tt, within 10% of the ratio a two-pole loop gives at the measured phase margin.
 
 One whole CI run was timed on a clean clone of commit 8882f22 with an empty HOME, held to two cores by taskset,
 so that `nproc` gave 2 and `signoff run` ran with `-j 2`. It took 10.0 min (597 s) in all. The OTA's sign-off

@@ -128,8 +128,8 @@ The unity-gain frequency fell because the zero no longer lifts the crossing: wit
 everywhere, the crossing sits near gm1/CM. The area grew by the pair's second dummies, the metal2 track that ties
 each row's dummy gates to its rail, and the larger MiM.
 
-The stretch rows (offset sigma, noise, psrr, slew) and the measured rows have no benches yet and stand in
-`signoff/pending`.
+The stretch rows (offset sigma, noise, psrr, slew) and the measured rows are in `doc/ota_characterisation.md`,
+and the 500-sample offset run in `doc/ota_mismatch.md`.
 
 ## Repairs
 
