@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 
 OTA_SIZING := designs/ota/sizing.toml
 
-.PHONY: all venv ota views signoff test clean sweeps proof mirror mc
+.PHONY: all venv ota views signoff test clean sweeps proof mirror mc tables area
 
 all: venv ota signoff
 
@@ -48,6 +48,7 @@ signoff: ota
 test: venv ota
 	@status=0; $(PY) -m pytest -q || status=1; \
 	$(PY) -m linsize.cli check build/ota/ota.gds || status=1; \
+	$(PY) -m linsize.cli area-check $(OTA_SIZING) build/ota/ota.gds || status=1; \
 	$(PY) -m linsize.cli proof -j $(JOBS) || status=1; \
 	for configuration in $(CONFIGURATIONS); do signoff run $$configuration -j $(JOBS) || status=1; done; \
 	$(PY) -m linsize.cli step-gbw build/signoff/ota/spec/values.csv || status=1; exit $$status
@@ -94,3 +95,12 @@ mirror: | venv
 mc: ota
 	signoff sim signoff/ota.toml offset --samples 500 -j $(JOBS) --out build/mc > build/mc.log 2>&1 || { tail build/mc.log; exit 1; }
 	$(PY) doc/mismatch_report.py build/mc $$(git rev-parse --short HEAD)
+
+# DEVICE TABLES
+tables: | venv
+	$(PY) -m linsize.cli tables -j $(JOBS)
+
+# AREA MODEL
+# Magic builds layouts of drawn sizings under build/area; the fit goes to designs/ota/area_model.json.
+area: ota
+	$(PY) -m linsize.cli area-fit -j $(JOBS)

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import engine, kit, netlist, proof, sizing
+from . import area, engine, kit, netlist, proof, sizing, tables
 from .checks import layout as layout_checks
 from .checks import step as step_check
 from .layout import ota
@@ -50,6 +50,27 @@ def run_step_check(arguments):
     return 0 if verdict["pass"] else 1
 
 
+def run_area_fit(arguments):
+    command = f"linsize area-fit --count {arguments.count} --seed {arguments.seed}"
+    designs, boxes, model, refused = area.run(arguments.count, arguments.seed, arguments.folder, arguments.jobs)
+    target = ("the committed OTA (build/ota/ota.gds)", sizing.load(arguments.sizing), area.bounding_box(arguments.gds)) \
+        if Path(arguments.gds).is_file() else None
+    text, largest = area.report(designs, boxes, model, command, proof.revision(), target)
+    model.save(arguments.model, f"{command}; report doc/area_model.md")
+    Path(arguments.report).write_text(text)
+    print(f"area model: {len(designs)} layouts ({len(refused)} draws the writer refused), largest error "
+          f"{100 * largest:+.2f}%; {arguments.model}, {arguments.report}")
+
+
+def run_area_check(arguments):
+    model = area.Model.load(arguments.model)
+    verdict = area.check(model, sizing.load(arguments.sizing), area.bounding_box(arguments.gds))
+    print(f"checks:area_model {'pass' if verdict['pass'] else 'fail'}: model {verdict['model']:.0f} um2 against "
+          f"a bounding box of {verdict['box']:.0f} um2 ({100 * verdict['error']:+.2f}%, tolerance "
+          f"{100 * area.TOLERANCE:g}%)")
+    return 0 if verdict["pass"] else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="linsize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -70,6 +91,22 @@ def main(argv=None):
     command.add_argument("--pending", default="signoff/pending")
     command = commands.add_parser("check", help="the own layout checks: closed tap rings and end dummies")
     command.add_argument("gds")
+    command = commands.add_parser("tables", help="gm/ID tables of the LVT fingers at every process, under build/")
+    command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    command.add_argument("--folder", default="build/tables")
+    command = commands.add_parser("area-fit", help="fit the area model to layouts of drawn sizings")
+    command.add_argument("--count", type=int, default=8)
+    command.add_argument("--seed", type=int, default=3)
+    command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    command.add_argument("--folder", default="build/area")
+    command.add_argument("--sizing", default="designs/ota/sizing.toml")
+    command.add_argument("--gds", default="build/ota/ota.gds")
+    command.add_argument("--model", default="designs/ota/area_model.json")
+    command.add_argument("--report", default="doc/area_model.md")
+    command = commands.add_parser("area-check", help="hold the area model against a built layout's bounding box")
+    command.add_argument("sizing")
+    command.add_argument("gds")
+    command.add_argument("--model", default="designs/ota/area_model.json")
     command = commands.add_parser("hand", help="slew as I5/CM and the lecture's white noise from a sizing's .op at tt")
     command.add_argument("sizing")
     command.add_argument("--folder", default="build/hand")
@@ -83,6 +120,13 @@ def main(argv=None):
             run_proof(arguments)
         elif arguments.command == "check":
             return run_checks(arguments)
+        elif arguments.command == "tables":
+            for process in tables.build(arguments.folder, arguments.jobs):
+                print(f"{arguments.folder}/{process}.npz")
+        elif arguments.command == "area-fit":
+            run_area_fit(arguments)
+        elif arguments.command == "area-check":
+            return run_area_check(arguments)
         elif arguments.command == "hand":
             for name, value in proof.hand(arguments.sizing, arguments.folder).items():
                 print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
@@ -91,7 +135,7 @@ def main(argv=None):
         else:
             WRITERS[arguments.command][0](arguments.sizing, arguments.output)
     except (sizing.SizingError, kit.KitError, ota.LayoutError, engine.EngineError, proof.ProofError,
-            layout_checks.CheckError, step_check.StepError) as error:
+            layout_checks.CheckError, step_check.StepError, tables.TableError, area.AreaError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
