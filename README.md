@@ -26,13 +26,15 @@ that failed stands in `signoff/pending`, which CI prints at the end of every run
 Other targets: `make ota` (netlist and GDS under `build/ota`), `make views` (copies the written netlist over the
 committed `designs/ota/ota.spice`), `make sweeps` (the LVT finger sweeps behind the first sizing), `make proof`
 (the equation engine against ngspice, below), `make mirror` (the tail mirror's current against its VDS at fs and
--40 C), `make mc` (500 mismatch samples of the offset, report in `doc/ota_mismatch.md`).
+-40 C), `make mc` (500 mismatch samples of the offset, report in `doc/ota_mismatch.md`), `make tables` (gm/ID tables
+of the LVT fingers at every process under `build/tables`), `make area` (the area model's fit, written to
+`designs/ota/area_model.json` and `doc/area_model.md`).
 
 ## Repository
 
 | path | holds |
 |---|---|
-| `src/linsize/` | the sizing tool: kit facts, sizing reader and writer, row arrangement, netlist writer, layout writer, own layout checks, equation engine and its proof |
+| `src/linsize/` | the sizing tool: kit facts, sizing reader and writer, specification reader, row arrangement, netlist writer, layout writer, own checks, equation engine and its proof, device tables, corner reducer, area model |
 | `designs/ota/` | `sizing.toml`, the written `ota.spice`, the finger sweep deck, and the proof's open-loop and device-noise decks |
 | `benches/ota/` | ngspice decks for the sign-off (op, ac, loop, swing, slew, offset, cmrr, psrr, zout, noise, step), and the headroom, zero and input-range decks for `signoff sim --schematic` |
 | `signoff/` | `ota.toml` and `mux.toml`, the locked specification tables, `pending` |
@@ -67,6 +69,23 @@ noise met their tolerances at all ten sizings. The lecture's phase margin missed
 with the third pole 1/(RZ C1) added. Thermal noise missed at one sizing by 26%, because the kit's channel noise
 is above the lecture's 8kT/3 gm. The proof took 6 s with `-j 8` on this machine, and gave the same report again.
 
+## Sizer core
+
+The optimiser will stand on three parts that exist now, and on a batch evaluator that does not yet.
+
+- `linsize.tables` sweeps one finger of each LVT kind over 9 widths (0.42 to 6.8 um), 8 lengths (0.35 to 4 um),
+  10 values of |VDS| and |VGS| from 0 to 1.32 V, at the five processes and -40, 27 and 85 C, with each model
+  section loaded once (`make tables`, 26 s on six cores). Lookups interpolate the log of each quantity. Off the
+  grid at tt they meet a direct .op within 3% (10% for gds), but for the PMOS gds, which reads 13% high
+  (`tests/test_tables.py`, listed in `signoff/pending`).
+- `linsize.corners` keeps the worst value of each row over its points (the least for a min, the greatest for a
+  max, NaN worst of all) and lists the dominant points. `linsize.spec` reads the rows and corners from the
+  configuration and its locked limits.
+- `linsize.area` predicts the bounding box from the layout writer's plan, with a scale and offset fitted to
+  layouts that Magic built (`make area`). In `doc/area_model.md` (code at commit 40f9eb8) its largest error over
+  eight drawn sizings is -1.50%, against +9.7% for a sum of finger, strip, MiM and resistor terms, and it reads
+  the committed OTA within 0.7%.
+
 ## Mux
 
 The 4:1 transmission-gate mux is not built yet, and `signoff/mux.toml` holds its rows open. Its `ron` bench will
@@ -80,8 +99,11 @@ for every code (12 values), so that a dead or misrouted channel fails a row.
 - pytest: the sizing reader and the netlist writer at and past each kit limit, the layout script against the
   netlist, the benches against stand-ins whose figures follow in closed form, the extracted netlist's
   operating point against the schematic's at tt (within 2%), the own layout checks on the built GDS and on
-  copies with one fault each, and the headroom of every device at all 81 points on the schematic. Two headroom
-  cases fail and are marked xfail with strict=True; they stand in `signoff/pending` under `tests:`.
+  copies with one fault each, the headroom of every device at all 81 points on the schematic, the device
+  tables against a direct .op, the reducer and the area model. Three cases fail (the tail mirror, M5's headroom
+  and one table lookup) and are marked xfail with strict=True; they stand in `signoff/pending` under `tests:`.
+- `linsize area-check designs/ota/sizing.toml build/ota/ota.gds`: `checks:area_model`, the area model against
+  the built layout's bounding box within 3%.
 - `linsize check build/ota/ota.gds`: `checks:rings` (every island with gates lies in a closed tap ring of its own
   kind) and `checks:dummies` (both end gates of every island are on its rail), in KLayout's Python.
 - `linsize proof`: the equation engine against ngspice on ten drawn sizings at tt, which rewrites the engine
