@@ -116,10 +116,15 @@ for every code (12 values), so that a dead or misrouted channel fails a row.
 - `linsize step-gbw build/signoff/ota/spec/values.csv`: `checks:step_gbw`, the step bench's unity-gain frequency
   against the open-loop crossing at tt, within 10% of the ratio a two-pole loop gives at the measured phase margin.
 
-One whole CI run was timed on a clean clone of commit 8882f22 with an empty HOME, held to two cores by taskset,
-so that `nproc` gave 2 and `signoff run` ran with `-j 2`. It took 10.0 min (597 s) in all. The OTA's sign-off
-made 324 ngspice runs (op, ac, loop and swing at 81 points each) in 536 s, and pytest made 16 more in 13 s. On
-one core, at ss, -40 C and 1.08 V on the extracted netlist with R and C, a run took 1.3 s for op, 2.8 s for ac,
-3.1 s for loop and 5.3 s for swing, of which about 1 s is the loading of the models.
+One whole CI run was timed on a clean clone of commit a19363e with an empty HOME, held to two cores by taskset,
+so that `nproc` gave 2 and every command ran with two jobs. It was green in 18.0 min. The OTA's sign-off took
+640 s for its spec check and 374 s for its faults check. The spec check made 417 ngspice runs: op, ac, loop and
+swing at 81 points each, seven stretch benches at the nine corners, and 30 mismatch samples of the offset. The
+faults check ran the same 417 again on a clean copy, then loop at 81 points for each of the three sizing faults
+(243 runs) and one LVS for tail_open, so the sign-off made 1,077 ngspice runs in all. pytest (175 cases) took 29 s
+and the engine proof, at most 24 ngspice runs, a few seconds more. On one core, at ss, -40 C and 1.08 V on the
+extracted netlist with R and C, a run took 1.3 s for op, 2.8 s for ac and 3.1 s for loop (timed at commit 8882f22).
+At tt on the extracted netlist of commit 52b4363, with other runs on the machine, one run of slew took 11.8 s
+and one of step 13.4 s.
 
 The figures of the first sizing are in `doc/ota_first_sizing.md`, each with the run that made it.
