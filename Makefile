@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 
 OTA_SIZING := designs/ota/sizing.toml
 
-.PHONY: all venv ota views signoff test clean sweeps proof mirror mc tables area
+.PHONY: all venv ota views signoff test clean sweeps proof mirror mc tables area bench
 
 all: venv ota signoff
 
@@ -104,3 +104,8 @@ tables: | venv
 # Magic builds layouts of drawn sizings under build/area; the fit goes to designs/ota/area_model.json.
 area: ota
 	$(PY) -m linsize.cli area-fit -j $(JOBS)
+
+# EVALUATOR SPEED
+# A benchmark, never a test: the same 18 evaluations with the batch evaluator and with one deck a point.
+bench: | venv
+	$(PY) -m linsize.cli bench

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import area, engine, kit, netlist, proof, sizing, tables
+from . import area, batch, corners, engine, kit, netlist, proof, sizing, spec, tables
 from .checks import layout as layout_checks
 from .checks import step as step_check
 from .layout import ota
@@ -71,6 +71,46 @@ def run_area_check(arguments):
     return 0 if verdict["pass"] else 1
 
 
+def run_evaluate(arguments):
+    design = sizing.load(arguments.sizing)
+    rows, corner_list = spec.load(arguments.config)
+    binding = [row for row in rows if row.binding and row.figure in batch.FIGURE_OF_ROW]
+    points = sorted({point for row in binding for point in spec.points(row, corner_list)})
+
+    def progress(done, total):
+        bar = "#" * (20 * done // total)
+        print(f"\r[{bar:<20}] {done} of {total} model sections", end="\n" if done == total else "", file=sys.stderr,
+              flush=True)
+
+    outcome = batch.evaluate(design, [batch.parameters(design)], points, corner_list, arguments.folder,
+                             arguments.jobs, progress)[0]
+    results = {row.name: {point: values[-1] for point, values in outcome.figures[batch.FIGURE_OF_ROW[row.figure]].items()}
+               for row in binding}
+    print(f"{len(points)} points, schematic netlist with the drawn sa and sb")
+    for name, (point, value) in corners.reduce(binding, results).items():
+        row = next(row for row in binding if row.name == name)
+        verdict = "met" if corners.meets(row, value) else "missed"
+        limit = f"at least {row.minimum:g}" if row.minimum is not None else f"at most {row.maximum:g}"
+        print(f"{name:16} {value:10.4g}  {limit:14} {verdict:7} at {point}")
+    headroom = min(((values[-1], name[-2:].upper(), point) for name, figures in outcome.figures.items()
+                    if name.startswith("headroom_") for point, values in figures.items()), key=lambda item: item[0])
+    print(f"{'headroom':16} {1000 * headroom[0]:10.4g}  mV, least VDS - max(VDSAT, 4 kT/q), {headroom[1]} at {headroom[2]}")
+    return 0
+
+
+def run_bench(arguments):
+    design = sizing.load(arguments.sizing)
+    _, corner_list = spec.load(arguments.config)
+    start = batch.parameters(design)
+    candidates = [start, dict(start, wf_pair=start["wf_pair"] - 0.5), dict(start, l_driver=start["l_driver"] - 0.3)]
+    points = [spec.Point(name, temp, vdd) for name in ("tt", "sf", "fs") for temp, vdd in ((27.0, 1.2), (-40.0, 1.08))]
+    found = batch.benchmark(design, candidates, points, corner_list, arguments.folder, arguments.jobs)
+    print(f"{found['evaluations']} evaluations (3 candidates at 6 points): batch evaluator {found['batch_rate']:.3g} "
+          f"a core-second, one deck a point through .lib {found['single_rate']:.3g} a core-second, ratio "
+          f"{found['ratio']:.3g}; the two ways {'agree' if found['agree'] else 'disagree'} on phase margin")
+    return 0 if found["agree"] else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="linsize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -107,6 +147,16 @@ def main(argv=None):
     command.add_argument("sizing")
     command.add_argument("gds")
     command.add_argument("--model", default="designs/ota/area_model.json")
+    command = commands.add_parser("evaluate", help="every binding row's worst figure and where, from the batch evaluator")
+    command.add_argument("sizing")
+    command.add_argument("--config", default="signoff/ota.toml")
+    command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    command.add_argument("--folder", default="build/batch")
+    command = commands.add_parser("bench", help="evaluations a core-second, batch evaluator against one deck a point")
+    command.add_argument("--sizing", default="designs/ota/sizing.toml")
+    command.add_argument("--config", default="signoff/ota.toml")
+    command.add_argument("-j", "--jobs", type=int, default=1)
+    command.add_argument("--folder", default="build/bench")
     command = commands.add_parser("hand", help="slew as I5/CM and the lecture's white noise from a sizing's .op at tt")
     command.add_argument("sizing")
     command.add_argument("--folder", default="build/hand")
@@ -127,6 +177,10 @@ def main(argv=None):
             run_area_fit(arguments)
         elif arguments.command == "area-check":
             return run_area_check(arguments)
+        elif arguments.command == "evaluate":
+            return run_evaluate(arguments)
+        elif arguments.command == "bench":
+            return run_bench(arguments)
         elif arguments.command == "hand":
             for name, value in proof.hand(arguments.sizing, arguments.folder).items():
                 print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
@@ -135,7 +189,8 @@ def main(argv=None):
         else:
             WRITERS[arguments.command][0](arguments.sizing, arguments.output)
     except (sizing.SizingError, kit.KitError, ota.LayoutError, engine.EngineError, proof.ProofError,
-            layout_checks.CheckError, step_check.StepError, tables.TableError, area.AreaError) as error:
+            layout_checks.CheckError, step_check.StepError, tables.TableError, area.AreaError, batch.BatchError,
+            corners.ReducerError, spec.SpecError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

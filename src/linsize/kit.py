@@ -63,17 +63,33 @@ def high_po_ohms(length_um):
     return head + HIGH_PO_OHM_PER_SQ * (length_um + HIGH_PO_LENGTH_GROWTH_UM) / width
 
 
-def write_section(process, output):
+PASSIVES = ("nom", "high", "low")
+
+
+def write_section(process, output, passives="nom"):
     Path(output).parent.mkdir(parents=True, exist_ok=True)
-    Path(output).write_text("\n".join(section_lines(process)) + "\n")
+    Path(output).write_text("\n".join(section_lines(process, passives=passives)) + "\n")
 
 
-def section_lines(process, root=None):
-    """The model cards of one section of the combined library, with the files it calls written out."""
+def section_lines(process, root=None, passives="nom"):
+    """The model cards of one section of the combined library, with the files it calls written out.
+
+    High or low passives swap the section's resistor and capacitor files for the kit's high or low ones, as the
+    sign-off's corners with res and cap set do."""
     if process not in PROCESSES:
         raise KitError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
+    if passives not in PASSIVES:
+        raise KitError(f"passives {passives!r} are not one of {', '.join(PASSIVES)}")
     library = Path(root or pdk_root()) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    return list(_section(library, process))
+    lines = list(_section(library, process))
+    if passives != "nom":
+        swaps = {"parameters_res_nom": f"parameters_res_{passives}", "parameters_cap_nom": f"parameters_cap_{passives}",
+                 "res_typical__cap_typical": f"res_{passives}__cap_{passives}"}
+        for old, new in swaps.items():
+            if not any(old in line for line in lines):
+                raise KitError(f"section {process} has no {old} to swap for {passives} passives")
+            lines = [line.replace(old, new) for line in lines]
+    return lines
 
 
 def _section(path, name):

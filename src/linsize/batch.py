@@ -1,0 +1,331 @@
+"""Batch evaluator: many candidates at many points through one ngspice process a corner and finger structure."""
+
+import concurrent.futures
+import dataclasses
+import math
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+from . import arrangement, kit, sizing, spec
+
+BOLTZMANN_OVER_Q = 8.617333262e-5
+RUN_SECONDS = 1800
+ROWS = ("pair", "load", "sink", "driver")
+# Lines that void a point, and those after which ngspice may hold a stale deck, so that the process restarts.
+VOIDS = re.compile(r"(?i)\b(error|fatal|abort|aborted|singular|failed|no such vector|timestep too small)\b")
+STALE = re.compile(r"(?i)(could not find a valid modelname|error on line|unknown subckt|reset failed|"
+                   r"parameter value out of range|undefined parameter|no circuit loaded)")
+HARMLESS = re.compile(r"(?i)dynamic gmin stepping failed")
+FIGURES = ("idd_ua", "gain_db", "gbw_mhz", "pm_deg") + tuple(f"headroom_m{index}" for index in range(1, 9))
+
+
+class BatchError(RuntimeError):
+    pass
+
+
+# CANDIDATES
+def parameters(design):
+    """The sizes that one deck of a finger structure leaves free, as ngspice parameters."""
+    values = {}
+    for row in design.rows:
+        first = design.device(row.devices[0])
+        values[f"wf_{row.name}"], values[f"l_{row.name}"] = first.wf, first.l
+    capacitor, resistor = design.capacitors[0], design.resistors[0]
+    values.update(cm_w=capacitor.w, cm_l=capacitor.l, rz_l=resistor.l)
+    return values
+
+
+def out_of_bin(design, candidate):
+    """Why a candidate's sizes have no model in the kit, or None."""
+    for row in design.rows:
+        limits = kit.MOS[row.kind]
+        wf, length = candidate.get(f"wf_{row.name}"), candidate.get(f"l_{row.name}")
+        for name, value, least in ((f"wf_{row.name}", wf, limits["min_w"]), (f"l_{row.name}", length, limits["min_l"])):
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                return f"{name} = {value!r} is no size"
+            if value < least - 1e-9:
+                return f"{name} = {value:g} um is under the {least:g} um that {row.kind} has a model for"
+    mim = kit.MIM[design.capacitors[0].kind]
+    for name in ("cm_w", "cm_l"):
+        value = candidate.get(name)
+        if not isinstance(value, (int, float)) or not mim["min_side"] <= value <= mim["max_side"]:
+            return f"{name} = {value!r} is outside {mim['min_side']:g} to {mim['max_side']:g} um"
+    value = candidate.get("rz_l")
+    if not isinstance(value, (int, float)) or value < kit.RESISTOR[design.resistors[0].kind]["min_l"]:
+        return f"rz_l = {value!r} is under the resistor's least length"
+    return None
+
+
+def structure(design):
+    """What one deck fixes: the finger counts, dummies and patterns of every row."""
+    return tuple((row.name, row.pattern, row.dummies, tuple(design.device(name).fingers for name in row.devices))
+                 for row in design.rows)
+
+
+# DECK
+def subcircuit(design):
+    """The OTA with every size a parameter, finger for finger as the netlist writer draws it."""
+    lines = [f".subckt {design.block} {' '.join(design.ports)}"]
+    for row in design.rows:
+        wf, length = f"wf_{row.name}", f"l_{row.name}"
+        fingers = arrangement.fingers(row, design)
+        islands = _island_positions(row, design)
+        for finger, (index, gates) in zip(fingers, islands):
+            terminals = " ".join(finger.nets[terminal] for terminal in sizing.TERMINALS)
+            strip = arrangement.STRIP_UM
+            lines.append(f"X{finger.name} {terminals} {kit.model_name(row.kind)} w={{{wf}}} l={{{length}}} nf=1 "
+                         f"ad={{{wf}*{strip}}} as={{{wf}*{strip}}} pd={{2*({wf}+{strip})}} ps={{2*({wf}+{strip})}} "
+                         f"nrd={{{strip}/{wf}}} nrs={{{strip}/{wf}}} sa={{{strip}+{index}*({length}+{strip})}} "
+                         f"sb={{{strip}+{gates - 1 - index}*({length}+{strip})}} sd=0")
+    capacitor, resistor = design.capacitors[0], design.resistors[0]
+    lines.append(f"X{capacitor.name} {capacitor.top} {capacitor.bottom} {kit.model_name(capacitor.kind)} "
+                 "w={cm_w} l={cm_l}")
+    lines.append(f"X{resistor.name} {resistor.r0} {resistor.r1} {resistor.body} {kit.model_name(resistor.kind)} "
+                 "l={rz_l}")
+    lines.append(f".ends {design.block}")
+    return lines
+
+
+def _island_positions(row, design):
+    """Each finger's index in its diffusion island and the island's gate count, in the order of fingers()."""
+    positions, island = [], []
+    for unit in arrangement.units(row, design):
+        if island and not unit.shared:
+            positions += [(index, len(island)) for index in range(len(island))]
+            island = []
+        island += [unit] * unit.fingers
+    positions += [(index, len(island)) for index in range(len(island))]
+    return positions
+
+
+CONDITIONS = {"vcm": 0.6, "cload": 2e-12, "iref": 5e-6}
+
+BENCH = """\
+* Three copies of the OTA: follower with a voltage probe, follower with a current probe, open loop with an RC loop
+.param vdd=1.2
+{parameters}
+{subcircuit}
+Vdda vdda 0 {{vdd}}
+Irefa vdda iba {{iref}}
+Vina inpa 0 {{vcm}}
+Xa inpa inna outa iba vdda 0 {block}
+Cloada outa 0 {{cload}}
+Vpra inna outa dc 0 ac 1
+Vddb vddb 0 {{vdd}}
+Irefb vddb ibb {{iref}}
+Vinb inpb 0 {{vcm}}
+Xb inpb innb outb ibb vddb 0 {block}
+Cloadb outb 0 {{cload}}
+Vprb innb outb dc 0 ac 0
+Iprb 0 outb dc 0 ac 1
+Vddc vddc 0 {{vdd}}
+Irefc vddc ibc {{iref}}
+Vinc inpc 0 dc {{vcm}} ac 1
+Rcc outc innc 1T
+Ccc innc 0 1
+Xc inpc innc outc ibc vddc 0 {block}
+Cloadc outc 0 {{cload}}
+"""
+
+POINT = """\
+echo "BEGIN {tag}"
+{alters}
+reset
+* reset puts the circuit back at 27 C, so the temperature follows it.
+option temp={temp:g}
+op
+let idd_ua = -i(vdda)*1e6
+print idd_ua
+{headroom}
+ac dec 20 1 1g
+let tv = -v(outa)/v(inna)
+let forward = -i(vprb)
+let ti = (1 - forward)/forward
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(t)
+let tph = cph(t)*180/pi
+meas ac ugf when tdb=0
+meas ac phase_at_ugf find tph when tdb=0
+let pm_deg = 180 + phase_at_ugf
+let gain = vdb(outc)
+meas ac gain_db find gain at=1
+meas ac crossing when gain=0
+let gbw_mhz = crossing/1e6
+print gain_db gbw_mhz pm_deg
+echo "END {tag}"
+"""
+
+
+def point_commands(design, tag, candidate, point):
+    """Every parameter is set again at every point, because alterparam holds a value until it is set anew."""
+    values = {**parameters(design), **CONDITIONS, **candidate, "vdd": point.vdd}
+    alters = [f"alterparam {name}={value:g}" for name, value in sorted(values.items())]
+    floor = 4 * BOLTZMANN_OVER_Q * (point.temp + 273.15)
+    headroom = []
+    for device in design.devices:
+        model = f"@m.xa.x{device.name.lower()}_1.m{kit.model_name(device.kind)}"
+        headroom.append(f"let headroom_{device.name.lower()} = abs({model}[vds]) - max(abs({model}[vdsat]), {floor:.6g})")
+    headroom.append("print " + " ".join(f"headroom_{device.name.lower()}" for device in design.devices))
+    return POINT.format(tag=tag, alters="\n".join(alters), temp=point.temp, headroom="\n".join(headroom))
+
+
+def deck(design, models, jobs_list):
+    """The deck of one process: the parametric OTA three times and one block of commands a job."""
+    start = {**parameters(design), **CONDITIONS}
+    head = BENCH.format(parameters=".param " + " ".join(f"{name}={value:g}" for name, value in start.items()),
+                        subcircuit="\n".join(subcircuit(design)), block=design.block)
+    control = [point_commands(design, tag, candidate, point) for tag, candidate, point in jobs_list]
+    return f"{head}.include {models}\n.control\n" + "".join(control) + ".endc\n.end\n"
+
+
+# RUNS
+def parse(text, tags):
+    """Figures of each tag, None for a voided point, and the first tag after which the deck may be stale."""
+    results, stale = {}, None
+    for tag in tags:
+        match = re.search(rf"(?ms)^BEGIN {re.escape(tag)}$(.*?)^END {re.escape(tag)}$", text)
+        if not match:
+            results[tag] = None
+            continue
+        body = match[1]
+        lines = [line for line in body.splitlines() if VOIDS.search(line) and not HARMLESS.search(line)]
+        if lines:
+            results[tag] = None
+            if stale is None and any(STALE.search(line) for line in lines):
+                stale = tag
+            continue
+        found = {}
+        for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", body):
+            try:
+                found.setdefault(name, []).append(float(value))
+            except ValueError:
+                found.setdefault(name, []).append(math.nan)
+        results[tag] = found
+    return results, stale
+
+
+def run_process(folder, design, models, jobs_list):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n")
+    (folder / "batch.sp").write_text(deck(design, models, jobs_list))
+    log = folder / "batch.log"
+    log.unlink(missing_ok=True)
+    try:
+        # With -o, ngspice writes its messages and the deck's output to one file in order, so every error lands
+        # between the tags of the point that raised it.
+        subprocess.run(["ngspice", "-b", "-o", "batch.log", "batch.sp"], cwd=folder, capture_output=True, text=True,
+                       timeout=RUN_SECONDS, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    except FileNotFoundError:
+        raise BatchError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BatchError(f"{folder}: ngspice ran past {RUN_SECONDS} s") from None
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    return parse(text, [tag for tag, _, _ in jobs_list])
+
+
+def run_corner(folder, design, section, jobs_list):
+    """Every job at one model section, restarting ngspice after a point that may have left a stale deck."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    models = folder / "models.spice"
+    kit.write_section(section[0], models, passives=section[1])
+    results, remaining, attempt = {}, list(jobs_list), 0
+    while remaining:
+        found, stale = run_process(folder / f"run_{attempt}", design, models.resolve(), remaining)
+        tags = [tag for tag, _, _ in remaining]
+        cut = len(remaining) if stale is None else tags.index(stale) + 1
+        for tag in tags[:cut]:
+            results[tag] = found[tag]
+        remaining, attempt = remaining[cut:], attempt + 1
+    return results
+
+
+@dataclasses.dataclass
+class Outcome:
+    figures: dict          # figure name: {point: [values]}, NaN where a point was voided
+    reasons: list          # why a candidate was left out before ngspice
+
+
+FIGURE_OF_ROW = {"ac.gain_db": "gain_db", "ac.gbw_mhz": "gbw_mhz", "loop.pm_deg": "pm_deg", "op.idd_ua": "idd_ua"}
+
+
+def evaluate(design, candidates, points, corners, folder="build/batch", jobs=1, progress=None):
+    """Binding figures of each candidate at each point. Candidates share the design's finger structure."""
+    by_name = {corner.name: corner for corner in corners}
+    outcomes = [Outcome({name: {} for name in FIGURES}, []) for _ in candidates]
+    work = {}
+    for index, candidate in enumerate(candidates):
+        reason = out_of_bin(design, candidate)
+        if reason:
+            outcomes[index].reasons.append(reason)
+            for name in FIGURES:
+                outcomes[index].figures[name] = {point: [math.nan] for point in points}
+            continue
+        for point in points:
+            corner = by_name.get(point.corner)
+            if corner is None:
+                raise BatchError(f"no corner named {point.corner}")
+            tag = f"{index} {point.corner} {point.temp:g} {point.vdd:g}"
+            work.setdefault((corner.process, corner.passives), []).append((tag, candidate, point))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {section: pool.submit(run_corner, Path(folder) / "_".join(section), design, section, jobs_list)
+                   for section, jobs_list in work.items()}
+        for done, future in enumerate(concurrent.futures.as_completed(futures.values()), 1):
+            if progress:
+                progress(done, len(futures))
+            for tag, found in future.result().items():
+                index, corner, temp, vdd = tag.split()
+                point = spec.Point(corner, float(temp), float(vdd))
+                for name in FIGURES:
+                    values = (found or {}).get(name) or [math.nan]
+                    outcomes[int(index)].figures[name][point] = values
+    return outcomes
+
+
+# SPEED
+def _children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def one_deck_a_point(design, candidate, point, corner, folder):
+    """The same evaluation as the batch's, in a deck of its own that loads the models through .lib."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    library = kit.pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+    text = deck(design, library, [("0", candidate, point)]).replace(f".include {library}\n",
+                                                                       f".lib {library} {corner.process}\n")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n")
+    (folder / "point.sp").write_text(text)
+    subprocess.run(["ngspice", "-b", "-o", "point.log", "point.sp"], cwd=folder, capture_output=True, text=True,
+                   timeout=RUN_SECONDS, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    found, _ = parse((folder / "point.log").read_text(errors="replace"), ["0"])
+    return found["0"]
+
+
+def benchmark(design, candidates, points, corners, folder="build/bench", jobs=1):
+    """Evaluations per core-second with the batch evaluator and with one deck a point, on the same work."""
+    by_name = {corner.name: corner for corner in corners}
+    if any(by_name[point.corner].passives != "nom" for point in points):
+        raise BatchError("the benchmark runs at corners with nominal passives, which .lib of one section gives")
+    count = len(candidates) * len(points)
+    start = _children_seconds()
+    outcomes = evaluate(design, candidates, points, corners, Path(folder) / "batch", jobs)
+    batch_seconds = _children_seconds() - start
+    start = _children_seconds()
+    singles = []
+    for index, candidate in enumerate(candidates):
+        for number, point in enumerate(points):
+            singles.append(one_deck_a_point(design, candidate, point, by_name[point.corner],
+                                            Path(folder) / f"single_{index}_{number}"))
+    single_seconds = _children_seconds() - start
+    agree = all(found is not None and math.isclose(found["pm_deg"][-1], outcome.figures["pm_deg"][point][-1],
+                                                   abs_tol=1e-3)
+                for found, (outcome, point) in zip(singles, [(outcome, point) for outcome in outcomes
+                                                              for point in points]))
+    return {"evaluations": count, "batch_rate": count / batch_seconds, "single_rate": count / single_seconds,
+            "ratio": single_seconds / batch_seconds, "agree": agree}

@@ -1,0 +1,107 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from linsize import batch, sizing, spec
+
+ROOT = Path(__file__).resolve().parents[1]
+OTA = sizing.load(ROOT / "designs/ota/sizing.toml")
+ROWS, CORNERS = spec.load(ROOT / "signoff/ota.toml")
+GOOD = batch.parameters(OTA)
+TT = spec.Point("tt", 27.0, 1.2)
+
+
+def finite(outcome, point=TT):
+    return all(math.isfinite(value) for values in outcome.figures.values() for value in values[point])
+
+
+def void(outcome, point=TT):
+    return all(math.isnan(value) for values in outcome.figures.values() for value in values[point])
+
+
+# FAILED POINTS NEVER PASS FOR FIGURES
+def test_good_out_of_bin_failing_good_give_finite_nan_nan_finite(tmp_path):
+    # The third candidate sets the input 40 V above ground: its analyses fail and its measures find nothing.
+    candidates = [GOOD, dict(GOOD, wf_pair=0.3), dict(GOOD, vcm=40.0), GOOD]
+    outcomes = batch.evaluate(OTA, candidates, [TT], CORNERS, tmp_path, jobs=1)
+    assert [finite(outcome) for outcome in outcomes] == [True, False, False, True]
+    assert void(outcomes[1]) and void(outcomes[2])
+    assert "under the 0.42 um" in outcomes[1].reasons[0] and not outcomes[2].reasons
+    assert outcomes[3].figures["idd_ua"][TT] == outcomes[0].figures["idd_ua"][TT]
+
+
+@pytest.mark.parametrize("change, message", [({"l_sink": 0.34}, "l_sink = 0.34 um is under the 0.35"),
+                                             ({"cm_w": 31.0}, "cm_w = 31.0 is outside 2 to 30"),
+                                             ({"rz_l": 0.4}, "rz_l = 0.4 is under"),
+                                             ({"wf_load": float("nan")}, "wf_load = nan is no size")])
+def test_sizes_outside_the_kit_are_refused_before_ngspice(change, message):
+    assert message in batch.out_of_bin(OTA, dict(GOOD, **change))
+
+
+def test_a_line_of_error_between_the_tags_voids_only_that_point():
+    text = ("BEGIN a\nidd_ua = 40\nEND a\nBEGIN b\nidd_ua = 41\nError: measure ugf failed\nEND b\n"
+            "BEGIN c\nidd_ua = 42\nidd_ua = 43\nWarning: Dynamic gmin stepping failed\nEND c\n")
+    found, stale = batch.parse(text, ["a", "b", "c", "d"])
+    assert found["a"] == {"idd_ua": [40.0]} and found["b"] is None and found["d"] is None
+    assert found["c"] == {"idd_ua": [42.0, 43.0]} and stale is None
+
+
+def test_a_parse_error_marks_the_deck_stale():
+    text = "BEGIN a\nidd_ua = 1\nEND a\nBEGIN b\nError: could not find a valid modelname\nEND b\nBEGIN c\nidd_ua = 1\nEND c\n"
+    found, stale = batch.parse(text, ["a", "b", "c"])
+    assert stale == "b" and found["b"] is None and found["c"] == {"idd_ua": [1.0]}
+
+
+def test_the_process_restarts_after_a_stale_point(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(folder, design, models, jobs_list):
+        tags = [tag for tag, _, _ in jobs_list]
+        calls.append(tags)
+        if len(calls) == 1:
+            return {tags[0]: {"x": [1.0]}, tags[1]: None, tags[2]: {"x": [9.0]}}, tags[1]
+        return {tag: {"x": [2.0]} for tag in tags}, None
+
+    monkeypatch.setattr(batch, "run_process", fake)
+    jobs = [(tag, {}, TT) for tag in ("a", "b", "c")]
+    found = batch.run_corner(tmp_path, OTA, ("tt", "nom"), jobs)
+    assert calls == [["a", "b", "c"], ["c"]]
+    assert found == {"a": {"x": [1.0]}, "b": None, "c": {"x": [2.0]}}
+
+
+# SECOND SIMULATION
+POINTS = [TT, spec.Point("sf", -40.0, 1.08), spec.Point("fs", 85.0, 1.08)]
+TOLERANCE = {"idd_ua": ("relative", 0.001), "gain_db": ("absolute", 0.1), "gbw_mhz": ("relative", 0.01),
+             "pm_deg": ("absolute", 0.5)}
+
+
+def signoff_figures(point):
+    done = subprocess.run(["signoff", "sim", "signoff/ota.toml", "op", "ac", "loop", "--schematic", "--corner",
+                           point.corner, "--at", f"temp={point.temp:g}", "--at", f"vdd={point.vdd:g}"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=600)
+    found = {}
+    for bench, figures in re.findall(r"(?m)^(op|ac|loop) \S+ temp=\S+ vdd=\S+: (.*)$", done.stdout):
+        values = dict(re.findall(r"(\w+)=([-\d.e+]+)", figures))
+        if bench == "op":
+            found["idd_ua"] = float(values["idd_ua"])
+        elif bench == "ac":
+            found["gain_db"], found["gbw_mhz"] = float(values["gain_db"]), float(values["gbw_mhz"])
+        else:
+            found["pm_deg"] = float(values["pm_deg"])
+    assert len(found) == 4, done.stdout[-2000:]
+    return found
+
+
+def test_evaluator_against_signoff_sim_at_three_points(tmp_path):
+    outcome = batch.evaluate(OTA, [GOOD], POINTS, CORNERS, tmp_path, jobs=3)[0]
+    for point in POINTS:
+        expected = signoff_figures(point)
+        for name, (kind, limit) in TOLERANCE.items():
+            value = outcome.figures[name][point][0]
+            if kind == "relative":
+                assert value == pytest.approx(expected[name], rel=limit), (point, name)
+            else:
+                assert value == pytest.approx(expected[name], abs=limit), (point, name)

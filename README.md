@@ -28,7 +28,7 @@ committed `designs/ota/ota.spice`), `make sweeps` (the LVT finger sweeps behind 
 (the equation engine against ngspice, below), `make mirror` (the tail mirror's current against its VDS at fs and
 -40 C), `make mc` (500 mismatch samples of the offset, report in `doc/ota_mismatch.md`), `make tables` (gm/ID tables
 of the LVT fingers at every process under `build/tables`), `make area` (the area model's fit, written to
-`designs/ota/area_model.json` and `doc/area_model.md`).
+`designs/ota/area_model.json` and `doc/area_model.md`), `make bench` (the batch evaluator's speed).
 
 ## Repository
 
@@ -71,7 +71,7 @@ is above the lecture's 8kT/3 gm. The proof took 6 s with `-j 8` on this machine,
 
 ## Sizer core
 
-The optimiser will stand on three parts that exist now, and on a batch evaluator that does not yet.
+The optimiser will stand on four parts that exist now.
 
 - `linsize.tables` sweeps one finger of each LVT kind over 9 widths (0.42 to 6.8 um), 8 lengths (0.35 to 4 um),
   10 values of |VDS| and |VGS| from 0 to 1.32 V, at the five processes and -40, 27 and 85 C, with each model
@@ -81,6 +81,17 @@ The optimiser will stand on three parts that exist now, and on a batch evaluator
 - `linsize.corners` keeps the worst value of each row over its points (the least for a min, the greatest for a
   max, NaN worst of all) and lists the dominant points. `linsize.spec` reads the rows and corners from the
   configuration and its locked limits.
+- `linsize.batch` evaluates many candidates of one finger structure at many points: one ngspice process a model
+  section, sizes as parameters changed by `alterparam` and `reset`, each point between tags in the log, which ngspice
+  writes in order with its messages (`-o`). A size outside the kit is refused before ngspice, an error between
+  a point's tags voids that point, and the process restarts after a point that may leave a stale deck. Each
+  point runs three copies of the OTA in one deck (follower with a voltage probe, follower with a current probe,
+  open loop with the RC loop), so one op and one ac give supply current, gain, GBW, loop phase margin and every
+  device's headroom. At tt 27 C 1.2 V, sf -40 C 1.08 V and fs 85 C 1.08 V it agrees with `signoff sim
+  --schematic` within 0.1% of supply current, 0.1 dB, 1% of GBW and 0.5 deg (`tests/test_batch.py`).
+  `linsize evaluate SIZING` prints each binding row's worst figure and where. It is slow: `make bench` on the
+  work tree of commit 778a186 with the evaluator added gave 0.70 evaluations a core-second, against 0.14 with one
+  deck a point that loads the models through `.lib`, a ratio of 5.0; the aims were 25 and 50.
 - `linsize.area` predicts the bounding box from the layout writer's plan, with a scale and offset fitted to
   layouts that Magic built (`make area`). In `doc/area_model.md` (code at commit 40f9eb8) its largest error over
   eight drawn sizings is -1.50%, against +9.7% for a sum of finger, strip, MiM and resistor terms, and it reads
