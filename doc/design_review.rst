@@ -64,8 +64,11 @@ First review
    * - R6
      - A failed point passes for a figure in a reset loop, and meas on an empty plot prints 0.
      - high
-     - The sign-off decks run one point a process. The batch evaluator keeps the planned tags and restarts.
-     - ``signoff`` voids a run on any ngspice error. The evaluator's test comes with the sizer (``sizer:batch``).
+     - The sign-off decks run one point a process. The batch evaluator refuses sizes outside the kit before
+       ngspice, writes its log with ``-o`` so that every message lands between the tags of its point, voids a
+       point on any error there, and restarts ngspice after a point that may leave a stale deck.
+     - ``signoff`` voids a run on any ngspice error. ``tests/test_batch.py``: good, out-of-bin, failing and good
+       candidates give finite, NaN, NaN and finite figures, and the restart is tested on a stale point.
    * - R7
      - One wide device and N fingers pick different model bins, so the optimiser and the extracted netlist
        disagree by up to 2x in weak inversion.
@@ -100,7 +103,8 @@ First review
    * - R12
      - The time budgets did not add up.
      - medium
-     - CI is counted in ngspice runs and one whole run is timed with ``signoff run -j 2``.
+     - CI is counted in ngspice runs and one whole run is timed on two cores. At commit a19363e the sign-off made
+       1,077 ngspice runs, and the whole CI run took 18.0 min.
      - The verification section of the README.
 
 Second review

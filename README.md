@@ -89,9 +89,9 @@ The optimiser will stand on four parts that exist now.
   open loop with the RC loop), so one op and one ac give supply current, gain, GBW, loop phase margin and every
   device's headroom. At tt 27 C 1.2 V, sf -40 C 1.08 V and fs 85 C 1.08 V it agrees with `signoff sim
   --schematic` within 0.1% of supply current, 0.1 dB, 1% of GBW and 0.5 deg (`tests/test_batch.py`).
-  `linsize evaluate SIZING` prints each binding row's worst figure and where. It is slow: `make bench` on the
-  work tree of commit 778a186 with the evaluator added gave 0.70 evaluations a core-second, against 0.14 with one
-  deck a point that loads the models through `.lib`, a ratio of 5.0; the aims were 25 and 50.
+  `linsize evaluate SIZING` prints each binding row's worst figure and where. It is slow: `make bench` on commit
+  be1f193 gave 0.742 evaluations a core-second, against 0.166 with one deck a point that loads the models through
+  `.lib`, a ratio of 4.47; the aims were 25 and 50.
 - `linsize.area` predicts the bounding box from the layout writer's plan, with a scale and offset fitted to
   layouts that Magic built (`make area`). In `doc/area_model.md` (code at commit 40f9eb8) its largest error over
   eight drawn sizings is -1.50%, against +9.7% for a sum of finger, strip, MiM and resistor terms, and it reads
