@@ -147,19 +147,13 @@ def no_figure(values, errors, name):
     return bool(errors) or not math.isfinite(values.get(name, math.nan))
 
 
-def test_slew_bench_reads_both_edges_and_keeps_the_lesser(tmp_path):
-    values, errors = run_bench("slew", "ota_slew.spice", tmp_path)
+@pytest.mark.parametrize("clamps, rising, falling", [("8u), -6u)", 4.0, 3.0), ("6u), -8u)", 3.0, 4.0)])
+def test_slew_bench_reads_both_edges_and_keeps_the_lesser_in_both_orders(tmp_path, clamps, rising, falling):
+    case = variant(tmp_path, "ota_slew.spice", "8u), -6u)", clamps)
+    values, errors = run_bench("slew", case, tmp_path / "run")
     assert not errors
-    assert values["rising_vus"] == pytest.approx(4.0, rel=0.01)
-    assert values["falling_vus"] == pytest.approx(3.0, rel=0.01)
-    assert values["slew_vus"] == pytest.approx(3.0, rel=0.01)
-
-
-def test_slew_bench_keeps_the_lesser_with_the_edges_swapped(tmp_path):
-    swapped = variant(tmp_path, "ota_slew.spice", "8u), -6u)", "6u), -8u)")
-    values, errors = run_bench("slew", swapped, tmp_path / "run")
-    assert not errors
-    assert values["rising_vus"] == pytest.approx(3.0, rel=0.01)
+    assert values["rising_vus"] == pytest.approx(rising, rel=0.01)
+    assert values["falling_vus"] == pytest.approx(falling, rel=0.01)
     assert values["slew_vus"] == pytest.approx(3.0, rel=0.01)
 
 

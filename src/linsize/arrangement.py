@@ -29,6 +29,8 @@ class Finger:
     nets: dict
     sa: float         # diffusion beyond each gate edge to the end of its island, in um
     sb: float
+    index: int = 0    # the finger's place in its island, and the island's count of gates
+    gates: int = 1
 
 
 def rail(row):
@@ -116,6 +118,6 @@ def fingers(row, design):
                 sa = round(STRIP_UM + index * pitch, 4)
                 sb = round(STRIP_UM + (gates - 1 - index) * pitch, 4)
                 out.append(Finger(f"{key}_{counts[key]}", unit.device, {terminal: nets[terminal] for terminal in TERMINALS},
-                                  sa, sb))
+                                  sa, sb, index, gates))
                 index += 1
     return out

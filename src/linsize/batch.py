@@ -71,9 +71,8 @@ def subcircuit(design):
     lines = [f".subckt {design.block} {' '.join(design.ports)}"]
     for row in design.rows:
         wf, length = f"wf_{row.name}", f"l_{row.name}"
-        fingers = arrangement.fingers(row, design)
-        islands = _island_positions(row, design)
-        for finger, (index, gates) in zip(fingers, islands):
+        for finger in arrangement.fingers(row, design):
+            index, gates = finger.index, finger.gates
             terminals = " ".join(finger.nets[terminal] for terminal in sizing.TERMINALS)
             strip = arrangement.STRIP_UM
             lines.append(f"X{finger.name} {terminals} {kit.model_name(row.kind)} w={{{wf}}} l={{{length}}} nf=1 "
@@ -87,18 +86,6 @@ def subcircuit(design):
                  "l={rz_l}")
     lines.append(f".ends {design.block}")
     return lines
-
-
-def _island_positions(row, design):
-    """Each finger's index in its diffusion island and the island's gate count, in the order of fingers()."""
-    positions, island = [], []
-    for unit in arrangement.units(row, design):
-        if island and not unit.shared:
-            positions += [(index, len(island)) for index in range(len(island))]
-            island = []
-        island += [unit] * unit.fingers
-    positions += [(index, len(island)) for index in range(len(island))]
-    return positions
 
 
 CONDITIONS = {"vcm": 0.6, "cload": 2e-12, "iref": 5e-6}
