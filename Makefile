@@ -7,10 +7,17 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell nproc)
 
 OTA_SIZING := designs/ota/sizing.toml
+# The optimiser's default budget: TPE trials, then NSGA-II generations of a population for the stretch rows.
+SIZE_TRIALS ?= 400
+SIZE_GENERATIONS ?= 10
+SIZE_POPULATION ?= 24
 
-.PHONY: all venv ota views signoff test clean sweeps proof mirror mc tables area bench
+.PHONY: all venv size ota views signoff test clean sweeps proof mirror mc tables area bench
 
-all: venv ota signoff
+# The main job: size the OTA from the locked specification, build its views and layout, and sign it off.
+all: venv size
+	$(MAKE) views
+	$(MAKE) signoff
 
 venv: $(VENV)/.done
 
@@ -99,6 +106,15 @@ mc: ota
 # DEVICE TABLES
 tables: | venv
 	$(PY) -m linsize.cli tables -j $(JOBS)
+
+build/tables/tt.npz: | venv
+	$(PY) -m linsize.cli tables -j $(JOBS)
+
+# SIZING
+# Writes designs/ota/sizing.toml; the study lives in build/size/study.db, so a stopped run resumes.
+size: build/tables/tt.npz | venv
+	$(PY) -m linsize.cli size $(OTA_SIZING) --trials $(SIZE_TRIALS) --generations $(SIZE_GENERATIONS) \
+	  --population $(SIZE_POPULATION) -j $(JOBS)
 
 # AREA MODEL
 # Magic builds layouts of drawn sizings under build/area; the fit goes to designs/ota/area_model.json.

@@ -15,11 +15,11 @@ TT = spec.Point("tt", 27.0, 1.2)
 
 
 def finite(outcome, point=TT):
-    return all(math.isfinite(value) for values in outcome.figures.values() for value in values[point])
+    return all(math.isfinite(value) for name in batch.FIGURES for value in outcome.figures[name][point])
 
 
 def void(outcome, point=TT):
-    return all(math.isnan(value) for values in outcome.figures.values() for value in values[point])
+    return all(math.isnan(value) for name in batch.FIGURES for value in outcome.figures[name][point])
 
 
 # FAILED POINTS NEVER PASS FOR FIGURES
@@ -58,7 +58,7 @@ def test_a_parse_error_marks_the_deck_stale():
 def test_the_process_restarts_after_a_stale_point(tmp_path, monkeypatch):
     calls = []
 
-    def fake(folder, design, models, jobs_list):
+    def fake(folder, design, models, jobs_list, stretch=()):
         tags = [tag for tag, _, _ in jobs_list]
         calls.append(tags)
         if len(calls) == 1:
@@ -70,6 +70,47 @@ def test_the_process_restarts_after_a_stale_point(tmp_path, monkeypatch):
     found = batch.run_corner(tmp_path, OTA, ("tt", "nom"), jobs)
     assert calls == [["a", "b", "c"], ["c"]]
     assert found == {"a": {"x": [1.0]}, "b": None, "c": {"x": [2.0]}}
+
+
+def test_every_finger_lands_in_one_group():
+    for row in OTA.rows:
+        found = {}
+        for _, finger, count in batch.groups(row, OTA):
+            found[finger.device] = found.get(finger.device, 0) + count
+        for name in row.devices:
+            assert found[name] == OTA.device(name).fingers
+        assert found[None] == 2 * row.dummies
+
+
+def test_groups_join_only_fingers_with_the_same_ends():
+    # Fingers of one island at places i and gates - 1 - i see the same sa and sb swapped, which the model's
+    # stress terms treat alike; any other two places differ.
+    for row in OTA.rows:
+        for _, finger, count in batch.groups(row, OTA):
+            assert count <= 2 * sum(1 for other in batch.arrangement.fingers(row, OTA)
+                                    if other.device == finger.device and other.index == finger.index
+                                    and other.nets["g"] == finger.nets["g"])
+
+
+def test_stretch_figures_only_at_stretch_points(tmp_path):
+    outcome = batch.evaluate(OTA, [GOOD], [TT, spec.Point("ss", 27.0, 1.2)], CORNERS, tmp_path, jobs=2,
+                             stretch=[TT])[0]
+    assert math.isfinite(outcome.figures["noise_nv"][TT][0]) and math.isfinite(outcome.figures["psrr_db"][TT][0])
+    assert spec.Point("ss", 27.0, 1.2) not in outcome.figures["noise_nv"]
+
+
+def test_tail_ratio_and_headroom_against_the_headroom_bench(tmp_path):
+    # The headroom bench (signoff sim, schematic) at the tail's worst point: I5/I6 finger for finger and M5's
+    # VDS - max(VDSAT, 4 kT/q). The evaluator takes I5 over all fingers against iref times the finger ratio.
+    point = spec.Point("fs", -40.0, 1.08)
+    done = subprocess.run(["signoff", "sim", "signoff/ota.toml", "headroom", "--schematic", "--corner", "fs",
+                           "--at", "temp=-40", "--at", "vdd=1.08"], cwd=ROOT, capture_output=True, text=True,
+                          timeout=600)
+    found = dict(re.findall(r"(\w+)=([-\d.e+]+)", done.stdout))
+    assert "tail_ratio" in found, done.stdout[-2000:]
+    outcome = batch.evaluate(OTA, [GOOD], [point], CORNERS, tmp_path, jobs=1)[0]
+    assert outcome.figures["tail_ratio"][point][0] == pytest.approx(float(found["tail_ratio"]), abs=0.01)
+    assert outcome.figures["headroom_m5"][point][0] == pytest.approx(float(found["headroom_m5"]), abs=0.002)
 
 
 # SECOND SIMULATION

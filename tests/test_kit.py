@@ -41,3 +41,37 @@ def test_narrow_width_correction_applies_only_under_0p69_um():
     # Without the correction the sum reads 6.7% low, as the review found.
     plain = 345.8 / (0.35 + 0.1558) + 325.0 * (16.5 + 0.247) / 0.35
     assert kit.high_po_ohms(16.5) / plain - 1 == pytest.approx(0.07, abs=0.01)
+
+
+# CUT MODEL FILE
+def test_the_cut_model_file_gives_the_same_figures_as_the_whole_section(tmp_path):
+    # One deck of the batch evaluator, run once on the whole section and once on the file cut to its bins.
+    from linsize import batch, sizing, spec
+    design = sizing.load(kit.Path(__file__).resolve().parents[1] / "designs/ota/sizing.toml")
+    jobs = [("0", batch.parameters(design), spec.Point("ss", -40.0, 1.08))]
+    whole, cut = tmp_path / "whole.spice", tmp_path / "cut.spice"
+    kit.write_section("ss", whole, passives="high")
+    kit.write_section("ss", cut, passives="high", sizes=batch.sizes(design, [jobs[0][1]]))
+    assert len(cut.read_text()) < len(whole.read_text())
+    assert (tmp_path / "cut_fets.spice").stat().st_size < 0.2 * 2010119
+    found_whole, _ = batch.run_process(tmp_path / "a", design, whole.resolve(), jobs)
+    found_cut, _ = batch.run_process(tmp_path / "b", design, cut.resolve(), jobs)
+    assert found_whole["0"] and found_whole["0"] == found_cut["0"]
+
+
+def test_a_size_outside_every_bin_is_refused():
+    text = (".subckt sky130_fd_pr__nfet_01v8_lvt d g s b\n.model nlowvt_model.0 nmos\n+ lmin = 1e-6 lmax = 2e-6 "
+            "wmin = 1e-6 wmax = 2e-6\n.ends\n")
+    assert ".model nlowvt_model.0" in kit.pruned_fets(text, {"nfet_01v8_lvt": [(1.5, 1.5)]})
+    with pytest.raises(kit.KitError, match="holds w = 3 um, l = 1.5 um"):
+        kit.pruned_fets(text, {"nfet_01v8_lvt": [(3.0, 1.5)]})
+    # Just past each limit, beyond the 1% that rounding is given.
+    with pytest.raises(kit.KitError):
+        kit.pruned_fets(text, {"nfet_01v8_lvt": [(1.5, 2.03)]})
+    assert kit.pruned_fets(text, {"nfet_01v8_lvt": [(1.5, 2.01)]})
+
+
+def test_a_garbled_bin_fails():
+    text = ".subckt sky130_fd_pr__nfet_01v8_lvt d g s b\n.model nlowvt_model.0 nmos\n+ lmin = 1e-6\n.ends\n"
+    with pytest.raises(kit.KitError, match="no lmax"):
+        kit.pruned_fets(text, {"nfet_01v8_lvt": [(1.5, 1.5)]})

@@ -19,7 +19,10 @@ VOIDS = re.compile(r"(?i)\b(error|fatal|abort|aborted|singular|failed|no such ve
 STALE = re.compile(r"(?i)(could not find a valid modelname|error on line|unknown subckt|reset failed|"
                    r"parameter value out of range|undefined parameter|no circuit loaded)")
 HARMLESS = re.compile(r"(?i)dynamic gmin stepping failed")
-FIGURES = ("idd_ua", "gain_db", "gbw_mhz", "pm_deg") + tuple(f"headroom_m{index}" for index in range(1, 9))
+FIGURES = ("idd_ua", "gain_db", "gbw_mhz", "pm_deg", "ugf_mhz", "tail_ratio", "zero_ratio", "swing_est",
+           "slew_est", "gm_m1", "gm_m3") + tuple(f"headroom_m{index}" for index in range(1, 9))
+# Printed only at the points given as stretch points, with the noise and psrr benches' own circuit and measures.
+STRETCH_FIGURES = ("noise_nv", "psrr_db")
 
 
 class BatchError(RuntimeError):
@@ -66,19 +69,47 @@ def structure(design):
 
 
 # DECK
+def groups(row, design):
+    """The row's fingers gathered where they are one device electrically: the same device, gate and body, the same
+    two strip nets in either order, and the same sa and sb in either order, since the model's stress terms are
+    symmetric in them. Each group is one instance with m, which ngspice expands at the same cost as one finger."""
+    found = {}
+    for finger in arrangement.fingers(row, design):
+        ends = tuple(sorted((finger.index, finger.gates - 1 - finger.index)))
+        key = (finger.device, finger.nets["g"], finger.nets["b"], tuple(sorted((finger.nets["d"], finger.nets["s"]))),
+               ends)
+        found.setdefault(key, []).append(finger)
+    out, counts = [], {}
+    for fingers in found.values():
+        label = fingers[0].device or f"D{row.name}"
+        counts[label] = counts.get(label, 0) + 1
+        out.append((f"{label}_{counts[label]}", fingers[0], len(fingers)))
+    return out
+
+
+def instances(design):
+    """The instance names of each device in the batch deck."""
+    out = {}
+    for row in design.rows:
+        for name, finger, _ in groups(row, design):
+            if finger.device:
+                out.setdefault(finger.device, []).append(name)
+    return out
+
+
 def subcircuit(design):
-    """The OTA with every size a parameter, finger for finger as the netlist writer draws it."""
+    """The OTA with every size a parameter, with the fingers that the netlist writer draws gathered into groups."""
     lines = [f".subckt {design.block} {' '.join(design.ports)}"]
     for row in design.rows:
         wf, length = f"wf_{row.name}", f"l_{row.name}"
-        for finger in arrangement.fingers(row, design):
+        for name, finger, count in groups(row, design):
             index, gates = finger.index, finger.gates
             terminals = " ".join(finger.nets[terminal] for terminal in sizing.TERMINALS)
             strip = arrangement.STRIP_UM
-            lines.append(f"X{finger.name} {terminals} {kit.model_name(row.kind)} w={{{wf}}} l={{{length}}} nf=1 "
+            lines.append(f"X{name} {terminals} {kit.model_name(row.kind)} w={{{wf}}} l={{{length}}} nf=1 "
                          f"ad={{{wf}*{strip}}} as={{{wf}*{strip}}} pd={{2*({wf}+{strip})}} ps={{2*({wf}+{strip})}} "
                          f"nrd={{{strip}/{wf}}} nrs={{{strip}/{wf}}} sa={{{strip}+{index}*({length}+{strip})}} "
-                         f"sb={{{strip}+{gates - 1 - index}*({length}+{strip})}} sd=0")
+                         f"sb={{{strip}+{gates - 1 - index}*({length}+{strip})}} sd=0 m={count}")
     capacitor, resistor = design.capacitors[0], design.resistors[0]
     lines.append(f"X{capacitor.name} {capacitor.top} {capacitor.bottom} {kit.model_name(capacitor.kind)} "
                  "w={cm_w} l={cm_l}")
@@ -108,7 +139,7 @@ Xb inpb innb outb ibb vddb 0 {block}
 Cloadb outb 0 {{cload}}
 Vprb innb outb dc 0 ac 0
 Iprb 0 outb dc 0 ac 1
-Vddc vddc 0 {{vdd}}
+Vddc vddc 0 dc {{vdd}} ac 0
 Irefc vddc ibc {{iref}}
 Vinc inpc 0 dc {{vcm}} ac 1
 Rcc outc innc 1T
@@ -141,12 +172,57 @@ let gain = vdb(outc)
 meas ac gain_db find gain at=1
 meas ac crossing when gain=0
 let gbw_mhz = crossing/1e6
-print gain_db gbw_mhz pm_deg
-echo "END {tag}"
+let ugf_mhz = ugf/1e6
+print gain_db gbw_mhz pm_deg ugf_mhz
+{derived}
+{stretch}echo "END {tag}"
+"""
+
+STRETCH = """\
+noise v(outc) vinc lin 1 100k 100k
+let noise_nv = inoise_spectrum*1e9
+print noise_nv
+ac lin 1 10k 10k
+let differential = mag(v(outc))
+set differential = "$&differential"
+alter vinc ac = 0
+alter vddc ac = 1
+ac lin 1 10k 10k
+let supply = mag(v(outc))
+let psrr_db = db($differential/supply)
+print psrr_db
 """
 
 
-def point_commands(design, tag, candidate, point):
+def _total(design, name, quantity):
+    """The sum of one op quantity over every instance of a device in copy a; ngspice's figures include m."""
+    model = kit.model_name(design.device(name).kind)
+    return " + ".join(f"@m.xa.x{instance.lower()}.m{model}[{quantity}]" for instance in instances(design)[name])
+
+
+def derived_commands(design, floor):
+    """Tail current against its mirror value, the zero against the loop's crossing, the swing that M7 and M8 leave,
+    and the pair's and load's transconductance for the offset estimate, from copy a's operating point."""
+    tail, bias = design.device("M5"), design.device("M6")
+    capacitor, resistor = design.capacitors[0], design.resistors[0]
+    lines = [f"let i_tail = {_total(design, 'M5', 'id')}",
+             f"let tail_ratio = i_tail*{bias.fingers}/({{iref}}*{tail.fingers})",
+             f"let gm_driver = {_total(design, 'M8', 'gm')}",
+             f"let cm_f = @c.xa.x{capacitor.name.lower()}.c1[capacitance]",
+             f"let rz_ohm = @r.xa.x{resistor.name.lower()}.x0.rbody[resistance] + "
+             f"@r.xa.x{resistor.name.lower()}.x0.rhead[resistance]",
+             "let zero_ratio = 1/(2*pi*cm_f*abs(rz_ohm - 1/gm_driver))/ugf",
+             f"let swing_est = {{vdd}} - max(abs(@m.xa.xm8_1.m{kit.model_name(design.device('M8').kind)}[vdsat]), {floor:.6g})"
+             f" - max(abs(@m.xa.xm7_1.m{kit.model_name(design.device('M7').kind)}[vdsat]), {floor:.6g})",
+             f"let gm_m1 = {_total(design, 'M1', 'gm')}",
+             f"let gm_m3 = {_total(design, 'M3', 'gm')}",
+             f"let i_stage = {_total(design, 'M7', 'id')}",
+             "let slew_est = min(i_tail/cm_f, i_stage/({cload} + cm_f))/1e6",
+             "print tail_ratio zero_ratio swing_est slew_est gm_m1 gm_m3"]
+    return "\n".join(lines)
+
+
+def point_commands(design, tag, candidate, point, stretch=False):
     """Every parameter is set again at every point, because alterparam holds a value until it is set anew."""
     values = {**parameters(design), **CONDITIONS, **candidate, "vdd": point.vdd}
     alters = [f"alterparam {name}={value:g}" for name, value in sorted(values.items())]
@@ -156,16 +232,30 @@ def point_commands(design, tag, candidate, point):
         model = f"@m.xa.x{device.name.lower()}_1.m{kit.model_name(device.kind)}"
         headroom.append(f"let headroom_{device.name.lower()} = abs({model}[vds]) - max(abs({model}[vdsat]), {floor:.6g})")
     headroom.append("print " + " ".join(f"headroom_{device.name.lower()}" for device in design.devices))
-    return POINT.format(tag=tag, alters="\n".join(alters), temp=point.temp, headroom="\n".join(headroom))
+    derived = derived_commands(design, floor).replace("{iref}", f"{values['iref']:g}").replace(
+        "{vdd}", f"{point.vdd:g}").replace("{cload}", f"{values['cload']:g}")
+    extra = STRETCH if stretch else ""
+    return POINT.format(tag=tag, alters="\n".join(alters), temp=point.temp, headroom="\n".join(headroom),
+                        derived=derived, stretch=extra)
 
 
-def deck(design, models, jobs_list):
+def deck(design, models, jobs_list, stretch=()):
     """The deck of one process: the parametric OTA three times and one block of commands a job."""
     start = {**parameters(design), **CONDITIONS}
     head = BENCH.format(parameters=".param " + " ".join(f"{name}={value:g}" for name, value in start.items()),
                         subcircuit="\n".join(subcircuit(design)), block=design.block)
-    control = [point_commands(design, tag, candidate, point) for tag, candidate, point in jobs_list]
+    control = [point_commands(design, tag, candidate, point, point in stretch) for tag, candidate, point in jobs_list]
     return f"{head}.include {models}\n.control\n" + "".join(control) + ".endc\n.end\n"
+
+
+def sizes(design, candidates):
+    """Every (wf, l) in um that the candidates give each transistor kind, for cutting the model file."""
+    found = {}
+    for candidate in candidates:
+        values = {**parameters(design), **candidate}
+        for row in design.rows:
+            found.setdefault(row.kind, set()).add((values[f"wf_{row.name}"], values[f"l_{row.name}"]))
+    return {kind: sorted(pairs) for kind, pairs in found.items()}
 
 
 # RUNS
@@ -194,11 +284,11 @@ def parse(text, tags):
     return results, stale
 
 
-def run_process(folder, design, models, jobs_list):
+def run_process(folder, design, models, jobs_list, stretch=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n")
-    (folder / "batch.sp").write_text(deck(design, models, jobs_list))
+    (folder / "batch.sp").write_text(deck(design, models, jobs_list, stretch))
     log = folder / "batch.log"
     log.unlink(missing_ok=True)
     try:
@@ -214,15 +304,16 @@ def run_process(folder, design, models, jobs_list):
     return parse(text, [tag for tag, _, _ in jobs_list])
 
 
-def run_corner(folder, design, section, jobs_list):
+def run_corner(folder, design, section, jobs_list, stretch=()):
     """Every job at one model section, restarting ngspice after a point that may have left a stale deck."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     models = folder / "models.spice"
-    kit.write_section(section[0], models, passives=section[1])
+    kit.write_section(section[0], models, passives=section[1],
+                      sizes=sizes(design, [candidate for _, candidate, _ in jobs_list]))
     results, remaining, attempt = {}, list(jobs_list), 0
     while remaining:
-        found, stale = run_process(folder / f"run_{attempt}", design, models.resolve(), remaining)
+        found, stale = run_process(folder / f"run_{attempt}", design, models.resolve(), remaining, stretch)
         tags = [tag for tag, _, _ in remaining]
         cut = len(remaining) if stale is None else tags.index(stale) + 1
         for tag in tags[:cut]:
@@ -240,34 +331,47 @@ class Outcome:
 FIGURE_OF_ROW = {"ac.gain_db": "gain_db", "ac.gbw_mhz": "gbw_mhz", "loop.pm_deg": "pm_deg", "op.idd_ua": "idd_ua"}
 
 
-def evaluate(design, candidates, points, corners, folder="build/batch", jobs=1, progress=None):
+def evaluate(design, candidates, points, corners, folder="build/batch", jobs=1, progress=None, stretch=()):
     """Binding figures of each candidate at each point. Candidates share the design's finger structure."""
+    return evaluate_designs([(design, candidate) for candidate in candidates], points, corners, folder, jobs, progress,
+                            stretch)
+
+
+def evaluate_designs(pairs, points, corners, folder="build/batch", jobs=1, progress=None, stretch=()):
+    """Figures of each (design, candidate) at each point, and the stretch figures at the stretch points too.
+
+    One ngspice process runs a model section for every design of one finger structure."""
     by_name = {corner.name: corner for corner in corners}
-    outcomes = [Outcome({name: {} for name in FIGURES}, []) for _ in candidates]
-    work = {}
-    for index, candidate in enumerate(candidates):
+    names = FIGURES + STRETCH_FIGURES
+    outcomes = [Outcome({name: {} for name in names}, []) for _ in pairs]
+    work, shapes = {}, {}
+    for index, (design, candidate) in enumerate(pairs):
         reason = out_of_bin(design, candidate)
         if reason:
             outcomes[index].reasons.append(reason)
-            for name in FIGURES:
+            for name in names:
                 outcomes[index].figures[name] = {point: [math.nan] for point in points}
             continue
+        shape = shapes.setdefault(structure(design), len(shapes))
         for point in points:
             corner = by_name.get(point.corner)
             if corner is None:
                 raise BatchError(f"no corner named {point.corner}")
             tag = f"{index} {point.corner} {point.temp:g} {point.vdd:g}"
-            work.setdefault((corner.process, corner.passives), []).append((tag, candidate, point))
+            key = (shape, corner.process, corner.passives)
+            work.setdefault(key, (design, []))[1].append((tag, candidate, point))
+    stretch = frozenset(stretch)
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {section: pool.submit(run_corner, Path(folder) / "_".join(section), design, section, jobs_list)
-                   for section, jobs_list in work.items()}
+        futures = {key: pool.submit(run_corner, Path(folder) / f"s{key[0]}_{key[1]}_{key[2]}", design, key[1:],
+                                    jobs_list, stretch)
+                   for key, (design, jobs_list) in work.items()}
         for done, future in enumerate(concurrent.futures.as_completed(futures.values()), 1):
             if progress:
                 progress(done, len(futures))
             for tag, found in future.result().items():
                 index, corner, temp, vdd = tag.split()
                 point = spec.Point(corner, float(temp), float(vdd))
-                for name in FIGURES:
+                for name in FIGURES + (STRETCH_FIGURES if point in stretch else ()):
                     values = (found or {}).get(name) or [math.nan]
                     outcomes[int(index)].figures[name][point] = values
     return outcomes

@@ -1,11 +1,12 @@
 """linsize command line."""
 
 import argparse
+import json
 import os
 import sys
 from pathlib import Path
 
-from . import area, batch, corners, engine, kit, netlist, proof, sizing, spec, tables
+from . import area, batch, corners, engine, kit, netlist, optimise, proof, sizing, spec, tables
 from .checks import layout as layout_checks
 from .checks import step as step_check
 from .layout import ota
@@ -111,6 +112,53 @@ def run_bench(arguments):
     return 0 if found["agree"] else 1
 
 
+def run_size(arguments):
+    """Sizes the block, writes its sizing file, netlist and layout script, and a report of the run."""
+
+    problem = optimise.Problem(arguments.sizing, arguments.config, arguments.model, arguments.folder, arguments.jobs)
+    storage = arguments.storage or optimise.default_storage(arguments.folder)
+    command = (f"linsize size {arguments.sizing} --trials {arguments.trials} --seed {arguments.seed} "
+               f"--generations {arguments.generations} --population {arguments.population}"
+               + ("" if arguments.guess else " --no-guess"))
+    try:
+        sized = optimise.run(problem, arguments.trials, storage, arguments.study, arguments.seed, arguments.batch,
+                             arguments.guess, arguments.generations, arguments.population,
+                             progress=not arguments.quiet)
+    except optimise.Infeasible as error:
+        print(f"error: {error}; no sizing file is written", file=sys.stderr)
+        for name, value in sorted((error.best or {}).items()):
+            print(f"  {name}: {value:+.4f} (zero or less is met)", file=sys.stderr)
+        Path(arguments.folder).mkdir(parents=True, exist_ok=True)
+        (Path(arguments.folder) / "infeasible.json").write_text(json.dumps(
+            {"command": command, "message": str(error), "least_violation": error.best, "params": error.params},
+            indent=1) + "\n")
+        return 1
+    chosen, binding = sized.chosen, sized.binding
+    header = [f"Written by `{command}`: study {arguments.study} in {storage}, {len(sized.study.trials)} trials.",
+              f"Model area {chosen.area:.1f} um2; binding rows alone {binding.area:.1f} um2. Run it again, do not edit."]
+    written = Path(arguments.output or arguments.sizing)
+    written.write_text(sizing.dumps(chosen.design, header))
+    report = {"command": command, "storage": storage, "study": arguments.study, "trials": len(sized.study.trials),
+              "evaluations": problem.evaluations, "notes": sized.log,
+              "first_within_1pct_of_least_area": optimise.trials_to_best(sized.study, 0.01),
+              "binding_only": {"area_um2": binding.area, "params": binding.params, "stretch": binding.stretch,
+                               "worst": optimise.worst_figures(problem.rows, binding.figures, sized.everywhere)},
+              "chosen": {"area_um2": chosen.area, "params": chosen.params, "stretch": chosen.stretch,
+                         "stretch_met": sized.met,
+                         "worst": optimise.worst_figures(problem.rows, chosen.figures, sized.everywhere)},
+              "stretch_cost_um2": {name: (None if value is None else value - binding.area)
+                                   for name, value in sized.cost.items()},
+              "dominant": sized.dominant}
+    Path(arguments.folder).mkdir(parents=True, exist_ok=True)
+    (Path(arguments.folder) / "report.json").write_text(json.dumps(report, indent=1, default=str) + "\n")
+    Path(arguments.build).mkdir(parents=True, exist_ok=True)
+    netlist.write(written, Path(arguments.build) / "ota.spice")
+    ota.write(written, Path(arguments.build) / "ota.tcl")
+    print(f"binding rows alone: {binding.area:.1f} um2 (model)")
+    print(f"sizing {written}: {chosen.area:.1f} um2 (model), stretch rows met: {', '.join(sized.met) or 'none'}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="linsize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -160,6 +208,23 @@ def main(argv=None):
     command = commands.add_parser("hand", help="slew as I5/CM and the lecture's white noise from a sizing's .op at tt")
     command.add_argument("sizing")
     command.add_argument("--folder", default="build/hand")
+    command = commands.add_parser("size", help="least-area sizing under the specification; writes the sizing file")
+    command.add_argument("sizing", help="the sizing file, read as the template and written over")
+    command.add_argument("--trials", type=int, default=400, help="TPE trials of the first round")
+    command.add_argument("--generations", type=int, default=6, help="NSGA-II generations for the stretch rows")
+    command.add_argument("--population", type=int, default=16)
+    command.add_argument("--seed", type=int, default=1)
+    command.add_argument("--batch", type=int, default=16, help="trials asked for and evaluated together")
+    command.add_argument("--no-guess", dest="guess", action="store_false", help="no first trial from the engine")
+    command.add_argument("--storage", help="an Optuna storage URL; default a SQLite file in the folder")
+    command.add_argument("--study", default="ota")
+    command.add_argument("--config", default="signoff/ota.toml")
+    command.add_argument("--model", default="designs/ota/area_model.json")
+    command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    command.add_argument("--folder", default="build/size")
+    command.add_argument("--build", default="build/ota", help="where the netlist and layout script go")
+    command.add_argument("--output", help="write the sizing here instead of over the template")
+    command.add_argument("--quiet", action="store_true")
     command = commands.add_parser("step-gbw", help="hold step.gbw_mhz against ac.gbw_mhz at tt from a sign-off run")
     command.add_argument("values", help="values.csv of a signoff run")
     arguments = parser.parse_args(argv)
@@ -186,11 +251,13 @@ def main(argv=None):
                 print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
         elif arguments.command == "step-gbw":
             return run_step_check(arguments)
+        elif arguments.command == "size":
+            return run_size(arguments)
         else:
             WRITERS[arguments.command][0](arguments.sizing, arguments.output)
     except (sizing.SizingError, kit.KitError, ota.LayoutError, engine.EngineError, proof.ProofError,
             layout_checks.CheckError, step_check.StepError, tables.TableError, area.AreaError, batch.BatchError,
-            corners.ReducerError, spec.SpecError) as error:
+            corners.ReducerError, spec.SpecError, optimise.OptimiseError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

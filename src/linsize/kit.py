@@ -66,9 +66,73 @@ def high_po_ohms(length_um):
 PASSIVES = ("nom", "high", "low")
 
 
-def write_section(process, output, passives="nom"):
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
-    Path(output).write_text("\n".join(section_lines(process, passives=passives)) + "\n")
+def write_section(process, output, passives="nom", sizes=None):
+    """The section's model lines in one file. With sizes ({kind: [(w, l) in um]}), the transistor models are cut to
+    the kinds and bins that those sizes use, in a file beside it, and the diode and bipolar files are left out:
+    ngspice's reset reads every model card again, and the whole transistor file costs most of a point's time."""
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    lines = section_lines(process, passives=passives)
+    if sizes is not None:
+        fets = output.with_name(output.stem + "_fets.spice")
+        kept = []
+        for line in lines:
+            if line.endswith("/models_fet.spice"):
+                fets.write_text(pruned_fets(Path(line.split()[1]).read_text(), sizes))
+                kept.append(f".include {fets.resolve()}")
+            elif not line.endswith(("/models_bjt.spice", "/models_diodes.spice")):
+                kept.append(line)
+        if not any(line.endswith(str(fets.resolve())) for line in kept):
+            raise KitError(f"section {process} includes no models_fet.spice to cut")
+        lines = kept
+    output.write_text("\n".join(lines) + "\n")
+
+
+BIN_SLACK = 0.01   # a bin is kept when a size lies within 1% outside its limits, so that rounding never drops one
+
+
+def _limit(text, key):
+    found = re.search(rf"\b{key}\s*=\s*([-+0-9.eE]+)", text)
+    if not found:
+        raise KitError(f"a model bin has no {key}")
+    return float(found[1])
+
+
+def pruned_fets(text, sizes):
+    """The subcircuits of the kinds in sizes, each with the model bins that hold one of its (w, l) in um."""
+    wanted = {model_name(kind): [(float(w) * 1e-6, float(l) * 1e-6) for w, l in pairs] for kind, pairs in sizes.items()}
+    out, inside, block = [], None, []
+    uncovered = {(name, size) for name, pairs in wanted.items() for size in pairs}
+
+    def flush():
+        if block and block[0].startswith(".model"):
+            joined = " ".join(block)
+            lmin, lmax, wmin, wmax = (_limit(joined, key) for key in ("lmin", "lmax", "wmin", "wmax"))
+            held = [(w, l) for w, l in wanted[inside] if lmin * (1 - BIN_SLACK) <= l <= lmax * (1 + BIN_SLACK)
+                    and wmin * (1 - BIN_SLACK) <= w <= wmax * (1 + BIN_SLACK)]
+            if held:
+                out.extend(block)
+                uncovered.difference_update((inside, size) for size in held)
+        else:
+            out.extend(block)
+        block.clear()
+
+    for line in text.split("\n"):
+        opening = re.match(r"\.subckt\s+(\S+)", line)
+        if opening:
+            inside = opening[1] if opening[1] in wanted else None
+        if inside is None:
+            continue
+        if not line.startswith("+"):
+            flush()
+        block.append(line)
+        if line.startswith(".ends"):
+            flush()
+            inside = None
+    if uncovered:
+        name, (w, l) = sorted(uncovered)[0]
+        raise KitError(f"no model bin of {name} holds w = {w * 1e6:g} um, l = {l * 1e6:g} um")
+    return "\n".join(out) + "\n"
 
 
 def section_lines(process, root=None, passives="nom"):

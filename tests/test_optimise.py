@@ -1,0 +1,191 @@
+import math
+import sys
+from pathlib import Path
+
+import optuna
+import pytest
+
+from linsize import cli, optimise, spec
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests/cases"))
+import closed_form  # noqa: E402
+
+ROWS, CORNERS = spec.load(ROOT / "signoff/ota.toml")
+P1, P2 = spec.Point("tt", 27.0, 1.2), spec.Point("fs", -40.0, 1.08)
+TOLERANCE = 0.03   # of the least area, after 150 trials
+
+
+def quiet(*_):
+    pass
+
+
+# CLOSED FORM
+def test_the_optimiser_finds_the_closed_form_least_area():
+    problem = closed_form.ClosedForm()
+    study, result, _, _ = optimise.size(problem, 150, None, "closed", 1, 8, True, progress=False, log=quiet)
+    assert result.feasible
+    assert closed_form.distance(result.area) <= TOLERANCE, (result.area, result.params)
+    assert result.params["x"] * result.params["y"] >= closed_form.LIMIT
+
+
+def test_an_infeasible_study_ends_with_its_best_figures():
+    problem = closed_form.ClosedForm(limit=1000.0)   # 10 x 10 is the most the space holds
+    with pytest.raises(optimise.Infeasible) as caught:
+        optimise.size(problem, 40, None, "never", 1, 8, True, rounds=1, progress=False, log=quiet)
+    assert "no trial of 40 meets every constraint" in str(caught.value)
+    assert caught.value.best["product"] == pytest.approx((1000.0 - 100.0) / 1000.0, abs=0.02)
+
+
+def test_an_infeasible_sizing_writes_no_sizing_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(optimise, "Problem", lambda *arguments: closed_form.ClosedForm(limit=1000.0))
+    target = tmp_path / "sizing.toml"
+    code = cli.main(["size", str(ROOT / "designs/ota/sizing.toml"), "--trials", "16", "--folder", str(tmp_path),
+                     "--output", str(target), "--quiet"])
+    assert code == 1 and not target.exists()
+    error = capsys.readouterr().err
+    assert "no sizing file is written" in error and "product: +0.9" in error
+
+
+# STUDY STORAGE
+def test_a_stopped_study_resumes_with_no_trial_lost(tmp_path):
+    storage = f"sqlite:///{tmp_path / 'study.db'}"
+    problem = closed_form.ClosedForm()
+    problem.stop_after = 3                     # three batches of eight are told, the fourth is asked and lost
+    with pytest.raises(KeyboardInterrupt):
+        optimise.run_study(problem, 64, ["only"], storage, "resume", 1, 8, None, progress=False)
+    stored = optuna.load_study(study_name="resume", storage=storage)
+    states = [trial.state for trial in stored.get_trials(deepcopy=False)]
+    assert states.count(optuna.trial.TrialState.COMPLETE) == 24
+    assert states.count(optuna.trial.TrialState.RUNNING) == 8
+    asked = [trial.params for trial in stored.get_trials(deepcopy=False)
+             if trial.state == optuna.trial.TrialState.RUNNING]
+
+    problem.stop_after = None
+    study = optimise.run_study(problem, 64, ["only"], storage, "resume", 1, 8, None, progress=False)
+    complete = [trial for trial in study.get_trials(deepcopy=False) if trial.state == optuna.trial.TrialState.COMPLETE]
+    assert len(complete) == 64
+    assert problem.evaluations == 24 + 40
+    told = [trial.params for trial in complete]
+    assert all(params in told for params in asked)
+
+
+# GUARD BANDS
+def figures(**changes):
+    base = {"gain_db": 70.0, "gbw_mhz": 8.0, "pm_deg": 70.0, "idd_ua": 40.0, "swing_est": 0.9, "tail_ratio": 1.0,
+            "zero_ratio": 2.0, "headroom_m1": 0.1}
+    base.update(changes)
+    return {name: {P1: [value]} for name, value in base.items()}
+
+
+@pytest.mark.parametrize("name, figure, limit, sense", [
+    ("phase_margin", "pm_deg", 58.0, +1), ("gbw", "gbw_mhz", 5.5, +1), ("dc_gain", "gain_db", 61.0, +1),
+    ("supply_current", "idd_ua", 80.0, -1), ("output_swing", "swing_est", 0.65, +1),
+    ("headroom", "headroom_m1", optimise.HEADROOM_MARGIN, +1), ("zero", "zero_ratio", 1.0, +1)])
+def test_a_constraint_just_past_its_guard_band_is_infeasible(name, figure, limit, sense):
+    step = 1e-3 * max(1.0, abs(limit))
+    inside = optimise.violations(ROWS, figures(**{figure: limit + sense * step}), [P1])
+    outside = optimise.violations(ROWS, figures(**{figure: limit - sense * step}), [P1])
+    assert inside[name] <= 0 < outside[name]
+
+
+def test_area_just_past_its_guard_is_infeasible():
+    limit = 5000 * (1 - optimise.AREA_GUARD)
+    assert optimise.area_violation(ROWS, limit - 1) < 0 < optimise.area_violation(ROWS, limit + 1)
+    assert optimise.area_violation(ROWS, math.inf) == optimise.NAN_VIOLATION
+    with pytest.raises(optimise.OptimiseError):
+        optimise.area_violation([row for row in ROWS if row.name != "area"], 100.0)
+
+
+@pytest.mark.parametrize("low, high, excess", [(0.95, 1.0, 0.0), (0.949, 1.0, 0.001), (1.0, 1.051, 0.001),
+                                                (0.9, 1.06, 0.05), (1.06, 0.9, 0.05)])
+def test_the_tail_goal_takes_the_worst_point_in_both_orders(low, high, excess):
+    found = {"tail_ratio": {P1: [low], P2: [high]}}
+    assert optimise.tail_excess(found, [P1, P2]) == pytest.approx(excess, abs=1e-9)
+
+
+def test_an_unknown_tail_counts_as_far_out():
+    assert optimise.tail_excess({"tail_ratio": {P1: [math.nan]}}, [P1]) == 1.0
+    assert optimise.tail_excess({}, [P1]) == 1.0
+
+
+def test_the_guard_bands_sit_inside_the_limits():
+    by_name = {row.name: row for row in ROWS}
+    assert optimise.limit_with_guard(by_name["phase_margin"]) == pytest.approx(by_name["phase_margin"].minimum + 3)
+    assert optimise.limit_with_guard(by_name["gbw"]) == pytest.approx(by_name["gbw"].minimum * 1.1)
+    assert optimise.limit_with_guard(by_name["dc_gain"]) == pytest.approx(by_name["dc_gain"].minimum + 1)
+
+
+def test_a_voided_figure_is_far_out():
+    found = optimise.violations(ROWS, figures(pm_deg=math.nan), [P1])
+    assert found["phase_margin"] == optimise.NAN_VIOLATION
+    missing = optimise.violations(ROWS, {name: {} for name in figures()}, [P1])
+    assert all(value == optimise.NAN_VIOLATION for value in missing.values())
+
+
+def test_the_worst_point_is_taken_in_both_orders():
+    for first, second in ((50.0, 70.0), (70.0, 50.0)):
+        found = figures()
+        found["pm_deg"] = {P1: [first], P2: [second]}
+        for name in found:
+            found[name].setdefault(P2, found[name][P1])
+        assert optimise.violations(ROWS, found, [P1, P2])["phase_margin"] == pytest.approx((58 - 50) / 3)
+        assert optimise.worst_figures(ROWS, found, [P1, P2])["phase_margin"][1] == 50.0
+
+
+# STRETCH ROWS
+def stretched(area, **values):
+    result = optimise.Result({}, None, area, {"x": -1.0}, {}, [])
+    result.stretch = dict({"offset_sigma": 2.0, "noise": 40.0, "psrr": 55.0, "slew": 3.5}, **values)
+    return result
+
+
+def test_the_least_area_of_those_meeting_most_stretch_rows_comes_first_in_both_orders():
+    small_short = stretched(500.0, slew=2.5)
+    large_full = stretched(900.0)
+    larger_full = stretched(950.0)
+    problem = type("P", (), {"rows": ROWS})()
+    for order in ([small_short, large_full, larger_full], [larger_full, large_full, small_short]):
+        assert optimise.finalists(problem, order)[0] is large_full
+        assert len(optimise.met_rows(problem, large_full)) == 4
+        cost = optimise.stretch_cost(problem, order)
+        assert cost["slew"] == 900.0 and cost["noise"] == 500.0
+
+
+def test_a_stretch_row_just_past_its_limit_falls_short():
+    shortfall = optimise.stretch_shortfall(ROWS, {"offset_sigma": 3.001, "noise": 49.999, "psrr": 49.999,
+                                                  "slew": 3.0})
+    assert shortfall["offset_sigma"] > 0 and shortfall["noise"] == 0 and shortfall["psrr"] > 0
+    assert shortfall["slew"] == 0
+    assert optimise.stretch_shortfall(ROWS, {"offset_sigma": math.nan, "noise": 1, "psrr": 60, "slew": 4})[
+        "offset_sigma"] == optimise.NAN_VIOLATION
+
+
+def test_offset_sigma_by_hand():
+    # Pair 6 fingers of 4 x 1 um: 5.456 mV / sqrt(4) / sqrt(6) = 1.1137 mV a side. Mirror 4 fingers of 3 x 1.5 um:
+    # 10.89 mV / sqrt(4.5) / sqrt(4) = 2.5668 mV a side, times gm3/gm1 = 0.5. Total sqrt(2 (1.1137^2 + 1.2834^2)).
+    design = optimise.sizing.load(ROOT / "designs/ota/sizing.toml")
+    coefficients = {"nfet_01v8_lvt": 5.456e-3, "pfet_01v8_lvt": 1.089e-2}
+    expected = math.sqrt(2 * (1.1137 ** 2 + 1.2834 ** 2))
+    assert optimise.offset_sigma(design, 2e-5, 1e-5, coefficients) == pytest.approx(expected, rel=1e-3)
+    assert math.isnan(optimise.offset_sigma(design, 0.0, 1e-5, coefficients))
+
+
+def test_the_kit_gives_the_mismatch_coefficients():
+    assert optimise.mismatch_coefficients() == {"nfet_01v8_lvt": pytest.approx(5.456e-3),
+                                                "pfet_01v8_lvt": pytest.approx(1.089e-2)}
+
+
+# SIZING SPACE
+def test_parameters_give_back_the_committed_sizing():
+    design = optimise.sizing.load(ROOT / "designs/ota/sizing.toml")
+    again = optimise.design_of(design, optimise.params_of(design))
+    assert again.devices == design.devices and again.capacitors == design.capacitors
+    assert again.resistors == design.resistors
+
+
+def test_snap_keeps_the_grid_and_the_bounds():
+    params = optimise.snap({name: (high + 5 if kind == "int" else low + 0.0312)
+                            for name, (kind, low, high) in optimise.SPACE.items()})
+    assert params["units_M8"] == optimise.SPACE["units_M8"][2]
+    assert params["wf_pair"] == pytest.approx(1.05) and params["cm_side"] == pytest.approx(6.0)
