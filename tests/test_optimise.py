@@ -189,3 +189,44 @@ def test_snap_keeps_the_grid_and_the_bounds():
                             for name, (kind, low, high) in optimise.SPACE.items()})
     assert params["units_M8"] == optimise.SPACE["units_M8"][2]
     assert params["wf_pair"] == pytest.approx(1.05) and params["cm_side"] == pytest.approx(6.0)
+
+
+def test_only_trials_of_stopped_workers_are_asked_again():
+    import socket
+    import subprocess
+    here = socket.gethostname()
+    gone = subprocess.Popen(["true"])
+    gone.wait()
+    assert optimise._stopped(None) and optimise._stopped(optimise.WORKER)
+    assert optimise._stopped(f"{here}:{gone.pid}")
+    assert not optimise._stopped(f"another-{here}:{gone.pid}")
+    assert not optimise._stopped(f"{here}:1")
+
+
+# COMPASS SEARCH
+def test_the_compass_search_reaches_the_closed_form_least_area_from_an_infeasible_start():
+    best, seen = optimise.refine(closed_form.ClosedForm(), {"x": 1.0, "y": 1.0}, ["only"], 60, (), False)
+    assert best.feasible and closed_form.distance(best.area) <= TOLERANCE, (best.area, best.params)
+
+
+@pytest.mark.xfail(strict=True, reason="tests:compass_boundary in signoff/pending")
+def test_the_compass_search_reaches_the_closed_form_least_area_from_a_feasible_start():
+    # Moves along one axis at a time stall on the curved boundary x y = 16 (at 9.5, x 2.2, y 7.3).
+    best, seen = optimise.refine(closed_form.ClosedForm(), {"x": 9.0, "y": 9.0}, ["only"], 60, (), False)
+    assert best.feasible and closed_form.distance(best.area) <= TOLERANCE, (best.area, best.params)
+
+
+def test_deb_rule_in_both_orders():
+    feasible_small = optimise.Result({}, None, 100.0, {"a": -1.0}, {}, [])
+    feasible_large = optimise.Result({}, None, 200.0, {"a": -1.0}, {}, [])
+    infeasible_near = optimise.Result({}, None, 50.0, {"a": 0.1, "b": -5.0}, {}, [])
+    infeasible_far = optimise.Result({}, None, 10.0, {"a": 0.5, "b": 0.5}, {}, [])
+    pairs = [(feasible_small, feasible_large), (feasible_large, infeasible_near), (infeasible_near, infeasible_far)]
+    for winner, loser in pairs:
+        assert optimise.better(winner, loser) and not optimise.better(loser, winner)
+
+
+def test_candidates_to_the_least_area_in_both_orders():
+    assert optimise.candidates_to_best([(3, 120.0), (9, 100.5), (20, 100.0)], 0.01) == 9
+    assert optimise.candidates_to_best([(3, 100.0), (9, 120.0)], 0.01) == 3
+    assert optimise.candidates_to_best([], 0.01) is None

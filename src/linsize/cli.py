@@ -140,7 +140,8 @@ def run_size(arguments):
     written.write_text(sizing.dumps(chosen.design, header))
     report = {"command": command, "storage": storage, "study": arguments.study, "trials": len(sized.study.trials),
               "evaluations": problem.evaluations, "notes": sized.log,
-              "first_within_1pct_of_least_area": optimise.trials_to_best(sized.study, 0.01),
+              "candidates": problem.candidates,
+              "candidates_to_least_area": optimise.candidates_to_best(problem.found, 0.01),
               "binding_only": {"area_um2": binding.area, "params": binding.params, "stretch": binding.stretch,
                                "worst": optimise.worst_figures(problem.rows, binding.figures, sized.everywhere)},
               "chosen": {"area_um2": chosen.area, "params": chosen.params, "stretch": chosen.stretch,

@@ -6,7 +6,9 @@ a finger structure and model section. Constraints follow Optuna's sense: a value
 
 import dataclasses
 import math
+import os
 import re
+import socket
 import sys
 import tomllib
 from pathlib import Path
@@ -272,6 +274,8 @@ class Problem:
         self.jobs = jobs
         self.runs = 0
         self.evaluations = 0
+        self.candidates = 0     # parameter sets evaluated, each call of a set counted once
+        self.found = []         # (candidates so far, area) of every set that met every constraint
         self.coefficients = mismatch_coefficients()
 
     def violations(self, result, points):
@@ -296,10 +300,14 @@ class Problem:
         return snap(params)
 
     def constraint_names(self):
-        return [row.name for row in binding_rows(self.rows)] + ["headroom", "zero", "area", "layout"]
+        return [row.name for row in binding_rows(self.rows)] + ["headroom", "zero", "area", "layout", "screen"]
 
     def guess(self):
         return first_guess(self)
+
+    def starts(self, guess):
+        """The trials that a study with a first guess begins with: the engine's guess and the committed sizing."""
+        return [guess, params_of(self.template)]
 
     def dominant_points(self, params):
         return dominant_points(self, params)
@@ -311,23 +319,37 @@ class Problem:
             return math.inf
 
     def evaluate(self, params_list, points, stretch=False, progress=None, screen=()):
+        """Results of a batch of parameter sets, counted for the speed comparison (see _evaluate)."""
+        results = self._evaluate(params_list, points, stretch, progress, screen)
+        for result in results:
+            self.candidates += 1
+            if result.feasible:
+                self.found.append((self.candidates, result.area))
+        return results
+
+    def _evaluate(self, params_list, points, stretch=False, progress=None, screen=()):
         """Results of a batch of parameter sets at the points, with the stretch figures when asked.
 
         With screen points, every set runs there first, and only those that meet every constraint there run at the
         other points; a set that fails the screen keeps the violations found, which can only grow with points."""
         screen = [point for point in screen if point in points]
         if screen and len(screen) < len(points):
-            first = self.evaluate(params_list, screen, stretch=False, progress=progress)
+            first = self._evaluate(params_list, screen, stretch=False, progress=progress)
             passed = [index for index, result in enumerate(first) if result.feasible]
+            # A set that fails the screen was never run at the other points, so its violations are only a floor:
+            # it carries one more unit, which keeps it behind every set that passed the screen.
+            for result in first:
+                if not result.feasible:
+                    result.constraints["screen"] = 1.0
             others = [point for point in points if point not in screen]
             if passed:
-                rest = self.evaluate([params_list[index] for index in passed], others, stretch, progress)
+                rest = self._evaluate([params_list[index] for index in passed], others, stretch, progress)
                 for index, result in zip(passed, rest):
                     merged = {name: {**first[index].figures.get(name, {}), **values}
                               for name, values in result.figures.items()}
                     result.figures = merged
                     result.constraints = dict(violations(self.rows, merged, points),
-                                              area=area_violation(self.rows, result.area), layout=-1.0)
+                                              area=area_violation(self.rows, result.area), layout=-1.0, screen=-1.0)
                     first[index] = result
             return first
         designs, results = [], []
@@ -341,7 +363,7 @@ class Problem:
                 design, reason = None, f"refused: {error}"
             designs.append(design)
             # A sizing that the layout writer refuses is never simulated: every constraint counts as far out.
-            refused = dict({name: NAN_VIOLATION for name in self.constraint_names()}, layout=1.0)
+            refused = dict({name: NAN_VIOLATION for name in self.constraint_names()}, layout=1.0, screen=-1.0)
             results.append(None if design else Result(params, None, math.inf, refused, {}, [reason]))
         wanted = sorted(set(points) | (set(self.stretch_points()) if stretch else set()))
         pairs = [(design, batch.parameters(design)) for design in designs if design is not None]
@@ -356,7 +378,7 @@ class Problem:
             outcome = next(taken)
             area_um2 = self.area_of(design)
             found = dict(violations(self.rows, outcome.figures, points), area=area_violation(self.rows, area_um2),
-                         layout=-1.0)
+                         layout=-1.0, screen=-1.0)
             result = Result(params_list[index], design, area_um2, found, outcome.figures, outcome.reasons)
             if stretch:
                 result.stretch = stretch_figures(design, outcome.figures, self.stretch_points(), self.coefficients,
@@ -463,30 +485,58 @@ def run_study(problem, trials, points, storage=None, name="ota", seed=1, batch_s
               screen=()):
     """TPE over the space until the study holds trials finished trials; a killed run resumes where it stopped.
 
-    Trials that a killed run asked for but never told are asked again with the same parameters and told, so no
-    trial is lost."""
+    Workers on several machines may share one study through its storage: each asks for trials while the study's
+    finished and running trials number fewer than trials. A trial that a stopped worker asked for but never told
+    (its worker is this process, or a process of this machine that is gone) is asked again with the same
+    parameters and told, so no trial is lost; running trials of live workers are left to them."""
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     study = open_study(storage, name, seed, startup=min(20, max(4, trials // 5)))
     states = optuna.trial.TrialState
-    finished = [trial for trial in study.get_trials(deepcopy=False) if trial.state == states.COMPLETE]
-    stale = [trial for trial in study.get_trials(deepcopy=False) if trial.state == states.RUNNING]
+    every = study.get_trials(deepcopy=False)
+    stale = [trial for trial in every if trial.state == states.RUNNING and _stopped(trial.user_attrs.get("worker"))]
     for trial in stale:
         study.enqueue_trial(trial.params, skip_if_exists=False)
         study._storage.set_trial_state_values(trial._trial_id, states.FAIL)
-    if guess is not None and not finished and not stale:
+    if guess is not None and not every:
         for params in (guess if isinstance(guess, list) else [guess]):
             study.enqueue_trial(params)
     spaces = problem.distributions()
-    done = len(finished)
-    while done < trials:
-        asked = [study.ask(spaces) for _ in range(min(batch_size, trials - done))]
+    while True:
+        counts = [trial.state for trial in study.get_trials(deepcopy=False)]
+        done = counts.count(states.COMPLETE)
+        free = trials - done - counts.count(states.RUNNING)
+        if free <= 0:
+            break
+        asked = []
+        for _ in range(min(batch_size, free)):
+            trial = study.ask(spaces)
+            trial.set_user_attr("worker", WORKER)
+            asked.append(trial)
         results = problem.evaluate([trial.params for trial in asked], points, screen=screen)
         for trial, result in zip(asked, results):
             tell(study, trial, result)
-        done += len(asked)
         if progress:
-            progress_bar(done, trials, best_area(study))
+            progress_bar(done + len(asked), trials, best_area(study))
     return study
+
+
+WORKER = f"{socket.gethostname()}:{os.getpid()}"
+
+
+def _stopped(worker):
+    """Whether the worker that asked for a trial can no longer tell it."""
+    if not worker or worker == WORKER:
+        return True
+    host, _, pid = worker.rpartition(":")
+    if host != socket.gethostname():
+        return False
+    try:
+        os.kill(int(pid), 0)
+    except ProcessLookupError:
+        return True
+    except (PermissionError, ValueError):
+        return False
+    return False
 
 
 def best_area(study):
@@ -498,6 +548,14 @@ def feasible_trials(study):
     return [trial for trial in study.get_trials(deepcopy=False)
             if trial.state == optuna.trial.TrialState.COMPLETE and trial.value < 1e9
             and all(value <= 0 for value in trial.user_attrs.get("constraints", [1]))]
+
+
+def candidates_to_best(found, within=0.01):
+    """The count of candidates evaluated when the first one within a fraction of the least feasible area came."""
+    if not found:
+        return None
+    least = min(area_um2 for _, area_um2 in found)
+    return next(count for count, area_um2 in found if area_um2 <= least * (1 + within))
 
 
 def trials_to_best(study, within=0.0):
@@ -592,6 +650,59 @@ def size(problem, trials, storage=None, name="ota", seed=1, batch_size=8, use_gu
     raise Infeasible(f"after {rounds} rounds no candidate of the study meets every constraint at every point", None)
 
 
+# LOCAL REFINEMENT
+def violation(result):
+    return sum(max(0.0, value) for value in result.constraints.values())
+
+
+def better(first, second):
+    """Deb's rule: a feasible candidate beats an infeasible one, two feasible ones compare by area, two infeasible
+    ones by their summed violation."""
+    if first.feasible != second.feasible:
+        return first.feasible
+    if first.feasible:
+        return first.area < second.area
+    return violation(first) < violation(second)
+
+
+def refine(problem, start, points, iterations=12, screen=(), progress=True):
+    """Compass search from a candidate: every variable one step up and one step down, all evaluated as one batch;
+    the best neighbour by Deb's rule replaces the centre, and the float steps halve when none is better. Every
+    candidate runs at every point until the centre is feasible; after that the screen applies. Returns the best
+    candidate and every candidate evaluated."""
+    spaces = problem.distributions()
+    centre = problem.evaluate([start], points)[0]
+    seen, scale = [centre], 8
+    for iteration in range(iterations):
+        moves = []
+        for name, space in spaces.items():
+            step = 1 if isinstance(space, optuna.distributions.IntDistribution) else space.step * scale
+            for sign in (1, -1):
+                value = centre.params[name] + sign * step
+                if space.low <= value <= space.high:
+                    moves.append(problem.snap(dict(centre.params, **{name: value})))
+        # Only a feasible centre may use the screen: a neighbour that fails it is then worse by Deb's rule whatever
+        # the points it skipped, while between two infeasible sets a floor of violations would mislead.
+        results = problem.evaluate(moves, points, screen=screen if centre.feasible else ())
+        seen.extend(results)
+        best = centre
+        for result in results:
+            if better(result, best):
+                best = result
+        if best is centre:
+            if scale == 1:
+                break
+            scale //= 2
+        centre = best
+        if progress:
+            state = f"{centre.area:.0f} um2" if centre.feasible else f"violation {violation(centre):.3f}"
+            sys.stderr.write(f"\rcompass search step {iteration + 1}/{iterations}: {state}")
+            sys.stderr.flush()
+    if progress:
+        sys.stderr.write("\n")
+    return centre, seen
+
+
 # STRETCH ROWS
 def stretch_front(problem, seeds, points, generations=6, population=16, seed=1, progress=True, screen=()):
     """NSGA-II on model area and the summed shortfall of the stretch rows, under the binding constraints.
@@ -677,7 +788,7 @@ def met_rows(problem, result):
 
 
 def run(problem, trials, storage=None, name="ota", seed=1, batch_size=16, use_guess=True, generations=6,
-        population=16, progress=True, log=print):
+        population=16, progress=True, log=print, refine_steps=30):
     """TPE on area under the binding constraints, a full check of its best, then NSGA-II on area and the stretch
     rows, seeded with the study's best trials; the binding-only and the chosen candidates each pass a full check.
 
@@ -695,7 +806,7 @@ def run(problem, trials, storage=None, name="ota", seed=1, batch_size=16, use_gu
     say(f"dominant points: {', '.join(str(point) for point in sorted(dominant))}")
     say(f"screen points: {', '.join(str(point) for point in screen)}")
     study = run_study(problem, trials, sorted(dominant), storage, name, seed, batch_size,
-                      guess if use_guess else None, progress, screen)
+                      problem.starts(guess) if use_guess else None, progress, screen)
     rejected = set()
     for trial in sorted(feasible_trials(study), key=lambda trial: trial.value)[:3]:
         _, failing = check_all_points(problem, trial.params, everywhere)
@@ -710,8 +821,31 @@ def run(problem, trials, storage=None, name="ota", seed=1, batch_size=16, use_gu
     ranked = sorted(complete, key=lambda trial: (trial.number in rejected,
                                                  sum(max(0.0, value) for value in trial.user_attrs["constraints"]),
                                                  trial.value))
-    candidates = stretch_front(problem, [trial.params for trial in ranked[:population]], sorted(dominant),
-                               generations, population, seed, progress, screen)
+    if not ranked:
+        raise Infeasible("the study holds no finished trial", None)
+    # The compass search starts from the best, by Deb's rule at every dominant point, of the study's three
+    # least-violation trials and its enqueued starts: the study's violations of screened trials are only floors.
+    starts = [trial.params for trial in ranked[:3]] + (problem.starts(guess) if use_guess else [])
+    tried = problem.evaluate(starts, sorted(dominant))
+    start = tried[0]
+    for result in tried[1:]:
+        if better(result, start):
+            start = result
+    start = start.params
+    refined = None
+    for round_number in range(1, 4):
+        refined, _ = refine(problem, start, sorted(dominant), refine_steps, screen, progress)
+        say(f"compass search {round_number}: "
+            + (f"{refined.area:.0f} um2" if refined.feasible else f"violation {violation(refined):.4f}"))
+        _, failing = check_all_points(problem, refined.params, everywhere)
+        if not failing:
+            break
+        dominant.update(failing)
+        start = refined.params
+        say(f"the compass search's candidate fails at {len(failing)} of {len(everywhere)} points; they join the "
+            "dominant points")
+    seeds = [refined.params] + [trial.params for trial in ranked[:population - 1]]
+    candidates = stretch_front(problem, seeds, sorted(dominant), generations, population, seed, progress)
     pool = [result for result in candidates if result.feasible and result.stretch]
     if not pool:
         worst = least_violation(study)

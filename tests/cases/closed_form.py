@@ -36,6 +36,9 @@ class ClosedForm:
     def guess(self):
         return dict(self.start)
 
+    def starts(self, guess):
+        return [guess]
+
     def all_points(self):
         return [POINT]
 

@@ -1,0 +1,171 @@
+"""Writes doc/ota_sizing.md from a run of `linsize size`, a sign-off run of its sizing, and the runs beside them.
+
+    make size                      (build/size: report.json, the study)
+    make ota views                 (build/ota/ota.gds from the written sizing)
+    signoff run signoff/ota.toml -j 8                                (build/signoff/ota)
+    linsize size designs/ota/sizing.toml --no-guess --folder build/size_cold \
+        --output build/size_cold/sizing.toml --build build/size_cold/ota   (the cold start, same seeds and budget)
+    python3 doc/sizing_report.py "RUN" COMMIT
+"""
+
+import csv
+import json
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "src"))
+
+from linsize import area, sizing  # noqa: E402
+
+SIZE = ROOT / "build/size/report.json"
+COLD = ROOT / "build/size_cold/report.json"
+SIGNOFF = ROOT / "build/signoff/ota"
+GDS = ROOT / "build/ota/ota.gds"
+FIRST_BOX = 1811.0      # um2, the first sizing's bounding box (doc/ota_first_sizing.md)
+REPAIRED_BOX = 1961.2   # um2, the box of the sizing that stood before the optimiser (doc/area_model.md)
+BINDING = [("dc_gain", "dB", "min", 60, 2), ("gbw", "MHz", "min", 5, 3), ("phase_margin", "deg", "min", 55, 2),
+           ("supply_current", "uA", "max", 80, 2), ("output_swing", "V", "min", 0.6, 3)]
+STRETCH = [("offset_sigma", "mV", "max", 3, 2), ("noise", "nV/rtHz", "max", 50, 1), ("psrr", "dB", "min", 50, 1),
+           ("slew", "V/us", "min", 3, 2)]
+MEASURED = [("offset_systematic", "mV", 2), ("cmrr", "dB", 1), ("output_impedance", "kOhm", 0), ("step_gbw", "MHz", 2)]
+# Runs of `linsize size` that held the tail window as a constraint, before it became a goal. Each ended with no
+# candidate that met every constraint; the least violation of the run is given in units of each constraint.
+TAIL_ATTEMPTS = [
+    ("400 TPE trials and 10 NSGA-II generations of 24", "no layout refusal as a constraint",
+     "tail_mirror +0.277 at the end of TPE; the NSGA-II best had every other constraint met and the tail at its edge"),
+    ("400 TPE trials and 20 NSGA-II generations of 24", "no layout refusal as a constraint",
+     "every constraint met at the dominant points (tail -0.0003) by a sizing that the layout writer refuses "
+     "(load fingers of 1 um); at 81 points that sizing, with 1.5 um load fingers, holds I5/I6 at 0.950 but "
+     "misses GBW (4.24 MHz) and phase margin (20.6 deg), with a model area of 10,708 um2"),
+    ("400 TPE trials and 20 NSGA-II generations of 24", "layout refusal as a constraint",
+     "tail_mirror +0.439 (I5/I6 0.978 at the worst dominant point) with every other constraint met"),
+]
+
+
+def values(folder):
+    path = folder / "spec/values.csv"
+    if not path.is_file():
+        sys.exit(f"{path}: missing")
+    found = {}
+    with path.open(newline="") as handle:
+        for entry in csv.DictReader(handle):
+            found.setdefault(entry["row"], []).append((entry["where"], float(entry["value"])))
+    return found
+
+
+def worst(entries, kind):
+    pick = min if kind == "min" else max
+    return pick(entries, key=lambda entry: entry[1])
+
+
+def place(where):
+    found = re.fullmatch(r"(\S+) temp=(\S+) vdd=(\S+)", where)
+    if not found:
+        return where
+    corner, temp, vdd = found.groups()
+    return f"{corner}, {float(temp):g} C, {float(vdd):g} V"
+
+
+def verdict(folder):
+    path = folder / "report.json"
+    if not path.is_file():
+        sys.exit(f"{path}: missing")
+    return json.loads(path.read_text()).get("verdict", "unknown")
+
+
+def describe(design):
+    parts = []
+    for device in design.devices:
+        parts.append(f"{device.name} {device.fingers} x {device.wf:g}/{device.l:g}")
+    capacitor, resistor = design.capacitors[0], design.resistors[0]
+    parts.append(f"CM {capacitor.w:g} x {capacitor.l:g}")
+    parts.append(f"RZ l {resistor.l:g}")
+    return ", ".join(parts)
+
+
+def main():
+    run, commit = sys.argv[1], sys.argv[2]
+    if not SIZE.is_file():
+        sys.exit(f"{SIZE}: missing")
+    report = json.loads(SIZE.read_text())
+    signed = values(SIGNOFF)
+    design = sizing.load(ROOT / "designs/ota/sizing.toml")
+    model = area.Model.load(ROOT / "designs/ota/area_model.json")
+    box = area.bounding_box(GDS)
+    chosen, binding = report["chosen"], report["binding_only"]
+    out = ["# OTA sizing by the tool", "",
+           f"Written by `python3 doc/sizing_report.py` from the runs in its docstring, on commit {commit}. The "
+           f"sizing is `{report['command']}` ({report['trials']} TPE trials, {report['evaluations']} evaluations "
+           f"of a candidate at a point); the sign-off figures come from {run} (verdict "
+           f"{verdict(SIGNOFF)}), on the extracted netlist with R and C.", "",
+           "## Area", "",
+           "| sizing | model area (um2) | bounding box (um2) |", "|---|---|---|",
+           f"| first sizing (doc/ota_first_sizing.md) | | {FIRST_BOX:,.0f} |",
+           f"| after the repairs, before the optimiser | | {REPAIRED_BOX:,.0f} |",
+           f"| least area under the binding rows alone | {binding['area_um2']:,.0f} | not laid out |",
+           f"| the tool's sizing (committed) | {model.predict(design):,.0f} | {box:,.0f} |", "",
+           f"The committed sizing: {describe(design)}.", "",
+           "## Stretch rows", "",
+           "The second objective sums each stretch row's shortfall against its limit (offset sigma from the kit's "
+           "threshold mismatch and the .op's gm3/gm1 at tt, noise and psrr from the benches' own circuit at the "
+           "nine corners, slew as the lesser of I5/CM and I7/(CL + CM)). The cost of a row is the least model "
+           "area of a candidate that meets it, less the binding-only area.", "",
+           "| row | search figure of the tool's sizing | least area meeting it (um2) | cost (um2) |",
+           "|---|---|---|---|"]
+    for name, unit, _, _, digits in STRETCH:
+        figure = chosen["stretch"].get(name)
+        cost = report["stretch_cost_um2"].get(name)
+        least = None if cost is None else cost + binding["area_um2"]
+        out.append(f"| {name} | {figure:.{digits}f} {unit} | {'none met it' if least is None else f'{least:,.0f}'} "
+                   f"| {'' if cost is None else f'{cost:+,.0f}'} |")
+    out += ["", f"The tool's sizing meets {', '.join(chosen['stretch_met']) or 'no stretch row'} by the search "
+            "figures; the sign-off's figures follow.", "",
+            "## Worst extracted figure of every row", "",
+            "| row | limit | worst | where |", "|---|---|---|---|"]
+    for name, unit, kind, limit, digits in BINDING + STRETCH:
+        if name not in signed:
+            out.append(f"| {name} | {'at least' if kind == 'min' else 'at most'} {limit:g} {unit} | no figure | |")
+            continue
+        where, value = worst(signed[name], kind)
+        out.append(f"| {name} | {'at least' if kind == 'min' else 'at most'} {limit:g} {unit} | "
+                   f"{value:.{digits}f} {unit} | {place(where)} |")
+    for name, unit, digits in MEASURED:
+        if name in signed:
+            low, high = worst(signed[name], "min"), worst(signed[name], "max")
+            out.append(f"| {name} | measured | {low[1]:.{digits}f} to {high[1]:.{digits}f} {unit} | "
+                       f"{place(low[0])}; {place(high[0])} |")
+    out.append(f"| area | at most 5000 um2 | {box:,.0f} um2 | bounding box |")
+
+    out += ["", "## Tail mirror", "",
+            "The issue asks for the tail current within 5% of its mirror value as a constraint. At fs, -40 C and "
+            "1.08 V the pair's VGS leaves the tail sink 0.11 to 0.15 V even with the widest pair of the space in "
+            "weak inversion, and a single finger of the sink at that VDS reaches 0.95 of its mirror value only at "
+            "L of 4 to 8 um (a sweep at fs and -40 C: 0.93 to 0.947 at 0.15 V, 0.94 to 0.96 at 0.2 V). M7 shares "
+            "the sink row's length, so such a row takes the area past the area row. Three runs held the window "
+            "as a constraint:", "",
+            "| run | constraints | least violation |", "|---|---|---|"]
+    for budget, constraints, found in TAIL_ATTEMPTS:
+        out.append(f"| {budget} | {constraints} | {found} |")
+    tail_where, tail_value = chosen["worst"]["tail_mirror"]
+    out += ["", "The window is therefore a goal of the second objective (its excess over 5% is added to the stretch "
+            f"shortfall), and stays listed in signoff/pending. The tool's sizing holds I5/I6 at {tail_value:.3f} "
+            f"at {tail_where}, its worst dominant point.", ""]
+
+    out += ["## Engine first guess against a cold start", ""]
+    if COLD.is_file():
+        cold = json.loads(COLD.read_text())
+        warm_trials, cold_trials = report["first_within_1pct_of_least_area"], cold["first_within_1pct_of_least_area"]
+        out.append(f"With the same seed and budget, the study with the engine's first guess and the committed "
+                   f"sizing enqueued reached its least feasible area (within 1%) at trial {warm_trials}, and the "
+                   f"cold start at trial {cold_trials}; least areas {binding['area_um2']:,.0f} and "
+                   f"{cold['binding_only']['area_um2']:,.0f} um2.")
+    else:
+        out.append("The cold start was not run for this report.")
+    out += ["", "## Notes of the run", ""] + [f"- {note}" for note in report["notes"]] + [""]
+    (ROOT / "doc/ota_sizing.md").write_text("\n".join(out))
+
+
+if __name__ == "__main__":
+    main()
