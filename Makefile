@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 OTA_SIZING := designs/ota/sizing.toml
 # The optimiser's default budget: TPE trials, then NSGA-II generations of a population for the stretch rows.
 SIZE_TRIALS ?= 400
-SIZE_GENERATIONS ?= 10
+SIZE_GENERATIONS ?= 20
 SIZE_POPULATION ?= 24
 
 .PHONY: all venv size ota views signoff test clean sweeps proof mirror mc tables area bench
