@@ -30,17 +30,19 @@ BINDING = [("dc_gain", "dB", "min", 60, 2), ("gbw", "MHz", "min", 5, 3), ("phase
 STRETCH = [("offset_sigma", "mV", "max", 3, 2), ("noise", "nV/rtHz", "max", 50, 1), ("psrr", "dB", "min", 50, 1),
            ("slew", "V/us", "min", 3, 2)]
 MEASURED = [("offset_systematic", "mV", 2), ("cmrr", "dB", 1), ("output_impedance", "kOhm", 0), ("step_gbw", "MHz", 2)]
-# Runs of `linsize size` that held the tail window as a constraint, before it became a goal. Each ended with no
-# candidate that met every constraint; the least violation of the run is given in units of each constraint.
+# Runs of `linsize size` that held the tail window as a constraint, with the code between commit 410228c and
+# b44b4c9 (each from a clean build/size folder). In these runs a trial that failed the screen kept the violations of
+# the screen points alone, so a least violation near zero is a floor, not a figure of the dominant points; the
+# screen's extra unit came after. The 81-point figures were run afterwards with the batch evaluator.
 TAIL_ATTEMPTS = [
-    ("400 TPE trials and 10 NSGA-II generations of 24", "no layout refusal as a constraint",
-     "tail_mirror +0.277 at the end of TPE; the NSGA-II best had every other constraint met and the tail at its edge"),
-    ("400 TPE trials and 20 NSGA-II generations of 24", "no layout refusal as a constraint",
-     "every constraint met at the dominant points (tail -0.0003) by a sizing that the layout writer refuses "
-     "(load fingers of 1 um); at 81 points that sizing, with 1.5 um load fingers, holds I5/I6 at 0.950 but "
-     "misses GBW (4.24 MHz) and phase margin (20.6 deg), with a model area of 10,708 um2"),
-    ("400 TPE trials and 20 NSGA-II generations of 24", "layout refusal as a constraint",
-     "tail_mirror +0.439 (I5/I6 0.978 at the worst dominant point) with every other constraint met"),
+    ("400 TPE trials, 10 NSGA-II generations of 24", "layout refusals not yet a constraint",
+     "no feasible candidate; the least violation (tail at its edge, the rest met) is a floor from the screen"),
+    ("400 TPE trials, 20 NSGA-II generations of 24", "layout refusals not yet a constraint",
+     "no feasible candidate; the least violation came from a sizing that the layout writer refuses (load fingers "
+     "of 1 um). With 1.5 um fingers it holds I5/I6 at 0.950 at 81 points but misses GBW (4.24 MHz) and phase "
+     "margin (20.6 deg), with a model area of 10,708 um2"),
+    ("400 TPE trials, 20 NSGA-II generations of 24", "layout refusals a constraint",
+     "no feasible candidate; least violation I5/I6 0.978 with the rest met at the screen points"),
 ]
 
 
@@ -143,8 +145,9 @@ def main():
             "1.08 V the pair's VGS leaves the tail sink 0.11 to 0.15 V even with the widest pair of the space in "
             "weak inversion, and a single finger of the sink at that VDS reaches 0.95 of its mirror value only at "
             "L of 4 to 8 um (a sweep at fs and -40 C: 0.93 to 0.947 at 0.15 V, 0.94 to 0.96 at 0.2 V). M7 shares "
-            "the sink row's length, so such a row takes the area past the area row. Three runs held the window "
-            "as a constraint:", "",
+            "the sink row's length, so such a row takes twice the area row's 5,000 um2 (one such sizing below). "
+            "Three runs held the window as a constraint, all before the screen's floor was found and fixed, so "
+            "their least violations are floors; no run of the fixed optimiser held it:", "",
             "| run | constraints | least violation |", "|---|---|---|"]
     for budget, constraints, found in TAIL_ATTEMPTS:
         out.append(f"| {budget} | {constraints} | {found} |")

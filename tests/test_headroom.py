@@ -32,9 +32,7 @@ def test_every_point_prints_every_figure(points):
         assert {f"headroom_{device}" for device in DEVICES} | {"tail_ratio", "stage_ratio", "four_vt"} <= figures.keys()
 
 
-@pytest.mark.parametrize("device", [
-    pytest.param(device, marks=pytest.mark.xfail(strict=True, reason="tests:headroom_m5 in signoff/pending"))
-    if device == "m5" else device for device in DEVICES])
+@pytest.mark.parametrize("device", DEVICES)
 def test_every_device_keeps_its_margin_at_every_point(points, device):
     value, where = worst(points, f"headroom_{device}")
     assert value >= MARGIN_V, f"{device}: {1000 * value:.1f} mV at {where}"

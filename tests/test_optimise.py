@@ -164,7 +164,10 @@ def test_a_stretch_row_just_past_its_limit_falls_short():
 def test_offset_sigma_by_hand():
     # Pair 6 fingers of 4 x 1 um: 5.456 mV / sqrt(4) / sqrt(6) = 1.1137 mV a side. Mirror 4 fingers of 3 x 1.5 um:
     # 10.89 mV / sqrt(4.5) / sqrt(4) = 2.5668 mV a side, times gm3/gm1 = 0.5. Total sqrt(2 (1.1137^2 + 1.2834^2)).
-    design = optimise.sizing.load(ROOT / "designs/ota/sizing.toml")
+    template = optimise.sizing.load(ROOT / "designs/ota/sizing.toml")
+    params = dict(optimise.params_of(template), units_M1=3, wf_pair=4.0, l_pair=1.0, units_M3=4, wf_load=3.0,
+                  l_load=1.5)
+    design = optimise.design_of(template, params)
     coefficients = {"nfet_01v8_lvt": 5.456e-3, "pfet_01v8_lvt": 1.089e-2}
     expected = math.sqrt(2 * (1.1137 ** 2 + 1.2834 ** 2))
     assert optimise.offset_sigma(design, 2e-5, 1e-5, coefficients) == pytest.approx(expected, rel=1e-3)
