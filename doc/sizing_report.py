@@ -8,15 +8,15 @@
     python3 doc/sizing_report.py "RUN" COMMIT
 """
 
-import csv
 import json
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
+sys.path.insert(0, str(ROOT / "doc"))
 
+import characterisation  # noqa: E402
 from linsize import area, sizing  # noqa: E402
 
 SIZE = ROOT / "build/size/report.json"
@@ -47,13 +47,10 @@ TAIL_ATTEMPTS = [
 
 
 def values(folder):
-    path = folder / "spec/values.csv"
-    if not path.is_file():
-        sys.exit(f"{path}: missing")
+    """Every value of each row, from the sign-off's values.csv, as (where, value) pairs."""
     found = {}
-    with path.open(newline="") as handle:
-        for entry in csv.DictReader(handle):
-            found.setdefault(entry["row"], []).append((entry["where"], float(entry["value"])))
+    for (row, where), value in characterisation.values(folder).items():
+        found.setdefault(row, []).append((where, value))
     return found
 
 
@@ -63,11 +60,7 @@ def worst(entries, kind):
 
 
 def place(where):
-    found = re.fullmatch(r"(\S+) temp=(\S+) vdd=(\S+)", where)
-    if not found:
-        return where
-    corner, temp, vdd = found.groups()
-    return f"{corner}, {float(temp):g} C, {float(vdd):g} V"
+    return characterisation.point(where) if " temp=" in where else where
 
 
 def verdict(folder):

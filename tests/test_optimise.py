@@ -23,7 +23,7 @@ def quiet(*_):
 # CLOSED FORM
 def test_the_optimiser_finds_the_closed_form_least_area():
     problem = closed_form.ClosedForm()
-    study, result, _, _ = optimise.size(problem, 150, None, "closed", 1, 8, True, progress=False, log=quiet)
+    result = optimise.size(problem, 150, None, "closed", 1, 8, True, progress=False, log=quiet).result
     assert result.feasible
     assert closed_form.distance(result.area) <= TOLERANCE, (result.area, result.params)
     assert result.params["x"] * result.params["y"] >= closed_form.LIMIT

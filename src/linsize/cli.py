@@ -134,11 +134,12 @@ def run_size(arguments):
             indent=1) + "\n")
         return 1
     chosen, binding = sized.chosen, sized.binding
-    header = [f"Written by `{command}`: study {arguments.study} in {storage}, {len(sized.study.trials)} trials.",
+    shown = arguments.storage or str(Path(arguments.folder) / "study.db")
+    header = [f"Written by `{command}`: study {arguments.study} in {shown}, {len(sized.study.trials)} trials.",
               f"Model area {chosen.area:.1f} um2; binding rows alone {binding.area:.1f} um2. Run it again, do not edit."]
     written = Path(arguments.output or arguments.sizing)
     written.write_text(sizing.dumps(chosen.design, header))
-    report = {"command": command, "storage": storage, "study": arguments.study, "trials": len(sized.study.trials),
+    report = {"command": command, "storage": shown, "study": arguments.study, "trials": len(sized.study.trials),
               "evaluations": problem.evaluations, "notes": sized.log,
               "candidates": problem.candidates,
               "candidates_to_least_area": optimise.candidates_to_best(problem.found, 0.01),

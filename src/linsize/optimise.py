@@ -615,13 +615,25 @@ def dominant_points(problem, params):
     return sorted(dominant), sorted(screen), first
 
 
-def size(problem, trials, storage=None, name="ota", seed=1, batch_size=8, use_guess=True, rounds=3,
-         progress=True, log=print):
-    """The least-area candidate that meets every constraint at every binding point.
+@dataclasses.dataclass
+class Searched:
+    study: object
+    result: Result          # the least-area trial that met every constraint at every point, or None
+    dominant: set
+    everywhere: list
+    screen: list
+    guess: dict
+    rejected: set           # trials that met the dominant points but failed at some other point
 
-    The study runs on the dominant points of the engine's first guess; with use_guess the guess is also the first
-    trial. The best feasible candidates are then run at every point, and points where one fails join the dominant
-    points for the next round, which adds half the budget again."""
+
+def size(problem, trials, storage=None, name="ota", seed=1, batch_size=8, use_guess=True, rounds=3,
+         progress=True, log=print, required=True):
+    """The least-area trial that meets every constraint at every binding point.
+
+    The study runs on the dominant points of the engine's first guess; with use_guess the problem's starts are its
+    first trials. The best feasible trials are then run at every point, and points where one fails join the
+    dominant points for the next round, which adds half the budget again. With required, a study with no such
+    trial raises Infeasible with its least violations."""
     everywhere = problem.all_points()
     guess = problem.guess()
     dominant, screen, _ = problem.dominant_points(guess)
@@ -631,23 +643,23 @@ def size(problem, trials, storage=None, name="ota", seed=1, batch_size=8, use_gu
     study, total, rejected = None, trials, set()
     for round_number in range(1, rounds + 1):
         study = run_study(problem, total, sorted(dominant), storage, name, seed, batch_size,
-                          guess if use_guess else None, progress, screen)
+                          problem.starts(guess) if use_guess else None, progress, screen)
         ranked = [trial for trial in sorted(feasible_trials(study), key=lambda trial: trial.value)
                   if trial.number not in rejected]
-        if not ranked and not feasible_trials(study):
-            worst = least_violation(study)
-            raise Infeasible(f"no trial of {len(study.trials)} meets every constraint at the dominant points",
-                             worst and dict(zip(worst.user_attrs["constraint_names"], worst.user_attrs["constraints"])))
         for trial in ranked[:3]:
             result, failing = check_all_points(problem, trial.params, everywhere)
             if not failing:
-                return study, result, sorted(dominant), everywhere
+                return Searched(study, result, dominant, everywhere, screen, guess, rejected)
             rejected.add(trial.number)
             log(f"round {round_number}: trial {trial.number} ({trial.value:.0f} um2) fails at "
                 f"{len(failing)} of {len(everywhere)} points; they join the dominant points")
             dominant.update(failing)
         total += max(1, trials // 2)
-    raise Infeasible(f"after {rounds} rounds no candidate of the study meets every constraint at every point", None)
+    if required:
+        worst = least_violation(study)
+        raise Infeasible(f"no trial of {len(study.trials)} meets every constraint at every point",
+                         worst and dict(zip(worst.user_attrs["constraint_names"], worst.user_attrs["constraints"])))
+    return Searched(study, None, dominant, everywhere, screen, guess, rejected)
 
 
 # LOCAL REFINEMENT
@@ -799,23 +811,9 @@ def run(problem, trials, storage=None, name="ota", seed=1, batch_size=16, use_gu
         notes.append(text)
         log(text)
 
-    everywhere = problem.all_points()
-    guess = problem.guess()
-    dominant, screen, _ = problem.dominant_points(guess)
-    dominant = set(dominant)
-    say(f"dominant points: {', '.join(str(point) for point in sorted(dominant))}")
-    say(f"screen points: {', '.join(str(point) for point in screen)}")
-    study = run_study(problem, trials, sorted(dominant), storage, name, seed, batch_size,
-                      problem.starts(guess) if use_guess else None, progress, screen)
-    rejected = set()
-    for trial in sorted(feasible_trials(study), key=lambda trial: trial.value)[:3]:
-        _, failing = check_all_points(problem, trial.params, everywhere)
-        if not failing:
-            break
-        rejected.add(trial.number)
-        dominant.update(failing)
-        say(f"trial {trial.number} ({trial.value:.0f} um2) fails at {len(failing)} of {len(everywhere)} points; "
-            "they join the dominant points")
+    searched = size(problem, trials, storage, name, seed, batch_size, use_guess, 1, progress, say, required=False)
+    study, dominant, everywhere = searched.study, searched.dominant, searched.everywhere
+    screen, guess, rejected = searched.screen, searched.guess, searched.rejected
     complete = [trial for trial in study.get_trials(deepcopy=False)
                 if trial.state == optuna.trial.TrialState.COMPLETE and "constraints" in trial.user_attrs]
     ranked = sorted(complete, key=lambda trial: (trial.number in rejected,
