@@ -146,3 +146,28 @@ def test_evaluator_against_signoff_sim_at_three_points(tmp_path):
                 assert value == pytest.approx(expected[name], rel=limit), (point, name)
             else:
                 assert value == pytest.approx(expected[name], abs=limit), (point, name)
+
+
+# FINALIST BENCHES
+def test_the_slew_bench_on_a_candidate_and_its_failures(tmp_path):
+    point = spec.Point("tt", 27.0, 1.2)
+    found = batch.run_bench(tmp_path / "good", OTA, GOOD, point, ("tt", "nom"), "slew_vus")
+    assert len(found) == 1 and 2.0 < found[0] < 6.0
+    # A garbled bench: ngspice errors, and the figure is NaN.
+    garbled = tmp_path / "garbled.sp"
+    garbled.write_text(batch.SLEW_BENCH.read_text().replace("v(out)=0.57", "v(nowhere)=0.57"))
+    assert math.isnan(batch.run_bench(tmp_path / "bad", OTA, GOOD, point, ("tt", "nom"), "slew_vus", garbled)[0])
+    assert math.isnan(batch.run_bench(tmp_path / "none", OTA, GOOD, point, ("tt", "nom"), "no_such_figure")[0])
+    with pytest.raises(batch.BatchError, match="no bench"):
+        batch.run_bench(tmp_path / "missing", OTA, GOOD, point, ("tt", "nom"), "slew_vus", tmp_path / "none.sp")
+
+
+def test_the_least_bench_figure_over_points_in_both_orders(monkeypatch):
+    for first, second in ((3.5, 2.9), (2.9, 3.5)):
+        values = {"tt": [first], "ss": [second]}
+        monkeypatch.setattr(batch, "run_bench", lambda folder, design, candidate, point, section, name, bench:
+                            values[point.corner])
+        points = [spec.Point("tt", 27.0, 1.2), spec.Point("ss", 27.0, 1.2)]
+        assert batch.bench_figures([(OTA, GOOD)], points, CORNERS, "slew_vus") == [2.9]
+    values = {"tt": [3.5], "ss": [math.nan]}
+    assert math.isnan(batch.bench_figures([(OTA, GOOD)], points, CORNERS, "slew_vus")[0])

@@ -153,10 +153,12 @@ def test_the_least_area_of_those_meeting_most_stretch_rows_comes_first_in_both_o
 
 
 def test_a_stretch_row_just_past_its_limit_falls_short():
+    # Slew carries a guard of 10% for the loss that extraction brings to the bench's figure.
     shortfall = optimise.stretch_shortfall(ROWS, {"offset_sigma": 3.001, "noise": 49.999, "psrr": 49.999,
-                                                  "slew": 3.0})
+                                                  "slew": 3.3})
     assert shortfall["offset_sigma"] > 0 and shortfall["noise"] == 0 and shortfall["psrr"] > 0
     assert shortfall["slew"] == 0
+    assert optimise.stretch_shortfall(ROWS, {"offset_sigma": 1, "noise": 1, "psrr": 60, "slew": 3.299})["slew"] > 0
     assert optimise.stretch_shortfall(ROWS, {"offset_sigma": math.nan, "noise": 1, "psrr": 60, "slew": 4})[
         "offset_sigma"] == optimise.NAN_VIOLATION
 

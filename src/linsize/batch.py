@@ -377,6 +377,60 @@ def evaluate_designs(pairs, points, corners, folder="build/batch", jobs=1, progr
     return outcomes
 
 
+# FINALISTS
+SLEW_BENCH = Path(__file__).resolve().parents[2] / "benches/ota/slew.sp"
+
+
+def bench_deck(design, candidate, point, models, bench=SLEW_BENCH):
+    """One of the sign-off's benches on the parametric OTA: its lines after the title, with the models, the
+    temperature, the supply and the candidate's sizes that the sign-off would supply."""
+    if not Path(bench).is_file():
+        raise BatchError(f"{bench}: no bench")
+    body = [line for line in Path(bench).read_text().splitlines()[1:] if line.strip().lower() != ".end"]
+    values = {**parameters(design), **candidate}
+    head = [f"* {Path(bench).name} on a candidate", f".param vdd={point.vdd:g}",
+            ".param " + " ".join(f"{name}={value:g}" for name, value in values.items()),
+            *subcircuit(design), f".include {models}", f".temp {point.temp:g}"]
+    return "\n".join(head + body + [".end"]) + "\n"
+
+
+def run_bench(folder, design, candidate, point, section, name, bench=SLEW_BENCH):
+    """Every value that the bench prints under name, or NaN where the run fails or prints none."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    models = folder / "models.spice"
+    kit.write_section(section[0], models, passives=section[1], sizes=sizes(design, [candidate]))
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n")
+    (folder / "bench.sp").write_text(bench_deck(design, candidate, point, models.resolve(), bench))
+    try:
+        subprocess.run(["ngspice", "-b", "-o", "bench.log", "bench.sp"], cwd=folder, capture_output=True, text=True,
+                       timeout=RUN_SECONDS, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    except FileNotFoundError:
+        raise BatchError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        return [math.nan]
+    text = (folder / "bench.log").read_text(errors="replace") if (folder / "bench.log").is_file() else ""
+    if any(VOIDS.search(line) and not HARMLESS.search(line) for line in text.splitlines()):
+        return [math.nan]
+    found = [float(value) for value in re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", text)]
+    return found or [math.nan]
+
+
+def bench_figures(pairs, points, corners, name, folder="build/bench_runs", jobs=1, bench=SLEW_BENCH):
+    """The least value that a bench prints under name, for each (design, candidate) over the points."""
+    by_name = {corner.name: corner for corner in corners}
+    work = [(index, point) for index in range(len(pairs)) for point in points]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        found = list(pool.map(lambda job: run_bench(
+            Path(folder) / f"c{job[0]}_{job[1].corner}", pairs[job[0]][0], pairs[job[0]][1], job[1],
+            (by_name[job[1].corner].process, by_name[job[1].corner].passives), name, bench), work))
+    least = [math.inf] * len(pairs)
+    for (index, _), values in zip(work, found):
+        for value in values:
+            least[index] = math.nan if math.isnan(value) or math.isnan(least[index]) else min(least[index], value)
+    return least
+
+
 # SPEED
 def _children_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

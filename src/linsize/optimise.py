@@ -22,7 +22,10 @@ from .layout import ota
 # GUARD BANDS
 # Settings of the optimiser, never limits: each widens a binding row's limit in the safe direction.
 GUARDS = {"dc_gain": ("absolute", 1.0), "gbw": ("relative", 0.10), "phase_margin": ("absolute", 3.0),
-          "supply_current": ("absolute", 0.0), "output_swing": ("absolute", 0.05)}
+          "supply_current": ("absolute", 0.0), "output_swing": ("absolute", 0.05),
+          # The slew bench reads 5% lower after extraction than on the schematic (3.15 and 2.98 V/us at ss_rc_high
+          # for the sizing of commit 9c7f319).
+          "slew": ("relative", 0.10)}
 # The search's figure for each binding row. Swing comes from the saturation voltages of M7 and M8.
 FIGURE_OF_ROW = dict(batch.FIGURE_OF_ROW, **{"swing.swing_vpp": "swing_est"})
 HEADROOM_MARGIN = 0.020    # V, as the repairs set it: VDS - max(VDSAT, 4 kT/q) at every device and point
@@ -237,12 +240,13 @@ def stretch_shortfall(rows, found):
     out = {}
     for name in STRETCH_ROWS:
         row, value = by_name[name], found[name]
+        limit = limit_with_guard(row)
         if not math.isfinite(value):
             out[name] = NAN_VIOLATION
         elif row.minimum is not None:
-            out[name] = max(0.0, (row.minimum - value) / abs(row.minimum))
+            out[name] = max(0.0, (limit - value) / abs(limit))
         else:
-            out[name] = max(0.0, (value - row.maximum) / abs(row.maximum))
+            out[name] = max(0.0, (value - limit) / abs(limit))
     return out
 
 
@@ -867,6 +871,32 @@ def run(problem, trials, storage=None, name="ota", seed=1, batch_size=16, use_gu
         raise Infeasible(f"no {label} meets every constraint at every point", None)
 
     binding = first_passing(sorted(pool, key=lambda result: result.area)[:5], "binding-only candidate")
-    chosen = first_passing(finalists(problem, pool)[:5], "finalist")
-    return Sized(study, binding, chosen, met_rows(problem, chosen), stretch_cost(problem, pool), candidates,
+    measured = measure_finalists(problem, pool)
+    say(f"slew bench on {len(measured)} finalists at the stretch points: "
+        + ", ".join(f"{result.area:.0f} um2 {result.stretch['slew']:.2f} V/us" for result in measured))
+    chosen = first_passing(finalists(problem, measured)[:5], "finalist")
+    return Sized(study, binding, chosen, met_rows(problem, chosen), stretch_cost(problem, measured), candidates,
                  sorted(dominant), everywhere, notes)
+
+
+FINALISTS = 12
+
+
+def measure_finalists(problem, pool, count=FINALISTS):
+    """The slew bench's transient on the finalists at the stretch points, in place of the slew estimate.
+
+    The finalists climb the area order: the least-area candidate, then each larger one whose slew estimate beats
+    every smaller finalist's, so that the run finds the least area whose measured slew holds if any does."""
+    ladder, best = [], -math.inf
+    for result in sorted(pool, key=lambda result: result.area):
+        if not ladder or result.stretch["slew"] > best:
+            ladder.append(result)
+            best = max(best, result.stretch["slew"])
+        if len(ladder) == count:
+            break
+    pairs = [(result.design, batch.parameters(result.design)) for result in ladder]
+    slews = batch.bench_figures(pairs, problem.stretch_points(), problem.corners, "slew_vus",
+                                problem.folder / "finalists", problem.jobs)
+    for result, slew in zip(ladder, slews):
+        result.stretch = dict(result.stretch, slew=slew, slew_estimate=result.stretch["slew"])
+    return ladder
