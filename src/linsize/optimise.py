@@ -310,8 +310,9 @@ class Problem:
         return first_guess(self)
 
     def starts(self, guess):
-        """The trials that a study with a first guess begins with: the engine's guess and the committed sizing."""
-        return [guess, params_of(self.template)]
+        """The trials that a study with a first guess begins with. The committed sizing is not one of them, so
+        that a run's result follows from the specification, the seeds and the budget alone."""
+        return [guess]
 
     def dominant_points(self, params):
         return dominant_points(self, params)

@@ -34,12 +34,12 @@ of the LVT fingers at every process under `build/tables`), `make area` (the area
 
 | path | holds |
 |---|---|
-| `src/linsize/` | the sizing tool: kit facts, sizing reader and writer, specification reader, row arrangement, netlist writer, layout writer, own checks, equation engine and its proof, device tables, corner reducer, area model |
+| `src/linsize/` | the sizing tool: kit facts, sizing reader and writer, specification reader, row arrangement, netlist writer, layout writer, own checks, equation engine and its proof, device tables, batch evaluator, corner reducer, area model, optimiser |
 | `designs/ota/` | `sizing.toml`, the written `ota.spice`, the finger sweep deck, and the proof's open-loop and device-noise decks |
 | `benches/ota/` | ngspice decks for the sign-off (op, ac, loop, swing, slew, offset, cmrr, psrr, zout, noise, step), and the headroom, zero and input-range decks for `signoff sim --schematic` |
 | `signoff/` | `ota.toml` and `mux.toml`, the locked specification tables, `pending` |
 | `tests/` | pytest; `cases/` holds the tests' own inputs, `faults/` the patches that plant the faults |
-| `doc/` | the sizing report with its repairs, the characterisation, mismatch and headroom reports with their generators, the engine proof report, and the project's table of design-review findings |
+| `doc/` | the tool's sizing report, the first sizing's report with its repairs, the characterisation, mismatch and headroom reports with their generators, the engine proof report, and the project's table of design-review findings |
 
 ## Specification
 
@@ -71,7 +71,7 @@ is above the lecture's 8kT/3 gm. The proof took 6 s with `-j 8` on this machine,
 
 ## Sizer core
 
-The optimiser will stand on four parts that exist now.
+The optimiser stands on four parts.
 
 - `linsize.tables` sweeps one finger of each LVT kind over 9 widths (0.42 to 6.8 um), 8 lengths (0.35 to 4 um),
   10 values of |VDS| and |VGS| from 0 to 1.32 V, at the five processes and -40, 27 and 85 C, with each model
@@ -81,17 +81,21 @@ The optimiser will stand on four parts that exist now.
 - `linsize.corners` keeps the worst value of each row over its points (the least for a min, the greatest for a
   max, NaN worst of all) and lists the dominant points. `linsize.spec` reads the rows and corners from the
   configuration and its locked limits.
-- `linsize.batch` evaluates many candidates of one finger structure at many points: one ngspice process a model
-  section, sizes as parameters changed by `alterparam` and `reset`, each point between tags in the log, which ngspice
-  writes in order with its messages (`-o`). A size outside the kit is refused before ngspice, an error between
-  a point's tags voids that point, and the process restarts after a point that may leave a stale deck. Each
-  point runs three copies of the OTA in one deck (follower with a voltage probe, follower with a current probe,
-  open loop with the RC loop), so one op and one ac give supply current, gain, GBW, loop phase margin and every
-  device's headroom. At tt 27 C 1.2 V, sf -40 C 1.08 V and fs 85 C 1.08 V it agrees with `signoff sim
-  --schematic` within 0.1% of supply current, 0.1 dB, 1% of GBW and 0.5 deg (`tests/test_batch.py`).
-  `linsize evaluate SIZING` prints each binding row's worst figure and where. It is slow: `make bench` on commit
-  be1f193 gave 0.742 evaluations a core-second, against 0.166 with one deck a point that loads the models through
-  `.lib`, a ratio of 4.47; the aims were 25 and 50.
+- `linsize.batch` evaluates many candidates at many points: one ngspice process a model section and finger
+  structure, sizes as parameters changed by `alterparam` and `reset`, each point between tags in the log, which
+  ngspice writes in order with its messages (`-o`). A size outside the kit is refused before ngspice, an error
+  between a point's tags voids that point, and the process restarts after a point that may leave a stale deck.
+  Each point runs three copies of the OTA in one deck (follower with a voltage probe, follower with a current
+  probe, open loop with the RC loop), so one op and one ac give supply current, gain, GBW, loop phase margin,
+  every device's headroom, the tail current against its mirror value, the zero against the loop's crossing, the
+  swing that M7 and M8 leave and the slew estimate; at the stretch points the open-loop copy also runs the noise
+  and psrr benches' analyses. `reset` reads every model card again, so each deck includes a copy of the kit's
+  transistor models cut to the kinds and bins that its candidates use (a test holds the figures equal to those of
+  the whole section), and fingers that the model cannot tell apart (same nets, and the same sa and sb in either
+  order) are one instance with m. At tt 27 C 1.2 V, sf -40 C 1.08 V and fs 85 C 1.08 V it agrees with `signoff
+  sim --schematic` within 0.1% of supply current, 0.1 dB, 1% of GBW and 0.5 deg, and with the headroom bench on
+  M5's headroom and the tail ratio (`tests/test_batch.py`). `linsize evaluate SIZING` prints each binding row's
+  worst figure and where. `make bench` @@BENCH@@
 - `linsize.area` predicts the bounding box from the layout writer's plan, with a scale and offset fitted to
   layouts that Magic built (`make area`). In `doc/area_model.md` (code at commit 40f9eb8) its largest error over
   eight drawn sizings is -1.50%, against +9.7% for a sum of finger, strip, MiM and resistor terms, and it reads
@@ -121,7 +125,7 @@ under `build/ota`. Its parts are in `linsize.optimise`.
   of them (the worst of phase margin, gain, headroom and tail) are a screen: a trial that fails there is not run at
   the others, and carries one more unit of violation.
 - **Search.** Optuna's TPE (seed 1, multivariate, constant liar) asks for trials 16 at a time, with the engine's
-  first guess and the committed sizing as its first two trials, and the batch evaluator runs each batch. The best
+  first guess as its first trial, and the batch evaluator runs each batch. The best
   trials then seed a compass search (every variable a step up and down, all at every dominant point, Deb's rule),
   whose candidate runs at all 81 points, and the points where it fails join the dominant points for another
   round. NSGA-II (pymoo) then runs on model area and the stretch rows' summed shortfall, seeded with the compass
@@ -156,8 +160,10 @@ for every code (12 values), so that a dead or misrouted channel fails a row.
   netlist, the benches against stand-ins whose figures follow in closed form, the extracted netlist's
   operating point against the schematic's at tt (within 2%), the own layout checks on the built GDS and on
   copies with one fault each, the headroom of every device at all 81 points on the schematic, the device
-  tables against a direct .op, the reducer and the area model. Three cases fail (the tail mirror, M5's headroom
-  and one table lookup) and are marked xfail with strict=True; they stand in `signoff/pending` under `tests:`.
+  tables against a direct .op, the reducer, the area model, and the optimiser on a problem whose least area is
+  known in closed form (with its study stopped and resumed). Four cases fail (the tail mirror, one table lookup,
+  the layout writer's planned box of the committed OTA, and the compass search from a feasible start on the
+  closed-form problem) and are marked xfail with strict=True; they stand in `signoff/pending` under `tests:`.
 - `linsize area-check designs/ota/sizing.toml build/ota/ota.gds`: `checks:area_model`, the area model against
   the built layout's bounding box within 3%.
 - `linsize check build/ota/ota.gds`: `checks:rings` (every island with gates lies in a closed tap ring of its own
@@ -166,7 +172,8 @@ for every code (12 values), so that a dead or misrouted channel fails a row.
   block of `signoff/pending` with its misses.
 - `signoff run signoff/ota.toml`: DRC, LVS, extraction with R and C, every binding row at 81 points on the
   extracted netlist, the stretch and measured rows at the nine corners with offset sigma over 30 mismatch
-  samples, the four planted faults (cm_third, rz_shorted and stage2_half on phase margin, tail_open on lvs), and
+  samples, the planted faults (cm_third, rz_shorted and stage2_half on phase margin, tail_open on lvs,
+  reducer_best on the reducer's tests, area_sign on the optimiser's closed-form test), and
   the check that the committed netlist and LEF equal the ones just written.
 - `signoff run signoff/mux.toml`: the mux's rows, all open until the mux is built.
 - `linsize step-gbw build/signoff/ota/spec/values.csv`: `checks:step_gbw`, the step bench's unity-gain frequency
