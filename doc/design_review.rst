@@ -84,9 +84,11 @@ First review
    * - R9
      - The optimum sits on the limits with nominal passives and no parasitics.
      - high
-     - The first sizing keeps margin on every binding row on the schematic, and the sign-off runs on the extracted
-       netlist with R and C. The two passive corners are locked in the specification.
-     - ``signoff run signoff/ota.toml`` (spec); guard bands come with the optimiser (``sizer:optimiser``).
+     - The optimiser keeps guard bands of its own (3 deg of phase margin, 10% of GBW, 1 dB of gain, 0.05 V of
+       swing, 5% of the area row, 10% of slew), the passive corners are among its dominant points, and the sizing
+       it writes is signed off on the extracted netlist with R and C. The extracted net capacitances of the last
+       layout are not added to the optimiser's netlist yet.
+     - ``signoff run signoff/ota.toml`` (spec) on the tool's sizing; ``doc/ota_sizing.md``.
    * - R10
      - The swing triangle never reaches the lower rail at 1.08 V.
      - medium
@@ -96,10 +98,10 @@ First review
    * - R11
      - The least-area design gives up the stretch rows.
      - medium
-     - The first sizing meets every stretch row at the nine corners after extraction: offset sigma 2.02 mV over
-       30 samples and 2.22 mV over 500, noise 33.2 nV/rtHz, psrr 55.3 dB and slew 3.14 V/us at their worst. The
-       optimiser's second objective is later work.
-     - ``doc/ota_characterisation.md``, ``doc/ota_mismatch.md``; ``sizer:optimiser``.
+     - NSGA-II runs the stretch rows as a second objective, and the tool's sizing is the least-area candidate
+       of those that meet the most stretch rows, with the slew bench run on the finalists. The binding-only
+       least area and each stretch row's cost are reported beside it.
+     - ``doc/ota_sizing.md``; the stretch rows of ``signoff run signoff/ota.toml``.
    * - R12
      - The time budgets did not add up.
      - medium

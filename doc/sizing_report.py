@@ -152,11 +152,12 @@ def main():
     out += ["## Engine first guess against a cold start", ""]
     if COLD.is_file():
         cold = json.loads(COLD.read_text())
-        warm_trials, cold_trials = report["first_within_1pct_of_least_area"], cold["first_within_1pct_of_least_area"]
-        out.append(f"With the same seed and budget, the study with the engine's first guess and the committed "
-                   f"sizing enqueued reached its least feasible area (within 1%) at trial {warm_trials}, and the "
-                   f"cold start at trial {cold_trials}; least areas {binding['area_um2']:,.0f} and "
-                   f"{cold['binding_only']['area_um2']:,.0f} um2.")
+        warm_count, cold_count = report["candidates_to_least_area"], cold["candidates_to_least_area"]
+        out.append(f"With the same seed and budget, the run with the engine's first guess as its first trial "
+                   f"evaluated {warm_count} candidates before the first one within 1% of its least feasible area "
+                   f"({binding['area_um2']:,.0f} um2), and the cold start {cold_count} before its own "
+                   f"({cold['binding_only']['area_um2']:,.0f} um2). Every parameter set that ran counts once, at "
+                   f"the dominant points or at all 81.")
     else:
         out.append("The cold start was not run for this report.")
     out += ["", "## Notes of the run", ""] + [f"- {note}" for note in report["notes"]] + [""]

@@ -235,3 +235,14 @@ def test_candidates_to_the_least_area_in_both_orders():
     assert optimise.candidates_to_best([(3, 120.0), (9, 100.5), (20, 100.0)], 0.01) == 9
     assert optimise.candidates_to_best([(3, 100.0), (9, 120.0)], 0.01) == 3
     assert optimise.candidates_to_best([], 0.01) is None
+
+
+def test_a_sizing_whose_islands_end_on_gates_is_refused_before_ngspice():
+    # Odd finger counts in the sink row's CABC pattern break its diffusion between units, and the islands then end
+    # on gates, where checks:dummies wants dummies (seen on a layout of such a sizing).
+    template = optimise.sizing.load(ROOT / "designs/ota/sizing.toml")
+    params = dict(optimise.params_of(template), units_M5=1, units_M6=2, units_M7=13)
+    design = optimise.design_of(template, params)
+    assert any(optimise.arrangement.open_ends(row, design) for row in design.rows)
+    even = optimise.design_of(template, dict(params, units_M5=2, units_M6=2, units_M7=12))
+    assert not any(optimise.arrangement.open_ends(row, even) for row in even.rows)

@@ -121,3 +121,9 @@ def fingers(row, design):
                                   sa, sb, index, gates))
                 index += 1
     return out
+
+
+def open_ends(row, design):
+    """Fingers of a device that end an island of diffusion, where the layout checks want a dummy."""
+    return [finger for finger in fingers(row, design)
+            if finger.device is not None and finger.index in (0, finger.gates - 1)]

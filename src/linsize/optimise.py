@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 import optuna
 
-from . import area, batch, corners, kit, proof, sizing, spec
+from . import area, arrangement, batch, corners, kit, proof, sizing, spec
 from .layout import ota
 
 # GUARD BANDS
@@ -364,6 +364,9 @@ class Problem:
                 design = design_of(self.template, params)
                 sizing.parse(sizing_table(design))
                 ota.plan(design)
+                ends = [finger.name for row in design.rows for finger in arrangement.open_ends(row, design)]
+                if ends:
+                    raise ota.LayoutError(f"islands end on gates of {', '.join(ends)}, not on dummies")
             except (sizing.SizingError, ota.LayoutError, KeyError, ValueError) as error:
                 design, reason = None, f"refused: {error}"
             designs.append(design)
