@@ -443,12 +443,14 @@ def first_guess(problem, table_folder="build/tables"):
     tail = 2 * gm1 / shapes["pair"][2]
     stage = gm8 / shapes["driver"][2]
     per = {row: finger_current(n_table if row in ("pair", "sink") else p_table, *shapes[row]) for row in shapes}
-    bias, tail_units = min(((count, max(1, round(count * tail / iref))) for count in range(1, 7)),
+    # Even counts in the patterned rows, so that every unit starts and ends on its source and the rows'
+    # diffusion runs unbroken between the end dummies.
+    bias, tail_units = min(((count, max(2, 2 * round(count * tail / iref / 2))) for count in (2, 4, 6)),
                            key=lambda pair: (abs(pair[1] / pair[0] - tail / iref), pair[0]))
-    params = {"units_M1": max(1, math.ceil(tail / 2 / per["pair"] / 2)),
+    params = {"units_M1": max(2, 2 * math.ceil(tail / 2 / per["pair"] / 4)),
               "units_M3": max(1, math.ceil(tail / 2 / per["load"])),
               "units_M6": bias, "units_M5": tail_units,
-              "units_M7": max(1, round(bias * stage / iref / 2)),
+              "units_M7": max(2, 2 * round(bias * stage / iref / 4)),
               "units_M8": max(2, math.ceil(stage / per["driver"])),
               "cm_side": side, "rz_l": rz_l}
     for row, (wf, length, _) in shapes.items():
@@ -607,6 +609,8 @@ def dominant_points(problem, params):
     worst point of phase margin, gain, headroom and tail current."""
     everywhere = problem.all_points()
     first = problem.evaluate([params], everywhere)[0]
+    if first.reasons or not first.figures:
+        raise OptimiseError(f"the first guess cannot be run: {'; '.join(first.reasons) or 'no figures'}")
     rows = binding_rows(problem.rows)
     reduced = {row.name: {point: first.figures[FIGURE_OF_ROW[row.figure]][point][0] for point in everywhere}
                for row in rows}
