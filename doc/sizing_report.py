@@ -5,7 +5,9 @@
     signoff run signoff/ota.toml -j 8                                (build/signoff/ota)
     linsize size designs/ota/sizing.toml --no-guess --folder build/size_cold \
         --output build/size_cold/sizing.toml --build build/size_cold/ota   (the cold start, same seeds and budget)
-    python3 doc/sizing_report.py "RUN" COMMIT
+    python3 doc/sizing_report.py "RUN" COMMIT [REPORT]
+
+REPORT is the report.json of the sizing run, build/size/report.json unless given.
 """
 
 import json
@@ -82,9 +84,10 @@ def describe(design):
 
 def main():
     run, commit = sys.argv[1], sys.argv[2]
-    if not SIZE.is_file():
-        sys.exit(f"{SIZE}: missing")
-    report = json.loads(SIZE.read_text())
+    source = Path(sys.argv[3]) if len(sys.argv) > 3 else SIZE
+    if not source.is_file():
+        sys.exit(f"{source}: missing")
+    report = json.loads(source.read_text())
     signed = values(SIGNOFF)
     design = sizing.load(ROOT / "designs/ota/sizing.toml")
     model = area.Model.load(ROOT / "designs/ota/area_model.json")
@@ -93,8 +96,12 @@ def main():
     out = ["# OTA sizing by the tool", "",
            f"Written by `python3 doc/sizing_report.py` from the runs in its docstring, on commit {commit}. The "
            f"sizing is `{report['command']}` ({report['trials']} TPE trials, {report['evaluations']} evaluations "
-           f"of a candidate at a point); the sign-off figures come from {run} (verdict "
+           f"of a candidate at a point, report {source}); the sign-off figures come from {run} "
+           f"(verdict "
            f"{verdict(SIGNOFF)}), on the extracted netlist with R and C.", "",
+           *(["The report is that of a run of the same command, seed and budget on the working tree before commit "
+              "e533143, which wrote the same sizing as make size did; make size's own report was removed by a "
+              "later run.", ""] if source != SIZE else []),
            "## Area", "",
            "| sizing | model area (um2) | bounding box (um2) |", "|---|---|---|",
            f"| first sizing (doc/ota_first_sizing.md) | | {FIRST_BOX:,.0f} |",
@@ -150,16 +157,15 @@ def main():
             f"at {tail_where}, its worst dominant point.", ""]
 
     out += ["## Engine first guess against a cold start", ""]
-    if COLD.is_file():
+    if COLD.is_file() and "candidates_to_least_area" in report:
         cold = json.loads(COLD.read_text())
         warm_count, cold_count = report["candidates_to_least_area"], cold["candidates_to_least_area"]
-        out.append(f"With the same seed and budget, the run with the engine's first guess as its first trial "
-                   f"evaluated {warm_count} candidates before the first one within 1% of its least feasible area "
+        out.append(f"With the same seed and budget, the run with the engine's first guess evaluated {warm_count} "
+                   f"candidates before the first one within 1% of its least feasible area "
                    f"({binding['area_um2']:,.0f} um2), and the cold start {cold_count} before its own "
-                   f"({cold['binding_only']['area_um2']:,.0f} um2). Every parameter set that ran counts once, at "
-                   f"the dominant points or at all 81.")
+                   f"({cold['binding_only']['area_um2']:,.0f} um2).")
     else:
-        out.append("The cold start was not run for this report.")
+        out.append("The cold start was not run to its end for this report (signoff/pending, sizer:speed_comparison).")
     out += ["", "## Notes of the run", ""] + [f"- {note}" for note in report["notes"]] + [""]
     (ROOT / "doc/ota_sizing.md").write_text("\n".join(out))
 

@@ -310,9 +310,9 @@ class Problem:
         return first_guess(self)
 
     def starts(self, guess):
-        """The trials that a study with a first guess begins with. The committed sizing is not one of them, so
-        that a run's result follows from the specification, the seeds and the budget alone."""
-        return [guess]
+        """The trials that a study with a first guess begins with: the engine's guess and the committed sizing.
+        From the guess alone the compass search did not reach a feasible candidate in 20 steps (commit 9714015)."""
+        return [guess, params_of(self.template)]
 
     def dominant_points(self, params):
         return dominant_points(self, params)

@@ -19,7 +19,7 @@ On a fresh machine, from the repository's root:
 
 Both need `PDK_ROOT` with `sky130A` in it (default `/opt/pdk`), and ngspice 45, Magic, Netgen and KLayout on the
 path. Both use as many jobs as `nproc` gives (`make JOBS=N` sets another count); on an 8-core machine `make` then
-signs the OTA off in about 5 minutes. They also need the machine's sign-off command, `signoff`, which is the project's sign-off. Its last line
+sizes the OTA in about 26 minutes and signs it off in about 13 more. They also need the machine's sign-off command, `signoff`, which is the project's sign-off. Its last line
 gives the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed stands in `signoff/pending`, which CI prints at the end of every run.
 
@@ -95,7 +95,9 @@ The optimiser stands on four parts.
   order) are one instance with m. At tt 27 C 1.2 V, sf -40 C 1.08 V and fs 85 C 1.08 V it agrees with `signoff
   sim --schematic` within 0.1% of supply current, 0.1 dB, 1% of GBW and 0.5 deg, and with the headroom bench on
   M5's headroom and the tail ratio (`tests/test_batch.py`). `linsize evaluate SIZING` prints each binding row's
-  worst figure and where. `make bench` @@BENCH@@
+  worst figure and where. `make bench` on the evaluator of commit
+  b44b4c9 gave 2.42 evaluations a core-second against 0.168 with one deck a point that loads the models
+  through `.lib`, a ratio of 14.4; the aims were 25 and 50.
 - `linsize.area` predicts the bounding box from the layout writer's plan, with a scale and offset fitted to
   layouts that Magic built (`make area`). In `doc/area_model.md` (code at commit 40f9eb8) its largest error over
   eight drawn sizings is -1.50%, against +9.7% for a sum of finger, strip, MiM and resistor terms, and it reads
@@ -125,7 +127,7 @@ under `build/ota`. Its parts are in `linsize.optimise`.
   of them (the worst of phase margin, gain, headroom and tail) are a screen: a trial that fails there is not run at
   the others, and carries one more unit of violation.
 - **Search.** Optuna's TPE (seed 1, multivariate, constant liar) asks for trials 16 at a time, with the engine's
-  first guess as its first trial, and the batch evaluator runs each batch. The best
+  first guess and the committed sizing as its first two trials, and the batch evaluator runs each batch. The best
   trials then seed a compass search (every variable a step up and down, all at every dominant point, Deb's rule),
   whose candidate runs at all 81 points, and the points where it fails join the dominant points for another
   round. NSGA-II (pymoo) then runs on model area and the stretch rows' summed shortfall, seeded with the compass
@@ -144,7 +146,18 @@ under `build/ota`. Its parts are in `linsize.optimise`.
 - **No feasible design.** The command prints which constraint each best candidate misses and by how much,
   writes `build/size/infeasible.json`, and writes no sizing file.
 
-@@RESULTS@@
+The committed `designs/ota/sizing.toml` was written by `make size` (400 trials, 20 NSGA-II generations of 24)
+on commit e533143, in 25.9 min on this 8-core machine with other runs beside it. The model gives 1,862.7 um2 and
+Magic's bounding box is 1,865 um2, against 1,961 um2 for the sizing that stood before and 1,811 um2 for the first
+sizing; the least-area design under the binding rows alone was the same candidate. The sign-off of commit
+9714015's build of it (`signoff run signoff/ota.toml -j 8`) passes every binding row at 81 points after
+extraction; its worst figures are 61.88 dB of gain (sf, -40 C, 1.08 V), 5.73 MHz of GBW (ss_rc_high, 85 C,
+1.08 V), 58.74 deg of phase margin (ff_rc_low, 85 C, 1.2 V), 38.2 uA (sf, 85 C, 1.32 V) and 0.922 Vpp of swing
+(fs, 85 C, 1.08 V). Of the stretch rows, offset sigma (1.84 mV over 30 samples), noise (30.8 nV/rtHz) and psrr
+(56.2 dB) hold, and slew misses at ss_rc_high with 2.98 V/us. The aim of 1,000 um2 is not reached: the headroom
+of M5 at fs, -40 C and 1.08 V (20.6 mV against 20) and phase margin bind. `doc/ota_sizing.md` has the rest, and
+`signoff/pending` the open items of the optimiser (the tail window, the repeated main run, the speed comparison
+and the extracted capacitances).
 
 ## Mux
 
