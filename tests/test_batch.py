@@ -1,4 +1,6 @@
+import dataclasses
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -12,6 +14,7 @@ OTA = sizing.load(ROOT / "designs/ota/sizing.toml")
 ROWS, CORNERS = spec.load(ROOT / "signoff/ota.toml")
 GOOD = batch.parameters(OTA)
 TT = spec.Point("tt", 27.0, 1.2)
+TYPICAL = next(corner for corner in CORNERS if corner.name == "tt")
 
 
 def finite(outcome, point=TT):
@@ -58,7 +61,7 @@ def test_a_parse_error_marks_the_deck_stale():
 def test_the_process_restarts_after_a_stale_point(tmp_path, monkeypatch):
     calls = []
 
-    def fake(folder, design, models, jobs_list, stretch=()):
+    def fake(folder, design, models, jobs_list, corners, stretch=()):
         tags = [tag for tag, _, _ in jobs_list]
         calls.append(tags)
         if len(calls) == 1:
@@ -67,7 +70,7 @@ def test_the_process_restarts_after_a_stale_point(tmp_path, monkeypatch):
 
     monkeypatch.setattr(batch, "run_process", fake)
     jobs = [(tag, {}, TT) for tag in ("a", "b", "c")]
-    found = batch.run_corner(tmp_path, OTA, ("tt", "nom"), jobs)
+    found = batch.run_corner(tmp_path, OTA, ("tt", "nom"), jobs, CORNERS)
     assert calls == [["a", "b", "c"], ["c"]]
     assert found == {"a": {"x": [1.0]}, "b": None, "c": {"x": [2.0]}}
 
@@ -151,23 +154,131 @@ def test_evaluator_against_signoff_sim_at_three_points(tmp_path):
 # FINALIST BENCHES
 def test_the_slew_bench_on_a_candidate_and_its_failures(tmp_path):
     point = spec.Point("tt", 27.0, 1.2)
-    found = batch.run_bench(tmp_path / "good", OTA, GOOD, point, ("tt", "nom"), "slew_vus")
+    found = batch.run_bench(tmp_path / "good", OTA, GOOD, point, TYPICAL, "slew_vus")
     assert len(found) == 1 and 2.0 < found[0] < 6.0
     # A garbled bench: ngspice errors, and the figure is NaN.
     garbled = tmp_path / "garbled.sp"
     garbled.write_text(batch.SLEW_BENCH.read_text().replace("v(out)=0.57", "v(nowhere)=0.57"))
-    assert math.isnan(batch.run_bench(tmp_path / "bad", OTA, GOOD, point, ("tt", "nom"), "slew_vus", garbled)[0])
-    assert math.isnan(batch.run_bench(tmp_path / "none", OTA, GOOD, point, ("tt", "nom"), "no_such_figure")[0])
+    assert math.isnan(batch.run_bench(tmp_path / "bad", OTA, GOOD, point, TYPICAL, "slew_vus", garbled)[0])
+    assert math.isnan(batch.run_bench(tmp_path / "none", OTA, GOOD, point, TYPICAL, "no_such_figure")[0])
     with pytest.raises(batch.BatchError, match="no bench"):
-        batch.run_bench(tmp_path / "missing", OTA, GOOD, point, ("tt", "nom"), "slew_vus", tmp_path / "none.sp")
+        batch.run_bench(tmp_path / "missing", OTA, GOOD, point, TYPICAL, "slew_vus", tmp_path / "none.sp")
 
 
 def test_the_least_bench_figure_over_points_in_both_orders(monkeypatch):
     for first, second in ((3.5, 2.9), (2.9, 3.5)):
         values = {"tt": [first], "ss": [second]}
-        monkeypatch.setattr(batch, "run_bench", lambda folder, design, candidate, point, section, name, bench:
+        monkeypatch.setattr(batch, "run_bench", lambda folder, design, candidate, point, corner, name, bench:
                             values[point.corner])
         points = [spec.Point("tt", 27.0, 1.2), spec.Point("ss", 27.0, 1.2)]
         assert batch.bench_figures([(OTA, GOOD)], points, CORNERS, "slew_vus") == [2.9]
     values = {"tt": [3.5], "ss": [math.nan]}
     assert math.isnan(batch.bench_figures([(OTA, GOOD)], points, CORNERS, "slew_vus")[0])
+
+
+# CONDITIONS FROM THE SPECIFICATION
+HEAVY = next(corner for corner in spec.load(ROOT / "tests/cases/ota_4pf.toml")[1] if corner.name == "tt")
+
+
+def blocks(text):
+    return dict(re.findall(r"(?ms)^echo \"BEGIN (\S+)\"$(.*?)^echo \"END \1\"$", text))
+
+
+def test_each_point_of_a_deck_takes_the_load_of_its_corner():
+    heavy = dataclasses.replace(HEAVY, name="tt_heavy")
+    jobs = [("light", GOOD, TT), ("heavy", GOOD, spec.Point("tt_heavy", 27.0, 1.2))]
+    for order in (jobs, jobs[::-1]):
+        found = blocks(batch.deck(OTA, "models.spice", order, [TYPICAL, heavy]))
+        assert "alterparam cload=2e-12" in found["light"] and "alterparam cload=4e-12" not in found["light"]
+        assert "alterparam cload=4e-12" in found["heavy"] and "alterparam cload=2e-12" not in found["heavy"]
+        assert "i_stage/(2e-12 + cm_f)" in found["light"] and "i_stage/(4e-12 + cm_f)" in found["heavy"]
+    header = batch.deck(OTA, "models.spice", jobs[1:], [heavy]).split(".control", 1)[0]
+    assert re.search(r"(?m)^\.param .*\bcload=4e-12\b", header) and "2e-12" not in header
+
+
+def test_the_deck_takes_vcm_and_iref_from_the_block():
+    design = dataclasses.replace(OTA, conditions={"vcm": 0.55, "ibias_ua": 4.0})
+    text = batch.deck(design, "models.spice", [("0", GOOD, TT)], [TYPICAL])
+    assert "alterparam vcm=0.55" in text and "alterparam iref=4e-06" in text
+    assert "/(4e-06*" in text and "5e-06" not in text and "vcm=0.6" not in text
+
+
+def test_a_point_whose_corner_has_no_load_or_a_garbled_one_stops_before_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setattr(batch, "run_corner", lambda *arguments: pytest.fail("ngspice started"))
+    for params in ((), (("cload", "heavy"),)):
+        corner = dataclasses.replace(TYPICAL, params=params)
+        with pytest.raises(spec.SpecError, match="corner tt"):
+            batch.evaluate(OTA, [GOOD], [TT], [corner], tmp_path)
+    with pytest.raises(batch.BatchError, match="no corner named ss"):
+        batch.evaluate(OTA, [GOOD], [spec.Point("ss", 27.0, 1.2)], [TYPICAL], tmp_path)
+
+
+TINY_BENCH = """\
+* conditions as a bench reads them
+.param vcm=0.6 cload=2p iref=5u low=0.45
+Vone one 0 1
+Rcload one 0 {cload*1e12}
+Rvcm one 0 {vcm*1e3}
+Riref one 0 {iref*1e6}
+Rlow one 0 {low*1e3}
+.control
+op
+print @rcload[resistance] @rvcm[resistance] @riref[resistance] @rlow[resistance]
+.endc
+.end
+"""
+
+
+def resistances(deck, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bench.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    found = {name: float(value) for name, value in re.findall(r"(?m)^@r(\w+)\[resistance\] = (\S+)$", done.stdout)}
+    assert set(found) == {"cload", "vcm", "iref", "low"}, done.stdout[-2000:] + done.stderr[-2000:]
+    return found
+
+
+def test_the_finalist_bench_runs_at_the_conditions_supplied_over_its_own(tmp_path, monkeypatch):
+    bench, models = tmp_path / "tiny.sp", tmp_path / "models.spice"
+    bench.write_text(TINY_BENCH)
+    models.write_text("")
+    design = dataclasses.replace(OTA, conditions={"vcm": 0.55, "ibias_ua": 4.0})
+    deck = batch.bench_deck(design, GOOD, TT, HEAVY, models, bench)
+    assert ".param low=0.45" in deck and "cload=2p" not in deck and "vcm=0.6" not in deck
+    found = resistances(deck, tmp_path / "supplied")
+    assert found == {"cload": pytest.approx(4), "vcm": pytest.approx(550), "iref": pytest.approx(4),
+                     "low": pytest.approx(450)}
+    # With the bench's own copies left in, ngspice would take them: the override is not the order of the lines.
+    monkeypatch.setattr(batch, "without_params", lambda line, names: line)
+    kept = resistances(batch.bench_deck(design, GOOD, TT, HEAVY, models, bench), tmp_path / "kept")
+    assert kept["cload"] == pytest.approx(2) and kept["vcm"] == pytest.approx(600)
+
+
+def test_bench_param_lines_lose_only_the_supplied_names():
+    names = {"vcm", "cload", "iref"}
+    assert batch.without_params(".param vcm=0.6 cload=2p iref=5u rbench=100k", names) == ".param rbench=100k"
+    assert batch.without_params(".PARAM VCM = 0.6 cload=2p iref=5u", names) is None
+    assert (batch.without_params(".param vstart={2*vcm - vdd - 0.1} vstop={2*vcm + 0.1} tramp=1m", names)
+            == ".param vstart={2*vcm - vdd - 0.1} vstop={2*vcm + 0.1} tramp=1m")
+    assert batch.without_params("Cload out 0 {cload}", names) == "Cload out 0 {cload}"
+
+
+def signoff_margin(configuration, folder):
+    done = subprocess.run(["signoff", "sim", configuration, "loop", "--corner", "tt", "--schematic", "--at", "temp=27",
+                           "--at", "vdd=1.2", "--out", str(folder), "-j", "1"], cwd=ROOT, capture_output=True,
+                          text=True, timeout=600)
+    found = re.findall(r"(?m)^loop tt temp=27(?:\.0)? vdd=1\.2: .*\bpm_deg=([-\d.e+]+)", done.stdout)
+    assert len(found) == 1, done.stdout[-2000:] + done.stderr[-2000:]
+    return float(found[0])
+
+
+def test_phase_margin_follows_the_load_of_the_specification(tmp_path):
+    # The project's own specification at 4 pF against signoff sim on the same schematic, and against the
+    # locked one at 2 pF, which must give more margin.
+    heavy = batch.evaluate(OTA, [GOOD], [TT], spec.load(ROOT / "tests/cases/ota_4pf.toml")[1], tmp_path / "heavy")
+    light = batch.evaluate(OTA, [GOOD], [TT], CORNERS, tmp_path / "light")
+    heavy_margin, light_margin = heavy[0].figures["pm_deg"][TT][0], light[0].figures["pm_deg"][TT][0]
+    signed = signoff_margin("tests/cases/ota_4pf.toml", tmp_path / "signoff")
+    assert heavy_margin == pytest.approx(signed, abs=0.5)
+    assert heavy_margin < light_margin

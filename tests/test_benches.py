@@ -7,6 +7,8 @@ from pathlib import Path
 import pytest
 from scipy.optimize import brentq
 
+from linsize import batch, sizing, spec
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches/ota"
 CASES = Path(__file__).parent / "cases"
@@ -225,3 +227,42 @@ def test_step_bench_reads_the_crossing_of_a_one_pole_loop(tmp_path):
 def test_dead_stand_in_gives_no_figure(tmp_path, bench, name):
     values, errors = run_bench(bench, "ota_dead.spice", tmp_path)
     assert no_figure(values, errors, name), values
+
+
+# CONDITIONS OF THE BLOCK
+def bench_conditions(text):
+    """vcm in V and iref in A as a bench's .param lines give them; a later line wins, as in ngspice."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split(None, 1)
+        if words and words[0].lower() == ".param" and len(words) > 1:
+            for name, value in batch.PARAM_ENTRY.findall(words[1]):
+                if name.lower() in ("vcm", "iref"):
+                    found[name.lower()] = spec.spice_number(value)
+    return found
+
+
+def drift(text, block):
+    """Where a bench's vcm and iref part from the sizing's [block]; a bench that gives either not as a number drifts."""
+    found = bench_conditions(text)
+    wanted = {"vcm": block["vcm"], "iref": block["ibias_ua"] * 1e-6}
+    return [f"{name} = {found.get(name)!r}, the block's {value:g}" for name, value in wanted.items()
+            if found.get(name) is None or not math.isclose(found[name], value, rel_tol=1e-9)]
+
+
+def test_every_bench_takes_the_committed_block_conditions():
+    block = sizing.load(ROOT / "designs/ota/sizing.toml").conditions
+    benches = sorted(BENCHES.glob("*.sp"))
+    assert len(benches) == 14
+    for bench in benches:
+        assert not drift(bench.read_text(), block), (bench.name, drift(bench.read_text(), block))
+
+
+@pytest.mark.parametrize("change, named", [("vcm=0.601", "vcm"), ("iref=5.01u", "iref"), ("vcm=half", "vcm"),
+                                           ("", "vcm")])
+def test_a_bench_whose_conditions_drift_is_caught(change, named):
+    block = {"vcm": 0.6, "ibias_ua": 5.0}
+    text = (BENCHES / "loop.sp").read_text()
+    changed = text.replace("vcm=0.6 ", f"{change} ") if named == "vcm" else text.replace("iref=5u", change)
+    assert [line.split()[0] for line in drift(changed, block)] == [named]
+    assert not drift(text, block)

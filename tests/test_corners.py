@@ -79,3 +79,58 @@ def test_missing_or_garbled_configuration_fails(tmp_path):
     (tmp_path / "bad.toml").write_text("include = [")
     with pytest.raises(spec.SpecError, match="not TOML"):
         spec.load(tmp_path / "bad.toml")
+
+
+# LOAD OF EACH CORNER
+def test_every_corner_carries_its_load_locked_or_not():
+    _, light = spec.load(ROOT / "signoff/ota.toml")
+    _, heavy = spec.load(ROOT / "tests/cases/ota_4pf.toml")
+    assert [corner.name for corner in light] == [corner.name for corner in heavy]
+    assert {corner.name: corner.cload for corner in light} == {corner.name: 2e-12 for corner in light}
+    assert {corner.name: corner.cload for corner in heavy} == {corner.name: 4e-12 for corner in heavy}
+    assert {"ss_rc_low", "ff_rc_high"} <= {corner.name for corner in heavy}
+    assert len(set(light) | set(heavy)) == 18
+
+
+@pytest.mark.parametrize("value, farads", [(4e-12, 4e-12), (4, 4.0), ("4p", 4e-12), ("4pF", 4e-12), ("4e-12", 4e-12),
+                                           ("0.004n", 4e-12), ("4000f", 4e-12), ("4meg", 4e6)])
+def test_a_load_in_farads_or_in_spice_units(value, farads):
+    corner = spec.Corner("tt", "tt", 1.2, 27.0, params=(("cload", value),))
+    assert corner.cload == pytest.approx(farads, rel=1e-12)
+
+
+@pytest.mark.parametrize("params, message", [
+    ((), "corner tt has no cload"),
+    ((("vddio", 3.0),), "corner tt has no cload"),
+    ((("cload", "four"),), "corner tt: cload = 'four' is not a positive capacitance"),
+    ((("cload", "4 p"),), "is not a positive capacitance"),
+    ((("cload", 0.0),), "is not a positive capacitance"),
+    ((("cload", -4e-12),), "is not a positive capacitance"),
+    ((("cload", math.inf),), "is not a positive capacitance"),
+    ((("cload", True),), "is not a positive capacitance"),
+    ((("cload", (4e-12,)),), "is not a positive capacitance"),
+])
+def test_a_corner_without_a_load_or_with_a_garbled_one_fails_when_asked(params, message):
+    corner = spec.Corner("tt", "tt", 1.2, 27.0, params=params)
+    hash(corner)
+    with pytest.raises(spec.SpecError, match=message):
+        corner.cload
+
+
+def test_a_configuration_corner_with_a_garbled_load_loads_and_fails_when_asked(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n'
+                                          'params = {cload = "4p"}\n'
+                                          '[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = 60\n')
+    (tmp_path / "own.toml").write_text('include = "limits.toml"\n[[corner]]\nname = "heavy"\nprocess = "tt"\n'
+                                       'vdd = 1.2\ntemp = 27\nparams = {cload = [4e-12]}\n'
+                                       '[[corner]]\nname = "bare"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')
+    _, found = spec.load(tmp_path / "own.toml")
+    assert found[0].cload == pytest.approx(4e-12)
+    with pytest.raises(spec.SpecError, match="corner heavy: cload"):
+        found[1].cload
+    with pytest.raises(spec.SpecError, match="corner bare has no cload"):
+        found[2].cload
+    (tmp_path / "own.toml").write_text('include = "limits.toml"\n[[corner]]\nname = "heavy"\nprocess = "tt"\n'
+                                       'vdd = 1.2\ntemp = 27\nparams = 4e-12\n')
+    with pytest.raises(spec.SpecError, match="corner heavy has params that are not a table"):
+        spec.load(tmp_path / "own.toml")

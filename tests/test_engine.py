@@ -262,8 +262,16 @@ def test_sizing_without_a_named_device_fails():
         engine.Ota(design, HAND)
 
 
-def test_passives_come_from_the_sizing_by_default():
-    amplifier = engine.Ota(OTA, HAND)
+def test_passives_come_from_the_sizing_by_default_and_the_load_as_given():
+    amplifier = engine.Ota(OTA, HAND, cload=4e-12)
     assert amplifier.cm_drawn == pytest.approx(OTA.capacitors[0].farads)
     assert amplifier.rz == pytest.approx(OTA.resistors[0].ohms)
-    assert amplifier.cload == pytest.approx(2e-12)
+    assert amplifier.cload == 4e-12 and amplifier.cl == pytest.approx(4e-12 + CL_DEVICES)
+
+
+@pytest.mark.parametrize("cload, message", [(None, "needs the load"), (0.0, "not a positive figure"),
+                                            (-2e-12, "not a positive figure"), (math.nan, "finite number"),
+                                            ("2p", "finite number")])
+def test_a_missing_or_garbled_load_fails(cload, message):
+    with pytest.raises(engine.EngineError, match=message):
+        engine.Ota(OTA, HAND, cload=cload)

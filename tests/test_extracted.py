@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from linsize import kit
+from linsize import kit, proof, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "designs/ota/ota.spice"
@@ -19,10 +19,10 @@ BENCH = """* follower at rest
 .temp 27
 Vdd vdd 0 1.2
 Vss vss 0 0
-Iref vdd ibias 5u
-Vin inp 0 0.6
+Iref vdd ibias {iref:g}
+Vin inp 0 {vcm:g}
 Xdut inp out out ibias vdd vss ota
-Cload out 0 2p
+Cload out 0 {cload:g}
 .control
 op
 let idd = -i(vdd)
@@ -38,7 +38,9 @@ def operating_point(cells, folder):
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     models = "\n".join(kit.section_lines("tt")) + f"\n.include {cells}"
     probes = "\n".join(f"print v({node})" for node in NODES)
-    (folder / "op.sp").write_text(BENCH.format(models=models, probes=probes))
+    block = sizing.load(ROOT / "designs/ota/sizing.toml").conditions
+    (folder / "op.sp").write_text(BENCH.format(models=models, probes=probes, iref=block["ibias_ua"] * 1e-6,
+                                               vcm=block["vcm"], cload=proof.typical_load()))
     done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)), timeout=300)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]

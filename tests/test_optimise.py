@@ -193,7 +193,7 @@ def test_snap_keeps_the_grid_and_the_bounds():
     params = optimise.snap({name: (high + 5 if kind == "int" else low + 0.0312)
                             for name, (kind, low, high) in optimise.SPACE.items()})
     assert params["units_M8"] == optimise.SPACE["units_M8"][2]
-    assert params["wf_pair"] == pytest.approx(1.05) and params["cm_side"] == pytest.approx(6.0)
+    assert params["wf_pair"] == pytest.approx(1.05) and params["cm_w"] == pytest.approx(6.0) == params["cm_l"]
 
 
 def test_only_trials_of_stopped_workers_are_asked_again():
@@ -208,17 +208,45 @@ def test_only_trials_of_stopped_workers_are_asked_again():
     assert not optimise._stopped(f"{here}:1")
 
 
-# COMPASS SEARCH
-def test_the_compass_search_reaches_the_closed_form_least_area_from_an_infeasible_start():
-    best, seen = optimise.refine(closed_form.ClosedForm(), {"x": 1.0, "y": 1.0}, ["only"], 60, (), False)
+# TRUST REGION
+@pytest.mark.parametrize("start", [{"x": 1.0, "y": 1.0}, {"x": 9.0, "y": 9.0}, {"x": 1.0, "y": 10.0}])
+def test_the_trust_region_reaches_the_closed_form_least_area(start):
+    # From (9, 9) a compass search stalled at 9.5 on the curved boundary x y = 16; (1, 1) starts infeasible.
+    problem = closed_form.ClosedForm()
+    best, seen, taken = optimise.trust_region(problem, start, ["only"], 60, False)
     assert best.feasible and closed_form.distance(best.area) <= TOLERANCE, (best.area, best.params)
+    assert problem.evaluations < 200
 
 
-@pytest.mark.xfail(strict=True, reason="tests:compass_boundary in signoff/pending")
-def test_the_compass_search_reaches_the_closed_form_least_area_from_a_feasible_start():
-    # Moves along one axis at a time stall on the curved boundary x y = 16 (at 9.5, x 2.2, y 7.3).
-    best, seen = optimise.refine(closed_form.ClosedForm(), {"x": 9.0, "y": 9.0}, ["only"], 60, (), False)
-    assert best.feasible and closed_form.distance(best.area) <= TOLERANCE, (best.area, best.params)
+def test_the_trust_region_keeps_its_start_where_no_step_helps():
+    # At the least area already, every step either breaks the constraint or adds area.
+    problem = closed_form.ClosedForm()
+    best, _, _ = optimise.trust_region(problem, {"x": 4.0, "y": 4.0}, ["only"], 20, False)
+    assert best.params == {"x": 4.0, "y": 4.0}
+
+
+def test_an_infeasible_space_ends_at_its_least_violation():
+    problem = closed_form.ClosedForm(limit=1000.0)
+    best, _, _ = optimise.trust_region(problem, {"x": 2.0, "y": 3.0}, ["only"], 40, False)
+    assert not best.feasible and best.params == {"x": 10.0, "y": 10.0}
+
+
+def test_the_merit_counts_violations_before_area():
+    assert optimise.merit({"a": -1.0}, 200.0, 100.0) == pytest.approx(2.0)
+    assert optimise.merit({"a": 0.5, "b": -3.0}, 100.0, 100.0) == pytest.approx(1.0 + 0.5 * optimise.MERIT_WEIGHT)
+    assert optimise.merit(None, 100.0, 100.0) == math.inf
+    assert optimise.merit({"a": -1.0}, math.inf, 100.0) == math.inf
+
+
+def test_point_terms_keep_each_point_apart():
+    found = figures(pm_deg=60.0)
+    found["pm_deg"][P2] = [50.0]
+    for name in found:
+        found[name].setdefault(P2, found[name][P1])
+    terms = optimise.point_terms(ROWS, found, [P1, P2])
+    assert terms[("phase_margin", str(P1))] == pytest.approx((58 - 60) / 3)
+    assert terms[("phase_margin", str(P2))] == pytest.approx((58 - 50) / 3)
+    assert terms[("headroom_m1", str(P1))] == pytest.approx((optimise.HEADROOM_MARGIN - 0.1) / optimise.HEADROOM_MARGIN)
 
 
 def test_deb_rule_in_both_orders():
@@ -246,3 +274,49 @@ def test_a_sizing_whose_islands_end_on_gates_is_refused_before_ngspice():
     assert any(optimise.arrangement.open_ends(row, design) for row in design.rows)
     even = optimise.design_of(template, dict(params, units_M5=2, units_M6=2, units_M7=12))
     assert not any(optimise.arrangement.open_ends(row, even) for row in even.rows)
+
+
+# PICKS OF THE LEAST AND THE WORST
+def told(values):
+    study = optuna.create_study(direction="minimize")
+    for value in values:
+        trial = study.ask()
+        trial.set_user_attr("constraints", [-1.0])
+        study.tell(trial, value)
+    return study
+
+
+@pytest.mark.parametrize("values", [(1500.0, 1400.0), (1400.0, 1500.0)])
+def test_the_least_feasible_area_in_both_orders(values):
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    assert optimise.best_area(told(values)) == 1400.0
+    assert optimise.trials_to_best(told(values)) == values.index(1400.0) + 1
+
+
+def test_an_infeasible_trial_is_no_least_area():
+    study = told([1500.0])
+    trial = study.ask()
+    trial.set_user_attr("constraints", [0.2])
+    study.tell(trial, 900.0)
+    assert optimise.best_area(study) == 1500.0
+    assert optimise.best_area(told([])) == math.inf
+
+
+@pytest.mark.parametrize("first, second", [(0.010, 0.030), (0.030, 0.010)])
+def test_the_least_headroom_in_both_orders(first, second):
+    found = figures()
+    found["headroom_m5"] = {P1: [first], P2: [second]}
+    for name in found:
+        found[name].setdefault(P2, found[name][P1])
+    where, value = optimise.worst_figures(ROWS, found, [P1, P2])["headroom"]
+    assert value == 0.010 and where == f"M5 at {P1 if first < second else P2}"
+
+
+def test_a_problem_from_a_path_and_from_a_loaded_sizing():
+    path = ROOT / "designs/ota/sizing.toml"
+    loaded = optimise.sizing.load(path)
+    for template in (path, str(path), loaded):
+        problem = optimise.Problem(template, ROOT / "signoff/ota.toml", ROOT / "designs/ota/area_model.json")
+        assert isinstance(problem.template, optimise.sizing.Sizing)
+        assert problem.template.devices == loaded.devices and problem.template.capacitors == loaded.capacitors
+        assert optimise.params_of(problem.template) == optimise.params_of(loaded)

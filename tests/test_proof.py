@@ -269,3 +269,25 @@ def test_hand_figures_of_the_committed_sizing(tmp_path):
     # The lecture's white floor and ngspice's thermal part at 100 kHz stay within a factor of two.
     assert 0.5 < found["noise_lecture_nv"] / found["thermal_100k_nv"] < 2
     assert found["noise_100k_nv"] == pytest.approx(math.hypot(found["thermal_100k_nv"], found["flicker_100k_nv"]), rel=0.05)
+
+
+# LOAD
+def test_the_proof_takes_the_load_of_the_tt_corner(tmp_path):
+    assert proof.typical_load() == 2e-12
+    assert proof.typical_load(ROOT / "tests/cases/ota_4pf.toml") == 4e-12
+    (tmp_path / "limits.toml").write_text('[[corner]]\nname = "ss"\nprocess = "ss"\nvdd = 1.2\ntemp = 27\n'
+                                          'params = {cload = 2e-12}\n'
+                                          '[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = 60\n')
+    (tmp_path / "own.toml").write_text('include = "limits.toml"\n')
+    with pytest.raises(proof.ProofError, match="no corner named tt"):
+        proof.typical_load(tmp_path / "own.toml")
+
+
+def test_the_open_loop_deck_carries_the_given_load_and_the_block_conditions(tmp_path, monkeypatch):
+    deck = proof.open_loop_deck(TEMPLATE, tmp_path / "models.spice", 4e-12)
+    assert ".param vcm=0.6 iref=5e-06 cload=4e-12\n" in deck and "2p" not in deck and "* CONDITIONS" not in deck
+    (tmp_path / "open_loop.sp").write_text((proof.DECKS / "open_loop.sp").read_text().replace("* CONDITIONS\n", ""))
+    (tmp_path / "device_noise.sp").write_text((proof.DECKS / "device_noise.sp").read_text())
+    monkeypatch.setattr(proof, "DECKS", tmp_path)
+    with pytest.raises(proof.ProofError, match="has lost its line '\\* CONDITIONS'"):
+        proof.open_loop_deck(TEMPLATE, tmp_path / "models.spice", 4e-12)

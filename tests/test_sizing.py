@@ -1,4 +1,6 @@
+import dataclasses
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -37,14 +39,34 @@ def test_garbled_file_fails():
         sizing.load(CASES / "sizing_garbled.toml")
 
 
-def test_missing_condition_fails():
-    with pytest.raises(sizing.SizingError, match="has no cload_pf"):
-        sizing.load(CASES / "sizing_no_load.toml")
+def test_missing_or_garbled_condition_fails():
+    table = tomllib.loads((CASES / "sizing_smallest.toml").read_text())
+    del table["block"]["ibias_ua"]
+    with pytest.raises(sizing.SizingError, match="has no ibias_ua"):
+        sizing.parse(table)
+    table["block"]["ibias_ua"] = "5u"
+    with pytest.raises(sizing.SizingError, match="ibias_ua must be a"):
+        sizing.parse(table)
+
+
+# LOAD
+def test_a_sizing_that_carries_the_load_is_refused():
+    with pytest.raises(sizing.SizingError, match="the load comes from the specification's corners"):
+        sizing.load(CASES / "sizing_with_load.toml")
+
+
+def test_the_written_sizing_carries_the_block_conditions_and_no_load():
+    design = sizing.load(OTA)
+    text = sizing.dumps(design)
+    assert "cload" not in text and "vcm = 0.6" in text and "ibias_ua = 5.0" in text
+    assert sizing.parse(tomllib.loads(text)).conditions == design.conditions == {"vcm": 0.6, "ibias_ua": 5.0}
+    carried = dataclasses.replace(design, conditions=dict(design.conditions, cload_pf=2.0))
+    assert "cload" not in sizing.dumps(carried)
 
 
 def test_pattern_that_splits_a_finger_fails():
     table = {
-        "block": {"name": "x", "ports": ["a"], "vcm": 0.6, "ibias_ua": 5, "cload_pf": 2},
+        "block": {"name": "x", "ports": ["a"], "vcm": 0.6, "ibias_ua": 5},
         "device": [{"name": name, "kind": "nfet_01v8_lvt", "nets": {"d": "a", "g": "a", "s": "a", "b": "a"},
                     "fingers": fingers, "wf": 1.0, "l": 1.0, "row": "pair"} for name, fingers in (("M1", 3), ("M2", 4))],
         "row": [{"name": "pair", "devices": ["M1", "M2"], "dummies": 1, "pattern": "ABBA"}],

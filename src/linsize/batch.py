@@ -119,7 +119,18 @@ def subcircuit(design):
     return lines
 
 
-CONDITIONS = {"vcm": 0.6, "cload": 2e-12, "iref": 5e-6}
+def conditions(design, corner):
+    """The bench's input common mode and bias current from the block's own conditions, and the load from the
+    point's corner of the specification."""
+    return {"vcm": design.conditions["vcm"], "iref": design.conditions["ibias_ua"] * 1e-6, "cload": corner.cload}
+
+
+def corner_of(point, corners):
+    for corner in corners:
+        if corner.name == point.corner:
+            return corner
+    raise BatchError(f"no corner named {point.corner}")
+
 
 BENCH = """\
 * Three copies of the OTA: follower with a voltage probe, follower with a current probe, open loop with an RC loop
@@ -222,9 +233,9 @@ def derived_commands(design, floor):
     return "\n".join(lines)
 
 
-def point_commands(design, tag, candidate, point, stretch=False):
+def point_commands(design, tag, candidate, point, corner, stretch=False):
     """Every parameter is set again at every point, because alterparam holds a value until it is set anew."""
-    values = {**parameters(design), **CONDITIONS, **candidate, "vdd": point.vdd}
+    values = {**parameters(design), **conditions(design, corner), **candidate, "vdd": point.vdd}
     alters = [f"alterparam {name}={value:g}" for name, value in sorted(values.items())]
     floor = 4 * BOLTZMANN_OVER_Q * (point.temp + 273.15)
     headroom = []
@@ -239,12 +250,16 @@ def point_commands(design, tag, candidate, point, stretch=False):
                         derived=derived, stretch=extra)
 
 
-def deck(design, models, jobs_list, stretch=()):
-    """The deck of one process: the parametric OTA three times and one block of commands a job."""
-    start = {**parameters(design), **CONDITIONS}
+def deck(design, models, jobs_list, corners, stretch=()):
+    """The deck of one process: the parametric OTA three times and one block of commands a job, each with the
+    conditions of its point's corner."""
+    if not jobs_list:
+        raise BatchError("a deck needs one job or more")
+    start = {**parameters(design), **conditions(design, corner_of(jobs_list[0][2], corners))}
     head = BENCH.format(parameters=".param " + " ".join(f"{name}={value:g}" for name, value in start.items()),
                         subcircuit="\n".join(subcircuit(design)), block=design.block)
-    control = [point_commands(design, tag, candidate, point, point in stretch) for tag, candidate, point in jobs_list]
+    control = [point_commands(design, tag, candidate, point, corner_of(point, corners), point in stretch)
+               for tag, candidate, point in jobs_list]
     return f"{head}.include {models}\n.control\n" + "".join(control) + ".endc\n.end\n"
 
 
@@ -284,11 +299,11 @@ def parse(text, tags):
     return results, stale
 
 
-def run_process(folder, design, models, jobs_list, stretch=()):
+def run_process(folder, design, models, jobs_list, corners, stretch=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n")
-    (folder / "batch.sp").write_text(deck(design, models, jobs_list, stretch))
+    (folder / "batch.sp").write_text(deck(design, models, jobs_list, corners, stretch))
     log = folder / "batch.log"
     log.unlink(missing_ok=True)
     try:
@@ -304,7 +319,7 @@ def run_process(folder, design, models, jobs_list, stretch=()):
     return parse(text, [tag for tag, _, _ in jobs_list])
 
 
-def run_corner(folder, design, section, jobs_list, stretch=()):
+def run_corner(folder, design, section, jobs_list, corners, stretch=()):
     """Every job at one model section, restarting ngspice after a point that may have left a stale deck."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -313,7 +328,7 @@ def run_corner(folder, design, section, jobs_list, stretch=()):
                       sizes=sizes(design, [candidate for _, candidate, _ in jobs_list]))
     results, remaining, attempt = {}, list(jobs_list), 0
     while remaining:
-        found, stale = run_process(folder / f"run_{attempt}", design, models.resolve(), remaining, stretch)
+        found, stale = run_process(folder / f"run_{attempt}", design, models.resolve(), remaining, corners, stretch)
         tags = [tag for tag, _, _ in remaining]
         cut = len(remaining) if stale is None else tags.index(stale) + 1
         for tag in tags[:cut]:
@@ -341,7 +356,6 @@ def evaluate_designs(pairs, points, corners, folder="build/batch", jobs=1, progr
     """Figures of each (design, candidate) at each point, and the stretch figures at the stretch points too.
 
     One ngspice process runs a model section for every design of one finger structure."""
-    by_name = {corner.name: corner for corner in corners}
     names = FIGURES + STRETCH_FIGURES
     outcomes = [Outcome({name: {} for name in names}, []) for _ in pairs]
     work, shapes = {}, {}
@@ -354,16 +368,16 @@ def evaluate_designs(pairs, points, corners, folder="build/batch", jobs=1, progr
             continue
         shape = shapes.setdefault(structure(design), len(shapes))
         for point in points:
-            corner = by_name.get(point.corner)
-            if corner is None:
-                raise BatchError(f"no corner named {point.corner}")
+            corner = corner_of(point, corners)
+            # A missing or garbled load stops the run here, before any ngspice starts.
+            conditions(design, corner)
             tag = f"{index} {point.corner} {point.temp:g} {point.vdd:g}"
             key = (shape, corner.process, corner.passives)
             work.setdefault(key, (design, []))[1].append((tag, candidate, point))
     stretch = frozenset(stretch)
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {key: pool.submit(run_corner, Path(folder) / f"s{key[0]}_{key[1]}_{key[2]}", design, key[1:],
-                                    jobs_list, stretch)
+                                    jobs_list, corners, stretch)
                    for key, (design, jobs_list) in work.items()}
         for done, future in enumerate(concurrent.futures.as_completed(futures.values()), 1):
             if progress:
@@ -381,27 +395,44 @@ def evaluate_designs(pairs, points, corners, folder="build/batch", jobs=1, progr
 SLEW_BENCH = Path(__file__).resolve().parents[2] / "benches/ota/slew.sp"
 
 
-def bench_deck(design, candidate, point, models, bench=SLEW_BENCH):
+PARAM_ENTRY = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
+
+
+def without_params(line, names):
+    """A bench's .param line less the entries of the given names; None when no entry is left."""
+    words = line.split(None, 1)
+    if not words or words[0].lower() != ".param":
+        return line
+    kept = [entry[0] for entry in PARAM_ENTRY.finditer(words[1] if len(words) > 1 else "")
+            if entry[1].lower() not in names]
+    return ".param " + " ".join(kept) if kept else None
+
+
+def bench_deck(design, candidate, point, corner, models, bench=SLEW_BENCH):
     """One of the sign-off's benches on the parametric OTA: its lines after the title, with the models, the
-    temperature, the supply and the candidate's sizes that the sign-off would supply."""
+    temperature, the supply, the conditions of the point's corner and the candidate's sizes."""
     if not Path(bench).is_file():
         raise BatchError(f"{bench}: no bench")
-    body = [line for line in Path(bench).read_text().splitlines()[1:] if line.strip().lower() != ".end"]
-    values = {**parameters(design), **candidate}
+    values = {**conditions(design, corner), **parameters(design), **candidate}
+    # ngspice takes the last .param of a name, so the bench's own copies of ours go.
+    supplied = {name.lower() for name in values} | {"vdd"}
+    body = [without_params(line, supplied) for line in Path(bench).read_text().splitlines()[1:]
+            if line.strip().lower() != ".end"]
     head = [f"* {Path(bench).name} on a candidate", f".param vdd={point.vdd:g}",
             ".param " + " ".join(f"{name}={value:g}" for name, value in values.items()),
             *subcircuit(design), f".include {models}", f".temp {point.temp:g}"]
-    return "\n".join(head + body + [".end"]) + "\n"
+    return "\n".join(head + [line for line in body if line is not None] + [".end"]) + "\n"
 
 
-def run_bench(folder, design, candidate, point, section, name, bench=SLEW_BENCH):
-    """Every value that the bench prints under name, or NaN where the run fails or prints none."""
+def run_bench(folder, design, candidate, point, corner, name, bench=SLEW_BENCH):
+    """Every value that the bench prints under name at the point's corner, or NaN where the run fails or prints
+    none."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     models = folder / "models.spice"
-    kit.write_section(section[0], models, passives=section[1], sizes=sizes(design, [candidate]))
+    kit.write_section(corner.process, models, passives=corner.passives, sizes=sizes(design, [candidate]))
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n")
-    (folder / "bench.sp").write_text(bench_deck(design, candidate, point, models.resolve(), bench))
+    (folder / "bench.sp").write_text(bench_deck(design, candidate, point, corner, models.resolve(), bench))
     try:
         subprocess.run(["ngspice", "-b", "-o", "bench.log", "bench.sp"], cwd=folder, capture_output=True, text=True,
                        timeout=RUN_SECONDS, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
@@ -418,14 +449,13 @@ def run_bench(folder, design, candidate, point, section, name, bench=SLEW_BENCH)
 
 def bench_figures(pairs, points, corners, name, folder="build/bench_runs", jobs=1, bench=SLEW_BENCH):
     """The least value that a bench prints under name, for each (design, candidate) over the points."""
-    by_name = {corner.name: corner for corner in corners}
-    work = [(index, point) for index in range(len(pairs)) for point in points]
+    work = [(index, point, corner_of(point, corners)) for index in range(len(pairs)) for point in points]
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         found = list(pool.map(lambda job: run_bench(
-            Path(folder) / f"c{job[0]}_{job[1].corner}", pairs[job[0]][0], pairs[job[0]][1], job[1],
-            (by_name[job[1].corner].process, by_name[job[1].corner].passives), name, bench), work))
+            Path(folder) / f"c{job[0]}_{job[1].corner}", pairs[job[0]][0], pairs[job[0]][1], job[1], job[2], name,
+            bench), work))
     least = [math.inf] * len(pairs)
-    for (index, _), values in zip(work, found):
+    for (index, _, _), values in zip(work, found):
         for value in values:
             least[index] = math.nan if math.isnan(value) or math.isnan(least[index]) else min(least[index], value)
     return least
@@ -442,8 +472,8 @@ def one_deck_a_point(design, candidate, point, corner, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     library = kit.pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
-    text = deck(design, library, [("0", candidate, point)]).replace(f".include {library}\n",
-                                                                       f".lib {library} {corner.process}\n")
+    text = deck(design, library, [("0", candidate, point)], [corner]).replace(
+        f".include {library}\n", f".lib {library} {corner.process}\n")
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n")
     (folder / "point.sp").write_text(text)
     subprocess.run(["ngspice", "-b", "-o", "point.log", "point.sp"], cwd=folder, capture_output=True, text=True,

@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -20,7 +21,8 @@ WRITERS = {
 
 def run_proof(arguments):
     command = (f"linsize proof --seed {arguments.seed} --count {arguments.count} --draws {arguments.draws}")
-    results, rejected = proof.run(arguments.seed, arguments.count, arguments.draws, arguments.jobs, arguments.folder)
+    results, rejected = proof.run(arguments.seed, arguments.count, arguments.draws, arguments.jobs, arguments.folder,
+                                  arguments.config)
     text, table = proof.report(results, rejected, command, arguments.seed, proof.revision())
     Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.report).write_text(text)
@@ -112,18 +114,29 @@ def run_bench(arguments):
     return 0 if found["agree"] else 1
 
 
+def commit():
+    """The work tree's commit, marked dirty where it holds changes, or 'unknown' outside a checkout."""
+    try:
+        found = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True,
+                               text=True, timeout=30)
+    except (OSError, subprocess.TimeoutExpired):
+        return "unknown"
+    return found.stdout.strip() if found.returncode == 0 and found.stdout.strip() else "unknown"
+
+
 def run_size(arguments):
     """Sizes the block, writes its sizing file, netlist and layout script, and a report of the run."""
 
-    problem = optimise.Problem(arguments.sizing, arguments.config, arguments.model, arguments.folder, arguments.jobs)
+    problem = optimise.Problem(arguments.sizing, arguments.config, arguments.model, arguments.folder, arguments.jobs,
+                               arguments.start)
     storage = arguments.storage or optimise.default_storage(arguments.folder)
     command = (f"linsize size {arguments.sizing} --trials {arguments.trials} --seed {arguments.seed} "
-               f"--generations {arguments.generations} --population {arguments.population}"
-               + ("" if arguments.guess else " --no-guess"))
+               f"--steps {arguments.steps} --generations {arguments.generations} --population {arguments.population}"
+               + ("" if arguments.guess else " --no-guess") + (f" --start {arguments.start}" if arguments.start else ""))
     try:
         sized = optimise.run(problem, arguments.trials, storage, arguments.study, arguments.seed, arguments.batch,
                              arguments.guess, arguments.generations, arguments.population,
-                             progress=not arguments.quiet)
+                             progress=not arguments.quiet, refine_steps=arguments.steps)
     except optimise.Infeasible as error:
         print(f"error: {error}; no sizing file is written", file=sys.stderr)
         for name, value in sorted((error.best or {}).items()):
@@ -135,11 +148,15 @@ def run_size(arguments):
         return 1
     chosen, binding = sized.chosen, sized.binding
     shown = arguments.storage or str(Path(arguments.folder) / "study.db")
-    header = [f"Written by `{command}`: study {arguments.study} in {shown}, {len(sized.study.trials)} trials.",
+    started = (f"started from the engine's first guess and the sizing {arguments.start}" if arguments.start
+               else "started from the engine's first guess alone")
+    header = [f"Written by `{command}` at commit {commit()}: study {arguments.study} in {shown}, "
+              f"{len(sized.study.trials)} trials, {started}.",
               f"Model area {chosen.area:.1f} um2; binding rows alone {binding.area:.1f} um2. Run it again, do not edit."]
     written = Path(arguments.output or arguments.sizing)
     written.write_text(sizing.dumps(chosen.design, header))
-    report = {"command": command, "storage": shown, "study": arguments.study, "trials": len(sized.study.trials),
+    report = {"command": command, "commit": commit(), "start": arguments.start or "first guess",
+              "storage": shown, "study": arguments.study, "trials": len(sized.study.trials),
               "evaluations": problem.evaluations, "notes": sized.log,
               "candidates": problem.candidates,
               "candidates_to_least_area": optimise.candidates_to_best(problem.found, 0.01),
@@ -179,6 +196,7 @@ def main(argv=None):
     command.add_argument("--folder", default="build/proof")
     command.add_argument("--report", default="doc/engine_proof.md")
     command.add_argument("--pending", default="signoff/pending")
+    command.add_argument("--config", default="signoff/ota.toml", help="the specification; its tt corner gives the load")
     command = commands.add_parser("check", help="the own layout checks: closed tap rings and end dummies")
     command.add_argument("gds")
     command = commands.add_parser("tables", help="gm/ID tables of the LVT fingers at every process, under build/")
@@ -209,6 +227,7 @@ def main(argv=None):
     command.add_argument("--folder", default="build/bench")
     command = commands.add_parser("hand", help="slew as I5/CM and the lecture's white noise from a sizing's .op at tt")
     command.add_argument("sizing")
+    command.add_argument("--config", default="signoff/ota.toml", help="the specification; its tt corner gives the load")
     command.add_argument("--folder", default="build/hand")
     command = commands.add_parser("size", help="least-area sizing under the specification; writes the sizing file")
     command.add_argument("sizing", help="the sizing file, read as the template and written over")
@@ -218,6 +237,8 @@ def main(argv=None):
     command.add_argument("--seed", type=int, default=1)
     command.add_argument("--batch", type=int, default=16, help="trials asked for and evaluated together")
     command.add_argument("--no-guess", dest="guess", action="store_false", help="no first trial from the engine")
+    command.add_argument("--start", help="a sizing file to seed a re-sizing beside the first guess")
+    command.add_argument("--steps", type=int, default=30, help="trust-region steps a round")
     command.add_argument("--storage", help="an Optuna storage URL; default a SQLite file in the folder")
     command.add_argument("--study", default="ota")
     command.add_argument("--config", default="signoff/ota.toml")
@@ -249,7 +270,7 @@ def main(argv=None):
         elif arguments.command == "bench":
             return run_bench(arguments)
         elif arguments.command == "hand":
-            for name, value in proof.hand(arguments.sizing, arguments.folder).items():
+            for name, value in proof.hand(arguments.sizing, arguments.folder, arguments.config).items():
                 print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
         elif arguments.command == "step-gbw":
             return run_step_check(arguments)

@@ -113,7 +113,8 @@ def node_capacitances(design, devices):
 class Ota:
     """Figures of the two-stage Miller OTA from small-signal parameters and its sizing.
 
-    Frequencies are in Hz. CM is the Miller capacitor with the device capacitance that bridges n1 and out.
+    Frequencies are in Hz. CM is the Miller capacitor with the device capacitance that bridges n1 and out. The load,
+    cload in farads, is the caller's: the specification gives it for each corner.
     """
 
     def __init__(self, design, table, cm=None, rz=None, cload=None, temperature=27.0):
@@ -127,7 +128,9 @@ class Ota:
         self.temperature = float(temperature)
         self.cm_drawn = _passive(cm, design.capacitors, "CM", "farads")
         self.rz = _passive(rz, design.resistors, "RZ", "ohms", allow_zero=True)
-        self.cload = float(cload) if cload is not None else design.conditions["cload_pf"] * 1e-12
+        if cload is None:
+            raise EngineError("the engine needs the load in farads, from the specification's corner")
+        self.cload = _passive(cload, (), "cload", "farads")
         self.c1, cl_devices, self.c_bridge = node_capacitances(design, self.devices)
         self.cl = self.cload + cl_devices
         self.cm = self.cm_drawn + self.c_bridge

@@ -48,9 +48,9 @@ SPACE = {
     "units_M5": ("int", 1, 12), "units_M6": ("int", 1, 6), "units_M7": ("int", 1, 24),
     "wf_sink": ("float", 1.0, 8.0), "l_sink": ("float", 0.5, 8.0),
     "units_M8": ("int", 2, 40), "wf_driver": ("float", 1.0, 8.0), "l_driver": ("float", 0.35, 2.0),
-    "cm_side": ("float", 6.0, 30.0), "rz_l": ("float", 2.0, 30.0),
+    "cm_w": ("float", 6.0, 30.0), "cm_l": ("float", 6.0, 30.0), "rz_l": ("float", 2.0, 30.0),
 }
-STEP = {"cm_side": 0.5, "rz_l": 0.5}
+STEP = {"cm_w": 0.5, "cm_l": 0.5, "rz_l": 0.5}
 TIES = {"M2": "M1", "M4": "M3"}   # the pair's and the mirror's halves take one count
 
 
@@ -77,8 +77,8 @@ def design_of(template, params):
         fingers = int(params[f"units_{key}"]) * units.get(device.name, 1)
         devices.append(dataclasses.replace(device, fingers=fingers, wf=round(float(params[f"wf_{device.row}"]), 4),
                                            l=round(float(params[f"l_{device.row}"]), 4)))
-    side = round(float(params["cm_side"]), 4)
-    capacitors = tuple(dataclasses.replace(part, w=side, l=side) for part in template.capacitors)
+    capacitors = tuple(dataclasses.replace(part, w=round(float(params["cm_w"]), 4), l=round(float(params["cm_l"]), 4))
+                       for part in template.capacitors)
     resistors = tuple(dataclasses.replace(part, l=round(float(params["rz_l"]), 4)) for part in template.resistors)
     return dataclasses.replace(template, devices=tuple(devices), capacitors=capacitors, resistors=resistors, path=None)
 
@@ -91,7 +91,8 @@ def params_of(design):
     for row in design.rows:
         first = design.device(row.devices[0])
         params[f"wf_{row.name}"], params[f"l_{row.name}"] = first.wf, first.l
-    params["cm_side"], params["rz_l"] = design.capacitors[0].w, design.resistors[0].l
+    params["cm_w"], params["cm_l"] = design.capacitors[0].w, design.capacitors[0].l
+    params["rz_l"] = design.resistors[0].l
     return params
 
 
@@ -270,8 +271,9 @@ class Problem:
     """The OTA's sizing problem: a template, the rows and corners, the area model and the evaluator's settings."""
 
     def __init__(self, template, configuration="signoff/ota.toml", model="designs/ota/area_model.json",
-                 folder="build/size", jobs=1):
+                 folder="build/size", jobs=1, start=None):
         self.template = sizing.load(template) if not isinstance(template, sizing.Sizing) else template
+        self.start = sizing.load(start) if start is not None and not isinstance(start, sizing.Sizing) else start
         self.rows, self.corners = spec.load(configuration)
         self.model = area.Model.load(model)
         self.folder = Path(folder)
@@ -310,12 +312,46 @@ class Problem:
         return first_guess(self)
 
     def starts(self, guess):
-        """The trials that a study with a first guess begins with: the engine's guess and the committed sizing.
-        From the guess alone the compass search did not reach a feasible candidate in 20 steps (commit 9714015)."""
-        return [guess, params_of(self.template)]
+        """The trials that a study with a first guess begins with: the engine's guess, and the sizing of a re-sizing
+        where one was given as its start."""
+        return [guess] + ([params_of(self.start)] if self.start is not None else [])
 
     def dominant_points(self, params):
         return dominant_points(self, params)
+
+    def terms(self, result, points):
+        """Every constraint at every point apart, for the trust region's linear model; None where refused."""
+        if result.design is None or not result.figures:
+            return None
+        terms = point_terms(self.rows, result.figures, points)
+        terms[("area", "")] = area_violation(self.rows, result.area)
+        return terms
+
+    def drawn(self, params):
+        """The design of a parameter set, or None and the reason where the sizing or the layout writer refuses it."""
+        try:
+            design = design_of(self.template, params)
+            sizing.parse(sizing_table(design))
+            ota.plan(design)
+            ends = [finger.name for row in design.rows for finger in arrangement.open_ends(row, design)]
+            if ends:
+                raise ota.LayoutError(f"islands end on gates of {', '.join(ends)}, not on dummies")
+        except (sizing.SizingError, ota.LayoutError, KeyError, ValueError) as error:
+            return None, f"refused: {error}"
+        return design, None
+
+    def areas(self, params):
+        """The model area and the drawn area (gates, strips and MiM) of a parameter set, both inf where refused:
+        the trust region's steps weigh them without ngspice."""
+        try:
+            design = design_of(self.template, params)
+            if any(arrangement.open_ends(row, design) for row in design.rows):
+                return math.inf, math.inf
+        except (sizing.SizingError, ota.LayoutError, KeyError, ValueError):
+            return math.inf, math.inf
+        gate, strips, mim, _, _ = area.features(design)
+        found = self.area_of(design)
+        return found, (gate + strips + mim if math.isfinite(found) else math.inf)
 
     def area_of(self, design):
         try:
@@ -359,16 +395,7 @@ class Problem:
             return first
         designs, results = [], []
         for params in params_list:
-            reason = None
-            try:
-                design = design_of(self.template, params)
-                sizing.parse(sizing_table(design))
-                ota.plan(design)
-                ends = [finger.name for row in design.rows for finger in arrangement.open_ends(row, design)]
-                if ends:
-                    raise ota.LayoutError(f"islands end on gates of {', '.join(ends)}, not on dummies")
-            except (sizing.SizingError, ota.LayoutError, KeyError, ValueError) as error:
-                design, reason = None, f"refused: {error}"
+            design, reason = self.drawn(params)
             designs.append(design)
             # A sizing that the layout writer refuses is never simulated: every constraint counts as far out.
             refused = dict({name: NAN_VIOLATION for name in self.constraint_names()}, layout=1.0, screen=-1.0)
@@ -411,8 +438,9 @@ def first_guess(problem, table_folder="build/tables"):
     gm/ID."""
     from . import tables
     rows = {row.name: row for row in problem.rows}
-    cload = problem.template.conditions.get("cload_pf", 2.0) * 1e-12
-    iref = problem.template.conditions.get("ibias_ua", 5.0) * 1e-6
+    # The heaviest load of the specification's corners sets the second stage.
+    cload = max(corner.cload for corner in problem.corners)
+    iref = problem.template.conditions["ibias_ua"] * 1e-6
     cm = 0.3 * cload
     side = math.sqrt(cm / (kit.MIM_FF_PER_UM2 * 1e-15)) - kit.MIM_EDGE_GROWTH_UM
     gbw = 1.3 * limit_with_guard(rows["gbw"]) * 1e6
@@ -452,7 +480,7 @@ def first_guess(problem, table_folder="build/tables"):
               "units_M6": bias, "units_M5": tail_units,
               "units_M7": max(2, 2 * round(bias * stage / iref / 4)),
               "units_M8": max(2, math.ceil(stage / per["driver"])),
-              "cm_side": side, "rz_l": rz_l}
+              "cm_w": side, "cm_l": side, "rz_l": rz_l}
     for row, (wf, length, _) in shapes.items():
         params[f"wf_{row}"], params[f"l_{row}"] = wf, length
     return snap(params)
@@ -689,42 +717,319 @@ def better(first, second):
     return violation(first) < violation(second)
 
 
-def refine(problem, start, points, iterations=12, screen=(), progress=True):
-    """Compass search from a candidate: every variable one step up and one step down, all evaluated as one batch;
-    the best neighbour by Deb's rule replaces the centre, and the float steps halve when none is better. Every
-    candidate runs at every point until the centre is feasible; after that the screen applies. Returns the best
-    candidate and every candidate evaluated."""
-    spaces = problem.distributions()
-    centre = problem.evaluate([start], points)[0]
-    seen, scale = [centre], 8
-    for iteration in range(iterations):
-        moves = []
-        for name, space in spaces.items():
-            step = 1 if isinstance(space, optuna.distributions.IntDistribution) else space.step * scale
-            for sign in (1, -1):
-                value = centre.params[name] + sign * step
-                if space.low <= value <= space.high:
-                    moves.append(problem.snap(dict(centre.params, **{name: value})))
-        # Only a feasible centre may use the screen: a neighbour that fails it is then worse by Deb's rule whatever
-        # the points it skipped, while between two infeasible sets a floor of violations would mislead.
-        results = problem.evaluate(moves, points, screen=screen if centre.feasible else ())
-        seen.extend(results)
-        best = centre
-        for result in results:
-            if better(result, best):
-                best = result
-        if best is centre:
-            if scale == 1:
+# TRUST REGION
+# Each step fits a linear model of every constraint at every point from one-sided differences, and searches the
+# box around the centre for the least merit: the area model itself (no ngspice, a few milliseconds a sizing) plus a
+# penalty on the linear model's violations. The area model is a bounding box, a maximum over rows whose one-sided
+# differences read zero wherever two rows tie, so the search weighs it whole, with the drawn area (gates, strips
+# and MiM) as a small second term that lets a row shrink before it sets the box. Linear models of the constraints
+# follow a curved boundary where moves along one axis at a time stall. The penalty's weight is steered: where the
+# linear programme at the present weight leaves more violation than the least that the box allows, the weight
+# grows tenfold until it does not, so that area never buys violation that a step could remove. With every point
+# given, each new centre is checked at all of them, and a constraint that fails worst outside the model brings in
+# its worst point.
+MERIT_WEIGHT = 1.0          # first merit of one unit of violation at one point, against the whole area of the start
+MOST_WEIGHT = 1e3
+DRAWN_WEIGHT = 0.05         # of the drawn area, beside the model area
+TARGET_MARGIN = 0.03        # units of violation that each linear step aims inside its constraint
+DIFFERENCE_FRACTION = 0.02  # of each float variable's range, at least one grid step
+FIRST_RADIUS, LEAST_RADIUS, MOST_RADIUS = 0.15, 0.003, 0.4   # fractions of each variable's range
+SEARCH_SWEEPS = 40          # passes over the variables in one step's search of the model
+REFRESH_STEPS = 3           # steps taken on a model carried by rank-one updates before differences are run again
+SEARCH_MOVES = (1, 2, 4, 8, 16)   # grid steps tried each way
+
+
+def point_terms(rows, figures, points):
+    """Every constraint at every point apart, in the units of violations(): the model that a linear step fits."""
+    out = {}
+    for point in points:
+        for name, value in violations(rows, figures, [point]).items():
+            out[(name, str(point))] = value
+        for name in figures:
+            if name.startswith("headroom_"):
+                value = figures[name].get(point, [math.nan])[0]
+                out[(name, str(point))] = ((HEADROOM_MARGIN - value) / HEADROOM_MARGIN if math.isfinite(value)
+                                           else NAN_VIOLATION)
+    return out
+
+
+def merit(terms, area_um2, reference, weight=MERIT_WEIGHT, drawn_um2=0.0):
+    if terms is None or not math.isfinite(area_um2):
+        return math.inf
+    return ((area_um2 + DRAWN_WEIGHT * drawn_um2) / reference
+            + weight * sum(max(0.0, value) for value in terms.values()))
+
+
+@dataclasses.dataclass
+class Step:
+    result: Result
+    terms: dict
+    drawn: float = 0.0
+
+
+def linear_model(problem, centre, points, names, difference, high, span, vector, measured):
+    """One-sided differences of every term around the centre, one batch of one move a variable. A refused or
+    voided neighbour closes that direction to the step."""
+    keys = sorted(centre.terms)
+    moves = []
+    for index, name in enumerate(names):
+        value = centre.result.params[name] + difference[index]
+        if value > high[index] + 1e-9:
+            value = centre.result.params[name] - difference[index]
+        moves.append(problem.snap(dict(centre.result.params, **{name: value})))
+    neighbours = measured(problem.evaluate(moves, points))
+    jacobian = np.zeros((len(keys), len(names)))
+    slope = np.zeros(len(names))
+    lower = np.maximum(-1.0, -vector(centre.result.params))
+    upper = np.minimum(1.0, 1.0 - vector(centre.result.params))
+    for index, step in enumerate(neighbours):
+        moved = (float(step.result.params[names[index]]) - float(centre.result.params[names[index]])) / span[index]
+        if moved == 0:
+            continue
+        if step.terms is None or not math.isfinite(step.result.area):
+            if moved > 0:
+                upper[index] = 0.0
+            else:
+                lower[index] = 0.0
+            continue
+        slope[index] = (step.result.area - centre.result.area) / moved
+        for row, key in enumerate(keys):
+            before, after = centre.terms[key], step.terms.get(key, NAN_VIOLATION)
+            if before < NAN_VIOLATION and after < NAN_VIOLATION:
+                jacobian[row, index] = (after - before) / moved
+    return {"keys": keys, "base": np.array([centre.terms[key] for key in keys]), "jacobian": jacobian,
+            "slope": slope, "lower": lower, "upper": upper, "seen": [step.result for step in neighbours]}
+
+
+def linear_step(model, box, reference, weight, aim):
+    """The move of least linear merit inside the box, and the weight that it took: the weight grows tenfold while
+    the move leaves more linear violation than the least that the box allows. None where the programme fails."""
+    from scipy.optimize import linprog
+
+    base, jacobian, slope = model["base"], model["jacobian"], model["slope"]
+    count, size = len(base), len(slope)
+    rows_ub = np.hstack([jacobian, -np.eye(count)])
+    bound_ub = -aim - base
+    bounds = list(box) + [(0, None)] * count
+    least = linprog(np.concatenate([np.zeros(size), np.ones(count)]), A_ub=rows_ub, b_ub=bound_ub, bounds=bounds,
+                    method="highs")
+    if least.status != 0:
+        return None, weight
+    while True:
+        solved = linprog(np.concatenate([slope / reference, weight * np.ones(count)]), A_ub=rows_ub, b_ub=bound_ub,
+                         bounds=bounds, method="highs")
+        if solved.status != 0:
+            return None, weight
+        if solved.x[size:].sum() <= least.fun + 1e-6 * (1 + least.fun) or weight >= MOST_WEIGHT:
+            return solved.x[:size], weight
+        weight *= 10
+
+
+def updated(model, move, terms):
+    """Broyden's rank-one update of the constraint model from one evaluated move: the model then reads the found
+    terms along that move and is unchanged across it."""
+    if terms is None or not np.any(move):
+        return
+    found = np.array([terms.get(key, NAN_VIOLATION) for key in model["keys"]])
+    usable = (found < NAN_VIOLATION) & (model["base"] < NAN_VIOLATION)
+    residual = np.where(usable, found - model["base"] - model["jacobian"] @ move, 0.0)
+    model["jacobian"] += np.outer(residual, move) / (move @ move)
+
+
+def model_search(problem, starts, score, names, grid, inside):
+    """The least score on the grid from each start by first-improvement moves of one variable, 1 to 16 grid steps
+    each way, inside the box; the best of the starts."""
+    best, best_score = None, math.inf
+    for params in starts:
+        current, current_score = params, score(params)
+        for _ in range(SEARCH_SWEEPS):
+            improved = False
+            for index, name in enumerate(names):
+                for sign in (1, -1):
+                    for count in SEARCH_MOVES:
+                        moved = problem.snap(dict(current, **{name: current[name] + sign * count * grid[index]}))
+                        if moved == current or not inside(moved):
+                            break
+                        found = score(moved)
+                        if found < current_score - 1e-12:
+                            current, current_score, improved = moved, found, True
+                            break
+            if not improved:
                 break
-            scale //= 2
-        centre = best
+        if current_score < best_score:
+            best, best_score = current, current_score
+    return best, best_score
+
+
+def trust_region(problem, start, points, steps=30, progress=True, log=None, everywhere=None):
+    """Least area under the constraints at the points from a start, feasible or not.
+
+    With everywhere, every centre is checked at all those points, and where a constraint fails worst at a point
+    outside the model, that point joins it.
+    Returns the least-area centre that met every constraint at every point checked (everywhere where given, else
+    the points), or the last centre where none did; every candidate evaluated; and the count of steps taken."""
+    spaces = problem.distributions()
+    names = list(spaces)
+    low = np.array([spaces[name].low for name in names], dtype=float)
+    high = np.array([spaces[name].high for name in names], dtype=float)
+    span = high - low
+    integer = [isinstance(spaces[name], optuna.distributions.IntDistribution) for name in names]
+    grid = np.array([1.0 if integer[index] else spaces[name].step for index, name in enumerate(names)])
+    difference = np.array([grid[index] if integer[index] else
+                           max(1, round(DIFFERENCE_FRACTION * span[index] / grid[index])) * grid[index]
+                           for index in range(len(names))])
+    points = list(points)
+    areas = {}
+
+    def areas_of(params):
+        key = tuple(params[name] for name in names)
+        if key not in areas:
+            areas[key] = problem.areas(params)
+        return areas[key]
+
+    def vector(params):
+        return (np.array([float(params[name]) for name in names]) - low) / span
+
+    def measured(results):
+        return [Step(result, problem.terms(result, points), areas_of(result.params)[1]) for result in results]
+
+    def checked(params):
+        """The centre at every point; the points where it fails join the model."""
+        if everywhere is None:
+            return measured(problem.evaluate([params], points))[0]
+        full = problem.evaluate([params], everywhere)[0]
+        terms = problem.terms(full, everywhere) or {}
+        by_name = {str(point): point for point in everywhere}
+        held = {str(point) for point in points}
+        # A constraint whose worst point lies outside the model and fails there brings that point in.
+        worst = {}
+        for (name, where), value in terms.items():
+            if where in by_name and (name not in worst or value > worst[name][0]):
+                worst[name] = (value, where)
+        failing = sorted({by_name[where] for value, where in worst.values() if value > 0 and where not in held})
+        points.extend(failing)
+        if failing and log is not None:
+            log(f"{len(failing)} points join the model: {', '.join(str(point) for point in failing)}")
+        return Step(full, problem.terms(full, points), areas_of(params)[1])
+
+    centre = checked(start)
+    reference = centre.result.area if math.isfinite(centre.result.area) else 1000.0
+    seen, radius, taken, model, weight, carried = [centre.result], FIRST_RADIUS, 0, None, MERIT_WEIGHT, 0
+
+    def area_slope(params):
+        slope = np.zeros(len(names))
+        here_area = areas_of(params)[0]
+        for index, name in enumerate(names):
+            value = params[name] + difference[index]
+            if value > high[index] + 1e-9:
+                value = params[name] - difference[index]
+            moved = problem.snap(dict(params, **{name: value}))
+            step = (float(moved[name]) - float(params[name])) / span[index]
+            found = areas_of(moved)[0]
+            if step and math.isfinite(found) and math.isfinite(here_area):
+                slope[index] = (found - here_area) / step
+        return slope
+    best = centre.result if centre.result.feasible else None
+
+    def value(step):
+        return merit(step.terms, step.result.area, reference, weight, step.drawn)
+
+    while taken < steps and radius >= LEAST_RADIUS and centre.terms is not None:
+        taken += 1
+        if model is None:
+            model = linear_model(problem, centre, points, names, difference, high, span, vector, measured)
+            seen.extend(model["seen"])
+        base, jacobian = model["base"], model["jacobian"]
+        here = vector(centre.result.params)
+        # The aim inside each constraint narrows with the radius, so that the last steps reach the boundary.
+        aim = TARGET_MARGIN * min(1.0, radius / FIRST_RADIUS)
+        tried = []
+        for scale in (1.0, 0.5, 0.25):
+            box = [(max(model["lower"][index], -radius * scale), min(model["upper"][index], radius * scale))
+                   for index in range(len(names))]
+            move, weight = linear_step(model, box, reference, weight, aim)
+            low_edge = np.array([edge[0] for edge in box]) - 1e-9
+            high_edge = np.array([edge[1] for edge in box]) + 1e-9
+
+            def inside(params):
+                moved = vector(params) - here
+                return bool(np.all(moved >= low_edge) and np.all(moved <= high_edge))
+
+            def score(params):
+                model_area, drawn = areas_of(params)
+                if not math.isfinite(model_area):
+                    return math.inf
+                linear = base + jacobian @ (vector(params) - here) + aim
+                return (model_area + DRAWN_WEIGHT * drawn) / reference + weight * np.maximum(0.0, linear).sum()
+
+            starts = [centre.result.params]
+            if move is not None:
+                lp = problem.snap(dict(zip(names, low + (here + move) * span)))
+                if inside(lp):
+                    starts.insert(0, lp)
+            params, _ = model_search(problem, starts, score, names, grid, inside)
+            if params is not None and params != centre.result.params and all(params != other for other, _ in tried):
+                tried.append((params, scale))
+        if not tried:
+            radius /= 2
+            continue
+        candidates = measured(problem.evaluate([params for params, _ in tried], points))
+        seen.extend(step.result for step in candidates)
+        for (params, _), step in zip(tried, candidates):
+            updated(model, vector(params) - here, step.terms)
+        if log is not None:
+            for (params, scale), step in zip(tried, candidates):
+                moved = ", ".join(f"{name} {centre.result.params[name]:g} to {params[name]:g}" for name in names
+                                  if params[name] != centre.result.params[name])
+                modelled = base + jacobian @ (vector(params) - here)
+                nearest = sorted(zip(modelled, model["keys"]), reverse=True)[:3]
+                log(f"step {taken} scale {scale} radius {radius:.3f}: area {step.result.area:.0f}, merit "
+                    f"{value(step):.4f} against {value(centre):.4f}, violation {violation(step.result):.3f}: "
+                    + ", ".join(f"{key[0]} at {key[1]} {term:+.3f}" for key, term in (step.terms or {}).items()
+                                if term > 0)
+                    + f"; moved {moved}; the model's nearest terms "
+                    + ", ".join(f"{key[0]} at {key[1]} {term:+.3f} (found {(step.terms or {}).get(key, math.nan):+.3f})"
+                                for term, key in nearest))
+        chosen = min(range(len(candidates)), key=lambda index: value(candidates[index]))
+        gain = value(centre) - value(candidates[chosen])
+        if gain > 1e-9:
+            params, scale = tried[chosen]
+            actual = vector(params) - here
+            model_area, drawn = areas_of(params)
+            predicted = value(centre) - ((model_area + DRAWN_WEIGHT * drawn) / reference
+                                         + weight * np.maximum(0.0, base + jacobian @ actual).sum())
+            ratio = gain / predicted if predicted > 0 else 0.0
+            radius = min(MOST_RADIUS, radius * scale * (2.0 if ratio > 0.75 else 1.0 if ratio > 0.25 else 0.5))
+            centre = checked(params) if everywhere is not None else candidates[chosen]
+            carried += 1
+            if carried >= REFRESH_STEPS or sorted(centre.terms or {}) != model["keys"]:
+                model, carried = None, 0
+            else:
+                # The model moves to the new centre: its terms are found ones, its slopes carry the updates, the
+                # area's slope is the area model's own, and the box closes only at the space's bounds.
+                model["base"] = np.array([centre.terms[key] for key in model["keys"]])
+                model["lower"] = np.maximum(-1.0, -vector(params))
+                model["upper"] = np.minimum(1.0, 1.0 - vector(params))
+                model["slope"] = area_slope(params)
+                model["seen"] = []
+            if everywhere is not None:
+                seen.append(centre.result)
+            if centre.result.feasible and (best is None or centre.result.area < best.area):
+                best = centre.result
+        else:
+            radius /= 2
         if progress:
-            state = f"{centre.area:.0f} um2" if centre.feasible else f"violation {violation(centre):.3f}"
-            sys.stderr.write(f"\rcompass search step {iteration + 1}/{iterations}: {state}")
+            state = (f"{centre.result.area:.0f} um2" if centre.result.feasible
+                     else f"violation {violation(centre.result):.3f}, {centre.result.area:.0f} um2")
+            sys.stderr.write(f"\rtrust region step {taken}/{steps}: {state}, radius {radius:.3f}, weight {weight:g}, "
+                             f"{len(points)} points   ")
             sys.stderr.flush()
     if progress:
         sys.stderr.write("\n")
-    return centre, seen
+    if everywhere is None:
+        feasible = [result for result in seen if result.feasible]
+        best = min(feasible, key=lambda result: result.area) if feasible else None
+    return best or centre.result, seen, taken
 
 
 # STRETCH ROWS
@@ -813,8 +1118,9 @@ def met_rows(problem, result):
 
 def run(problem, trials, storage=None, name="ota", seed=1, batch_size=16, use_guess=True, generations=6,
         population=16, progress=True, log=print, refine_steps=30):
-    """TPE on area under the binding constraints, a full check of its best, then NSGA-II on area and the stretch
-    rows, seeded with the study's best trials; the binding-only and the chosen candidates each pass a full check.
+    """TPE on area under the binding constraints from the engine's first guess, a trust region from the best of
+    its trials, then NSGA-II on area and the stretch rows, seeded with the trust region's candidate and the study's
+    best trials; the binding-only and the chosen candidates each pass a full check.
 
     Raises Infeasible with the least violations found when no candidate meets every constraint."""
     notes = []
@@ -833,27 +1139,26 @@ def run(problem, trials, storage=None, name="ota", seed=1, batch_size=16, use_gu
                                                  trial.value))
     if not ranked:
         raise Infeasible("the study holds no finished trial", None)
-    # The compass search starts from the best, by Deb's rule at every dominant point, of the study's three
-    # least-violation trials and its enqueued starts: the study's violations of screened trials are only floors.
-    starts = [trial.params for trial in ranked[:3]] + (problem.starts(guess) if use_guess else [])
-    tried = problem.evaluate(starts, sorted(dominant))
-    start = tried[0]
-    for result in tried[1:]:
-        if better(result, start):
-            start = result
-    start = start.params
-    refined = None
-    for round_number in range(1, 4):
-        refined, _ = refine(problem, start, sorted(dominant), refine_steps, screen, progress)
-        say(f"compass search {round_number}: "
-            + (f"{refined.area:.0f} um2" if refined.feasible else f"violation {violation(refined):.4f}"))
-        _, failing = check_all_points(problem, refined.params, everywhere)
-        if not failing:
-            break
-        dominant.update(failing)
-        start = refined.params
-        say(f"the compass search's candidate fails at {len(failing)} of {len(everywhere)} points; they join the "
-            "dominant points")
+    # The local search starts from the engine's first guess, or from the better by Deb's rule at every dominant
+    # point of the guess and a re-sizing's start; with no guess, from the best of the study's three least-violation
+    # trials (the study's violations of screened trials are only floors).
+    starts = problem.starts(guess) if use_guess else [trial.params for trial in ranked[:3]]
+    start = starts[0]
+    if len(starts) > 1:
+        tried = problem.evaluate(starts, sorted(dominant))
+        best = tried[0]
+        for result in tried[1:]:
+            if better(result, best):
+                best = result
+        start = best.params
+    # The trust region checks each of its centres at every point, and the points where one fails worst join its
+    # model; they are the points of NSGA-II too.
+    points = sorted(dominant)
+    refined, _, taken = trust_region(problem, start, points, refine_steps, progress, everywhere=everywhere)
+    dominant.update(points)
+    say(f"trust region, {taken} steps at {len(points)} points: "
+        + (f"{refined.area:.0f} um2, every constraint met at all {len(everywhere)} points" if refined.feasible
+           else f"least violation {violation(refined):.4f} at {refined.area:.0f} um2"))
     seeds = [refined.params] + [trial.params for trial in ranked[:population - 1]]
     candidates = stretch_front(problem, seeds, sorted(dominant), generations, population, seed, progress)
     pool = [result for result in candidates if result.feasible and result.stretch]

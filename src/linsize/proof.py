@@ -11,11 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arrangement, engine, kit, netlist, sizing
+from . import arrangement, engine, kit, netlist, sizing, spec
 
 ROOT = Path(__file__).resolve().parents[2]
 DECKS = ROOT / "designs/ota/proof"
 TEMPLATE = ROOT / "designs/ota/sizing.toml"
+CONFIGURATION = ROOT / "signoff/ota.toml"
 PROCESS = "tt"
 TEMPERATURE = 27.0
 NOISE_FREQUENCIES = (1e3, 1e5)
@@ -146,15 +147,28 @@ def finger_names(design):
     return names
 
 
-def open_loop_deck(design, models):
+def typical_load(configuration=CONFIGURATION):
+    """The load of the typical corner of the specification, in farads."""
+    _, corners = spec.load(configuration)
+    for corner in corners:
+        if corner.name == PROCESS:
+            return corner.cload
+    raise ProofError(f"{configuration}: no corner named {PROCESS}")
+
+
+def open_loop_deck(design, models, cload):
+    """The open-loop deck with the block's own vcm and iref and the given load."""
     probes = [f"print @{name}[{parameter}]" for names in finger_names(design).values() for name in names
               for parameter in PARAMETERS]
     probes += ["print @c.xdut.xcm.c1[capacitance]",
                "print @r.xdut.xrz.x0.rbody[resistance] @r.xdut.xrz.x0.rhead[resistance]"]
     text = (DECKS / "open_loop.sp").read_text()
-    if "* PROBES\n" not in text or ".include models.spice\n" not in text:
-        raise ProofError(f"{DECKS / 'open_loop.sp'} has lost its PROBES or models line")
-    text = text.replace(".include models.spice\n", f".include {models}\n")
+    for marker in ("* PROBES\n", ".include models.spice\n", "* CONDITIONS\n"):
+        if marker not in text:
+            raise ProofError(f"{DECKS / 'open_loop.sp'} has lost its line {marker.strip()!r}")
+    conditions = (f".param vcm={design.conditions['vcm']:g} iref={design.conditions['ibias_ua'] * 1e-6:g} "
+                  f"cload={cload:g}\n")
+    text = text.replace(".include models.spice\n", f".include {models}\n").replace("* CONDITIONS\n", conditions)
     return text.replace("* PROBES\n", "\n".join(probes) + "\n")
 
 
@@ -413,13 +427,13 @@ class Result:
         return self.headroom > 0
 
 
-def simulate(index, design, folder, models):
-    """Runs the open-loop deck of one draw and reads its operating point."""
+def simulate(index, design, folder, models, cload):
+    """Runs the open-loop deck of one draw at the given load and reads its operating point."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sizing.toml").write_text(sizing.dumps(design, [f"draw {index} of linsize proof"]))
     (folder / "ota.spice").write_text("\n".join(netlist.lines(design, f"draw {index} of linsize proof")) + "\n")
-    (folder / "open_loop.sp").write_text(open_loop_deck(design, models))
+    (folder / "open_loop.sp").write_text(open_loop_deck(design, models, cload))
     stdout, stderr = run_ngspice(folder, "open_loop.sp")
     where = f"{folder / 'open_loop.sp'}"
     check_log(stdout, stderr, where)
@@ -432,8 +446,8 @@ def simulate(index, design, folder, models):
     return Result(index, design, margin, device), fingers, found, stdout + stderr
 
 
-def measure(result, fingers, found, log, folder, models):
-    """Feeds the engine with the op and compares it with the ac, pz and noise runs."""
+def measure(result, fingers, found, log, folder, models, cload):
+    """Feeds the engine with the op and the load of the deck, and compares it with the ac, pz and noise runs."""
     folder = Path(folder)
     where = str(folder / "open_loop.sp")
     op = values(found["op"], where)
@@ -459,7 +473,8 @@ def measure(result, fingers, found, log, folder, models):
         gamma[device] = channel_thermal(parts[1], device) / (4 * kt * fingers[device][0]["gm"])
 
     rz = op["@r.xdut.xrz.x0.rbody[resistance]"] + op["@r.xdut.xrz.x0.rhead[resistance]"]
-    ota = engine.Ota(result.design, table, cm=op["@c.xdut.xcm.c1[capacitance]"], rz=rz, temperature=TEMPERATURE)
+    ota = engine.Ota(result.design, table, cm=op["@c.xdut.xcm.c1[capacitance]"], rz=rz, cload=cload,
+                     temperature=TEMPERATURE)
     predicted = {"gain_db": ota.gain_db, "gbw": ota.gbw, "ugf": ota.ugf, "pm_deg": ota.phase_margin,
                  "pm_p3_deg": ota.phase_margin_p3, "zero": ota.zero}
     simulated = response(folder)
@@ -480,7 +495,8 @@ def measure(result, fingers, found, log, folder, models):
 
 
 # WHOLE PROOF
-def run(seed=1, count=10, draws=60, jobs=1, folder="build/proof"):
+def run(seed=1, count=10, draws=60, jobs=1, folder="build/proof", configuration=CONFIGURATION):
+    cload = typical_load(configuration)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     models = folder / "models.spice"
@@ -494,8 +510,8 @@ def run(seed=1, count=10, draws=60, jobs=1, folder="build/proof"):
         start = 0
         while len(kept) < count and start < draws:
             batch = range(start, min(draws, start + max(jobs, count - len(kept))))
-            futures = [pool.submit(simulate, index, designs[index], folder / f"draw_{index:02d}", models.resolve())
-                       for index in batch]
+            futures = [pool.submit(simulate, index, designs[index], folder / f"draw_{index:02d}", models.resolve(),
+                                   cload) for index in batch]
             for future in futures:
                 outcome = future.result()
                 tried.append(outcome[0])
@@ -505,7 +521,7 @@ def run(seed=1, count=10, draws=60, jobs=1, folder="build/proof"):
         kept = sorted(kept, key=lambda outcome: outcome[0].index)[:count]
         if len(kept) < count:
             raise ProofError(f"only {len(kept)} of {draws} draws keep every device in saturation, not {count}")
-        futures = [pool.submit(measure, *outcome, folder / f"draw_{outcome[0].index:02d}", models.resolve())
+        futures = [pool.submit(measure, *outcome, folder / f"draw_{outcome[0].index:02d}", models.resolve(), cload)
                    for outcome in kept]
         results = [future.result() for future in futures]
     rejected = [result for result in tried if not result.kept and result.index < results[-1].index]
@@ -650,23 +666,25 @@ def revision():
 
 
 # HAND FIGURES
-def hand(sizing_path, folder="build/hand"):
-    """Slew and white noise of one sizing at tt from its own .op: I5/CM and the lecture's 8kT/3 formula.
+def hand(sizing_path, folder="build/hand", configuration=CONFIGURATION):
+    """Slew and white noise of one sizing at tt, with the tt corner's load, from its own .op: I5/CM and the
+    lecture's 8kT/3 formula.
 
     ngspice's input-referred thermal part and total at 100 kHz come from the same deck, for the report.
     """
+    cload = typical_load(configuration)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     models = folder / "models.spice"
     kit.write_section(PROCESS, models)
     design = sizing.load(sizing_path)
-    result, fingers, found, _ = simulate(0, design, folder, models.resolve())
+    result, fingers, found, _ = simulate(0, design, folder, models.resolve(), cload)
     where = str(folder / "open_loop.sp")
     op = values(found["op"], where)
     cm = op["@c.xdut.xcm.c1[capacitance]"]
     rz = op["@r.xdut.xrz.x0.rbody[resistance]"] + op["@r.xdut.xrz.x0.rhead[resistance]"]
     tail = sum(entry["id"] for entry in fingers["M5"])
-    ota = engine.Ota(design, small_signal(fingers), cm=cm, rz=rz, temperature=TEMPERATURE)
+    ota = engine.Ota(design, small_signal(fingers), cm=cm, rz=rz, cload=cload, temperature=TEMPERATURE)
     spectrum = values(found[f"noise {NOISE_FREQUENCIES[1]:g}"], where)
     parts = noise_parts(spectrum, where)
     return {"tail_ua": tail * 1e6, "cm_pf": cm * 1e12, "slew_vus": tail / cm / 1e6,

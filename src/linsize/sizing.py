@@ -8,6 +8,8 @@ from pathlib import Path
 from . import kit
 
 TERMINALS = ("d", "g", "s", "b")
+# The block's own conditions: input common mode in V and bias current in uA
+CONDITIONS = ("vcm", "ibias_ua")
 
 
 class SizingError(ValueError):
@@ -108,7 +110,10 @@ def parse(table, path=None):
     block = _need(table, "block", dict, "the file")
     name = _need(block, "name", str, "[block]")
     ports = tuple(_need(block, "ports", list, "[block]"))
-    conditions = {key: _number(block, key, "[block]") for key in ("vcm", "ibias_ua", "cload_pf")}
+    if "cload_pf" in block:
+        raise SizingError("[block]: cload_pf is not read; the load comes from the specification's corners "
+                          "(params cload of each corner)")
+    conditions = {key: _number(block, key, "[block]") for key in CONDITIONS}
     devices = tuple(_mos(entry) for entry in _need(table, "device", list, "the file"))
     names = [device.name for device in devices]
     if len(set(names)) != len(names):
@@ -130,7 +135,8 @@ def _need(table, key, kind, where):
         raise SizingError(f"{where} has no {key}")
     value = table[key]
     if not isinstance(value, kind) or isinstance(value, bool):
-        raise SizingError(f"{where}: {key} must be a {kind.__name__}, not {value!r}")
+        named = "number" if kind == (int, float) else kind.__name__
+        raise SizingError(f"{where}: {key} must be a {named}, not {value!r}")
     return value
 
 
@@ -237,7 +243,7 @@ def dumps(design, header=()):
     """The sizing as TOML that load() reads back to an equal sizing."""
     out = [f"# {line}" for line in header]
     out += ["[block]", f"name = {_value(design.block)}", f"ports = {_value(design.ports)}"]
-    out += [f"{key} = {_value(value)}" for key, value in design.conditions.items()]
+    out += [f"{key} = {_value(design.conditions[key])}" for key in CONDITIONS]
     for device in design.devices:
         out += ["", "[[device]]"]
         out += [f"{field.name} = {_value(getattr(device, field.name))}" for field in dataclasses.fields(device)]

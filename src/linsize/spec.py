@@ -2,6 +2,8 @@
 
 import dataclasses
 import itertools
+import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -25,6 +27,33 @@ class Row:
         return not self.stretch and (self.minimum is not None or self.maximum is not None)
 
 
+# SPICE scale letters; a trailing F after them is farads, as ngspice reads "4pF"
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"(?i)\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?f?\s*")
+
+
+def spice_number(value):
+    """A float or int as it is, or a SPICE number such as "4p" or "4pF"; None for anything else."""
+    if isinstance(value, bool):
+        return None
+    if isinstance(value, (int, float)):
+        return float(value)
+    if not isinstance(value, str):
+        return None
+    match = SPICE_NUMBER.fullmatch(value)
+    if not match:
+        return None
+    return float(match[1]) * SCALES.get((match[2] or "").lower(), 1.0)
+
+
+def _frozen(value):
+    if isinstance(value, dict):
+        return tuple(sorted((key, _frozen(item)) for key, item in value.items()))
+    if isinstance(value, list):
+        return tuple(_frozen(item) for item in value)
+    return value
+
+
 @dataclasses.dataclass(frozen=True)
 class Corner:
     name: str
@@ -32,6 +61,22 @@ class Corner:
     vdd: float
     temp: float
     passives: str = "nom"
+    params: tuple = ()     # (name, value) pairs of the corner's params, as written
+
+    def param(self, name):
+        for key, value in self.params:
+            if key == name:
+                return value
+        raise SpecError(f"corner {self.name} has no {name} in its params")
+
+    @property
+    def cload(self):
+        """The load in farads, from the corner's params."""
+        value = self.param("cload")
+        farads = spice_number(value)
+        if farads is None or not math.isfinite(farads) or farads <= 0:
+            raise SpecError(f"corner {self.name}: cload = {value!r} is not a positive capacitance")
+        return farads
 
 
 @dataclasses.dataclass(frozen=True, order=True)
@@ -59,9 +104,26 @@ def _corner(entry, where):
         res, cap = entry.get("res", "nom"), entry.get("cap", "nom")
         if res != cap:
             raise SpecError(f"{where}: corner {entry['name']} moves res and cap apart")
-        return Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]), res)
+        params = entry.get("params", {})
+        if not isinstance(params, dict):
+            raise SpecError(f"{where}: corner {entry['name']} has params that are not a table")
+        return Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]), res,
+                      _frozen(params))
+    except SpecError:
+        raise
     except (KeyError, TypeError, ValueError) as error:
         raise SpecError(f"{where}: a corner lacks or garbles {error}") from None
+
+
+def _root(configuration, include):
+    """The project's root, to which include is relative: the nearest folder above the configuration where it names
+    a file, since a configuration may stand in signoff/ or deeper, as the test specifications do."""
+    if not isinstance(include, str):
+        raise SpecError(f"{configuration}: include must be a path, not {include!r}")
+    for folder in configuration.resolve().parents:
+        if (folder / include).is_file():
+            return folder
+    return configuration.resolve().parents[1]
 
 
 def load(configuration):
@@ -70,8 +132,7 @@ def load(configuration):
     table = _read(configuration)
     if "include" not in table:
         raise SpecError(f"{configuration}: includes no limits file")
-    root = configuration.resolve().parents[1]
-    limits = _read(root / table["include"])
+    limits = _read(_root(configuration, table["include"]) / table["include"])
     corners = [_corner(entry, "limits") for entry in limits.get("corner", [])]
     corners += [_corner(entry, configuration.name) for entry in table.get("corner", [])]
     rows = []

@@ -48,6 +48,12 @@ class ClosedForm:
     def violations(self, result, points):
         return {"product": (self.limit - result.figures["product"]) / self.limit}
 
+    def areas(self, params):
+        return params["x"] + params["y"], 0.0
+
+    def terms(self, result, points):
+        return {("product", POINT): self.violations(result, points)["product"]}
+
     def evaluate(self, params_list, points, stretch=False, progress=None, screen=()):
         if self.stop_after is not None and self.batches >= self.stop_after:
             raise KeyboardInterrupt("stopped part-way")

@@ -3,7 +3,6 @@ name = "ota"
 ports = ["inp", "inn", "out", "ibias", "vdd", "vss"]
 vcm = 0.6
 ibias_ua = 5.0
-cload_pf = 2.0
 
 # INPUT PAIR
 [[device]]

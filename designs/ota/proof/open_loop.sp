@@ -2,7 +2,8 @@
 .include models.spice
 .include ota.spice
 .temp 27
-.param vcm=0.6 cload=2p iref=5u vdd=1.2
+.param vdd=1.2
+* CONDITIONS
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

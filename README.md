@@ -47,6 +47,13 @@ The specification tables are `signoff/ota.limits.toml` and `signoff/mux.limits.t
 never edited. The OTA's configuration adds two corners of its own, ss with low and ff with high passives, so that
 every binding row also runs where the MiM and the poly resistor move against the transistors.
 
+Each corner gives the load as `params = {cload = ...}`, and the batch evaluator, the finalists' slew bench, the
+engine's proof and `linsize hand` take it from there. The sizing file's `[block]` holds the block's own conditions,
+`vcm` and `ibias_ua`, and a `cload_pf` there is refused. The sign-off benches keep their own
+`.param vcm=0.6 cload=2p iref=5u`: signoff sets each corner's cload after it, and `tests/test_benches.py` holds their
+vcm and iref equal to the `[block]`.
+`tests/cases/ota_4pf.toml` is the project's own test specification with every corner at 4 pF.
+
 ## Equation engine
 
 `linsize.engine` codes the lecture's analysis of the two-stage Miller OTA (Two Stage Miller OTA, ECEN474 Lecture
