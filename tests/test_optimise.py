@@ -2,6 +2,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import optuna
 import pytest
 
@@ -236,6 +237,89 @@ def test_the_merit_counts_violations_before_area():
     assert optimise.merit({"a": 0.5, "b": -3.0}, 100.0, 100.0) == pytest.approx(1.0 + 0.5 * optimise.MERIT_WEIGHT)
     assert optimise.merit(None, 100.0, 100.0) == math.inf
     assert optimise.merit({"a": -1.0}, math.inf, 100.0) == math.inf
+
+
+def test_the_merit_weighs_the_drawn_area_beside_the_model_area():
+    assert optimise.merit({"a": -1.0}, 100.0, 100.0, 1.0, 200.0) == pytest.approx(1.0 + optimise.DRAWN_WEIGHT * 2)
+    assert optimise.merit({"a": 0.5}, 100.0, 100.0, 10.0) == pytest.approx(1.0 + 5.0)
+
+
+def model_of(base, jacobian, slope):
+    return {"keys": [("c", str(index)) for index in range(len(base))], "base": np.array(base, dtype=float),
+            "jacobian": np.array(jacobian, dtype=float), "slope": np.array(slope, dtype=float)}
+
+
+def test_the_penalty_weight_grows_until_the_step_removes_what_violation_it_can():
+    # One constraint 0.5 units over, cured by a move of 0.25 that removes 2 units of violation a unit of move. At
+    # an area slope of 1 a weight over 0.5 pays for the move; at a slope of 3, a weight over 1.5.
+    model = model_of([0.5], [[-2.0]], [1.0])
+    move, weight = optimise.linear_step(model, [(-1.0, 1.0)], 1.0, 0.1, 0.0)
+    assert weight == pytest.approx(1.0) and move[0] == pytest.approx(0.25)
+    move, weight = optimise.linear_step(model, [(-1.0, 1.0)], 1.0, 1.0, 0.0)
+    assert weight == pytest.approx(1.0) and move[0] == pytest.approx(0.25)
+    model = model_of([0.5], [[-2.0]], [3.0])
+    move, weight = optimise.linear_step(model, [(-1.0, 1.0)], 1.0, 1.0, 0.0)
+    assert weight == pytest.approx(10.0) and move[0] == pytest.approx(0.25)
+    # The aim moves the step further inside the constraint.
+    move, _ = optimise.linear_step(model, [(-1.0, 1.0)], 1.0, 10.0, 0.1)
+    assert move[0] == pytest.approx(0.3)
+
+
+def test_a_box_that_cannot_cure_the_violation_takes_what_it_can():
+    # The box allows a move of 0.1, which leaves 0.3 units: the weight grows only until the step takes it all.
+    model = model_of([0.5], [[-2.0]], [0.1])
+    move, weight = optimise.linear_step(model, [(-0.1, 0.1)], 1.0, 1.0, 0.0)
+    assert weight == pytest.approx(1.0) and move[0] == pytest.approx(0.1)
+    model = model_of([0.5], [[-2.0]], [3.0])
+    move, weight = optimise.linear_step(model, [(-0.1, 0.1)], 1.0, 1.0, 0.0)
+    assert weight == pytest.approx(10.0) and move[0] == pytest.approx(0.1)
+
+
+def test_the_weight_stops_at_its_greatest():
+    # Area worth more than any violation: the weight stops growing, and the step stays put.
+    model = model_of([0.5], [[-2.0]], [1e6])
+    move, weight = optimise.linear_step(model, [(0.0, 1.0)], 1.0, 1.0, 0.0)
+    assert weight == pytest.approx(optimise.MOST_WEIGHT) and move[0] == pytest.approx(0.0)
+
+
+def test_the_rank_one_update_reads_the_found_terms_along_its_move():
+    model = model_of([0.2, -1.0], [[1.0, 0.0], [0.0, 1.0]], [0.0, 0.0])
+    move = np.array([0.1, 0.0])
+    optimise.updated(model, move, {("c", "0"): 0.5, ("c", "1"): -1.0})
+    assert model["base"] + model["jacobian"] @ move == pytest.approx([0.5, -1.0])
+    # Across the move the model is unchanged.
+    assert model["jacobian"] @ np.array([0.0, 1.0]) == pytest.approx([0.0, 1.0])
+    before = model["jacobian"].copy()
+    optimise.updated(model, move, None)
+    optimise.updated(model, np.zeros(2), {("c", "0"): 9.0})
+    assert (model["jacobian"] == before).all()
+
+
+@pytest.mark.parametrize("least", [2.0, 8.0])
+def test_the_model_search_finds_the_least_score_either_side_of_its_start(least):
+    problem = closed_form.ClosedForm()
+    names, grid = ["x", "y"], [0.05, 0.05]
+
+    def score(params):
+        return abs(params["x"] - least) + abs(params["y"] - 5.0)
+
+    found, value = optimise.model_search(problem, [{"x": 5.0, "y": 5.0}], score, names, grid, lambda params: True)
+    assert found == {"x": least, "y": 5.0} and value == pytest.approx(0.0)
+    # Outside the box no move is taken.
+    found, _ = optimise.model_search(problem, [{"x": 5.0, "y": 5.0}], score, names, grid,
+                                     lambda params: abs(params["x"] - 5.0) <= 1.0)
+    assert found == {"x": 5.0 + math.copysign(1.0, least - 5.0), "y": 5.0}
+
+
+def test_the_model_search_keeps_the_better_of_two_starts_in_both_orders():
+    problem = closed_form.ClosedForm()
+
+    def score(params):
+        return 0.0 if params["x"] == 9.0 else 1.0 + params["x"]
+
+    for starts in ([{"x": 1.0, "y": 1.0}, {"x": 9.0, "y": 1.0}], [{"x": 9.0, "y": 1.0}, {"x": 1.0, "y": 1.0}]):
+        found, value = optimise.model_search(problem, starts, score, ["x", "y"], [0.05, 0.05], lambda params: True)
+        assert found["x"] == 9.0 and value == 0.0
 
 
 def test_point_terms_keep_each_point_apart():

@@ -837,23 +837,26 @@ def updated(model, move, terms):
 
 
 def model_search(problem, starts, score, names, grid, inside):
-    """The least score on the grid from each start by first-improvement moves of one variable, 1 to 16 grid steps
-    each way, inside the box; the best of the starts."""
+    """The least score on the grid from each start: each variable in turn takes the best of its moves of 1 to 16
+    grid steps each way inside the box, where that lowers the score, until a pass over the variables finds none;
+    the best of the starts."""
     best, best_score = None, math.inf
     for params in starts:
         current, current_score = params, score(params)
         for _ in range(SEARCH_SWEEPS):
             improved = False
             for index, name in enumerate(names):
+                chosen, chosen_score = None, current_score - 1e-12
                 for sign in (1, -1):
                     for count in SEARCH_MOVES:
                         moved = problem.snap(dict(current, **{name: current[name] + sign * count * grid[index]}))
                         if moved == current or not inside(moved):
                             break
                         found = score(moved)
-                        if found < current_score - 1e-12:
-                            current, current_score, improved = moved, found, True
-                            break
+                        if found < chosen_score:
+                            chosen, chosen_score = moved, found
+                if chosen is not None:
+                    current, current_score, improved = chosen, chosen_score, True
             if not improved:
                 break
         if current_score < best_score:
