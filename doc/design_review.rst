@@ -187,3 +187,55 @@ of ``doc/ota_first_sizing.md``, each with its run.
        at midscale and at the band edges.
      - ``tests/test_benches.py`` (the soft-clip stand-in's gain at its edges); the sign-off's output_swing row.
 
+
+Review of the tool's sizing
+---------------------------
+
+A review of the project at commit 9bafb63 ran the sizer from a fresh clone, from the engine's first guess alone,
+with the GBW limit halved and with every corner at 4 pF, and drew ten mutants of the project's own code (a score,
+seed 20261226). Its findings are covered here as the work reaches them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - With every corner's ``cload`` at 4 pF, ``linsize evaluate`` printed the same figures to the last digit as at
+       2 pF: the evaluator held 2 pF, 0.6 V and 5 uA as constants, the first guess read the sizing file, and the
+       finalists' slew bench kept its own ``.param cload=2p``.
+     - high
+     - Each corner carries its ``params``, and the evaluator, the first guess, the finalists' benches and the
+       proof read the load there; the common mode and the reference current are the configuration's. No constant
+       is left in the tool, and a sizing file with ``cload_pf`` is refused.
+     - ``tests/test_batch.py``: the batch evaluator that ``linsize evaluate`` runs, on the committed sizing under
+       ``tests/cases/ota_4pf.toml``, against ``signoff sim --schematic`` of the loop bench at tt, 27 C, 1.2 V:
+       phase margin within 0.5 deg, and below the figure at the locked 2 pF.
+   * - T2
+     - From the engine's first guess alone, 400 TPE trials found no feasible trial and the compass search ended
+       at a violation of 0.78 units; with the committed sizing enqueued the run returned that sizing polished
+       (1,801 um2). A compass search stalls on a curved boundary.
+     - high
+     - ``make`` starts from the guess alone, and ``--start`` seeds only a re-sizing that asks for it. The compass
+       search gave way to a trust region on linear models of every constraint at every point, with the area
+       model searched whole in each step's box and each centre checked at all 81 points.
+     - RUN_PLACEHOLDER
+   * - T3
+     - With the GBW limit halved in a copy of the specification, the run took the same path and returned the same
+       1,801 um2.
+     - high
+     - The run no longer starts from the committed sizing. The three specifications of the project's own (a lower
+       GBW limit, a heavier load) are not sized yet.
+     - Later work: ``sizer:own_specifications`` in ``signoff/pending``.
+   * - T4
+     - Three mutants lived under pytest: ``best_area`` returning the greatest feasible area, ``worst_figures``
+       taking the greatest headroom, and ``Problem`` keeping a path in place of the loaded sizing.
+     - medium
+     - Tests for each.
+     - ``tests/test_optimise.py``: the least of two unequal feasible areas in both orders, the least headroom of
+       two unequal values in both orders, and a ``Problem`` from a path, a string and a loaded sizing. The mutants
+       were not run again here.

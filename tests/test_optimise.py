@@ -295,19 +295,21 @@ def test_the_rank_one_update_reads_the_found_terms_along_its_move():
     assert (model["jacobian"] == before).all()
 
 
+@pytest.mark.parametrize("greedy", [False, True])
 @pytest.mark.parametrize("least", [2.0, 8.0])
-def test_the_model_search_finds_the_least_score_either_side_of_its_start(least):
+def test_the_model_search_finds_the_least_score_either_side_of_its_start(least, greedy):
     problem = closed_form.ClosedForm()
     names, grid = ["x", "y"], [0.05, 0.05]
 
     def score(params):
         return abs(params["x"] - least) + abs(params["y"] - 5.0)
 
-    found, value = optimise.model_search(problem, [{"x": 5.0, "y": 5.0}], score, names, grid, lambda params: True)
+    found, value = optimise.model_search(problem, [{"x": 5.0, "y": 5.0}], score, names, grid, lambda params: True,
+                                         greedy)
     assert found == {"x": least, "y": 5.0} and value == pytest.approx(0.0)
     # Outside the box no move is taken.
     found, _ = optimise.model_search(problem, [{"x": 5.0, "y": 5.0}], score, names, grid,
-                                     lambda params: abs(params["x"] - 5.0) <= 1.0)
+                                     lambda params: abs(params["x"] - 5.0) <= 1.0, greedy)
     assert found == {"x": 5.0 + math.copysign(1.0, least - 5.0), "y": 5.0}
 
 

@@ -836,19 +836,21 @@ def updated(model, move, terms):
     model["jacobian"] += np.outer(residual, move) / (move @ move)
 
 
-def model_search(problem, starts, score, names, grid, inside):
-    """The least score on the grid from each start: each variable in turn takes the best of its moves of 1 to 16
-    grid steps each way inside the box, where that lowers the score, until a pass over the variables finds none;
-    the best of the starts."""
+def model_search(problem, starts, score, names, grid, inside, greedy=False):
+    """The least score on the grid from each start, and the best of the starts. Each pass over the variables moves
+    each in turn: by one grid step where that lowers the score, or with greedy by the best of its moves of 1 to 16
+    grid steps each way; passes go on until one finds no move. The one-step search moves many variables a little,
+    like a descent; the greedy one jumps along single variables. Every move stays inside the box."""
     best, best_score = None, math.inf
+    moves = SEARCH_MOVES if greedy else SEARCH_MOVES[:1]
     for params in starts:
         current, current_score = params, score(params)
-        for _ in range(SEARCH_SWEEPS):
+        for _ in range(SEARCH_SWEEPS if greedy else 4 * SEARCH_SWEEPS):
             improved = False
             for index, name in enumerate(names):
                 chosen, chosen_score = None, current_score - 1e-12
                 for sign in (1, -1):
-                    for count in SEARCH_MOVES:
+                    for count in moves:
                         moved = problem.snap(dict(current, **{name: current[name] + sign * count * grid[index]}))
                         if moved == current or not inside(moved):
                             break
@@ -868,7 +870,7 @@ def trust_region(problem, start, points, steps=30, progress=True, log=None, ever
     """Least area under the constraints at the points from a start, feasible or not.
 
     With everywhere, every centre is checked at all those points, and where a constraint fails worst at a point
-    outside the model, that point joins it.
+    outside the model, that point joins it (a list of points given grows in place).
     Returns the least-area centre that met every constraint at every point checked (everywhere where given, else
     the points), or the last centre where none did; every candidate evaluated; and the count of steps taken."""
     spaces = problem.distributions()
@@ -881,7 +883,7 @@ def trust_region(problem, start, points, steps=30, progress=True, log=None, ever
     difference = np.array([grid[index] if integer[index] else
                            max(1, round(DIFFERENCE_FRACTION * span[index] / grid[index])) * grid[index]
                            for index in range(len(names))])
-    points = list(points)
+    points = points if isinstance(points, list) else list(points)
     areas = {}
 
     def areas_of(params):
@@ -937,7 +939,14 @@ def trust_region(problem, start, points, steps=30, progress=True, log=None, ever
     def value(step):
         return merit(step.terms, step.result.area, reference, weight, step.drawn)
 
-    while taken < steps and radius >= LEAST_RADIUS and centre.terms is not None:
+    moved_since = False     # whether a step was taken since the last restart
+    while taken < steps and centre.terms is not None:
+        if radius < LEAST_RADIUS:
+            # A collapsed region starts again from its centre with a fresh model, once a step was taken since the
+            # last start.
+            if not moved_since:
+                break
+            radius, model, weight, carried, moved_since = FIRST_RADIUS, None, MERIT_WEIGHT, 0, False
         taken += 1
         if model is None:
             model = linear_model(problem, centre, points, names, difference, high, span, vector, measured)
@@ -970,9 +979,11 @@ def trust_region(problem, start, points, steps=30, progress=True, log=None, ever
                 lp = problem.snap(dict(zip(names, low + (here + move) * span)))
                 if inside(lp):
                     starts.insert(0, lp)
-            params, _ = model_search(problem, starts, score, names, grid, inside)
-            if params is not None and params != centre.result.params and all(params != other for other, _ in tried):
-                tried.append((params, scale))
+            for greedy in (False, True):
+                params, _ = model_search(problem, starts, score, names, grid, inside, greedy)
+                if params is not None and params != centre.result.params and all(params != other
+                                                                                  for other, _ in tried):
+                    tried.append((params, scale))
         if not tried:
             radius /= 2
             continue
@@ -1005,6 +1016,7 @@ def trust_region(problem, start, points, steps=30, progress=True, log=None, ever
             radius = min(MOST_RADIUS, radius * scale * (2.0 if ratio > 0.75 else 1.0 if ratio > 0.25 else 0.5))
             centre = checked(params) if everywhere is not None else candidates[chosen]
             carried += 1
+            moved_since = True
             if carried >= REFRESH_STEPS or sorted(centre.terms or {}) != model["keys"]:
                 model, carried = None, 0
             else:
