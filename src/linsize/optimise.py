@@ -725,9 +725,11 @@ def better(first, second):
 # and MiM) as a small second term that lets a row shrink before it sets the box. Linear models of the constraints
 # follow a curved boundary where moves along one axis at a time stall. The penalty's weight is steered: where the
 # linear programme at the present weight leaves more violation than the least that the box allows, the weight
-# grows tenfold until it does not, so that area never buys violation that a step could remove. With every point
-# given, each new centre is checked at all of them, and a constraint that fails worst outside the model brings in
-# its worst point.
+# grows tenfold until it does not, so that area never buys violation that a step could remove. Each evaluated
+# step corrects the model along its move (Broyden's rank-one update), and the differences run again every third
+# step taken. A region whose radius collapses starts again once from its centre with fresh differences. With every
+# point given, each new centre is checked at all of them, and a constraint that fails worst outside the model
+# brings in its worst point.
 MERIT_WEIGHT = 1.0          # first merit of one unit of violation at one point, against the whole area of the start
 MOST_WEIGHT = 1e3
 DRAWN_WEIGHT = 0.05         # of the drawn area, beside the model area
@@ -871,8 +873,9 @@ def trust_region(problem, start, points, steps=30, progress=True, log=None, ever
 
     With everywhere, every centre is checked at all those points, and where a constraint fails worst at a point
     outside the model, that point joins it (a list of points given grows in place).
-    Returns the least-area centre that met every constraint at every point checked (everywhere where given, else
-    the points), or the last centre where none did; every candidate evaluated; and the count of steps taken."""
+    Returns, with everywhere, the least-area centre that met every constraint at all those points, and without it
+    the least-area candidate seen that met every constraint at the points; or the last centre where none did;
+    then every candidate evaluated, and the count of steps taken."""
     spaces = problem.distributions()
     names = list(spaces)
     low = np.array([spaces[name].low for name in names], dtype=float)
