@@ -1,3 +1,4 @@
+import argparse
 import math
 import sys
 from pathlib import Path
@@ -46,6 +47,48 @@ def test_an_infeasible_sizing_writes_no_sizing_file(tmp_path, monkeypatch, capsy
     assert code == 1 and not target.exists()
     error = capsys.readouterr().err
     assert "no sizing file is written" in error and "product: +0.9" in error
+
+
+def size_arguments(**changes):
+    found = dict(sizing="designs/ota/sizing.toml", trials=32, seed=1, steps=60, generations=8, population=16,
+                 guess=True, start=None, storage=None, folder="build/size", study="ota")
+    found.update(changes)
+    return argparse.Namespace(**found)
+
+
+def test_the_header_says_the_run_started_from_the_guess_alone():
+    header = cli.size_header(size_arguments(), "commit abc1234, clean tree, 2026-12-26", 32, 1438.2, 1438.2)
+    assert header[0].startswith("Written by `linsize size designs/ota/sizing.toml --trials 32 --seed 1 --steps 60 "
+                                "--generations 8 --population 16` at commit abc1234, clean tree")
+    assert "study ota in build/size/study.db, 32 trials, started from the engine's first guess alone." in header[0]
+    assert "--start" not in header[0]
+    assert header[1].startswith("Model area 1438.2 um2; binding rows alone 1438.2 um2.")
+
+
+def test_the_header_and_the_command_name_a_start_sizing():
+    arguments = size_arguments(start="tests/cases/sizing_smallest.toml")
+    header = cli.size_header(arguments, "commit abc1234, clean tree, 2026-12-26", 32, 1500.0, 1400.0)
+    assert "--start tests/cases/sizing_smallest.toml`" in header[0]
+    assert "started from the engine's first guess and the sizing tests/cases/sizing_smallest.toml." in header[0]
+    assert "Model area 1500.0 um2; binding rows alone 1400.0 um2" in header[1]
+
+
+def test_a_start_sizing_joins_the_guess_among_the_starts():
+    problem = optimise.Problem(ROOT / "designs/ota/sizing.toml", ROOT / "signoff/ota.toml",
+                               ROOT / "designs/ota/area_model.json")
+    guess = {"units_M1": 2}
+    assert problem.starts(guess) == [guess]
+    start = ROOT / "designs/ota/sizing.toml"
+    seeded = optimise.Problem(ROOT / "designs/ota/sizing.toml", ROOT / "signoff/ota.toml",
+                              ROOT / "designs/ota/area_model.json", start=start)
+    assert seeded.starts(guess) == [guess, optimise.params_of(optimise.sizing.load(start))]
+    # A missing start, and one that is not the OTA's topology, stop the run before it begins.
+    with pytest.raises(optimise.sizing.SizingError):
+        optimise.Problem(ROOT / "designs/ota/sizing.toml", ROOT / "signoff/ota.toml",
+                         ROOT / "designs/ota/area_model.json", start=ROOT / "tests/cases/missing.toml")
+    with pytest.raises(optimise.OptimiseError, match="not one of the template's space"):
+        optimise.Problem(ROOT / "designs/ota/sizing.toml", ROOT / "signoff/ota.toml",
+                         ROOT / "designs/ota/area_model.json", start=ROOT / "tests/cases/sizing_smallest.toml")
 
 
 # STUDY STORAGE

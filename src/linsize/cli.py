@@ -3,7 +3,6 @@
 import argparse
 import json
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -114,14 +113,20 @@ def run_bench(arguments):
     return 0 if found["agree"] else 1
 
 
-def commit():
-    """The work tree's commit, marked dirty where it holds changes, or 'unknown' outside a checkout."""
-    try:
-        found = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True,
-                               text=True, timeout=30)
-    except (OSError, subprocess.TimeoutExpired):
-        return "unknown"
-    return found.stdout.strip() if found.returncode == 0 and found.stdout.strip() else "unknown"
+def size_command(arguments):
+    return (f"linsize size {arguments.sizing} --trials {arguments.trials} --seed {arguments.seed} "
+            f"--steps {arguments.steps} --generations {arguments.generations} --population {arguments.population}"
+            + ("" if arguments.guess else " --no-guess") + (f" --start {arguments.start}" if arguments.start else ""))
+
+
+def size_header(arguments, revision, trials, chosen_area, binding_area):
+    """The sizing file's first lines: the command, the code, the storage as given, the start and the areas."""
+    shown = arguments.storage or str(Path(arguments.folder) / "study.db")
+    started = (f"started from the engine's first guess and the sizing {arguments.start}" if arguments.start
+               else "started from the engine's first guess alone")
+    return [f"Written by `{size_command(arguments)}` at {revision}: study {arguments.study} in {shown}, "
+            f"{trials} trials, {started}.",
+            f"Model area {chosen_area:.1f} um2; binding rows alone {binding_area:.1f} um2. Run it again, do not edit."]
 
 
 def run_size(arguments):
@@ -130,9 +135,7 @@ def run_size(arguments):
     problem = optimise.Problem(arguments.sizing, arguments.config, arguments.model, arguments.folder, arguments.jobs,
                                arguments.start)
     storage = arguments.storage or optimise.default_storage(arguments.folder)
-    command = (f"linsize size {arguments.sizing} --trials {arguments.trials} --seed {arguments.seed} "
-               f"--steps {arguments.steps} --generations {arguments.generations} --population {arguments.population}"
-               + ("" if arguments.guess else " --no-guess") + (f" --start {arguments.start}" if arguments.start else ""))
+    command = size_command(arguments)
     try:
         sized = optimise.run(problem, arguments.trials, storage, arguments.study, arguments.seed, arguments.batch,
                              arguments.guess, arguments.generations, arguments.population,
@@ -148,14 +151,12 @@ def run_size(arguments):
         return 1
     chosen, binding = sized.chosen, sized.binding
     shown = arguments.storage or str(Path(arguments.folder) / "study.db")
-    started = (f"started from the engine's first guess and the sizing {arguments.start}" if arguments.start
-               else "started from the engine's first guess alone")
-    header = [f"Written by `{command}` at commit {commit()}: study {arguments.study} in {shown}, "
-              f"{len(sized.study.trials)} trials, {started}.",
-              f"Model area {chosen.area:.1f} um2; binding rows alone {binding.area:.1f} um2. Run it again, do not edit."]
+    # Read before the sizing file is written over, which would mark the work tree dirty.
+    revision = proof.revision()
+    header = size_header(arguments, revision, len(sized.study.trials), chosen.area, binding.area)
     written = Path(arguments.output or arguments.sizing)
     written.write_text(sizing.dumps(chosen.design, header))
-    report = {"command": command, "commit": commit(), "start": arguments.start or "first guess",
+    report = {"command": command, "commit": revision, "start": arguments.start or "first guess",
               "storage": shown, "study": arguments.study, "trials": len(sized.study.trials),
               "evaluations": problem.evaluations, "notes": sized.log,
               "candidates": problem.candidates,

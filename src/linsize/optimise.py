@@ -274,6 +274,11 @@ class Problem:
                  folder="build/size", jobs=1, start=None):
         self.template = sizing.load(template) if not isinstance(template, sizing.Sizing) else template
         self.start = sizing.load(start) if start is not None and not isinstance(start, sizing.Sizing) else start
+        if self.start is not None:
+            try:
+                design_of(self.template, params_of(self.start))
+            except (IndexError, KeyError, ValueError, sizing.SizingError) as error:
+                raise OptimiseError(f"the start sizing is not one of the template's space: {error}") from None
         self.rows, self.corners = spec.load(configuration)
         self.model = area.Model.load(model)
         self.folder = Path(folder)

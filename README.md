@@ -139,7 +139,7 @@ rows and conditions. `--start SIZING` seeds a re-sizing with a sizing of one's o
   `cload` of the specification's corners and the configuration's reference current.
 - **Search.** Optuna's TPE (seed 1, multivariate, constant liar) asks for trials 16 at a time, with the engine's
   first guess as its first trial, and the batch evaluator runs each batch. A trust region then starts from the
-  guess. Each step fits a linear model of every constraint at every point of its model from one-sided differences
+  guess (with `--start`, from the better of the guess and that sizing by Deb's rule). Each step fits a linear model of every constraint at every point of its model from one-sided differences
   (one batch of one move a variable, carried by rank-one updates for two more steps), and searches the box
   around the centre for the least of the area model itself (a few milliseconds a sizing, no ngspice) plus a
   penalty on the model's violations; the drawn area of gates, strips and MiM is a small second term, so that a row
@@ -162,18 +162,20 @@ rows and conditions. `--start SIZING` seeds a re-sizing with a sizing of one's o
 - **No feasible design.** The command prints which constraint each best candidate misses and by how much,
   writes `build/size/infeasible.json`, and writes no sizing file.
 
-The committed `designs/ota/sizing.toml` was written by `make size` (400 trials, 20 NSGA-II generations of 24)
-on commit e533143, in 25.9 min on this 8-core machine with other runs beside it. The model gives 1,862.7 um2 and
-Magic's bounding box is 1,865 um2, against 1,961 um2 for the sizing that stood before and 1,811 um2 for the first
-sizing; the least-area design under the binding rows alone was the same candidate. The sign-off of commit
-9714015's build of it (`signoff run signoff/ota.toml -j 8`) passes every binding row at 81 points after
-extraction; its worst figures are 61.88 dB of gain (sf, -40 C, 1.08 V), 5.73 MHz of GBW (ss_rc_high, 85 C,
-1.08 V), 58.74 deg of phase margin (ff_rc_low, 85 C, 1.2 V), 38.2 uA (sf, 85 C, 1.32 V) and 0.922 Vpp of swing
-(fs, 85 C, 1.08 V). Of the stretch rows, offset sigma (1.84 mV over 30 samples), noise (30.8 nV/rtHz) and psrr
-(56.2 dB) hold, and slew misses at ss_rc_high with 2.98 V/us. The aim of 1,000 um2 is not reached: the headroom
-of M5 at fs, -40 C and 1.08 V (20.6 mV against 20) and phase margin bind. `doc/ota_sizing.md` has the rest, and
-`signoff/pending` the open items of the optimiser (the tail window, the repeated main run, the speed comparison
-and the extracted capacitances).
+The committed `designs/ota/sizing.toml` was written by `make size` (32 TPE trials, up to 60 trust-region steps, 8
+NSGA-II generations of 16) from the engine's first guess alone at commit acac1a4, in 489 s on this 8-core machine with nothing beside
+it: 441 candidates and 9,336 evaluations of a candidate at a point. The first guess (3,631 um2) missed gain, phase
+margin and headroom; the trust region met every constraint at all 81 points after 6 steps and ended after 39 at
+1,438.2 um2 by the area model (1,459 um2 by Magic's bounding box), against 1,863 um2 for the sizing that the
+compass search wrote from the committed sizing before. The least-area design under the binding rows alone was the
+same candidate. `signoff run signoff/ota.toml -j 8` on it (commit 798caf7) ends SIGNOFF PASS: every binding row
+at 81 points after extraction, with worst figures of 60.86 dB of gain (fs, 85 C, 1.08 V), 6.26 MHz of GBW
+(ss_rc_high, 85 C, 1.08 V), 57.98 deg of phase margin (ff_rc_low, 85 C, 1.2 V), 30.2 uA (sf, 85 C, 1.32 V) and
+0.891 Vpp of swing (fs, 85 C, 1.08 V), and every stretch row: offset sigma 2.90 mV over 30 samples, noise
+44.1 nV/rtHz, psrr 56.7 dB and slew 3.12 V/us (these three worst at ss_rc_high). Gain and M5's headroom at
+fs, -40 C and 1.08 V bind it. `doc/ota_sizing.md` has the rest, and `signoff/pending` the open items of the
+optimiser (the tail window, the speed comparison, the project's own specifications and the extracted
+capacitances).
 
 ## Mux
 
@@ -190,9 +192,9 @@ for every code (12 values), so that a dead or misrouted channel fails a row.
   operating point against the schematic's at tt (within 2%), the own layout checks on the built GDS and on
   copies with one fault each, the headroom of every device at all 81 points on the schematic, the device
   tables against a direct .op, the reducer, the area model, and the optimiser on a problem whose least area is
-  known in closed form (with its study stopped and resumed). Four cases fail (the tail mirror, one table lookup,
-  the layout writer's planned box of the committed OTA, and the compass search from a feasible start on the
-  closed-form problem) and are marked xfail with strict=True; they stand in `signoff/pending` under `tests:`.
+  known in closed form (with its study stopped and resumed, and the trust region from three starts). Three cases
+  fail (the tail mirror, one table lookup, and the layout writer's planned box of the committed OTA) and are
+  marked xfail with strict=True; they stand in `signoff/pending` under `tests:`.
 - `linsize area-check designs/ota/sizing.toml build/ota/ota.gds`: `checks:area_model`, the area model against
   the built layout's bounding box within 3%.
 - `linsize check build/ota/ota.gds`: `checks:rings` (every island with gates lies in a closed tap ring of its own
