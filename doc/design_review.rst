@@ -225,7 +225,7 @@ seed 20261226). Its findings are covered here as the work reaches them.
        model searched whole in each step's box and each centre checked at all 81 points.
      - ``make size`` of the submitted code: from the guess alone (3,631 um2, missing gain, phase margin and
        headroom) the trust region met every constraint at all 81 points after 6 steps and ended at 1,438 um2 by
-       the area model after 39 (489 s on 8 cores), and ``signoff run signoff/ota.toml`` passes it with every
+       the area model after 39 (499 s on 8 cores), and ``signoff run signoff/ota.toml`` passes it with every
        stretch row met (README, Optimiser). ``tests/test_optimise.py``: the trust region reaches the closed-form
        least area from three starts, two of them infeasible. The first guess still sets CM at 0.3 CL whatever the
        GBW limit; the trust region takes CM from there.

@@ -3,8 +3,9 @@
     make size                      (build/size: report.json, the study)
     make ota views                 (build/ota/ota.gds from the written sizing)
     signoff run signoff/ota.toml -j 8                                (build/signoff/ota)
-    linsize size designs/ota/sizing.toml --no-guess --folder build/size_cold \
-        --output build/size_cold/sizing.toml --build build/size_cold/ota   (the cold start, same seeds and budget)
+    linsize size designs/ota/sizing.toml --trials 32 --steps 60 --generations 8 --population 16 --no-guess -j 8 \
+        --folder build/size_cold --output build/size_cold/sizing.toml --build build/size_cold/ota
+                                   (the cold start, same seeds and budget as make size)
     python3 doc/sizing_report.py "RUN" COMMIT [REPORT]
 
 REPORT is the report.json of the sizing run, build/size/report.json unless given.
@@ -72,6 +73,12 @@ def verdict(folder):
     return json.loads(path.read_text()).get("verdict", "unknown")
 
 
+def shown(path):
+    """A path as the project names it: from its root where it lies inside, never this machine's."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else path.name
+
+
 def describe(design):
     parts = []
     for device in design.devices:
@@ -96,7 +103,7 @@ def main():
     out = ["# OTA sizing by the tool", "",
            f"Written by `python3 doc/sizing_report.py` from the runs in its docstring, on commit {commit}. The "
            f"sizing is `{report['command']}` ({report['trials']} TPE trials, {report['evaluations']} evaluations "
-           f"of a candidate at a point, report {source}); the sign-off figures come from {run} "
+           f"of a candidate at a point, report {shown(source)}); the sign-off figures come from {run} "
            f"(verdict "
            f"{verdict(SIGNOFF)}), on the extracted netlist with R and C.", "",
            *(["The report is that of a run of the same command, seed and budget on the working tree before commit "
@@ -141,7 +148,7 @@ def main():
     out.append(f"| area | at most 5000 um2 | {box:,.0f} um2 | bounding box |")
 
     out += ["", "## Tail mirror", "",
-            "The issue asks for the tail current within 5% of its mirror value as a constraint. At fs, -40 C and "
+            "The architecture asked for the tail current within 5% of its mirror value as a constraint. At fs, -40 C and "
             "1.08 V the pair's VGS leaves the tail sink 0.11 to 0.15 V even with the widest pair of the space in "
             "weak inversion, and a single finger of the sink at that VDS reaches 0.95 of its mirror value only at "
             "L of 4 to 8 um (a sweep at fs and -40 C: 0.93 to 0.947 at 0.15 V, 0.94 to 0.96 at 0.2 V). M7 shares "
@@ -162,7 +169,8 @@ def main():
         warm_count, cold_count = report["candidates_to_least_area"], cold["candidates_to_least_area"]
         out.append(f"With the same seed and budget, the run with the engine's first guess evaluated {warm_count} "
                    f"candidates before the first one within 1% of its least feasible area "
-                   f"({binding['area_um2']:,.0f} um2), and the cold start {cold_count} before its own "
+                   f"({binding['area_um2']:,.0f} um2), and the cold start (`--no-guess`, at commit "
+                   f"{cold.get('commit', 'unknown')}) {cold_count} before its own "
                    f"({cold['binding_only']['area_um2']:,.0f} um2).")
     else:
         out.append("The cold start was not run to its end for this report (signoff/pending, sizer:speed_comparison).")

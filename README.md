@@ -163,19 +163,20 @@ rows and conditions. `--start SIZING` seeds a re-sizing with a sizing of one's o
   writes `build/size/infeasible.json`, and writes no sizing file.
 
 The committed `designs/ota/sizing.toml` was written by `make size` (32 TPE trials, up to 60 trust-region steps, 8
-NSGA-II generations of 16) from the engine's first guess alone at commit acac1a4, in 489 s on this 8-core machine with nothing beside
+NSGA-II generations of 16) from the engine's first guess alone at commit 2d7d70e, in 499 s on this 8-core machine with nothing beside
 it: 441 candidates and 9,336 evaluations of a candidate at a point. The first guess (3,631 um2) missed gain, phase
 margin and headroom; the trust region met every constraint at all 81 points after 6 steps and ended after 39 at
 1,438.2 um2 by the area model (1,459 um2 by Magic's bounding box), against 1,863 um2 for the sizing that the
 compass search wrote from the committed sizing before. The least-area design under the binding rows alone was the
-same candidate. `signoff run signoff/ota.toml -j 8` on it (commit 798caf7) ends SIGNOFF PASS: every binding row
-at 81 points after extraction, with worst figures of 60.86 dB of gain (fs, 85 C, 1.08 V), 6.26 MHz of GBW
+same candidate. A cold start with the same seeds and budget (`--no-guess`, at commit acac1a4; its trust region
+starts from the study's least-violation trial) ended at 2,571.7 um2 after 273 candidates in 369 s; the run from the engine's
+guess ends 44% smaller. `signoff run signoff/ota.toml -j 8` on the sizing (commit 798caf7) ends SIGNOFF PASS:
+every binding row at 81 points after extraction, with worst figures of 60.86 dB of gain (fs, 85 C, 1.08 V), 6.26 MHz of GBW
 (ss_rc_high, 85 C, 1.08 V), 57.98 deg of phase margin (ff_rc_low, 85 C, 1.2 V), 30.2 uA (sf, 85 C, 1.32 V) and
 0.891 Vpp of swing (fs, 85 C, 1.08 V), and every stretch row: offset sigma 2.90 mV over 30 samples, noise
 44.1 nV/rtHz, psrr 56.7 dB and slew 3.12 V/us (these three worst at ss_rc_high). Gain and M5's headroom at
 fs, -40 C and 1.08 V bind it. `doc/ota_sizing.md` has the rest, and `signoff/pending` the open items of the
-optimiser (the tail window, the speed comparison, the project's own specifications and the extracted
-capacitances).
+optimiser (the tail window, the project's own specifications and the extracted capacitances).
 
 ## Mux
 

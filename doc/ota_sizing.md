@@ -1,8 +1,6 @@
 # OTA sizing by the tool
 
-Written by `python3 doc/sizing_report.py` from the runs in its docstring, on commit 9714015. The sizing is `linsize size designs/ota/sizing.toml --trials 400 --seed 1 --generations 20 --population 24` (400 TPE trials, 21456 evaluations of a candidate at a point, report build/size10/report.json); the sign-off figures come from signoff run signoff/ota.toml -j 8 on the sizing of commit e533143's make size, built with the code of commit 9714015 (verdict PASS), on the extracted netlist with R and C.
-
-The report is that of a run of the same command, seed and budget on the working tree before commit e533143, which wrote the same sizing as make size did; make size's own report was removed by a later run.
+Written by `python3 doc/sizing_report.py` from the runs in its docstring, on commit 2d7d70e. The sizing is `linsize size designs/ota/sizing.toml --trials 32 --seed 1 --steps 60 --generations 8 --population 16` (32 TPE trials, 9336 evaluations of a candidate at a point, report build/size/report.json); the sign-off figures come from signoff run signoff/ota.toml -j 8 on the sizing of commit 798caf7 (verdict PASS), on the extracted netlist with R and C.
 
 ## Area
 
@@ -10,10 +8,10 @@ The report is that of a run of the same command, seed and budget on the working 
 |---|---|---|
 | first sizing (doc/ota_first_sizing.md) | | 1,811 |
 | after the repairs, before the optimiser | | 1,961 |
-| least area under the binding rows alone | 1,863 | not laid out |
-| the tool's sizing (committed) | 1,863 | 1,865 |
+| least area under the binding rows alone | 1,438 | not laid out |
+| the tool's sizing (committed) | 1,438 | 1,459 |
 
-The committed sizing: M1 14 x 4.45/0.8, M2 14 x 4.45/0.8, M3 4 x 3.2/1.5, M4 4 x 3.2/1.5, M5 4 x 5.6/2, M6 4 x 5.6/2, M7 22 x 5.6/2, M8 26 x 4.4/1.35, CM 24 x 24, RZ l 8.5.
+The committed sizing: M1 10 x 3.15/1.25, M2 10 x 3.15/1.25, M3 2 x 2.6/1.45, M4 2 x 2.6/1.45, M5 2 x 2.4/2.45, M6 4 x 2.4/2.45, M7 18 x 2.4/2.45, M8 17 x 2.6/0.95, CM 15.5 x 17, RZ l 19.
 
 ## Stretch rows
 
@@ -21,10 +19,10 @@ The second objective sums each stretch row's shortfall against its limit (offset
 
 | row | search figure of the tool's sizing | least area meeting it (um2) | cost (um2) |
 |---|---|---|---|
-| offset_sigma | 2.07 mV | 1,863 | +0 |
-| noise | 30.7 nV/rtHz | 1,863 | +0 |
-| psrr | 56.6 dB | 1,863 | +0 |
-| slew | 3.55 V/us | 1,863 | +0 |
+| offset_sigma | 2.98 mV | 1,438 | +0 |
+| noise | 44.1 nV/rtHz | 1,438 | +0 |
+| psrr | 57.1 dB | 1,438 | +0 |
+| slew | 3.35 V/us | 1,438 | +0 |
 
 The tool's sizing meets noise, offset_sigma, psrr, slew by the search figures; the sign-off's figures follow.
 
@@ -32,24 +30,24 @@ The tool's sizing meets noise, offset_sigma, psrr, slew by the search figures; t
 
 | row | limit | worst | where |
 |---|---|---|---|
-| dc_gain | at least 60 dB | 61.88 dB | sf, -40 C, 1.08 V |
-| gbw | at least 5 MHz | 5.727 MHz | ss_rc_high, 85 C, 1.08 V |
-| phase_margin | at least 55 deg | 58.74 deg | ff_rc_low, 85 C, 1.2 V |
-| supply_current | at most 80 uA | 38.18 uA | sf, 85 C, 1.32 V |
-| output_swing | at least 0.6 V | 0.922 V | fs, 85 C, 1.08 V |
-| offset_sigma | at most 3 mV | 1.84 mV | tt, sigma of 30 samples |
-| noise | at most 50 nV/rtHz | 30.8 nV/rtHz | ss_rc_high |
-| psrr | at least 50 dB | 56.2 dB | ss_rc_high |
-| slew | at least 3 V/us | 2.98 V/us | ss_rc_high |
-| offset_systematic | measured | -0.45 to -0.41 mV | fs; ff |
-| cmrr | measured | 65.8 to 77.6 dB | fs; sf |
-| output_impedance | measured | 106 to 114 kOhm | sf; fs |
-| step_gbw | measured | 9.32 to 12.86 MHz | ss_rc_high; ff_rc_low |
-| area | at most 5000 um2 | 1,865 um2 | bounding box |
+| dc_gain | at least 60 dB | 60.86 dB | fs, 85 C, 1.08 V |
+| gbw | at least 5 MHz | 6.260 MHz | ss_rc_high, 85 C, 1.08 V |
+| phase_margin | at least 55 deg | 57.98 deg | ff_rc_low, 85 C, 1.2 V |
+| supply_current | at most 80 uA | 30.22 uA | sf, 85 C, 1.32 V |
+| output_swing | at least 0.6 V | 0.891 V | fs, 85 C, 1.08 V |
+| offset_sigma | at most 3 mV | 2.90 mV | tt, sigma of 30 samples |
+| noise | at most 50 nV/rtHz | 44.1 nV/rtHz | ss_rc_high |
+| psrr | at least 50 dB | 56.7 dB | ss_rc_high |
+| slew | at least 3 V/us | 3.12 V/us | ss_rc_high |
+| offset_systematic | measured | -0.51 to -0.33 mV | sf; ff_rc_low |
+| cmrr | measured | 61.2 to 76.8 dB | fs; sf |
+| output_impedance | measured | 138 to 148 kOhm | sf; fs |
+| step_gbw | measured | 10.66 to 13.87 MHz | ss_rc_high; ff_rc_low |
+| area | at most 5000 um2 | 1,459 um2 | bounding box |
 
 ## Tail mirror
 
-The issue asks for the tail current within 5% of its mirror value as a constraint. At fs, -40 C and 1.08 V the pair's VGS leaves the tail sink 0.11 to 0.15 V even with the widest pair of the space in weak inversion, and a single finger of the sink at that VDS reaches 0.95 of its mirror value only at L of 4 to 8 um (a sweep at fs and -40 C: 0.93 to 0.947 at 0.15 V, 0.94 to 0.96 at 0.2 V). M7 shares the sink row's length, so such a row takes twice the area row's 5,000 um2 (one such sizing below). Three runs held the window as a constraint, all before the screen's floor was found and fixed, so their least violations are floors; no run of the fixed optimiser held it:
+The architecture asked for the tail current within 5% of its mirror value as a constraint. At fs, -40 C and 1.08 V the pair's VGS leaves the tail sink 0.11 to 0.15 V even with the widest pair of the space in weak inversion, and a single finger of the sink at that VDS reaches 0.95 of its mirror value only at L of 4 to 8 um (a sweep at fs and -40 C: 0.93 to 0.947 at 0.15 V, 0.94 to 0.96 at 0.2 V). M7 shares the sink row's length, so such a row takes twice the area row's 5,000 um2 (one such sizing below). Three runs held the window as a constraint, all before the screen's floor was found and fixed, so their least violations are floors; no run of the fixed optimiser held it:
 
 | run | constraints | least violation |
 |---|---|---|
@@ -57,14 +55,15 @@ The issue asks for the tail current within 5% of its mirror value as a constrain
 | 400 TPE trials, 20 NSGA-II generations of 24 | layout refusals not yet a constraint | no feasible candidate; the least violation came from a sizing that the layout writer refuses (load fingers of 1 um). With 1.5 um fingers it holds I5/I6 at 0.950 at 81 points but misses GBW (4.24 MHz) and phase margin (20.6 deg), with a model area of 10,708 um2 |
 | 400 TPE trials, 20 NSGA-II generations of 24 | layout refusals a constraint | no feasible candidate; least violation I5/I6 0.978 with the rest met at the screen points |
 
-The window is therefore a goal of the second objective (its excess over 5% is added to the stretch shortfall), and stays listed in signoff/pending. The tool's sizing holds I5/I6 at 0.878 at fs -40 C 1.08 V, its worst dominant point.
+The window is therefore a goal of the second objective (its excess over 5% is added to the stretch shortfall), and stays listed in signoff/pending. The tool's sizing holds I5/I6 at 0.883 at fs -40 C 1.08 V, its worst dominant point.
 
 ## Engine first guess against a cold start
 
-The cold start was not run to its end for this report (signoff/pending, sizer:speed_comparison).
+With the same seed and budget, the run with the engine's first guess evaluated 229 candidates before the first one within 1% of its least feasible area (1,438 um2), and the cold start (`--no-guess`, at commit acac1a4) 117 before its own (2,572 um2).
 
 ## Notes of the run
 
 - dominant points: ff_rc_high 27 C 1.08 V, ff_rc_high 85 C 1.08 V, ff_rc_high 85 C 1.32 V, ff_rc_low 27 C 1.08 V, ff_rc_low 85 C 1.08 V, ff_rc_low 85 C 1.32 V, fs -40 C 1.08 V, fs 85 C 1.08 V, sf -40 C 1.08 V, sf 85 C 1.32 V, ss_rc_high -40 C 1.08 V, ss_rc_high 27 C 1.08 V, ss_rc_high 85 C 1.08 V, ss_rc_high 85 C 1.32 V, ss_rc_low -40 C 1.08 V, ss_rc_low 27 C 1.08 V, ss_rc_low 85 C 1.08 V, ss_rc_low 85 C 1.32 V
 - screen points: fs -40 C 1.08 V, sf -40 C 1.08 V, ss_rc_low 27 C 1.08 V
-- compass search 1: 1877 um2
+- trust region, 39 steps at 18 points: 1438 um2, every constraint met at all 81 points
+- slew bench on 2 finalists at the stretch points: 1438 um2 3.35 V/us, 1442 um2 3.35 V/us
