@@ -54,8 +54,9 @@ def test_the_cut_model_file_gives_the_same_figures_as_the_whole_section(tmp_path
     kit.write_section("ss", cut, passives="high", sizes=batch.sizes(design, [jobs[0][1]]))
     assert len(cut.read_text()) < len(whole.read_text())
     assert (tmp_path / "cut_fets.spice").stat().st_size < 0.2 * 2010119
-    found_whole, _ = batch.run_process(tmp_path / "a", design, whole.resolve(), jobs)
-    found_cut, _ = batch.run_process(tmp_path / "b", design, cut.resolve(), jobs)
+    corners = spec.load(kit.Path(__file__).resolve().parents[1] / "signoff/ota.toml")[1]
+    found_whole, _ = batch.run_process(tmp_path / "a", design, whole.resolve(), jobs, corners)
+    found_cut, _ = batch.run_process(tmp_path / "b", design, cut.resolve(), jobs, corners)
     assert found_whole["0"] and found_whole["0"] == found_cut["0"]
 
 

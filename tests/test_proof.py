@@ -158,8 +158,10 @@ def test_operating_point_with_a_finger_missing_fails():
              for name in names for parameter in proof.PARAMETERS}
     operating = proof.operating_point(found, design, "here")
     assert len(operating["M8"]) == design.device("M8").fingers
-    del found["@m.xdut.xm8_24.msky130_fd_pr__pfet_01v8_lvt[gds]"]
-    with pytest.raises(proof.ProofError, match=r"xm8_24.*\[gds\]"):
+    # M8's last finger loses one figure.
+    last = proof.finger_names(design)["M8"][-1]
+    del found[f"@{last}[gds]"]
+    with pytest.raises(proof.ProofError, match=re.escape(last.split(".")[2]) + r".*\[gds\]"):
         proof.operating_point(found, design, "here")
 
 
@@ -265,7 +267,12 @@ def test_committed_report_and_pending_list_agree():
 def test_hand_figures_of_the_committed_sizing(tmp_path):
     found = proof.hand(ROOT / "designs/ota/sizing.toml", tmp_path)
     assert found["slew_vus"] == pytest.approx(found["tail_ua"] / found["cm_pf"], rel=1e-9)
-    assert 4.0 < found["tail_ua"] < 5.5 and 1.1 < found["cm_pf"] < 1.25
+    # The tail within 0.8 to 1.1 of its mirror value, and CM within -6% and +7% of its plate area at 2 fF/um2,
+    # both figures of the committed sizing.
+    design = sizing.load(ROOT / "designs/ota/sizing.toml")
+    mirror = design.conditions["ibias_ua"] * design.device("M5").fingers / design.device("M6").fingers
+    plates = kit.mim_farads(design.capacitors[0].w, design.capacitors[0].l) * 1e12
+    assert 0.8 < found["tail_ua"] / mirror < 1.1 and 0.94 < found["cm_pf"] / plates < 1.07
     # The lecture's white floor and ngspice's thermal part at 100 kHz stay within a factor of two.
     assert 0.5 < found["noise_lecture_nv"] / found["thermal_100k_nv"] < 2
     assert found["noise_100k_nv"] == pytest.approx(math.hypot(found["thermal_100k_nv"], found["flicker_100k_nv"]), rel=0.05)

@@ -18,8 +18,8 @@ On a fresh machine, from the repository's root:
 | `make test` | runs the pytest suite, then `signoff run` on every configuration, and fails when either fails |
 
 Both need `PDK_ROOT` with `sky130A` in it (default `/opt/pdk`), and ngspice 45, Magic, Netgen and KLayout on the
-path. Both use as many jobs as `nproc` gives (`make JOBS=N` sets another count); on an 8-core machine `make` then
-sizes the OTA in about 26 minutes and signs it off in about 13 more. They also need the machine's sign-off command, `signoff`, which is the project's sign-off. Its last line
+path. Both use as many jobs as `nproc` gives (`make JOBS=N` sets another count); on this 8-core machine `make size`
+took 499 s with the device tables built, and `signoff run signoff/ota.toml -j 8` 353 s. They also need the machine's sign-off command, `signoff`, which is the project's sign-off. Its last line
 gives the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed stands in `signoff/pending`, which CI prints at the end of every run.
 
@@ -174,9 +174,12 @@ guess ends 44% smaller. `signoff run signoff/ota.toml -j 8` on the sizing (commi
 every binding row at 81 points after extraction, with worst figures of 60.86 dB of gain (fs, 85 C, 1.08 V), 6.26 MHz of GBW
 (ss_rc_high, 85 C, 1.08 V), 57.98 deg of phase margin (ff_rc_low, 85 C, 1.2 V), 30.2 uA (sf, 85 C, 1.32 V) and
 0.891 Vpp of swing (fs, 85 C, 1.08 V), and every stretch row: offset sigma 2.90 mV over 30 samples, noise
-44.1 nV/rtHz, psrr 56.7 dB and slew 3.12 V/us (these three worst at ss_rc_high). Gain and M5's headroom at
-fs, -40 C and 1.08 V bind it. `doc/ota_sizing.md` has the rest, and `signoff/pending` the open items of the
-optimiser (the tail window, the project's own specifications and the extracted capacitances).
+44.1 nV/rtHz, psrr 56.7 dB and slew 3.12 V/us (these three worst at ss_rc_high). By the batch evaluator, gain
+(61.03 dB against the optimiser's 61 at sf, -40 C, 1.08 V) and M5's headroom (20.3 mV against 20 at fs, -40 C,
+1.08 V) bind it. `doc/ota_sizing.md` has the rest. `doc/ota_characterisation.md`, `doc/ota_headroom.md` and
+`doc/ota_mismatch.md` describe earlier sizings, each at the commit it names, and were not run again on this one.
+`signoff/pending` holds the open items of the optimiser (the tail window, the project's own specifications and the
+extracted capacitances).
 
 ## Mux
 
@@ -193,9 +196,10 @@ for every code (12 values), so that a dead or misrouted channel fails a row.
   operating point against the schematic's at tt (within 2%), the own layout checks on the built GDS and on
   copies with one fault each, the headroom of every device at all 81 points on the schematic, the device
   tables against a direct .op, the reducer, the area model, and the optimiser on a problem whose least area is
-  known in closed form (with its study stopped and resumed, and the trust region from three starts). Three cases
-  fail (the tail mirror, one table lookup, and the layout writer's planned box of the committed OTA) and are
-  marked xfail with strict=True; they stand in `signoff/pending` under `tests:`.
+  known in closed form (with its study stopped and resumed, and the trust region from three starts). Four cases
+  fail (the tail mirror, one table lookup, the layout writer's planned box of the committed OTA, and the sink
+  sweep written on the first sizing) and are marked xfail with strict=True; they stand in `signoff/pending` under
+  `tests:`.
 - `linsize area-check designs/ota/sizing.toml build/ota/ota.gds`: `checks:area_model`, the area model against
   the built layout's bounding box within 3%.
 - `linsize check build/ota/ota.gds`: `checks:rings` (every island with gates lies in a closed tap ring of its own
