@@ -405,7 +405,7 @@ def test_a_sizing_whose_islands_end_on_gates_is_refused_before_ngspice():
     assert not any(optimise.arrangement.open_ends(row, even) for row in even.rows)
 
 
-def test_the_step_search_reads_the_area_model_and_refuses_what_the_evaluator_refuses():
+def test_the_step_search_reads_the_area_model_and_refuses_islands_that_end_on_gates():
     problem = optimise.Problem(ROOT / "designs/ota/sizing.toml", ROOT / "signoff/ota.toml",
                                ROOT / "designs/ota/area_model.json")
     params = optimise.params_of(problem.template)
@@ -413,7 +413,8 @@ def test_the_step_search_reads_the_area_model_and_refuses_what_the_evaluator_ref
     gate, strips, mim, _, _ = optimise.area.features(problem.template)
     assert model_area == pytest.approx(problem.area_of(problem.template))
     assert drawn == pytest.approx(gate + strips + mim)
-    # A wider MiM widens the box, and islands that end on gates are refused here as in the evaluator.
+    # A wider MiM widens the box, and islands that end on gates are refused here as in the evaluator. The sizing
+    # reader's own checks are left to the evaluator, for speed, and are not tested here.
     assert problem.areas(dict(params, cm_w=params["cm_w"] + 2))[0] > model_area
     odd = dict(params, units_M5=1, units_M6=2, units_M7=13)
     assert problem.areas(odd) == (math.inf, math.inf) and problem.drawn(odd)[0] is None
