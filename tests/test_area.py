@@ -11,7 +11,6 @@ GDS = ROOT / "build/ota/ota.gds"
 MODEL = ROOT / "designs/ota/area_model.json"
 
 
-@pytest.mark.xfail(strict=True, reason="tests:planned_box in signoff/pending")
 def test_planned_box_against_magic_for_the_committed_ota():
     assert GDS.is_file(), f"{GDS} is missing: run make ota first"
     assert area.plan_box(OTA) == pytest.approx(area.bounding_box(GDS), rel=0.01)

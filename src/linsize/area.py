@@ -37,14 +37,13 @@ def features(design):
 
 
 def plan_box(design):
-    """Bounding box in um2 of what the layout writer plans: every painted shape and the MiM's metal3 plate."""
+    """Bounding box in um2 of what the layout writer plans: every painted shape and the MiM cell's metal3."""
     drawing = ota.plan(design)
     boxes = [rect[1:] for rect in drawing.rects]
     for instance in drawing.instances:
         if instance.kind in kit.MIM:
-            centre = instance.x - ota.MIM_SHIFT
-            half_w, half_l = instance.params["w"] // 2 + ota.MIM_PLATE, instance.params["l"] // 2 + ota.MIM_PLATE
-            boxes.append((centre - half_w, instance.y - half_l, centre + half_w, instance.y + half_l))
+            width, length = instance.params["w"], instance.params["l"]
+            boxes.append(ota.mim_cell(instance.x - ota.MIM_SHIFT - width // 2, instance.y - length // 2, width, length))
     left, bottom = min(box[0] for box in boxes), min(box[1] for box in boxes)
     right, top = max(box[2] for box in boxes), max(box[3] for box in boxes)
     return (right - left) * (top - bottom) / 1e6
@@ -129,6 +128,23 @@ def draw_layout(design, folder):
     return bounding_box(folder / "ota.gds")
 
 
+MIM_ASPECT = 3.0       # the widest and tallest MiM drawn for the fit, as a side ratio
+MIM_SIDES = (2.0, 30.0)
+
+
+def stretched(design, generator):
+    """The design with its MiM drawn at another side ratio and the same area, because the MiM's shape now sets
+    how it fits beside the rows."""
+    ratio = MIM_ASPECT ** generator.uniform(-1.0, 1.0)
+    capacitors = []
+    for part in design.capacitors:
+        area = part.w * part.l
+        w = min(max(round(2 * math.sqrt(area * ratio)) / 2, MIM_SIDES[0]), MIM_SIDES[1])
+        l = min(max(round(2 * area / w) / 2, MIM_SIDES[0]), MIM_SIDES[1])
+        capacitors.append(dataclasses.replace(part, w=w, l=l))
+    return dataclasses.replace(design, capacitors=tuple(capacitors))
+
+
 def sample(count, seed, folder, jobs):
     """Draws sizings until count of them can be laid out, builds each with Magic, and returns them with boxes."""
     template = sizing.load(proof.TEMPLATE)
@@ -137,7 +153,7 @@ def sample(count, seed, folder, jobs):
     while len(designs) < count:
         if len(designs) + len(refused) >= 10 * count:
             raise AreaError(f"only {len(designs)} of {len(designs) + len(refused)} draws could be laid out")
-        design = proof.draw(template, generator)
+        design = stretched(proof.draw(template, generator), generator)
         try:
             ota.plan(design)
         except ota.LayoutError as error:
@@ -154,9 +170,10 @@ def report(designs, boxes, model, command, revision, target=None):
     sums, coefficients = summed(designs, boxes)
     rows = ["# Area model", "",
             f"Written by `{command}` ({revision}). Edit the generator, `src/linsize/area.py`, not this file.", "",
-            "The model takes the bounding box of everything the layout writer plans, with the MiM's metal3 plate, "
+            "The model takes the bounding box of everything the layout writer plans, with the MiM cell's metal3, "
             "and fits a scale and an offset to the boxes of layouts that Magic built from sizings drawn in the "
-            "proof's sizing space with a fixed seed. It needs no Magic run, so the optimiser can call it for every "
+            "proof's sizing space with a fixed seed, each MiM redrawn at a side ratio between 1/3 and 3 with "
+            "the same area. It needs no Magic run, so the optimiser can call it for every "
             "candidate. Beside it stands the summed form (gate area of every finger with the dummies, one 0.29 um "
             "strip a finger, the MiM's area, the resistor's length and a fixed part, each coefficient zero or "
             "above), fitted to the same boxes.", "",

@@ -1,4 +1,4 @@
-"""Own layout checks on a built GDS: closed tap rings and end dummies, in KLayout's Python."""
+"""Own layout checks on a built GDS: closed tap rings, end dummies and capm over field, in KLayout's Python."""
 
 from pathlib import Path
 
@@ -14,6 +14,7 @@ LAYERS = {
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 STACK = ("poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4")
 RAILS = {"n": "vss", "p": "vdd"}
+UNDER_CAPM = ("nwell", "diff", "tap", "poly", "li", "met1")   # capm.10, with li for li1
 
 
 class CheckError(RuntimeError):
@@ -130,4 +131,27 @@ def check_dummies(path, rails=RAILS):
     return problems
 
 
-CHECKS = {"rings": check_rings, "dummies": check_dummies}
+def plates(layout, top):
+    return list(region(layout, top, "capm").merged().each())
+
+
+def check_capm(path):
+    """No capm straddles nwell, diff, tap, poly, li1 or met1 (SkyWater's capm.10): each lies wholly outside the
+    plate or covers it wholly, so no edge of theirs runs under it. A layout without capm has nothing to check."""
+    layout, top = load(path)
+    problems = []
+    for plate in plates(layout, top):
+        outline = db.Region(plate)
+        box = plate.bbox()
+        where = f"the capm at ({box.left * layout.dbu:.2f}, {box.bottom * layout.dbu:.2f}) um"
+        for name in UNDER_CAPM:
+            edges = (outline & region(layout, top, name)).edges() - outline.edges()
+            if edges.is_empty():
+                continue
+            first = min(edges.each(), key=lambda edge: (edge.p1.x, edge.p1.y))
+            problems.append(f"{where} straddles {name}: {edges.count()} edges of it run under the plate, the first "
+                            f"from ({first.p1.x * layout.dbu:.3f}, {first.p1.y * layout.dbu:.3f}) um")
+    return problems
+
+
+CHECKS = {"rings": check_rings, "dummies": check_dummies, "capm": check_capm}
