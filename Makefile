@@ -14,7 +14,7 @@ SIZE_STEPS ?= 60
 SIZE_GENERATIONS ?= 8
 SIZE_POPULATION ?= 16
 
-.PHONY: all venv size ota views signoff test clean sweeps proof mirror mc tables area bench
+.PHONY: all venv size ota views signoff test clean sweeps proof mirror mc tables area bench pictures feol
 
 # The main job: size the OTA from the locked specification, build its views and layout, and sign it off.
 all: venv size
@@ -127,3 +127,21 @@ area: ota
 # A benchmark, never a test: the same 18 evaluations with the batch evaluator and with one deck a point.
 bench: | venv
 	$(PY) -m linsize.cli bench
+
+# LAYOUT PICTURE
+# The built OTA in the kit's KLayout colours, for doc/ota_layout.md.
+pictures: ota
+	$(PY) doc/render_layout.py build/ota/ota.gds doc/ota_layout_after.png
+
+# KIT DECK WITH ITS FRONT-END RULES
+# The kit's older KLayout deck codes capm.10 only among its front-end rules, which it switches off. A copy in build
+# with them on is run on the built OTA, as a study beside the sign-off.
+FEOL_DECK := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A.lydrc
+
+feol: ota
+	@mkdir -p build/feol
+	sed 's/^FEOL *= *false/FEOL = true/' $(FEOL_DECK) > build/feol/sky130A_feol.lydrc
+	@grep -q '^FEOL = true' build/feol/sky130A_feol.lydrc || { echo "the deck has no FEOL switch to turn on"; exit 1; }
+	klayout -b -rd input=build/ota/ota.gds -rd report=build/feol/report.xml -r build/feol/sky130A_feol.lydrc \
+	  > build/feol/klayout.log 2>&1 || { tail build/feol/klayout.log; exit 1; }
+	$(PY) doc/feol_counts.py build/feol/report.xml

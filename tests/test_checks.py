@@ -1,3 +1,4 @@
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -8,6 +9,7 @@ from linsize.checks import layout as checks
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build/ota/ota.gds"
+CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(scope="module")
@@ -120,7 +122,8 @@ def test_layout_without_gates_fails(built, tmp_path):
 
 def test_command_line_fails_on_a_miss(built, tmp_path, capsys):
     assert cli.main(["check", str(built)]) == 0
-    assert "checks:rings pass" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "checks:rings pass" in out and "checks:capm pass" in out
     _, gates, _ = island(built, "p", 0)
     box = gates[-1].bbox()
     cut = edited(built, tmp_path / "load.gds", [("poly", (box.left, box.bottom, box.right, box.top))])
@@ -144,3 +147,53 @@ def test_netlist_sa_and_sb_are_the_drawn_distances(built):
         values = [dict(word.split("=") for word in words if "=" in word) for words in lines if words[0] in names]
         written.append([(float(value["sa"]), float(value["sb"])) for value in values])
     assert sorted(drawn) == sorted(written)
+
+
+# CAPM OVER FIELD
+def case_layout(name, folder):
+    """A GDS of the case's rectangles, given in um."""
+    table = tomllib.loads((CASES / f"{name}.toml").read_text())
+    layout = db.Layout()
+    top = layout.create_cell("case")
+    for shape in table["shape"]:
+        top.shapes(layout.layer(*checks.LAYERS[shape["layer"]])).insert(db.DBox(*shape["box"]))
+    path = folder / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("layer", checks.UNDER_CAPM)
+def test_capm_straddling_a_layer_by_5_nm_fails(layer, tmp_path):
+    problems = checks.check_capm(case_layout(f"capm_{layer}", tmp_path))
+    assert len(problems) == 1 and f"straddles {layer}:" in problems[0]
+
+
+def test_capm_beside_touching_or_covered_passes(tmp_path):
+    assert checks.check_capm(case_layout("capm_clean", tmp_path)) == []
+
+
+def test_built_mim_stands_over_field(built):
+    layout, top = checks.load(built)
+    assert len(checks.plates(layout, top)) == 1
+    assert checks.check_capm(built) == []
+
+
+def test_tap_pushed_under_the_built_mim_fails(built, tmp_path, capsys):
+    layout, top = checks.load(built)
+    plate = checks.plates(layout, top)[0].bbox()
+    middle = (plate.bottom + plate.top) // 2
+    copy = db.Layout()
+    copy.read(str(built))
+    cell = copy.top_cell()
+    cell.shapes(copy.layer(*checks.LAYERS["tap"])).insert(db.Box(plate.left - 1000, middle, plate.left + 500, middle + 400))
+    path = tmp_path / "tap.gds"
+    copy.write(str(path))
+    problems = checks.check_capm(path)
+    assert len(problems) == 1 and "straddles tap: 3 edges" in problems[0]
+    assert cli.main(["check", str(path)]) == 1
+    assert "checks:capm fail" in capsys.readouterr().out
+
+
+def test_capm_check_of_a_missing_layout_fails(tmp_path):
+    with pytest.raises(checks.CheckError, match="no layout"):
+        checks.check_capm(tmp_path / "absent.gds")

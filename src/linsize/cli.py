@@ -198,7 +198,7 @@ def main(argv=None):
     command.add_argument("--report", default="doc/engine_proof.md")
     command.add_argument("--pending", default="signoff/pending")
     command.add_argument("--config", default="signoff/ota.toml", help="the specification; its tt corner gives the load")
-    command = commands.add_parser("check", help="the own layout checks: closed tap rings and end dummies")
+    command = commands.add_parser("check", help="the own layout checks: closed tap rings, end dummies and capm over field")
     command.add_argument("gds")
     command = commands.add_parser("tables", help="gm/ID tables of the LVT fingers at every process, under build/")
     command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
