@@ -128,10 +128,11 @@ area: ota
 bench: | venv
 	$(PY) -m linsize.cli bench
 
-# LAYOUT PICTURE
-# The built OTA in the kit's KLayout colours, for doc/ota_layout.md.
-pictures: ota
+# LAYOUT REPORT
+# The built OTA in the kit's KLayout colours, and doc/ota_layout.md with its figures and checks.
+pictures: feol
 	$(PY) doc/render_layout.py build/ota/ota.gds doc/ota_layout_after.png
+	$(PY) doc/layout_report.py $$(git rev-parse --short HEAD)
 
 # KIT DECK WITH ITS FRONT-END RULES
 # The kit's older KLayout deck codes capm.10 only among its front-end rules, which it switches off. A copy in build

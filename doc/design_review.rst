@@ -244,3 +244,72 @@ seed 20261226). Its findings are covered here as the work reaches them.
      - ``tests/test_optimise.py``: the least of two unequal feasible areas in both orders, the least headroom of
        two unequal values in both orders, and a ``Problem`` from a path, a string and a loaded sizing. The mutants
        were not run again here.
+
+
+Fourth review: the floorplan
+----------------------------
+
+A review of the project at commit e5477f7 ran the kit's older KLayout deck (``libs.tech/klayout/drc/sky130A.lydrc``)
+with its front-end rules switched on against the built OTA. Its findings on the sizer (R17, R18, R20) belong to
+later work; the layout's are covered here. ``make feol`` runs the same copy of the deck on the built OTA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R19
+     - SkyWater's capm.10 forbids capm to straddle nwell, diff, tap, poly, li1 or met1, and neither deck that
+       the sign-off runs for sky130 codes it. The MiM overlapped the sink row's end and its P+ tap ring, and the
+       kit deck flagged 154 capm.10 edges, with licon.7 (2), capm.2b (2), capm.8 (1), capm.11 (1) and m4.5ab (1).
+     - high
+     - The floorplan places the MiM over field beside the bands that leave room at their right ends, at least
+       0.5 um from the n-well, the rings and the rows. The own check ``checks:capm`` (``linsize check``) stands
+       in for the decks, and ``signoff/pending`` holds a ``tool:`` row for it. The five other flags are read in
+       the table below.
+     - ``tests/test_checks.py``: a case for each of the six layers 5 nm under a plate fails, a plate with every
+       layer beside it, touching it or covering it whole passes, and the built OTA passes with one plate.
+       ``doc/ota_layout.md`` gives the deck's counts before and after.
+
+The five other flags, each read against the rule's text in SkyWater's periphery rules:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 25 40 25
+
+   * - Rule
+     - Rule text
+     - Reading
+     - Done
+   * - licon.7 (2)
+     - Enclosure of licon by one of two adjacent edges of isolated tap, 0.12 um.
+     - The two flagged contacts are the 0.19 by 2.0 um poly contacts on RZ's heads, drawn by the kit's
+       res_high_po generator. They sit on poly, not on tap, so the rule does not apply. The deck applies it to
+       every licon and finds no pair of edges 0.17 um apart on a contact of that shape.
+     - The deck's coding; nothing changed. It still flags the same two contacts.
+   * - capm.2b (2)
+     - Minimum spacing of capacitor bottom plate to bottom plate, 1.2 um.
+     - The block has one MiM, so there is no second bottom plate. The deck tests metal 2 shapes that touch capm
+       against each other, which here were the sink row's metal 2 tracks under the plate.
+     - No metal 2 runs under the plate in the new floorplan, so the deck flags none.
+   * - capm.8 (1)
+     - Minimum space, no overlap, between via and capm.
+     - A via1 of the sink row stood 0.05 um from the plate's edge, because the plate overlapped the row.
+     - Fixed by the floorplan: no via stands near the plate.
+   * - capm.11 (1)
+     - Minimum spacing between capm and metal 2 not overlapping capm.
+     - The bottom plate of cap_mim_m3_1 is metal 3, so the rule's metal is metal 3 here, and unrelated metal 3
+       keeps 1.34 um from capm. The deck codes metal 2 at 0.14 um and flagged the metal 2 of the bottom plate
+       strap's via, 0.115 um from capm.
+     - The strap now stands 0.35 um left of capm, which leaves that metal 2 0.165 um off, so the deck flags none.
+   * - m4.5ab (1)
+     - m4.5a: spacing of features attached to or extending from huge metal 4, for up to 0.4 um, to metal 4,
+       0.4 um. m4.5b: spacing of huge metal 4 to metal 4, 0.4 um.
+     - The flag pairs the top plate's edge with the end of the metal 4 feed that joins it, at zero distance. The
+       deck splits the one shape into its huge and narrow parts and measures between them. The only other metal 4
+       is the MiM cell's bottom plate column, 1.36 um from the top plate.
+     - The deck's coding; nothing changed. It still flags the feed's junction.
