@@ -140,9 +140,9 @@ pictures: feol
 FEOL_DECK := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A.lydrc
 
 feol: ota
-	@mkdir -p build/feol
+	@mkdir -p build/feol; rm -f build/feol/report.xml
 	sed 's/^FEOL *= *false/FEOL = true/' $(FEOL_DECK) > build/feol/sky130A_feol.lydrc
 	@grep -q '^FEOL = true' build/feol/sky130A_feol.lydrc || { echo "the deck has no FEOL switch to turn on"; exit 1; }
-	klayout -b -rd input=build/ota/ota.gds -rd report=build/feol/report.xml -r build/feol/sky130A_feol.lydrc \
+	klayout -b -rd input=$(CURDIR)/build/ota/ota.gds -rd report=$(CURDIR)/build/feol/report.xml -r build/feol/sky130A_feol.lydrc \
 	  > build/feol/klayout.log 2>&1 || { tail build/feol/klayout.log; exit 1; }
 	$(PY) doc/feol_counts.py build/feol/report.xml

@@ -313,3 +313,11 @@ The five other flags, each read against the rule's text in SkyWater's periphery 
        deck splits the one shape into its huge and narrow parts and measures between them. The only other metal 4
        is the MiM cell's bottom plate column, 1.36 um from the top plate.
      - The deck's coding; nothing changed. It still flags the feed's junction.
+   * - m3.3ab (0 before, 1 after)
+     - m3.3a: spacing of features attached to or extending from huge metal 3, for up to 0.48 um, to metal 3.
+       m3.3b: spacing of huge metal 3 to metal 3.
+     - New with the floorplan: the bottom plate's metal 3 strap now leaves the plate at its lower edge to reach
+       M7's track in the sink row below. The flag pairs the plate's lower edge with the strap's, at zero
+       distance, as for m4.5ab: one shape split into its huge and narrow parts. Other metal 3 keeps 0.4 um from
+       the strap and 1.34 um from capm.
+     - The deck's coding; nothing changed.

@@ -28,6 +28,8 @@ SIGNOFF = ROOT / "build/signoff/ota"
 GDS = ROOT / "build/ota/ota.gds"
 FIRST_BOX = 1811.0      # um2, the first sizing's bounding box (doc/ota_first_sizing.md)
 REPAIRED_BOX = 1961.2   # um2, the box of the sizing that stood before the optimiser (doc/area_model.md)
+# The tool's sizing on the floorplan before the MiM stood over field (commit e5477f7): its header and Magic's box.
+FLOORPLAN_BEFORE = (1438.2, 1459.0)
 BINDING = [("dc_gain", "dB", "min", 60, 2), ("gbw", "MHz", "min", 5, 3), ("phase_margin", "deg", "min", 55, 2),
            ("supply_current", "uA", "max", 80, 2), ("output_swing", "V", "min", 0.6, 3)]
 STRETCH = [("offset_sigma", "mV", "max", 3, 2), ("noise", "nV/rtHz", "max", 50, 1), ("psrr", "dB", "min", 50, 1),
@@ -113,6 +115,8 @@ def main():
            "| sizing | model area (um2) | bounding box (um2) |", "|---|---|---|",
            f"| first sizing (doc/ota_first_sizing.md) | | {FIRST_BOX:,.0f} |",
            f"| after the repairs, before the optimiser | | {REPAIRED_BOX:,.0f} |",
+           f"| the tool's sizing on the floorplan before, MiM over the sink row (commit e5477f7) | "
+           f"{FLOORPLAN_BEFORE[0]:,.0f} | {FLOORPLAN_BEFORE[1]:,.0f} |",
            f"| least area under the binding rows alone | {binding['area_um2']:,.0f} | not laid out |",
            f"| the tool's sizing (committed) | {model.predict(design):,.0f} | {box:,.0f} |", "",
            f"The committed sizing: {describe(design)}.", "",

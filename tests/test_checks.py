@@ -36,6 +36,7 @@ def edited(source, target, cuts):
 def island(built, polarity, index):
     layout, top = checks.load(built)
     found = [entry for entry in checks.islands(layout, top) if entry[2] == polarity]
+    found.sort(key=lambda entry: (entry[0].bbox().left, entry[0].bbox().bottom))
     return found[index]
 
 

@@ -126,7 +126,12 @@ def test_pair_dummies_share_the_pair_diffusion():
     fingers = arrangement.fingers(pair, design)
     assert [finger.device for finger in fingers[:pair.dummies]] == [None] * pair.dummies
     assert fingers[pair.dummies].device == "M1" and fingers[-pair.dummies - 1].device == "M1"
-    assert fingers[0].nets["d"] == fingers[pair.dummies].nets["d"] != "vss"
+    # The dummies carry the net of the strip that the first M1 finger starts on, whichever end of M1 that is.
+    units = arrangement.units(pair, design)
+    shared = units[1].strips[0]
+    assert units[0].strips[-1] == shared != "vss" and units[1].shared
+    first = fingers[pair.dummies].nets
+    assert fingers[0].nets["d"] == fingers[0].nets["s"] == shared and shared in (first["d"], first["s"])
     assert fingers[0].sa == pytest.approx(0.29)
     length = design.device("M1").l
     assert fingers[pair.dummies].sa == pytest.approx(0.29 + pair.dummies * (length + 0.29))

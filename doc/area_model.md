@@ -1,6 +1,6 @@
 # Area model
 
-Written by `linsize area-fit --count 8 --seed 3` (commit d1ffd81, clean tree, 2026-12-26). Edit the generator, `src/linsize/area.py`, not this file.
+Written by `linsize area-fit --count 8 --seed 3` (commit 2e7679d, with uncommitted changes, 2026-12-26). Edit the generator, `src/linsize/area.py`, not this file.
 
 The model takes the bounding box of everything the layout writer plans, with the MiM cell's metal3, and fits a scale and an offset to the boxes of layouts that Magic built from sizings drawn in the proof's sizing space with a fixed seed, each MiM redrawn at a side ratio between 1/3 and 3 with the same area. It needs no Magic run, so the optimiser can call it for every candidate. Beside it stands the summed form (gate area of every finger with the dummies, one 0.29 um strip a finger, the MiM's area, the resistor's length and a fixed part, each coefficient zero or above), fitted to the same boxes.
 
@@ -19,4 +19,4 @@ Model: box = 1.00528 x planned box + 0.25 um2. Summed form: gate 1.39, strips 1.
 
 Over the 8 layouts the model's largest error is +0.13% and the summed form's +7.4%.
 
-On the committed OTA (build/ota/ota.gds) the model gives 1657 um2 against a box of 1660 um2 (-0.15%, tolerance 3%), and the summed form 1748 um2.
+On the committed OTA (build/ota/ota.gds) the model gives 1454 um2 against a box of 1453 um2 (+0.01%, tolerance 3%), and the summed form 1614 um2.
