@@ -1,6 +1,6 @@
 # Area model
 
-Written by `linsize area-fit --count 8 --seed 3` (commit 2e7679d, with uncommitted changes, 2026-12-26). Edit the generator, `src/linsize/area.py`, not this file.
+Written by `linsize area-fit --count 8 --seed 3` (commit 3abcdab, clean tree, 2026-12-26). Edit the generator, `src/linsize/area.py`, not this file.
 
 The model takes the bounding box of everything the layout writer plans, with the MiM cell's metal3, and fits a scale and an offset to the boxes of layouts that Magic built from sizings drawn in the proof's sizing space with a fixed seed, each MiM redrawn at a side ratio between 1/3 and 3 with the same area. It needs no Magic run, so the optimiser can call it for every candidate. Beside it stands the summed form (gate area of every finger with the dummies, one 0.29 um strip a finger, the MiM's area, the resistor's length and a fixed part, each coefficient zero or above), fitted to the same boxes.
 
