@@ -6,6 +6,9 @@
     linsize size designs/ota/sizing.toml --trials 32 --steps 60 --generations 8 --population 16 --no-guess -j 8 \
         --folder build/size_cold --output build/size_cold/sizing.toml --build build/size_cold/ota
                                    (the cold start, same seeds and budget as make size)
+    linsize size designs/ota/sizing.toml --trials 32 --steps 60 --generations 24 --population 24 -j 8 \
+        --folder build/size_wide --output build/size_wide/sizing.toml --build build/size_wide/ota
+                                   (a wider NSGA-II front from the same start, for the stretch rows)
     python3 doc/sizing_report.py "RUN" COMMIT [REPORT]
 
 REPORT is the report.json of the sizing run, build/size/report.json unless given.
@@ -24,6 +27,7 @@ from linsize import area, sizing  # noqa: E402
 
 SIZE = ROOT / "build/size/report.json"
 COLD = ROOT / "build/size_cold/report.json"
+WIDE = ROOT / "build/size_wide/report.json"
 SIGNOFF = ROOT / "build/signoff/ota"
 GDS = ROOT / "build/ota/ota.gds"
 FIRST_BOX = 1811.0      # um2, the first sizing's bounding box (doc/ota_first_sizing.md)
@@ -134,8 +138,18 @@ def main():
         out.append(f"| {name} | {figure:.{digits}f} {unit} | {'none met it' if least is None else f'{least:,.0f}'} "
                    f"| {'' if cost is None else f'{cost:+,.0f}'} |")
     out += ["", f"The tool's sizing meets {', '.join(chosen['stretch_met']) or 'no stretch row'} by the search "
-            "figures; the sign-off's figures follow.", "",
-            "## Worst extracted figure of every row", "",
+            "figures; the sign-off's figures follow.", ""]
+    if WIDE.is_file():
+        wide = json.loads(WIDE.read_text())
+        generations = wide["command"].split("--generations ")[1].split()[0]
+        population = wide["command"].split("--population ")[1].split()[0]
+        out += [f"A wider front from the same start ({generations} NSGA-II generations of {population}, at "
+                f"{wide['commit'].split(',')[0]}) chose {wide['chosen']['area_um2']:,.1f} um2, meeting "
+                f"{', '.join(wide['chosen']['stretch_met']) or 'no stretch row'} by its figures (offset sigma "
+                f"{wide['chosen']['stretch']['offset_sigma']:.2f} mV, slew {wide['chosen']['stretch']['slew']:.2f} "
+                f"V/us on the finalists' bench), against {wide['binding_only']['area_um2']:,.1f} um2 under the "
+                "binding rows alone. That run is not the committed sizing, whose command is make size's.", ""]
+    out += ["## Worst extracted figure of every row", "",
             "| row | limit | worst | where |", "|---|---|---|---|"]
     for name, unit, kind, limit, digits in BINDING + STRETCH:
         if name not in signed:

@@ -128,3 +128,25 @@ def test_magic_builds_clean_layout(tmp_path):
     done = subprocess.run(command + ["check.tcl"], cwd=tmp_path, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL, timeout=300)
     assert re.search(r"^ERRORS 0$", done.stdout, re.M), done.stdout[-2000:]
+
+
+# MIM PLACEMENT
+def test_mim_goes_where_the_box_comes_out_least():
+    # Bands from the top down, as outer boxes in nm; the stack sits far to the left, out of the way.
+    stack = (1000, 1000)
+    clear = ota.MIM_CLEAR
+    wide_bottom = [(0, 20000, 30000, 26000), (0, 10000, 30000, 19000), (0, 0, 80000, 9000)]
+    best = ota.placements(wide_bottom, stack, (20000, 15000))
+    assert best[0][2:] == (30000 + clear, 9000 + clear)
+    assert [entry[0] for entry in best] == sorted(entry[0] for entry in best)
+    # The same bands with the bottom one as short as the rest: the MiM goes beside all three.
+    even = wide_bottom[:2] + [(0, 0, 30000, 9000)]
+    best = ota.placements(even, stack, (20000, 15000))
+    assert best[0][2:] == (30000 + clear, ota.MIM_PLATE)
+    assert best[0][0] == (30000 + clear + 20000 + 2 * ota.MIM_SHIFT + ota.MIM_PLATE) * 26000
+
+
+def test_mim_keeps_clear_of_the_stack():
+    bands = [(0, 10000, 30000, 19000), (0, 0, 30000, 9000)]
+    for _, _, left, bottom in ota.placements(bands, (30500, 14000), (10000, 10000)):
+        assert left >= 30500 + ota.STACK + ota.MIM_SPACE

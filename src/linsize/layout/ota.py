@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .. import kit, sizing
 from .drawing import (VIA1, VIA1_END, VIA2, VIA2_END, VIA3, VIA3_TOP, GRID, Drawing, Instance, LayoutError,
-                      drawable, tcl, um)
+                      drawable, tcl)
 from .ring import RING, RING_GAP, WELL_MARGIN, outer, ring, staircase
 from .route import STRAP, STRAP_SPACE, Strap, draw_straps, group_straps, place_straps
 from .row import Row

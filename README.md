@@ -19,7 +19,7 @@ On a fresh machine, from the repository's root:
 
 Both need `PDK_ROOT` with `sky130A` in it (default `/opt/pdk`), and ngspice 45, Magic, Netgen and KLayout on the
 path. Both use as many jobs as `nproc` gives (`make JOBS=N` sets another count); on this 8-core machine `make size`
-took 499 s with the device tables built, and `signoff run signoff/ota.toml -j 8` 353 s. They also need the machine's sign-off command, `signoff`, which is the project's sign-off. Its last line
+took 366 s with the device tables built, and `signoff run signoff/ota.toml -j 8` 272 s. They also need the machine's sign-off command, `signoff`, which is the project's sign-off. Its last line
 gives the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed stands in `signoff/pending`, which CI prints at the end of every run.
 
@@ -28,18 +28,20 @@ committed `designs/ota/ota.spice`), `make sweeps` (the LVT finger sweeps behind 
 (the equation engine against ngspice, below), `make mirror` (the tail mirror's current against its VDS at fs and
 -40 C), `make mc` (500 mismatch samples of the offset, report in `doc/ota_mismatch.md`), `make tables` (gm/ID tables
 of the LVT fingers at every process under `build/tables`), `make area` (the area model's fit, written to
-`designs/ota/area_model.json` and `doc/area_model.md`), `make bench` (the batch evaluator's speed).
+`designs/ota/area_model.json` and `doc/area_model.md`), `make bench` (the batch evaluator's speed), `make feol`
+(the kit's older KLayout deck with its front-end rules switched on, run on the built OTA, below), `make pictures`
+(the built OTA rendered in the kit's colours, and `doc/ota_layout.md`).
 
 ## Repository
 
 | path | holds |
 |---|---|
-| `src/linsize/` | the sizing tool: kit facts, sizing reader and writer, specification reader, row arrangement, netlist writer, layout writer, own checks, equation engine and its proof, device tables, batch evaluator, corner reducer, area model, optimiser |
+| `src/linsize/` | the sizing tool: kit facts, sizing reader and writer, specification reader, row arrangement, netlist writer, layout drawers and the OTA's floorplan, own checks, equation engine and its proof, device tables, batch evaluator, corner reducer, area model, optimiser |
 | `designs/ota/` | `sizing.toml`, the written `ota.spice`, the finger sweep deck, and the proof's open-loop and device-noise decks |
 | `benches/ota/` | ngspice decks for the sign-off (op, ac, loop, swing, slew, offset, cmrr, psrr, zout, noise, step), and the headroom, zero and input-range decks for `signoff sim --schematic` |
 | `signoff/` | `ota.toml` and `mux.toml`, the locked specification tables, `pending` |
 | `tests/` | pytest; `cases/` holds the tests' own inputs, `faults/` the patches that plant the faults |
-| `doc/` | the tool's sizing report, the first sizing's report with its repairs, the characterisation, mismatch and headroom reports with their generators, the engine proof report, and the project's table of design-review findings |
+| `doc/` | the tool's sizing report, the first sizing's report with its repairs, the characterisation, mismatch and headroom reports with their generators, the engine proof report, the layout report with its pictures, and the project's table of design-review findings |
 
 ## Specification
 
@@ -106,9 +108,10 @@ The optimiser stands on four parts.
   b44b4c9 gave 2.42 evaluations a core-second against 0.168 with one deck a point that loads the models
   through `.lib`, a ratio of 14.4; the aims were 25 and 50.
 - `linsize.area` predicts the bounding box from the layout writer's plan, with a scale and offset fitted to
-  layouts that Magic built (`make area`). In `doc/area_model.md` (code at commit 40f9eb8) its largest error over
-  eight drawn sizings is -1.50%, against +9.7% for a sum of finger, strip, MiM and resistor terms, and it reads
-  the committed OTA within 0.7%.
+  layouts that Magic built (`make area`). The plan counts the MiM cell's whole metal 3, which reaches 1.66 um past
+  capm on the right to the bottom plate's via column. In `doc/area_model.md` its largest error over eight drawn
+  sizings, each MiM drawn at a side ratio from 1/3 to 3, is +0.13%, against +7.4% for a sum of finger, strip, MiM
+  and resistor terms, and it reads the committed OTA within 0.01%.
 
 ## Optimiser
 
@@ -163,23 +166,47 @@ rows and conditions. `--start SIZING` seeds a re-sizing with a sizing of one's o
   writes `build/size/infeasible.json`, and writes no sizing file.
 
 The committed `designs/ota/sizing.toml` was written by `make size` (32 TPE trials, up to 60 trust-region steps, 8
-NSGA-II generations of 16) from the engine's first guess alone at commit 2d7d70e, in 499 s on this 8-core machine with nothing beside
-it: 441 candidates and 9,336 evaluations of a candidate at a point. The first guess (3,631 um2) missed gain, phase
-margin and headroom; the trust region met every constraint at all 81 points after 6 steps and ended after 39 at
-1,438.2 um2 by the area model (1,459 um2 by Magic's bounding box), against 1,863 um2 for the sizing that the
-compass search wrote from the committed sizing before. The least-area design under the binding rows alone was the
-same candidate. A cold start with the same seeds and budget (`--no-guess`, at commit acac1a4; its trust region
-starts from the study's least-violation trial) ended at 2,571.7 um2 after 273 candidates in 369 s; the run from the engine's
-guess ends 44% smaller. `signoff run signoff/ota.toml -j 8` on the sizing (commit 798caf7) ends SIGNOFF PASS:
-every binding row at 81 points after extraction, with worst figures of 60.86 dB of gain (fs, 85 C, 1.08 V), 6.26 MHz of GBW
-(ss_rc_high, 85 C, 1.08 V), 57.98 deg of phase margin (ff_rc_low, 85 C, 1.2 V), 30.2 uA (sf, 85 C, 1.32 V) and
-0.891 Vpp of swing (fs, 85 C, 1.08 V), and every stretch row: offset sigma 2.90 mV over 30 samples, noise
-44.1 nV/rtHz, psrr 56.7 dB and slew 3.12 V/us (these three worst at ss_rc_high). By the batch evaluator, gain
-(61.03 dB against the optimiser's 61 at sf, -40 C, 1.08 V) and M5's headroom (20.3 mV against 20 at fs, -40 C,
-1.08 V) bind it. `doc/ota_sizing.md` has the rest. `doc/ota_characterisation.md`, `doc/ota_headroom.md` and
-`doc/ota_mismatch.md` describe earlier sizings, each at the commit it names, and were not run again on this one.
+NSGA-II generations of 16) from the engine's first guess alone at commit 19290e1, in 366 s on this 8-core machine
+with nothing beside it: 308 candidates and 6,713 evaluations of a candidate at a point. The trust region met every
+constraint at all 81 points after 5 steps and ended after 22 at 1,453.7 um2 by the area model (1,453 um2 by
+Magic's bounding box). The least-area design under the binding rows alone was the same candidate. On the floorplan
+before (commit e5477f7), whose MiM overlapped the sink row's end, the same command had written a sizing of
+1,438.2 um2 by that floorplan's model (1,459 um2 of box), so the box with the MiM over field came out 6 um2
+smaller. A cold start with the same seeds and budget (`--no-guess`, at commit 2e7679d; its trust region starts from the
+study's least-violation trial) ended at 2,908.5 um2 after 273 candidates, so the run from the engine's guess ends 50%
+smaller. `signoff run signoff/ota.toml -j 8` on the sizing (commit 2e7679d) ends SIGNOFF PASS in 272 s
+with all six faults caught: every binding row at 81 points after extraction, with worst figures of 60.85 dB of gain
+(fs, 85 C, 1.08 V), 5.36 MHz of GBW (ss_rc_high, 85 C, 1.08 V), 57.96 deg of phase margin (ff_rc_low, 27 C,
+1.32 V), 25.2 uA (sf, 85 C, 1.32 V) and 0.882 Vpp of swing (fs, 85 C, 1.08 V). Of the stretch rows, noise
+(43.4 nV/rtHz) and psrr (56.0 dB, both worst at ss_rc_high) are met, while offset sigma (3.21 mV over 30 samples,
+against 3) and slew (2.68 V/us at ss_rc_high, against 3) miss: no candidate on the search's front met either, and
+both stand in `signoff/pending`. A wider front from the same start (24 NSGA-II generations of 24 at commit 2e7679d,
+14.6 min) met all four stretch rows by its own figures only at 2,010.3 um2. `doc/ota_sizing.md` has the rest. `doc/ota_characterisation.md`,
+`doc/ota_headroom.md` and `doc/ota_mismatch.md` describe earlier sizings, each at the commit it names, and were not
+run again on this one.
 `signoff/pending` holds the open items of the optimiser (the tail window, the project's own specifications and the
 extracted capacitances).
+
+## Layout
+
+`linsize layout` writes the OTA's Magic script from its sizing. Devices come from Magic's own sky130 generators, and
+everything else is painted. `src/linsize/layout/` holds drawers that every block can use and one floorplan a block:
+
+| module | draws |
+|---|---|
+| `drawing.py` | shapes, vias, device instances and labels, and the Magic Tcl that draws them |
+| `row.py` | a row of fingers with a dummy at each end, the sa and sb that the netlist gives each finger, and the row's metal 2 tracks |
+| `ring.py` | a tap ring along a stepped outline |
+| `route.py` | the metal 3 straps that join the tracks of one net |
+| `ota.py` | the OTA's floorplan |
+
+The NMOS rows stand in one P+ ring that steps in or out between the sink row and the pair band, so that each part
+is as long as its row, and RZ is one straight strip beyond the pair. The PMOS rows stand side by side in an n-well
+above. The MiM stands over field beside the bands that leave room at their right ends and above the rest, wherever
+the box comes out least, so no edge of nwell, diff, tap, poly, li1 or met1 runs under its plate. SkyWater's capm.10
+forbids that, and neither DRC deck that `signoff` runs codes it, so `checks:capm` stands in and `signoff/pending`
+holds a `tool:` row for it. `doc/ota_layout.md` shows the layout before and after, with the counts of the kit's
+older deck from `make feol`, and `doc/design_review.rst` (R19) reads each of that deck's flags against the rule.
 
 ## Mux
 
@@ -194,16 +221,17 @@ for every code (12 values), so that a dead or misrouted channel fails a row.
 - pytest: the sizing reader and the netlist writer at and past each kit limit, the layout script against the
   netlist, the benches against stand-ins whose figures follow in closed form, the extracted netlist's
   operating point against the schematic's at tt (within 2%), the own layout checks on the built GDS and on
-  copies with one fault each, the headroom of every device at all 81 points on the schematic, the device
+  copies with one fault each, the capm check on a case for each layer it guards, the layout drawers (a row, a
+  stepped tap ring, tracks and straps, labels) on small cases, the headroom of every device at all 81 points on the schematic, the device
   tables against a direct .op, the reducer, the area model, and the optimiser on a problem whose least area is
-  known in closed form (with its study stopped and resumed, and the trust region from three starts). Four cases
-  fail (the tail mirror, one table lookup, the layout writer's planned box of the committed OTA, and the sink
-  sweep written on the first sizing) and are marked xfail with strict=True; they stand in `signoff/pending` under
-  `tests:`.
+  known in closed form (with its study stopped and resumed, and the trust region from three starts). Three cases
+  fail (the tail mirror, one table lookup, and the sink sweep written on the first sizing) and are marked xfail
+  with strict=True; they stand in `signoff/pending` under `tests:`.
 - `linsize area-check designs/ota/sizing.toml build/ota/ota.gds`: `checks:area_model`, the area model against
   the built layout's bounding box within 3%.
 - `linsize check build/ota/ota.gds`: `checks:rings` (every island with gates lies in a closed tap ring of its own
-  kind) and `checks:dummies` (both end gates of every island are on its rail), in KLayout's Python.
+  kind), `checks:dummies` (both end gates of every island are on its rail) and `checks:capm` (no capm straddles
+  nwell, diff, tap, poly, li1 or met1), in KLayout's Python.
 - `linsize proof`: the equation engine against ngspice on ten drawn sizings at tt, which rewrites the engine
   block of `signoff/pending` with its misses.
 - `signoff run signoff/ota.toml`: DRC, LVS, extraction with R and C, every binding row at 81 points on the

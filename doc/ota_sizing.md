@@ -27,6 +27,8 @@ The second objective sums each stretch row's shortfall against its limit (offset
 
 The tool's sizing meets noise, psrr by the search figures; the sign-off's figures follow.
 
+A wider front from the same start (24 NSGA-II generations of 24, at commit 2e7679d) chose 2,010.3 um2, meeting noise, offset_sigma, psrr, slew by its figures (offset sigma 2.75 mV, slew 3.56 V/us on the finalists' bench), against 1,453.7 um2 under the binding rows alone. That run is not the committed sizing, whose command is make size's.
+
 ## Worst extracted figure of every row
 
 | row | limit | worst | where |
