@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from linsize import cli, kit, netlist, sizing
+from linsize.checks import layout as layout_checks
 from linsize.layout import ota
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -106,28 +107,33 @@ def test_garbled_sizing_fails(tmp_path, capsys):
 
 
 # MAGIC
-@pytest.mark.magic
-def test_magic_builds_clean_layout(tmp_path):
-    assert shutil.which("magic"), "magic is not on PATH"
+def magic(folder, script):
     rc = kit.pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
-    write_script(SIZING, tmp_path)
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rc)]
-    done = subprocess.run(command + ["ota.tcl"], cwd=tmp_path, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL, timeout=300)
+    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script], cwd=folder,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
+
+
+def build_clean(sizing_path, folder):
+    """Magic builds the layout of a sizing, and its full DRC finds nothing."""
+    assert shutil.which("magic"), "magic is not on PATH"
+    write_script(sizing_path, folder)
+    done = magic(folder, "ota.tcl")
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     for name in ("ota.mag", "ota.gds", "ota.lef"):
-        assert (tmp_path / name).stat().st_size > 0, f"magic wrote no {name}"
+        assert (folder / name).stat().st_size > 0, f"magic wrote no {name}"
+    (folder / "check.tcl").write_text("load ota\nselect top cell\ndrc style drc(full)\ndrc check\ndrc catchup\n"
+                                      "puts \"ERRORS [drc list count total]\"\nquit -noprompt\n")
+    done = magic(folder, "check.tcl")
+    assert re.search(r"^ERRORS 0$", done.stdout, re.M), done.stdout[-2000:]
 
+
+@pytest.mark.magic
+def test_magic_builds_clean_layout(tmp_path):
+    build_clean(SIZING, tmp_path)
     labels = re.findall(r"^rlabel (\S+) .* (\S+)\n(port \d+)?", (tmp_path / "ota.mag").read_text(), re.M)
     ports = {net for layer, net, port in labels if port}
     assert ports == set(sizing.load(SIZING).ports)
     assert {"n1", "nz", "tail"} <= {net for layer, net, port in labels}
-
-    (tmp_path / "check.tcl").write_text("load ota\nselect top cell\ndrc style drc(full)\ndrc check\ndrc catchup\n"
-                                        "puts \"ERRORS [drc list count total]\"\nquit -noprompt\n")
-    done = subprocess.run(command + ["check.tcl"], cwd=tmp_path, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL, timeout=300)
-    assert re.search(r"^ERRORS 0$", done.stdout, re.M), done.stdout[-2000:]
 
 
 # MIM PLACEMENT
@@ -150,3 +156,15 @@ def test_mim_keeps_clear_of_the_stack():
     bands = [(0, 10000, 30000, 19000), (0, 0, 30000, 9000)]
     for _, _, left, bottom in ota.placements(bands, (30500, 14000), (10000, 10000)):
         assert left >= 30500 + ota.STACK + ota.MIM_SPACE
+
+
+@pytest.mark.magic
+def test_mim_above_the_pair_band_builds_clean(tmp_path):
+    case = CASES / "layout_mim_above.toml"
+    drawing = ota.plan(sizing.load(case))
+    capacitor = next(instance for instance in drawing.instances if instance.name == "CM")
+    resistor = next(instance for instance in drawing.instances if instance.name == "RZ")
+    assert capacitor.y - capacitor.params["l"] // 2 > resistor.y + 2000
+    build_clean(case, tmp_path)
+    for check in layout_checks.CHECKS.values():
+        assert check(tmp_path / "ota.gds") == []
