@@ -222,7 +222,8 @@ for every code (12 values), so that a dead or misrouted channel fails a row.
   netlist, the benches against stand-ins whose figures follow in closed form, the extracted netlist's
   operating point against the schematic's at tt (within 2%), the own layout checks on the built GDS and on
   copies with one fault each, the capm check on a case for each layer it guards, the layout drawers (a row, a
-  stepped tap ring, tracks and straps, labels) on small cases, the headroom of every device at all 81 points on the schematic, the device
+  stepped tap ring, tracks and straps, labels) on small cases, the MiM's placements, a layout whose MiM stands
+  above the pair band built by Magic with a clean DRC, the headroom of every device at all 81 points on the schematic, the device
   tables against a direct .op, the reducer, the area model, and the optimiser on a problem whose least area is
   known in closed form (with its study stopped and resumed, and the trust region from three starts). Three cases
   fail (the tail mirror, one table lookup, and the sink sweep written on the first sizing) and are marked xfail
@@ -243,13 +244,13 @@ for every code (12 values), so that a dead or misrouted channel fails a row.
 - `linsize step-gbw build/signoff/ota/spec/values.csv`: `checks:step_gbw`, the step bench's unity-gain frequency
   against the open-loop crossing at tt, within 10% of the ratio a two-pole loop gives at the measured phase margin.
 
-One whole CI run was timed on a clean clone of commit a19363e with an empty HOME, held to two cores by taskset,
-so that `nproc` gave 2 and every command ran with two jobs. It was green in 18.0 min. The OTA's sign-off took
-640 s for its spec check and 374 s for its faults check. The spec check made 417 ngspice runs: op, ac, loop and
-swing at 81 points each, seven stretch benches at the nine corners, and 30 mismatch samples of the offset. The
-faults check ran the same 417 again on a clean copy, then loop at 81 points for each of the three sizing faults
-(243 runs) and one LVS for tail_open, so the sign-off made 1,077 ngspice runs in all. pytest (175 cases) took 29 s
-and the engine proof, at most 24 ngspice runs, a few seconds more. On one core, at ss, -40 C and 1.08 V on the
+One whole CI run was timed on a clean clone of commit 495070f with an empty HOME, held to two cores by taskset,
+so that `nproc` gave 2 and every command ran with two jobs. It was green in 13.0 min. The OTA's sign-off took
+384 s for its spec check and 305 s for its faults check, and pytest (353 cases and the 3 expected failures) 56 s.
+As counted at commit a19363e, the spec check makes 417 ngspice runs: op, ac, loop and swing at 81 points each,
+seven stretch benches at the nine corners, and 30 mismatch samples of the offset. The faults check runs the same
+417 again on a clean copy, then loop at 81 points for each of the three sizing faults (243 runs) and one LVS for
+tail_open, so the sign-off makes 1,077 ngspice runs in all. The engine proof makes at most 24 ngspice runs. On one core, at ss, -40 C and 1.08 V on the
 extracted netlist with R and C, a run took 1.3 s for op, 2.8 s for ac and 3.1 s for loop (timed at commit 8882f22).
 At tt on the extracted netlist of commit 52b4363, with other runs on the machine, one run of slew took 11.8 s
 and one of step 13.4 s.
