@@ -129,7 +129,6 @@ def draw_layout(design, folder):
 
 
 MIM_ASPECT = 3.0       # the widest and tallest MiM drawn for the fit, as a side ratio
-MIM_SIDES = (2.0, 30.0)
 
 
 def stretched(design, generator):
@@ -139,8 +138,9 @@ def stretched(design, generator):
     capacitors = []
     for part in design.capacitors:
         area = part.w * part.l
-        w = min(max(round(2 * math.sqrt(area * ratio)) / 2, MIM_SIDES[0]), MIM_SIDES[1])
-        l = min(max(round(2 * area / w) / 2, MIM_SIDES[0]), MIM_SIDES[1])
+        low, high = kit.MIM[part.kind]["min_side"], kit.MIM[part.kind]["max_side"]
+        w = min(max(round(2 * math.sqrt(area * ratio)) / 2, low), high)
+        l = min(max(round(2 * area / w) / 2, low), high)
         capacitors.append(dataclasses.replace(part, w=w, l=l))
     return dataclasses.replace(design, capacitors=tuple(capacitors))
 
