@@ -7,12 +7,6 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell nproc)
 
 OTA_SIZING := designs/ota/sizing.toml
-# The optimiser's default budget: TPE trials, trust-region steps from the engine's first guess, then NSGA-II
-# generations of a population for the stretch rows.
-SIZE_TRIALS ?= 32
-SIZE_STEPS ?= 60
-SIZE_GENERATIONS ?= 8
-SIZE_POPULATION ?= 16
 
 .PHONY: all venv size ota views signoff test clean sweeps proof mirror mc tables area bench pictures feol
 
@@ -113,10 +107,10 @@ build/tables/tt.npz: | venv
 	$(PY) -m linsize.cli tables -j $(JOBS)
 
 # SIZING
-# Writes designs/ota/sizing.toml; the study lives in build/size/study.db, so a stopped run resumes.
+# Writes designs/ota/sizing.toml on the budget that linsize.search sets; the study lives in
+# build/size/study.db, so a stopped run resumes.
 size: build/tables/tt.npz | venv
-	$(PY) -m linsize.cli size $(OTA_SIZING) --trials $(SIZE_TRIALS) --steps $(SIZE_STEPS) \
-	  --generations $(SIZE_GENERATIONS) --population $(SIZE_POPULATION) -j $(JOBS)
+	$(PY) -m linsize.cli size $(OTA_SIZING) -j $(JOBS)
 
 # AREA MODEL
 # Magic builds layouts of drawn sizings under build/area; the fit goes to designs/ota/area_model.json.

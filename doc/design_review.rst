@@ -226,7 +226,7 @@ seed 20261226). Its findings are covered here as the work reaches them.
      - ``make size`` of the submitted code: from the guess alone (3,631 um2, missing gain, phase margin and
        headroom) the trust region met every constraint at all 81 points after 6 steps and ended at 1,438 um2 by
        the area model after 39 (499 s on 8 cores), and ``signoff run signoff/ota.toml`` passes it with every
-       stretch row met (README, Optimiser). ``tests/test_optimise.py``: the trust region reaches the closed-form
+       stretch row met (README, Optimiser). ``tests/test_search.py``: the trust region reaches the closed-form
        least area from three starts, two of them infeasible. The first guess still sets CM at 0.3 CL whatever the
        GBW limit; the trust region takes CM from there.
    * - T3
@@ -241,9 +241,9 @@ seed 20261226). Its findings are covered here as the work reaches them.
        taking the greatest headroom, and ``Problem`` keeping a path in place of the loaded sizing.
      - medium
      - Tests for each.
-     - ``tests/test_optimise.py``: the least of two unequal feasible areas in both orders, the least headroom of
-       two unequal values in both orders, and a ``Problem`` from a path, a string and a loaded sizing. The mutants
-       were not run again here.
+     - ``tests/test_search.py``: the least of two unequal feasible areas in both orders. ``tests/test_problem.py``:
+       the least headroom of two unequal values in both orders, and a ``Problem`` from a path, a string and a
+       loaded sizing. The mutants were not run again here.
 
 
 Fourth review: the floorplan

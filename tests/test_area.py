@@ -1,9 +1,10 @@
 import json
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from linsize import area, cli, sizing
+from linsize import area, cli, sizing, space
 
 ROOT = Path(__file__).resolve().parents[1]
 OTA = sizing.load(ROOT / "designs/ota/sizing.toml")
@@ -48,7 +49,7 @@ def test_fit_needs_six_layouts():
 
 def test_fit_recovers_a_known_line():
     # Boxes made as 1.1 x planned + 30 um2 from three sizings, two of them twice: the fit returns 1.1 and 30.
-    designs = [OTA, area.proof.draw(OTA, __import__("numpy").random.default_rng(5))]
+    designs = [OTA, space.of_template(OTA).draw(OTA, np.random.default_rng(5))]
     designs += [designs[0], designs[1], OTA, designs[1]]
     boxes = [1.1 * area.plan_box(design) + 30 for design in designs]
     with pytest.raises(area.AreaError):

@@ -1,6 +1,5 @@
 import math
 import re
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -215,21 +214,6 @@ def test_flicker_fit_recovers_density_and_slope():
     assert density == pytest.approx(2e-20)
     with pytest.raises(proof.ProofError, match="M4 has 0 flicker parts"):
         proof.flicker_fit(low, high, "M4", "here")
-
-
-# DRAWS
-def test_draws_repeat_for_a_seed_and_stay_in_the_kit():
-    first = [proof.draw(TEMPLATE, np.random.default_rng(7)) for _ in range(1)]
-    again = [proof.draw(TEMPLATE, np.random.default_rng(7)) for _ in range(1)]
-    assert first[0].devices == again[0].devices
-    generator = np.random.default_rng(3)
-    for _ in range(20):
-        design = proof.draw(TEMPLATE, generator)
-        reread = sizing.parse(tomllib.loads(sizing.dumps(design)))
-        assert reread.devices == design.devices and reread.resistors == design.resistors
-        for device in design.devices:
-            assert device.wf >= kit.MOS[device.kind]["min_w"] and device.l >= kit.MOS[device.kind]["min_l"]
-            assert round(device.wf * 100) == pytest.approx(device.wf * 100) and round(device.l * 100) == pytest.approx(device.l * 100)
 
 
 # PENDING LIST

@@ -64,6 +64,27 @@ def test_the_written_sizing_carries_the_block_conditions_and_no_load():
     assert "cload" not in sizing.dumps(carried)
 
 
+def test_a_loaded_sizing_cannot_be_changed_in_place():
+    design = sizing.load(OTA)
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        design.devices = ()
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        design.device("M1").fingers = 2
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        design.capacitors[0].w = 10.0
+    for mapping in (design.conditions, design.device("M1").nets):
+        for change in (lambda found: found.__setitem__("vcm", 0.5), lambda found: found.update(vcm=0.5),
+                       lambda found: found.pop(next(iter(found))), lambda found: found.clear()):
+            with pytest.raises(TypeError, match="can't be changed in place"):
+                change(mapping)
+    assert sizing.load(OTA) == design
+    # A changed copy is a new sizing, and its mappings are frozen too.
+    copied = dataclasses.replace(design, conditions=dict(design.conditions, vcm=0.55))
+    assert copied.conditions["vcm"] == 0.55 and design.conditions["vcm"] == 0.6
+    with pytest.raises(TypeError):
+        copied.conditions["vcm"] = 0.5
+
+
 def test_pattern_that_splits_a_finger_fails():
     table = {
         "block": {"name": "x", "ports": ["a"], "vcm": 0.6, "ibias_ua": 5},

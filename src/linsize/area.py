@@ -11,7 +11,7 @@ import klayout.db as db
 import numpy as np
 from scipy.optimize import nnls
 
-from . import arrangement, kit, proof, sizing
+from . import arrangement, kit, sizing, space
 from .layout import ota
 
 FEATURES = ("gate", "strips", "mim", "resistor", "fixed")
@@ -145,21 +145,29 @@ def stretched(design, generator):
     return dataclasses.replace(design, capacitors=tuple(capacitors))
 
 
-def sample(count, seed, folder, jobs):
-    """Draws sizings until count of them can be laid out, builds each with Magic, and returns them with boxes."""
-    template = sizing.load(proof.TEMPLATE)
+def draws(count, seed, template):
+    """Sizings of the template's topology drawn from its space until count of them can be laid out, and the
+    layout writer's reasons for those it refused."""
+    template = sizing.load(template)
+    drawn = space.of_template(template)
     generator = np.random.default_rng(seed)
     designs, refused = [], []
     while len(designs) < count:
         if len(designs) + len(refused) >= 10 * count:
             raise AreaError(f"only {len(designs)} of {len(designs) + len(refused)} draws could be laid out")
-        design = stretched(proof.draw(template, generator), generator)
+        design = stretched(drawn.draw(template, generator), generator)
         try:
             ota.plan(design)
         except ota.LayoutError as error:
             refused.append(str(error))
             continue
         designs.append(design)
+    return designs, refused
+
+
+def sample(count, seed, folder, jobs, template):
+    """The drawn sizings, each built with Magic, with their boxes."""
+    designs, refused = draws(count, seed, template)
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         boxes = list(pool.map(lambda pair: draw_layout(pair[1], Path(folder) / f"draw_{pair[0]:02d}"),
                               enumerate(designs)))
@@ -186,7 +194,7 @@ def report(designs, boxes, model, command, revision, target=None):
         predicted = model.predict(design)
         errors.append(predicted / box - 1)
         sum_errors.append(total / box - 1)
-        rows.append(f"| {index} | {proof.describe(design)} | {box:.0f} | {predicted:.0f} | {100 * errors[-1]:+.2f}% | "
+        rows.append(f"| {index} | {space.describe(design)} | {box:.0f} | {predicted:.0f} | {100 * errors[-1]:+.2f}% | "
                     f"{total:.0f} | {100 * sum_errors[-1]:+.1f}% |")
     largest, largest_sum = max(errors, key=abs), max(sum_errors, key=abs)
     rows += ["", f"Over the {len(designs)} layouts the model's largest error is {100 * largest:+.2f}% and the summed "
@@ -200,8 +208,8 @@ def report(designs, boxes, model, command, revision, target=None):
     return "\n".join(rows) + "\n", largest
 
 
-def run(count=8, seed=3, folder="build/area", jobs=1):
-    designs, boxes, refused = sample(count, seed, folder, jobs)
+def run(template, count=8, seed=3, folder="build/area", jobs=1):
+    designs, boxes, refused = sample(count, seed, folder, jobs, template)
     return designs, boxes, fit(designs, boxes), refused
 
 

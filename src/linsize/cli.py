@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import area, batch, corners, engine, kit, netlist, optimise, proof, sizing, spec, tables
+from . import area, batch, corners, engine, kit, netlist, problem, proof, search, sizing, space, spec, tables
 from .checks import layout as layout_checks
 from .checks import step as step_check
 from .layout import ota
@@ -37,8 +37,8 @@ def run_checks(arguments):
     for name, check in layout_checks.CHECKS.items():
         problems = check(arguments.gds)
         print(f"checks:{name} {'fail' if problems else 'pass'}")
-        for problem in problems:
-            print(f"  {problem}")
+        for found in problems:
+            print(f"  {found}")
         failed = failed or bool(problems)
     return 1 if failed else 0
 
@@ -54,7 +54,8 @@ def run_step_check(arguments):
 
 def run_area_fit(arguments):
     command = f"linsize area-fit --count {arguments.count} --seed {arguments.seed}"
-    designs, boxes, model, refused = area.run(arguments.count, arguments.seed, arguments.folder, arguments.jobs)
+    designs, boxes, model, refused = area.run(arguments.sizing, arguments.count, arguments.seed, arguments.folder,
+                                              arguments.jobs)
     target = ("the committed OTA (build/ota/ota.gds)", sizing.load(arguments.sizing), area.bounding_box(arguments.gds)) \
         if Path(arguments.gds).is_file() else None
     text, largest = area.report(designs, boxes, model, command, proof.revision(), target)
@@ -116,7 +117,8 @@ def run_bench(arguments):
 def size_command(arguments):
     return (f"linsize size {arguments.sizing} --trials {arguments.trials} --seed {arguments.seed} "
             f"--steps {arguments.steps} --generations {arguments.generations} --population {arguments.population}"
-            + ("" if arguments.guess else " --no-guess") + (f" --start {arguments.start}" if arguments.start else ""))
+            + ("" if arguments.guess else " --no-guess") + (f" --start {arguments.start}" if arguments.start else "")
+            + (f" --space {arguments.space}" if arguments.space else ""))
 
 
 def size_header(arguments, revision, trials, chosen_area, binding_area):
@@ -132,15 +134,15 @@ def size_header(arguments, revision, trials, chosen_area, binding_area):
 def run_size(arguments):
     """Sizes the block, writes its sizing file, netlist and layout script, and a report of the run."""
 
-    problem = optimise.Problem(arguments.sizing, arguments.config, arguments.model, arguments.folder, arguments.jobs,
-                               arguments.start)
-    storage = arguments.storage or optimise.default_storage(arguments.folder)
+    sizing_problem = problem.Problem(arguments.sizing, arguments.config, arguments.model, arguments.folder,
+                                     arguments.jobs, arguments.start, arguments.space)
+    storage = arguments.storage or search.default_storage(arguments.folder)
     command = size_command(arguments)
     try:
-        sized = optimise.run(problem, arguments.trials, storage, arguments.study, arguments.seed, arguments.batch,
-                             arguments.guess, arguments.generations, arguments.population,
-                             progress=not arguments.quiet, refine_steps=arguments.steps)
-    except optimise.Infeasible as error:
+        sized = search.run(sizing_problem, arguments.trials, storage, arguments.study, arguments.seed, arguments.batch,
+                           arguments.guess, arguments.generations, arguments.population,
+                           progress=not arguments.quiet, refine_steps=arguments.steps)
+    except search.Infeasible as error:
         print(f"error: {error}; no sizing file is written", file=sys.stderr)
         for name, value in sorted((error.best or {}).items()):
             print(f"  {name}: {value:+.4f} (zero or less is met)", file=sys.stderr)
@@ -158,14 +160,14 @@ def run_size(arguments):
     written.write_text(sizing.dumps(chosen.design, header))
     report = {"command": command, "commit": revision, "start": arguments.start or "first guess",
               "storage": shown, "study": arguments.study, "trials": len(sized.study.trials),
-              "evaluations": problem.evaluations, "notes": sized.log,
-              "candidates": problem.candidates,
-              "candidates_to_least_area": optimise.candidates_to_best(problem.found, 0.01),
+              "evaluations": sizing_problem.evaluations, "notes": sized.log,
+              "candidates": sizing_problem.candidates,
+              "candidates_to_least_area": search.candidates_to_best(sizing_problem.found, 0.01),
               "binding_only": {"area_um2": binding.area, "params": binding.params, "stretch": binding.stretch,
-                               "worst": optimise.worst_figures(problem.rows, binding.figures, sized.everywhere)},
+                               "worst": problem.worst_figures(sizing_problem.rows, binding.figures, sized.everywhere)},
               "chosen": {"area_um2": chosen.area, "params": chosen.params, "stretch": chosen.stretch,
                          "stretch_met": sized.met,
-                         "worst": optimise.worst_figures(problem.rows, chosen.figures, sized.everywhere)},
+                         "worst": problem.worst_figures(sizing_problem.rows, chosen.figures, sized.everywhere)},
               "stretch_cost_um2": {name: (None if value is None else value - binding.area)
                                    for name, value in sized.cost.items()},
               "dominant": sized.dominant}
@@ -179,7 +181,7 @@ def run_size(arguments):
     return 0
 
 
-def main(argv=None):
+def argument_parser():
     parser = argparse.ArgumentParser(prog="linsize")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, (_, about) in WRITERS.items():
@@ -232,16 +234,18 @@ def main(argv=None):
     command.add_argument("--folder", default="build/hand")
     command = commands.add_parser("size", help="least-area sizing under the specification; writes the sizing file")
     command.add_argument("sizing", help="the sizing file, read as the template and written over")
-    command.add_argument("--trials", type=int, default=400, help="TPE trials of the first round")
-    command.add_argument("--generations", type=int, default=6, help="NSGA-II generations for the stretch rows")
-    command.add_argument("--population", type=int, default=16)
+    command.add_argument("--trials", type=int, default=search.TRIALS, help="TPE trials of the first round")
+    command.add_argument("--generations", type=int, default=search.GENERATIONS,
+                         help="NSGA-II generations for the stretch rows")
+    command.add_argument("--population", type=int, default=search.POPULATION)
     command.add_argument("--seed", type=int, default=1)
-    command.add_argument("--batch", type=int, default=16, help="trials asked for and evaluated together")
+    command.add_argument("--batch", type=int, default=search.BATCH, help="trials asked for and evaluated together")
     command.add_argument("--no-guess", dest="guess", action="store_false", help="no first trial from the engine")
     command.add_argument("--start", help="a sizing file to seed a re-sizing beside the first guess")
-    command.add_argument("--steps", type=int, default=30, help="trust-region steps a round")
+    command.add_argument("--steps", type=int, default=search.STEPS, help="trust-region steps")
     command.add_argument("--storage", help="an Optuna storage URL; default a SQLite file in the folder")
     command.add_argument("--study", default="ota")
+    command.add_argument("--space", help="the sizing space; default space.toml beside the sizing file")
     command.add_argument("--config", default="signoff/ota.toml")
     command.add_argument("--model", default="designs/ota/area_model.json")
     command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
@@ -251,7 +255,11 @@ def main(argv=None):
     command.add_argument("--quiet", action="store_true")
     command = commands.add_parser("step-gbw", help="hold step.gbw_mhz against ac.gbw_mhz at tt from a sign-off run")
     command.add_argument("values", help="values.csv of a signoff run")
-    arguments = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    arguments = argument_parser().parse_args(argv)
     try:
         if arguments.command == "models":
             kit.write_section(arguments.process, arguments.output)
@@ -281,7 +289,8 @@ def main(argv=None):
             WRITERS[arguments.command][0](arguments.sizing, arguments.output)
     except (sizing.SizingError, kit.KitError, ota.LayoutError, engine.EngineError, proof.ProofError,
             layout_checks.CheckError, step_check.StepError, tables.TableError, area.AreaError, batch.BatchError,
-            corners.ReducerError, spec.SpecError, optimise.OptimiseError) as error:
+            corners.ReducerError, spec.SpecError, space.SpaceError, problem.ProblemError,
+            search.SearchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

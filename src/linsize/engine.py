@@ -5,9 +5,10 @@ import functools
 import math
 import numbers
 
+import numpy as np
 from scipy.optimize import brentq
 
-from . import sizing
+from . import kit, sizing, tables
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -309,3 +310,59 @@ def _passive(value, parts, name, unit, allow_zero=False):
     if value < 0 or (value == 0 and not allow_zero):
         raise EngineError(f"{name} = {value!r} is not a positive figure")
     return float(value)
+
+
+# FIRST GUESS
+def first_guess(template, space, cload, gbw_mhz, table_folder="build/tables"):
+    """The lecture's two-stage design by gm/ID from the device tables at tt and 27 C.
+
+    CM is 0.3 CL; gm1 sets GBW on CM with 30% over the guarded limit for the slow corners; gm8 puts p2 at 2.5 times
+    GBW; RZ puts the zero on p2. The pair takes the widest fingers of the space in weak inversion (gm/ID 25), so that
+    its VGS stays low and the tail sink keeps the VDS that its mirror needs at -40 C; the sinks take 5 um for the
+    same reason (their lookups use 4 um, the tables' longest). The tail's finger ratio is the fraction nearest the
+    tail current with at most six bias fingers. Every other device takes the fingers that carry its current at its
+    gm/ID. The load is the heaviest of the specification's corners, and gbw_mhz the guarded GBW limit."""
+    iref = template.conditions["ibias_ua"] * 1e-6
+    cm = 0.3 * cload
+    side = math.sqrt(cm / (kit.MIM_FF_PER_UM2 * 1e-15)) - kit.MIM_EDGE_GROWTH_UM
+    gbw = 1.3 * gbw_mhz * 1e6
+    gm1 = 2 * math.pi * gbw * cm
+    gm8 = 2.5 * gm1 * cload / cm
+    rz = (cload + cm) / (gm8 * cm)
+    width = kit.high_po_width(kit.RESISTOR["res_high_po_0p35"]["width"])
+    rz_l = (rz - kit.high_po_ohms(0.0)) / kit.HIGH_PO_OHM_PER_SQ * width
+    n_table = tables.Table(table_folder, "tt", "nfet_01v8_lvt", 27.0)
+    p_table = tables.Table(table_folder, "tt", "pfet_01v8_lvt", 27.0)
+
+    def finger_current(table, wf, length, gm_over_id, vds=0.3):
+        """The current of one finger where its gm/ID is nearest the aim."""
+        best = None
+        for vgs in np.arange(0.05, 1.2, 0.005):
+            # Past the tables' widest finger the current scales with the width.
+            drawn = min(wf, tables.WIDTHS[-1])
+            found = table.lookup(drawn, min(length, tables.LENGTHS[-1]), vgs, vds)
+            found["id"] *= wf / drawn
+            ratio = found["gm"] / found["id"]
+            if best is None or abs(ratio - gm_over_id) < abs(best[0] - gm_over_id):
+                best = (ratio, found["id"])
+        return best[1]
+
+    widest = space.variable("wf_pair").high
+    shapes = {"pair": (widest, 1.0, 25.0), "load": (4.0, 1.0, 12.0), "sink": (6.0, 5.0, 12.0),
+              "driver": (4.0, 1.0, 10.0)}
+    tail = 2 * gm1 / shapes["pair"][2]
+    stage = gm8 / shapes["driver"][2]
+    per = {row: finger_current(n_table if row in ("pair", "sink") else p_table, *shapes[row]) for row in shapes}
+    # Even counts in the patterned rows, so that every unit starts and ends on its source and the rows'
+    # diffusion runs unbroken between the end dummies.
+    bias, tail_units = min(((count, max(2, 2 * round(count * tail / iref / 2))) for count in (2, 4, 6)),
+                           key=lambda pair: (abs(pair[1] / pair[0] - tail / iref), pair[0]))
+    params = {"units_M1": max(2, 2 * math.ceil(tail / 2 / per["pair"] / 4)),
+              "units_M3": max(1, math.ceil(tail / 2 / per["load"])),
+              "units_M6": bias, "units_M5": tail_units,
+              "units_M7": max(2, 2 * round(bias * stage / iref / 4)),
+              "units_M8": max(2, math.ceil(stage / per["driver"])),
+              "cm_w": side, "cm_l": side, "rz_l": rz_l}
+    for row, (wf, length, _) in shapes.items():
+        params[f"wf_{row}"], params[f"l_{row}"] = wf, length
+    return space.snap(params)

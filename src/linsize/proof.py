@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arrangement, engine, kit, netlist, sizing, spec
+from . import arrangement, engine, kit, netlist, sizing, space, spec
 
 ROOT = Path(__file__).resolve().parents[2]
 DECKS = ROOT / "designs/ota/proof"
@@ -42,16 +42,6 @@ UNITS = {"gain_db": "dB", "gbw": "MHz", "ugf": "MHz", "pm_deg": "deg", "pm_p3_de
 SCALE = {"gbw": 1e-6, "ugf": 1e-6, "zero": 1e-6, "thermal_1k": 1e9, "flicker_1k": 1e9,
          "thermal_100k": 1e9, "flicker_100k": 1e9}
 
-# SIZING SPACE
-# Steps of 0.05 um keep every draw on the layout writer's 10 nm grid.
-SPACE = {
-    "pair": {"units": (1, 4), "wf": (1.0, 6.0), "l": (0.5, 2.0)},
-    "load": {"fingers": (2, 6), "wf": (1.0, 4.0), "l": (0.5, 2.0)},
-    "sink": {"bias": (2, 4), "tail": (0.5, 1.5), "stage": (3.0, 8.0), "wf": (2.0, 6.0), "l": (1.0, 3.0)},
-    "driver": {"fingers": (8, 32), "wf": (2.0, 6.0), "l": (0.5, 2.0)},
-    "CM": (12.0, 26.0),
-    "RZ": (6.0, 30.0),
-}
 PARAMETERS = ("gm", "gds", "vds", "vdsat", "vgs", "vbs", "id", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo",
               "capbd", "capbs")
 ERROR_LINE = re.compile(r"(?im)^.*\b(error|fatal|aborted|singular|timestep too small|failed!?)\b.*$")
@@ -86,55 +76,6 @@ def compare(figure, predicted, simulated):
             return math.inf, False
         error = predicted / simulated - 1
     return error, abs(error) <= limit
-
-
-# DRAWS
-def _step(generator, low, high, step=0.05):
-    count = int(round((high - low) / step))
-    return round(low + step * int(generator.integers(0, count + 1)), 6)
-
-
-def draw(template, generator):
-    """One sizing of the template's topology with every size drawn from SPACE."""
-    pair_units = int(generator.integers(SPACE["pair"]["units"][0], SPACE["pair"]["units"][1] + 1))
-    load_fingers = int(generator.integers(SPACE["load"]["fingers"][0], SPACE["load"]["fingers"][1] + 1))
-    bias = int(generator.integers(SPACE["sink"]["bias"][0], SPACE["sink"]["bias"][1] + 1))
-    tail = max(1, round(bias * _step(generator, *SPACE["sink"]["tail"], step=0.25)))
-    stage = max(1, round(bias * _step(generator, *SPACE["sink"]["stage"], step=0.5)))
-    driver = int(generator.integers(SPACE["driver"]["fingers"][0], SPACE["driver"]["fingers"][1] + 1))
-    shapes = {row: (_step(generator, *SPACE[row]["wf"]), _step(generator, *SPACE[row]["l"]))
-              for row in ("pair", "load", "sink", "driver")}
-    fingers = {"M1": 2 * pair_units, "M2": 2 * pair_units, "M3": load_fingers, "M4": load_fingers,
-               "M5": tail, "M6": bias, "M7": stage, "M8": driver}
-    for name, units in pattern_units(template).items():
-        fingers[name] = units * math.ceil(fingers[name] / units)
-    devices = tuple(dataclasses.replace(device, fingers=fingers[device.name], wf=shapes[device.row][0],
-                                        l=shapes[device.row][1]) for device in template.devices)
-    side = _step(generator, *SPACE["CM"], step=0.5)
-    capacitors = tuple(dataclasses.replace(part, w=side, l=side) for part in template.capacitors)
-    resistors = tuple(dataclasses.replace(part, l=_step(generator, *SPACE["RZ"], step=0.5)) for part in template.resistors)
-    return dataclasses.replace(template, devices=devices, capacitors=capacitors, resistors=resistors, path=None)
-
-
-def pattern_units(design):
-    """How many units each device of a patterned row is split into."""
-    units = {}
-    for row in design.rows:
-        if row.pattern:
-            for letter, name in zip(sorted(set(row.pattern)), sorted(row.devices)):
-                units[name] = row.pattern.count(letter)
-    return units
-
-
-def describe(design):
-    parts = []
-    for row in design.rows:
-        first = design.device(row.devices[0])
-        counts = "/".join(str(design.device(name).fingers) for name in row.devices)
-        parts.append(f"{row.name} {counts} x {first.wf:g}/{first.l:g}")
-    parts += [f"{part.name} {part.w:g}x{part.l:g}" for part in design.capacitors]
-    parts += [f"{part.name} l={part.l:g}" for part in design.resistors]
-    return ", ".join(parts)
 
 
 # DECKS
@@ -502,8 +443,9 @@ def run(seed=1, count=10, draws=60, jobs=1, folder="build/proof", configuration=
     models = folder / "models.spice"
     kit.write_section(PROCESS, models)
     template = sizing.load(TEMPLATE)
+    drawn = space.of_template(template)
     generator = np.random.default_rng(seed)
-    designs = [draw(template, generator) for _ in range(draws)]
+    designs = [drawn.draw(template, generator) for _ in range(draws)]
 
     kept, tried = [], []
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
@@ -636,7 +578,7 @@ def report(results, rejected, command, seed, revision):
            "|---|---|---|---|---|---|---|---|"]
     for number, result in enumerate(results, 1):
         gamma = result.gamma or {}
-        out.append(f"| s{number:02d} | {result.index} | {describe(result.design)} | "
+        out.append(f"| s{number:02d} | {result.index} | {space.describe(result.design)} | "
                    f"{1000 * result.headroom:.0f} mV ({result.tightest}) | {gamma.get('M1', math.nan):.2f} | "
                    f"{gamma.get('M3', math.nan):.2f} | {gamma.get('M8', math.nan):.2f} | {'; '.join(result.notes)} |")
     out += ["", "## Results", "", "| sizing | figure | engine | ngspice | error | verdict |", "|---|---|---|---|---|---|"]

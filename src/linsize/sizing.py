@@ -16,6 +16,18 @@ class SizingError(ValueError):
     pass
 
 
+class Frozen(dict):
+    """A mapping of a sizing, which can't be changed in place once it is made."""
+
+    def _refuse(self, *_, **__):
+        raise TypeError("a sizing can't be changed in place; dataclasses.replace makes a changed copy")
+
+    __setitem__ = __delitem__ = __ior__ = clear = pop = popitem = setdefault = update = _refuse
+
+    def __reduce__(self):
+        return Frozen, (dict(self),)
+
+
 @dataclasses.dataclass(frozen=True)
 class Mos:
     name: str
@@ -25,6 +37,9 @@ class Mos:
     wf: float
     l: float
     row: str
+
+    def __post_init__(self):
+        object.__setattr__(self, "nets", Frozen(self.nets))
 
     @property
     def width(self):
@@ -79,6 +94,11 @@ class Sizing:
     resistors: tuple
     path: Path = None
 
+    def __post_init__(self):
+        object.__setattr__(self, "conditions", Frozen(self.conditions))
+        for name in ("ports", "devices", "rows", "capacitors", "resistors"):
+            object.__setattr__(self, name, tuple(getattr(self, name)))
+
     def device(self, name):
         for device in self.devices:
             if device.name == name:
@@ -92,18 +112,23 @@ class Sizing:
         raise KeyError(name)
 
 
-def load(path):
+def read_toml(path, parse_table, error, missing):
+    """A file's TOML table through its parser, with the file named in each error."""
     path = Path(path)
     if not path.is_file():
-        raise SizingError(f"{path}: no sizing file")
+        raise error(f"{path}: {missing}")
     try:
         table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not TOML ({error})") from None
+    except tomllib.TOMLDecodeError as failure:
+        raise error(f"{path}: not TOML ({failure})") from None
     try:
-        return parse(table, path)
-    except SizingError as error:
-        raise SizingError(f"{path}: {error}") from None
+        return parse_table(table, path)
+    except error as failure:
+        raise error(f"{path}: {failure}") from None
+
+
+def load(path):
+    return read_toml(path, parse, SizingError, "no sizing file")
 
 
 def parse(table, path=None):

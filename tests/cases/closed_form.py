@@ -8,7 +8,7 @@ import math
 
 import optuna
 
-from linsize import optimise
+from linsize.problem import Result
 
 LEAST_AREA = 8.0
 LIMIT = 16.0
@@ -62,7 +62,7 @@ class ClosedForm:
         for params in params_list:
             self.evaluations += 1
             figures = {"product": params["x"] * params["y"]}
-            result = optimise.Result(params, None, params["x"] + params["y"], {}, figures, [])
+            result = Result(params, None, params["x"] + params["y"], {}, figures, [])
             result.constraints = self.violations(result, points)
             out.append(result)
         return out

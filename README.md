@@ -36,8 +36,8 @@ of the LVT fingers at every process under `build/tables`), `make area` (the area
 
 | path | holds |
 |---|---|
-| `src/linsize/` | the sizing tool: kit facts, sizing reader and writer, specification reader, row arrangement, netlist writer, layout drawers and the OTA's floorplan, own checks, equation engine and its proof, device tables, batch evaluator, corner reducer, area model, optimiser |
-| `designs/ota/` | `sizing.toml`, the written `ota.spice`, the finger sweep deck, and the proof's open-loop and device-noise decks |
+| `src/linsize/` | the sizing tool: kit facts, sizing reader and writer, specification reader, row arrangement, netlist writer, layout drawers and the OTA's floorplan, own checks, equation engine with its first guess and its proof, device tables, batch evaluator, corner reducer, area model, sizing space, sizing problem and search |
+| `designs/ota/` | `sizing.toml`, the sizing space `space.toml`, the written `ota.spice`, the finger sweep deck, and the proof's open-loop and device-noise decks |
 | `benches/ota/` | ngspice decks for the sign-off (op, ac, loop, swing, slew, offset, cmrr, psrr, zout, noise, step), and the headroom, zero and input-range decks for `signoff sim --schematic` |
 | `signoff/` | `ota.toml` and `mux.toml`, the locked specification tables, `pending` |
 | `tests/` | pytest; `cases/` holds the tests' own inputs, `faults/` the patches that plant the faults |
@@ -115,15 +115,22 @@ The optimiser stands on four parts.
 
 ## Optimiser
 
-`linsize size designs/ota/sizing.toml` (what `make` runs, with `SIZE_TRIALS`, `SIZE_STEPS`, `SIZE_GENERATIONS` and
-`SIZE_POPULATION`) returns the least-area sizing of the OTA's topology that meets the binding rows at every point,
+`linsize size designs/ota/sizing.toml` (what `make` runs) returns the least-area sizing of the OTA's topology that meets the binding rows at every point,
 writes it over the sizing file with a first line that names the run, and writes the netlist and the layout script
 under `build/ota`. It starts from the engine's first guess alone: the sizing file is read only for its topology,
 rows and conditions. `--start SIZING` seeds a re-sizing with a sizing of one's own, and the sizing's header and
-`build/size/report.json` then name it; `make` never passes it. Its parts are in `linsize.optimise`.
+`build/size/report.json` then name it; `make` never passes it. The budget is 32 TPE trials, 60 trust-region steps
+and 8 NSGA-II generations of 16; `linsize size` takes it as its defaults from `linsize.search`, and `make size` passes
+no budget of its own.
 
-- **Space.** Finger counts in units of each row's pattern (the pair's and the mirror's halves take one count),
-  finger width and length of each row in steps of 0.05 um, the MiM's side and RZ's length in steps of 0.5 um.
+The optimiser has three modules. `linsize.space` reads a block's sizing space and turns a parameter set into a
+sizing and back, `linsize.problem` holds the constraints, their guard bands and the stretch estimates, and
+`linsize.search` runs the study and its stages. The engine's first guess is in `linsize.engine`.
+
+- **Space.** The OTA brings its space as `designs/ota/space.toml`, beside its sizing file. Finger counts are in
+  units of each row's pattern (the pair's and the mirror's halves take one count), finger width and length of each
+  row step by 0.05 um, and the MiM's sides and RZ's length by 0.5 um. The same file holds the ranges from which the
+  engine's proof and the area fit draw their sizings.
 - **Objective.** The area model's prediction of the bounding box (`designs/ota/area_model.json`).
 - **Constraints.** Each binding row at the dominant points with a guard band of the optimiser's own (3 deg of phase
   margin, 10% of GBW, 1 dB of gain, 0.05 V of swing, none on supply current); swing comes from the saturation
