@@ -321,3 +321,46 @@ The five other flags, each read against the rule's text in SkyWater's periphery 
        distance, as for m4.5ab: one shape split into its huge and narrow parts. Other metal 3 keeps 0.4 um from
        the strap and 1.34 um from capm.
      - The deck's coding; nothing changed.
+
+
+Fourth review: the optimiser's parts
+------------------------------------
+
+The same review of commit e5477f7 ran ``make`` from a fresh clone, compared the budget of ``linsize size`` with
+the Makefile's, and drew ten mutants of the project's own code (a score, seed 20261227).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - ``optimise.py`` held the OTA's sizing space, the stretch estimates, the problem and its constraints, the
+       first guess, the study, the trust region, NSGA-II and the finalists in 1,238 lines, with the OTA's space
+       written into it. ``area.py`` and the optimiser took their sizing helpers from ``proof.py``.
+     - medium
+     - ``linsize.space`` reads a block's space (``designs/ota/space.toml`` for the OTA) and draws sizings from it,
+       ``linsize.problem`` holds the constraints, guard bands, violations, worst figures and stretch estimates,
+       ``linsize.search`` holds the study and its stages, and the first guess is in ``linsize.engine``. Nothing in
+       ``area``, ``space``, ``problem`` or ``search`` imports ``proof``.
+     - ``make size`` at commit 537d932 (before) and at commit 6a9313e (after, from a fresh clone) wrote the
+       same sizing body and the same ``build/size/report.json`` apart from its command, commit and storage path.
+       ``tests/test_space.py``: the space draws the sizings named in ``doc/engine_proof.md`` and
+       ``doc/area_model.md``, and a garbled or missing space, or one that does not fit its template, is refused.
+   * - P2
+     - ``linsize size`` with no options ran 400 TPE trials, 30 trust-region steps and 6 NSGA-II generations, and
+       ``make size`` ran 32, 60 and 8.
+     - low
+     - The budget is set once in ``linsize.search``. The command takes it as its defaults, and the Makefile
+       passes none of its own.
+     - ``tests/test_search.py``: the command's defaults, ``search.run``'s defaults and the Makefile's size recipe.
+   * - P3
+     - A mutant that made ``Sizing`` a mutable dataclass survived the suite.
+     - low
+     - A loaded sizing's conditions and every device's nets are read-only mappings as well.
+     - ``tests/test_sizing.py``: no field, device, capacitor, condition or net of a loaded sizing can be changed
+       in place. The surviving mutant applied to a copy fails that test. The other nine mutants were not run again.

@@ -165,3 +165,14 @@ def test_a_problem_from_a_path_and_from_a_loaded_sizing():
         assert isinstance(ota.template, sizing.Sizing)
         assert ota.template.devices == loaded.devices and ota.template.capacitors == loaded.capacitors
         assert SPACE.params_of(ota.template) == SPACE.params_of(loaded)
+
+
+def test_a_problem_takes_the_space_beside_its_sizing_or_the_one_given(tmp_path):
+    paths = (ROOT / "designs/ota/sizing.toml", ROOT / "signoff/ota.toml", ROOT / "designs/ota/area_model.json")
+    assert problem.Problem(*paths).space == SPACE
+    assert problem.Problem(*paths, space=ROOT / "designs/ota/space.toml").space == SPACE
+    assert problem.Problem(*paths, space=SPACE).distributions() == SPACE.distributions()
+    renamed = tmp_path / "space.toml"
+    renamed.write_text((ROOT / "designs/ota/space.toml").read_text().replace("rz_l = ", "rz_w = "))
+    with pytest.raises(space.SpaceError, match="rz_w sets nothing of ota"):
+        problem.Problem(*paths, space=renamed)

@@ -139,3 +139,10 @@ def test_a_space_that_does_not_fit_its_template_is_refused():
         for device in TEMPLATE.devices))
     with pytest.raises(space.SpaceError, match="M4 and M3 are tied"):
         SPACE.check(untied)
+
+
+def test_the_sizing_modules_take_nothing_from_the_proof():
+    for name in ("area", "space", "problem", "search"):
+        text = (ROOT / f"src/linsize/{name}.py").read_text()
+        assert not re.search(r"^\s*(from \S+ )?import .*\bproof\b", text, re.M), name
+        assert "proof." not in text, name

@@ -191,8 +191,10 @@ both stand in `signoff/pending`. A wider front from the same start (24 NSGA-II g
 14.6 min) met all four stretch rows by its own figures only at 2,010.3 um2. `doc/ota_sizing.md` has the rest. `doc/ota_characterisation.md`,
 `doc/ota_headroom.md` and `doc/ota_mismatch.md` describe earlier sizings, each at the commit it names, and were not
 run again on this one.
-`signoff/pending` holds the open items of the optimiser (the tail window, the project's own specifications and the
-extracted capacitances).
+After the optimiser was split into space, problem and search, `make size` from a fresh clone of commit 6a9313e
+wrote the same sizing body and run report as the code before the split at commit 537d932, each in about 11 minutes
+with other runs on the machine. `signoff/pending` holds the open items of the optimiser (the tail window, the
+project's own specifications and the extracted capacitances).
 
 ## Layout
 
@@ -231,8 +233,10 @@ for every code (12 values), so that a dead or misrouted channel fails a row.
   copies with one fault each, the capm check on a case for each layer it guards, the layout drawers (a row, a
   stepped tap ring, tracks and straps, labels) on small cases, the MiM's placements, a layout whose MiM stands
   above the pair band built by Magic with a clean DRC, the headroom of every device at all 81 points on the schematic, the device
-  tables against a direct .op, the reducer, the area model, and the optimiser on a problem whose least area is
-  known in closed form (with its study stopped and resumed, and the trust region from three starts). Three cases
+  tables against a direct .op, the reducer, the area model, the sizing space (its reader, and its draws against
+  the proof's and the area fit's reports), a loaded sizing that can't be changed in place, and the search on a
+  problem whose least area is known in closed form (with its study stopped and resumed, and the trust region
+  from three starts). Three cases
   fail (the tail mirror, one table lookup, and the sink sweep written on the first sizing) and are marked xfail
   with strict=True; they stand in `signoff/pending` under `tests:`.
 - `linsize area-check designs/ota/sizing.toml build/ota/ota.gds`: `checks:area_model`, the area model against
