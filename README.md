@@ -258,8 +258,9 @@ for every code (12 values), so that a dead or misrouted channel fails a row.
 One whole CI run was timed on a clean clone of commit cb285aa with an empty HOME, held to two cores by taskset,
 so that `nproc` gave 2 and every command ran with two jobs. It was green in 17.7 min. The OTA's sign-off took
 561 s for its spec check and 359 s for its faults check, and pytest (376 cases and the 3 expected failures) 89 s.
-The same run at commit 495070f took 13.0 min (384 and 305 s), and `make size` ran 6.1 min then against about
-11 min now, so the machine was slower on the day.
+The same run at commit 495070f took 13.0 min (384 and 305 s). `make size` also took about 11 min on the day of
+the later run against 6.1 min at commit 19290e1, for the same 308 candidates and 6,713 evaluations, so every run
+of that day was slower.
 As counted at commit a19363e, the spec check makes 417 ngspice runs: op, ac, loop and swing at 81 points each,
 seven stretch benches at the nine corners, and 30 mismatch samples of the offset. The faults check runs the same
 417 again on a clean copy, then loop at 81 points for each of the three sizing faults (243 runs) and one LVS for
