@@ -4,8 +4,9 @@ import dataclasses
 import itertools
 import math
 import re
-import tomllib
 from pathlib import Path
+
+from .sizing import read_toml
 
 
 class SpecError(ValueError):
@@ -90,13 +91,7 @@ class Point:
 
 
 def _read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SpecError(f"{path}: no such file")
-    try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: not TOML ({error})") from None
+    return read_toml(path, lambda table, _: table, SpecError, "no such file")
 
 
 def _corner(entry, where):
