@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 
 OTA_SIZING := designs/ota/sizing.toml
 
-.PHONY: all venv size ota views signoff test clean sweeps proof mirror mc tables area bench pictures feol
+.PHONY: all venv size ota views signoff test clean sweeps proof mirror mc tables area bench agree pictures feol
 
 # The main job: size the OTA from the locked specification, build its views and layout, and sign it off.
 all: venv size
@@ -48,7 +48,7 @@ signoff: ota
 	@status=0; for configuration in $(CONFIGURATIONS); do \
 	  signoff run $$configuration -j $(JOBS) || status=1; done; exit $$status
 
-test: venv ota
+test: venv ota build/tables/axes.json
 	@status=0; $(PY) -m pytest -q || status=1; \
 	$(PY) -m linsize.cli check build/ota/ota.gds || status=1; \
 	$(PY) -m linsize.cli area-check $(OTA_SIZING) build/ota/ota.gds || status=1; \
@@ -103,13 +103,13 @@ mc: ota
 tables: | venv
 	$(PY) -m linsize.cli tables -j $(JOBS)
 
-build/tables/tt.npz: | venv
+build/tables/axes.json: | venv
 	$(PY) -m linsize.cli tables -j $(JOBS)
 
 # SIZING
 # Writes designs/ota/sizing.toml on the budget that linsize.search sets; the study lives in
 # build/size/study.db, so a stopped run resumes.
-size: build/tables/tt.npz | venv
+size: build/tables/axes.json | venv
 	$(PY) -m linsize.cli size $(OTA_SIZING) -j $(JOBS)
 
 # AREA MODEL
@@ -118,9 +118,15 @@ area: ota
 	$(PY) -m linsize.cli area-fit -j $(JOBS)
 
 # EVALUATOR SPEED
-# A benchmark, never a test: the same 18 evaluations with the batch evaluator and with one deck a point.
-bench: | venv
+# A benchmark, never a test: the same 18 evaluations with the batch evaluator, with one deck a point and with the
+# table model, and the table model on 16 sizings at every binding point.
+bench: build/tables/axes.json | venv
 	$(PY) -m linsize.cli bench
+
+# TABLE MODEL AGAINST THE EVALUATOR
+# The committed sizing and ten drawn sizings at every binding point; the report feeds doc/screen_report.py.
+agree: build/tables/axes.json | venv
+	$(PY) -m linsize.cli agree -j $(JOBS) --report build/agree/report.json
 
 # LAYOUT REPORT
 # The built OTA in the kit's KLayout colours, and doc/ota_layout.md with its figures and checks.

@@ -23,6 +23,7 @@ sys.path.insert(0, str(ROOT / "src"))
 sys.path.insert(0, str(ROOT / "doc"))
 
 import characterisation  # noqa: E402
+import screen_report  # noqa: E402
 from linsize import area, sizing  # noqa: E402
 
 SIZE = ROOT / "build/size/report.json"
@@ -193,7 +194,11 @@ def main():
     else:
         out.append("The cold start was not run to its end for this report (signoff/pending, sizer:speed_comparison).")
     out += ["", "## Notes of the run", ""] + [f"- {note}" for note in report["notes"]] + [""]
-    (ROOT / "doc/ota_sizing.md").write_text("\n".join(out))
+    # The table model's section comes from doc/screen_report.py and stays as it was.
+    document = ROOT / "doc/ota_sizing.md"
+    kept = document.read_text().partition(screen_report.HEADING) if document.is_file() else ("", "", "")
+    tail = [kept[1] + kept[2].rstrip("\n"), ""] if kept[1] else []
+    document.write_text("\n".join(out + tail))
 
 
 if __name__ == "__main__":

@@ -151,6 +151,63 @@ def test_evaluator_against_signoff_sim_at_three_points(tmp_path):
                 assert value == pytest.approx(expected[name], abs=limit), (point, name)
 
 
+# SWING
+SWING_BENCH = ROOT / "benches/ota/swing.sp"
+SWING_POINTS = [TT, spec.Point("fs", 85.0, 1.08)]
+
+
+def test_swing_against_the_swing_bench_at_two_points(tmp_path):
+    outcome = batch.evaluate(OTA, [GOOD], SWING_POINTS, CORNERS, tmp_path / "batch", jobs=2)[0]
+    found = []
+    for point in SWING_POINTS:
+        bench = batch.run_bench(tmp_path / f"bench_{point.corner}", OTA, GOOD, point, batch.corner_of(point, CORNERS),
+                                "swing_vpp", bench=SWING_BENCH)
+        found.append((point, outcome.figures["swing_vpp"][point], bench))
+    message = "; ".join(f"{point}: batch {evaluated}, bench {bench} V" for point, evaluated, bench in found)
+    for _, evaluated, bench in found:
+        assert len(evaluated) == 1 and len(bench) == 1, message
+        assert abs(evaluated[0] - bench[0]) <= 0.020, message
+
+
+def test_the_swing_deck_sweeps_the_bench_range_of_its_point():
+    design = dataclasses.replace(OTA, conditions={"vcm": 0.55, "ibias_ua": 4.0})
+    text = batch.swing_deck(design, "models.spice", [("0", GOOD, spec.Point("tt", 27.0, 1.08))], [TYPICAL])
+    assert f"dc vind -0.08 1.2 {batch.SWING_STEP:g}" in text
+    assert "alterparam vcm=0.55" in text and "alterparam iref=4e-06" in text and "alterparam vdd=1.08" in text
+
+
+def test_the_swing_is_printed_once_a_point(tmp_path):
+    cold = spec.Point("tt", -40.0, 1.08)
+    outcomes = batch.evaluate(OTA, [GOOD, dict(GOOD, wf_driver=GOOD["wf_driver"] + 0.5)], [TT, cold], CORNERS,
+                              tmp_path, jobs=1)
+    for outcome in outcomes:
+        for point in (TT, cold):
+            values = outcome.figures["swing_vpp"][point]
+            assert len(values) == 1 and 0.5 < values[0] < 1.2, (point, values)
+    logs = [path.read_text() for path in tmp_path.rglob("*.log")]
+    assert sum(len(re.findall(r"(?m)^swing_vpp = ", text)) for text in logs) == 4
+
+
+@pytest.mark.parametrize("short", [lambda vcm, vdd: (vcm - 0.05, vcm + 0.05),
+                                   lambda vcm, vdd: (2 * vcm - vdd - 0.1, vcm + 0.05)])
+def test_a_sweep_that_ends_inside_the_band_voids_the_point(tmp_path, monkeypatch, short):
+    monkeypatch.setattr(batch, "swing_range", short)
+    outcome = batch.evaluate(OTA, [GOOD], [TT], CORNERS, tmp_path, jobs=1)[0]
+    assert void(outcome)
+    log = next(tmp_path.rglob("swing.log")).read_text()
+    assert "Error: the sweep ends inside the 5% slope band" in log
+
+
+def test_a_point_voided_by_either_deck_is_voided():
+    tags = ["a", "b", "c"]
+    main = ({"a": {"idd_ua": [40.0]}, "b": {"idd_ua": [41.0]}, "c": None}, None)
+    swing = ({"a": {"swing_vpp": [0.9]}, "b": None, "c": {"swing_vpp": [0.8]}}, "b")
+    found, stale = batch.joined(main, swing, tags)
+    assert found == {"a": {"idd_ua": [40.0], "swing_vpp": [0.9]}, "b": None, "c": None} and stale == "b"
+    assert batch.joined((main[0], "c"), swing, tags)[1] == "b"
+    assert batch.joined((main[0], "a"), swing, tags)[1] == "a"
+
+
 # FINALIST BENCHES
 def test_the_slew_bench_on_a_candidate_and_its_failures(tmp_path):
     point = spec.Point("tt", 27.0, 1.2)

@@ -31,7 +31,7 @@ def test_a_start_sizing_joins_the_guess_among_the_starts():
 
 # GUARD BANDS
 def figures(**changes):
-    base = {"gain_db": 70.0, "gbw_mhz": 8.0, "pm_deg": 70.0, "idd_ua": 40.0, "swing_est": 0.9, "tail_ratio": 1.0,
+    base = {"gain_db": 70.0, "gbw_mhz": 8.0, "pm_deg": 70.0, "idd_ua": 40.0, "swing_vpp": 0.9, "tail_ratio": 1.0,
             "zero_ratio": 2.0, "headroom_m1": 0.1}
     base.update(changes)
     return {name: {P1: [value]} for name, value in base.items()}
@@ -39,7 +39,7 @@ def figures(**changes):
 
 @pytest.mark.parametrize("name, figure, limit, sense", [
     ("phase_margin", "pm_deg", 58.0, +1), ("gbw", "gbw_mhz", 5.5, +1), ("dc_gain", "gain_db", 61.0, +1),
-    ("supply_current", "idd_ua", 80.0, -1), ("output_swing", "swing_est", 0.65, +1),
+    ("supply_current", "idd_ua", 80.0, -1), ("output_swing", "swing_vpp", 0.65, +1),
     ("headroom", "headroom_m1", problem.HEADROOM_MARGIN, +1), ("zero", "zero_ratio", 1.0, +1)])
 def test_a_constraint_just_past_its_guard_band_is_infeasible(name, figure, limit, sense):
     step = 1e-3 * max(1.0, abs(limit))

@@ -19,7 +19,7 @@ VOIDS = re.compile(r"(?i)\b(error|fatal|abort|aborted|singular|failed|no such ve
 STALE = re.compile(r"(?i)(could not find a valid modelname|error on line|unknown subckt|reset failed|"
                    r"parameter value out of range|undefined parameter|no circuit loaded)")
 HARMLESS = re.compile(r"(?i)dynamic gmin stepping failed")
-FIGURES = ("idd_ua", "gain_db", "gbw_mhz", "pm_deg", "ugf_mhz", "tail_ratio", "zero_ratio", "swing_est",
+FIGURES = ("idd_ua", "gain_db", "gbw_mhz", "pm_deg", "ugf_mhz", "tail_ratio", "zero_ratio", "swing_vpp",
            "slew_est", "gm_m1", "gm_m3") + tuple(f"headroom_m{index}" for index in range(1, 9))
 # Printed only at the points given as stretch points, with the noise and psrr benches' own circuit and measures.
 STRETCH_FIGURES = ("noise_nv", "psrr_db")
@@ -204,6 +204,56 @@ let psrr_db = db($differential/supply)
 print psrr_db
 """
 
+# SWING
+# Copy d runs in a deck of its own, because in the deck of copies a to c it changes the Newton iterations of their
+# shared op and so their last printed digits. That deck runs without HSPICE compatibility, because in that mode
+# ngspice 45 solves every point of a DC sweep from scratch, which at many corners takes gmin stepping at most
+# points. Copy d's op reads the same ten digits in both modes at every process.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
+SWING_SPICEINIT = "set ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
+SWING_STEP = 0.006  # V, within 1 mV of a 0.5 mV step on the committed sizing at any offset of the grid
+SWING_BENCH = """\
+* Copy d in the swing bench's inverting gain of -1, swept at DC over the bench's input range
+.param vdd=1.2
+{parameters}
+{subcircuit}
+Vddd vddd 0 {{vdd}}
+Irefd vddd ibd {{iref}}
+Vcmd inpd 0 {{vcm}}
+Vind vind 0 {{vcm}}
+Rind vind innd 100k
+Rfbd innd outd 100k
+Xd inpd innd outd ibd vddd 0 {block}
+Cloadd outd 0 {{cload}}
+* At the default reltol, the Newton error of each point moved the figure by up to 1.9 mV at steps of 5 to 8 mV
+.options reltol=1e-6
+"""
+
+# The swing bench's measures, with the sweep's input in place of the ramp's time.
+SWING_POINT = """\
+echo "BEGIN {tag}"
+{alters}
+reset
+option temp={temp:g}
+dc vind {start:.6g} {stop:.6g} {step:g}
+let slope = deriv(v(outd))
+meas dc in_mid when v(outd)=v(inpd) fall=1
+meas dc slope_mid find slope at=$&in_mid
+let off_band = abs(slope/slope_mid - 1)
+let band_start = off_band[0]
+let band_end = off_band[length(off_band) - 1]
+if band_start < 0.05 | band_end < 0.05
+  echo "Error: the sweep ends inside the 5% slope band, so the swing is not measured"
+end
+meas dc in_high when off_band=0.05 fall=last to=$&in_mid
+meas dc in_low when off_band=0.05 rise=1 from=$&in_mid
+meas dc out_high find v(outd) at=$&in_high
+meas dc out_low find v(outd) at=$&in_low
+let swing_vpp = out_high - out_low
+print swing_vpp
+echo "END {tag}"
+"""
+
 
 def _total(design, name, quantity):
     """The sum of one op quantity over every instance of a device in copy a; ngspice's figures include m."""
@@ -211,9 +261,9 @@ def _total(design, name, quantity):
     return " + ".join(f"@m.xa.x{instance.lower()}.m{model}[{quantity}]" for instance in instances(design)[name])
 
 
-def derived_commands(design, floor):
-    """Tail current against its mirror value, the zero against the loop's crossing, the swing that M7 and M8 leave,
-    and the pair's and load's transconductance for the offset estimate, from copy a's operating point."""
+def derived_commands(design):
+    """Tail current against its mirror value, the zero against the loop's crossing, the slew estimate, and the
+    pair's and load's transconductance for the offset estimate, from copy a's operating point."""
     tail, bias = design.device("M5"), design.device("M6")
     capacitor, resistor = design.capacitors[0], design.resistors[0]
     lines = [f"let i_tail = {_total(design, 'M5', 'id')}",
@@ -223,30 +273,35 @@ def derived_commands(design, floor):
              f"let rz_ohm = @r.xa.x{resistor.name.lower()}.x0.rbody[resistance] + "
              f"@r.xa.x{resistor.name.lower()}.x0.rhead[resistance]",
              "let zero_ratio = 1/(2*pi*cm_f*abs(rz_ohm - 1/gm_driver))/ugf",
-             f"let swing_est = {{vdd}} - max(abs(@m.xa.xm8_1.m{kit.model_name(design.device('M8').kind)}[vdsat]), {floor:.6g})"
-             f" - max(abs(@m.xa.xm7_1.m{kit.model_name(design.device('M7').kind)}[vdsat]), {floor:.6g})",
              f"let gm_m1 = {_total(design, 'M1', 'gm')}",
              f"let gm_m3 = {_total(design, 'M3', 'gm')}",
              f"let i_stage = {_total(design, 'M7', 'id')}",
              "let slew_est = min(i_tail/cm_f, i_stage/({cload} + cm_f))/1e6",
-             "print tail_ratio zero_ratio swing_est slew_est gm_m1 gm_m3"]
+             "print tail_ratio zero_ratio slew_est gm_m1 gm_m3"]
     return "\n".join(lines)
 
 
-def point_commands(design, tag, candidate, point, corner, stretch=False):
+def point_values(design, candidate, point, corner):
+    return {**parameters(design), **conditions(design, corner), **candidate, "vdd": point.vdd}
+
+
+def alter_lines(values):
     """Every parameter is set again at every point, because alterparam holds a value until it is set anew."""
-    values = {**parameters(design), **conditions(design, corner), **candidate, "vdd": point.vdd}
-    alters = [f"alterparam {name}={value:g}" for name, value in sorted(values.items())]
+    return "\n".join(f"alterparam {name}={value:g}" for name, value in sorted(values.items()))
+
+
+def point_commands(design, tag, candidate, point, corner, stretch=False):
+    values = point_values(design, candidate, point, corner)
     floor = 4 * BOLTZMANN_OVER_Q * (point.temp + 273.15)
     headroom = []
     for device in design.devices:
         model = f"@m.xa.x{device.name.lower()}_1.m{kit.model_name(device.kind)}"
         headroom.append(f"let headroom_{device.name.lower()} = abs({model}[vds]) - max(abs({model}[vdsat]), {floor:.6g})")
     headroom.append("print " + " ".join(f"headroom_{device.name.lower()}" for device in design.devices))
-    derived = derived_commands(design, floor).replace("{iref}", f"{values['iref']:g}").replace(
+    derived = derived_commands(design).replace("{iref}", f"{values['iref']:g}").replace(
         "{vdd}", f"{point.vdd:g}").replace("{cload}", f"{values['cload']:g}")
     extra = STRETCH if stretch else ""
-    return POINT.format(tag=tag, alters="\n".join(alters), temp=point.temp, headroom="\n".join(headroom),
+    return POINT.format(tag=tag, alters=alter_lines(values), temp=point.temp, headroom="\n".join(headroom),
                         derived=derived, stretch=extra)
 
 
@@ -259,6 +314,30 @@ def deck(design, models, jobs_list, corners, stretch=()):
     head = BENCH.format(parameters=".param " + " ".join(f"{name}={value:g}" for name, value in start.items()),
                         subcircuit="\n".join(subcircuit(design)), block=design.block)
     control = [point_commands(design, tag, candidate, point, corner_of(point, corners), point in stretch)
+               for tag, candidate, point in jobs_list]
+    return f"{head}.include {models}\n.control\n" + "".join(control) + ".endc\n.end\n"
+
+
+def swing_range(vcm, vdd):
+    """The swing bench's ramp, from 2 vcm - vdd - 0.1 to 2 vcm + 0.1."""
+    return 2 * vcm - vdd - 0.1, 2 * vcm + 0.1
+
+
+def swing_commands(design, tag, candidate, point, corner):
+    values = point_values(design, candidate, point, corner)
+    start, stop = swing_range(values["vcm"], point.vdd)
+    return SWING_POINT.format(tag=tag, alters=alter_lines(values), temp=point.temp, start=start, stop=stop,
+                              step=SWING_STEP)
+
+
+def swing_deck(design, models, jobs_list, corners):
+    """The deck of copy d for the same jobs as deck(), one sweep a job."""
+    if not jobs_list:
+        raise BatchError("a deck needs one job or more")
+    start = {**parameters(design), **conditions(design, corner_of(jobs_list[0][2], corners))}
+    head = SWING_BENCH.format(parameters=".param " + " ".join(f"{name}={value:g}" for name, value in start.items()),
+                              subcircuit="\n".join(subcircuit(design)), block=design.block)
+    control = [swing_commands(design, tag, candidate, point, corner_of(point, corners))
                for tag, candidate, point in jobs_list]
     return f"{head}.include {models}\n.control\n" + "".join(control) + ".endc\n.end\n"
 
@@ -299,24 +378,39 @@ def parse(text, tags):
     return results, stale
 
 
-def run_process(folder, design, models, jobs_list, corners, stretch=()):
-    folder = Path(folder)
+def joined(first, second, tags):
+    """Both decks' figures of each tag, None where either voided it, and the earlier of their stale tags."""
+    (found, stale), (more, more_stale) = first, second
+    results = {tag: None if found[tag] is None or more[tag] is None else {**found[tag], **more[tag]} for tag in tags}
+    stales = [tag for tag in (stale, more_stale) if tag is not None]
+    return results, min(stales, key=tags.index) if stales else None
+
+
+def run_deck(folder, name, text, spiceinit=SPICEINIT):
+    """The log of one deck run in folder."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n")
-    (folder / "batch.sp").write_text(deck(design, models, jobs_list, corners, stretch))
-    log = folder / "batch.log"
+    (folder / ".spiceinit").write_text(spiceinit)
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
     log.unlink(missing_ok=True)
     try:
         # With -o, ngspice writes its messages and the deck's output to one file in order, so every error lands
         # between the tags of the point that raised it.
-        subprocess.run(["ngspice", "-b", "-o", "batch.log", "batch.sp"], cwd=folder, capture_output=True, text=True,
-                       timeout=RUN_SECONDS, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+        subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=folder, capture_output=True,
+                       text=True, timeout=RUN_SECONDS, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
     except FileNotFoundError:
         raise BatchError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
         raise BatchError(f"{folder}: ngspice ran past {RUN_SECONDS} s") from None
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    return parse(text, [tag for tag, _, _ in jobs_list])
+    return log.read_text(errors="replace") if log.is_file() else ""
+
+
+def run_process(folder, design, models, jobs_list, corners, stretch=()):
+    folder = Path(folder)
+    tags = [tag for tag, _, _ in jobs_list]
+    main = run_deck(folder, "batch", deck(design, models, jobs_list, corners, stretch))
+    swing = run_deck(folder / "swing", "swing", swing_deck(design, models, jobs_list, corners), SWING_SPICEINIT)
+    return joined(parse(main, tags), parse(swing, tags), tags)
 
 
 def run_corner(folder, design, section, jobs_list, corners, stretch=()):
@@ -431,7 +525,7 @@ def run_bench(folder, design, candidate, point, corner, name, bench=SLEW_BENCH):
     folder.mkdir(parents=True, exist_ok=True)
     models = folder / "models.spice"
     kit.write_section(corner.process, models, passives=corner.passives, sizes=sizes(design, [candidate]))
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "bench.sp").write_text(bench_deck(design, candidate, point, corner, models.resolve(), bench))
     try:
         subprocess.run(["ngspice", "-b", "-o", "bench.log", "bench.sp"], cwd=folder, capture_output=True, text=True,
@@ -472,13 +566,13 @@ def one_deck_a_point(design, candidate, point, corner, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     library = kit.pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
-    text = deck(design, library, [("0", candidate, point)], [corner]).replace(
-        f".include {library}\n", f".lib {library} {corner.process}\n")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n")
-    (folder / "point.sp").write_text(text)
-    subprocess.run(["ngspice", "-b", "-o", "point.log", "point.sp"], cwd=folder, capture_output=True, text=True,
-                   timeout=RUN_SECONDS, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    found, _ = parse((folder / "point.log").read_text(errors="replace"), ["0"])
+    jobs_list = [("0", candidate, point)]
+    texts = [make(design, library, jobs_list, [corner]).replace(f".include {library}\n",
+                                                                 f".lib {library} {corner.process}\n")
+             for make in (deck, swing_deck)]
+    main = run_deck(folder, "point", texts[0])
+    swing = run_deck(folder / "swing", "point", texts[1], SWING_SPICEINIT)
+    found, _ = joined(parse(main, ["0"]), parse(swing, ["0"]), ["0"])
     return found["0"]
 
 

@@ -4,9 +4,10 @@ import argparse
 import json
 import os
 import sys
+import time
 from pathlib import Path
 
-from . import area, batch, corners, engine, kit, netlist, problem, proof, search, sizing, space, spec, tables
+from . import area, batch, corners, engine, kit, netlist, problem, proof, screen, search, sizing, space, spec, tables
 from .checks import layout as layout_checks
 from .checks import step as step_check
 from .layout import ota
@@ -103,7 +104,7 @@ def run_evaluate(arguments):
 
 def run_bench(arguments):
     design = sizing.load(arguments.sizing)
-    _, corner_list = spec.load(arguments.config)
+    rows, corner_list = spec.load(arguments.config)
     start = batch.parameters(design)
     candidates = [start, dict(start, wf_pair=start["wf_pair"] - 0.5), dict(start, l_driver=start["l_driver"] - 0.3)]
     points = [spec.Point(name, temp, vdd) for name in ("tt", "sf", "fs") for temp, vdd in ((27.0, 1.2), (-40.0, 1.08))]
@@ -111,7 +112,64 @@ def run_bench(arguments):
     print(f"{found['evaluations']} evaluations (3 candidates at 6 points): batch evaluator {found['batch_rate']:.3g} "
           f"a core-second, one deck a point through .lib {found['single_rate']:.3g} a core-second, ratio "
           f"{found['ratio']:.3g}; the two ways {'agree' if found['agree'] else 'disagree'} on phase margin")
+    every = screen.binding_points(rows, corner_list)
+    model = screen.Model(every, corner_list, arguments.tables)
+    rates = []
+    for pairs, where, label in (([(design, candidate) for candidate in candidates], points, "the same 18 evaluations"),
+                                ([(drawn, batch.parameters(drawn)) for drawn in screen.sample(design, 15, 1)], every,
+                                 f"16 sizings at {len(every)} points")):
+        clock = time.process_time()
+        model.evaluate(pairs, where)
+        rates.append(len(pairs) * len(where) / (time.process_time() - clock))
+        print(f"table model on {label}: {rates[-1]:.4g} candidate-points a core-second")
+    print(f"table model against the batch evaluator: {rates[-1] / found['batch_rate']:.4g} times as many a core-second")
     return 0 if found["agree"] else 1
+
+
+def run_agree(arguments):
+    template = sizing.load(arguments.sizing)
+    rows, corner_list = spec.load(arguments.config)
+    points = screen.binding_points(rows, corner_list)
+    designs = screen.sample(template, arguments.draws, arguments.seed)
+    found = screen.compare(designs, points, corner_list, arguments.folder, arguments.jobs, arguments.tables)
+    print(f"{len(designs)} sizings (the template and {arguments.draws} draws of seed {arguments.seed}) at "
+          f"{len(points)} points")
+    print(f"{'figure':12} {'tolerance':>10} {'worst error':>12}  {'model':>10} {'evaluator':>10}  where")
+    for name, (value, index, point, model_value, evaluator_value) in found["worst"].items():
+        kind, tolerance = screen.TOLERANCES[name]
+        shown = f"{100 * value:.2f}%" if kind == "relative" else f"{value:.4g}"
+        limit = f"{100 * tolerance:g}%" if kind == "relative" else f"{tolerance:g}"
+        print(f"{name:12} {limit:>10} {shown:>12}  {model_value:10.5g} {evaluator_value:10.5g}  sizing {index} at {point}")
+    print("points outside a tolerance, by sizing: " + " ".join(f"{index}:{count}" for index, count in
+                                                             enumerate(found["outside"])))
+    print(f"core-seconds: table model {found['model_seconds']:.3g} (tables loaded in {found['load_seconds']:.3g}), "
+          f"batch evaluator {found['evaluator_seconds']:.4g}")
+    model = screen.Model(points, corner_list, arguments.tables)
+    swing = screen.swing_against_bench(model, template, corner_list, Path(arguments.folder) / "swing")
+    for point, value, bench in swing:
+        evaluated = found["evaluator"][0]["swing_vpp"][point][-1]
+        print(f"swing at {point}: table model {value:.4f} V, batch evaluator {evaluated:.4f} V, swing bench "
+              f"{bench:.4f} V")
+    gain, lecture, values = screen.hand_gain(model, template)
+    print(f"gain at {screen.SWING_POINTS[0]}: table model {gain:.3f} dB, gm2 gm8/((gds2 + gds4)(gds7 + gds8)) from "
+          f"the same values {lecture:.3f} dB (" + ", ".join(f"{name} {value:.4g}" for name, value in values.items())
+          + ")")
+    if arguments.report:
+        command = (f"linsize agree {arguments.sizing} --draws {arguments.draws} --seed {arguments.seed} "
+                   f"-j {arguments.jobs}")
+        worst = {name: {"error": value, "sizing": index, "point": str(point), "model": model_value,
+                        "evaluator": evaluator_value, "kind": screen.TOLERANCES[name][0],
+                        "tolerance": screen.TOLERANCES[name][1]}
+                 for name, (value, index, point, model_value, evaluator_value) in found["worst"].items()}
+        report = {"command": command, "revision": proof.revision(), "sizings": len(designs), "points": len(points),
+                  "worst": worst, "outside": found["outside"], "model_seconds": found["model_seconds"],
+                  "evaluator_seconds": found["evaluator_seconds"],
+                  "swing": [{"point": str(point), "model": value, "bench": bench,
+                             "evaluator": found["evaluator"][0]["swing_vpp"][point][-1]} for point, value, bench in swing],
+                  "hand": {"point": str(screen.SWING_POINTS[0]), "model_db": gain, "lecture_db": lecture, **values}}
+        Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.report).write_text(json.dumps(report, indent=1, default=str) + "\n")
+    return 0
 
 
 def size_command(arguments):
@@ -202,7 +260,7 @@ def argument_parser():
     command.add_argument("--config", default="signoff/ota.toml", help="the specification; its tt corner gives the load")
     command = commands.add_parser("check", help="the own layout checks: closed tap rings, end dummies and capm over field")
     command.add_argument("gds")
-    command = commands.add_parser("tables", help="gm/ID tables of the LVT fingers at every process, under build/")
+    command = commands.add_parser("tables", help="tables of the LVT fingers and the passives at every process, under build/")
     command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     command.add_argument("--folder", default="build/tables")
     command = commands.add_parser("area-fit", help="fit the area model to layouts of drawn sizings")
@@ -228,6 +286,16 @@ def argument_parser():
     command.add_argument("--config", default="signoff/ota.toml")
     command.add_argument("-j", "--jobs", type=int, default=1)
     command.add_argument("--folder", default="build/bench")
+    command.add_argument("--tables", default="build/tables")
+    command = commands.add_parser("agree", help="the table model against the batch evaluator at every binding point")
+    command.add_argument("sizing", nargs="?", default="designs/ota/sizing.toml")
+    command.add_argument("--config", default="signoff/ota.toml")
+    command.add_argument("--draws", type=int, default=10)
+    command.add_argument("--seed", type=int, default=1)
+    command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    command.add_argument("--folder", default="build/agree")
+    command.add_argument("--report", help="a JSON file for doc/screen_report.py")
+    command.add_argument("--tables", default="build/tables")
     command = commands.add_parser("hand", help="slew as I5/CM and the lecture's white noise from a sizing's .op at tt")
     command.add_argument("sizing")
     command.add_argument("--config", default="signoff/ota.toml", help="the specification; its tt corner gives the load")
@@ -269,7 +337,7 @@ def main(argv=None):
             return run_checks(arguments)
         elif arguments.command == "tables":
             for process in tables.build(arguments.folder, arguments.jobs):
-                print(f"{arguments.folder}/{process}.npz")
+                print(f"{arguments.folder}/{process}")
         elif arguments.command == "area-fit":
             run_area_fit(arguments)
         elif arguments.command == "area-check":
@@ -278,6 +346,8 @@ def main(argv=None):
             return run_evaluate(arguments)
         elif arguments.command == "bench":
             return run_bench(arguments)
+        elif arguments.command == "agree":
+            return run_agree(arguments)
         elif arguments.command == "hand":
             for name, value in proof.hand(arguments.sizing, arguments.folder, arguments.config).items():
                 print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
@@ -288,8 +358,8 @@ def main(argv=None):
         else:
             WRITERS[arguments.command][0](arguments.sizing, arguments.output)
     except (sizing.SizingError, kit.KitError, ota.LayoutError, engine.EngineError, proof.ProofError,
-            layout_checks.CheckError, step_check.StepError, tables.TableError, area.AreaError, batch.BatchError,
-            corners.ReducerError, spec.SpecError, space.SpaceError, problem.ProblemError,
+            layout_checks.CheckError, step_check.StepError, tables.TableError, screen.ScreenError, area.AreaError,
+            batch.BatchError, corners.ReducerError, spec.SpecError, space.SpaceError, problem.ProblemError,
             search.SearchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

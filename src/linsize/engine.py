@@ -337,10 +337,10 @@ def first_guess(template, space, cload, gbw_mhz, table_folder="build/tables"):
     def finger_current(table, wf, length, gm_over_id, vds=0.3):
         """The current of one finger where its gm/ID is nearest the aim."""
         best = None
-        for vgs in np.arange(0.05, 1.2, 0.005):
+        for vgs in np.arange(0.05, tables.GATE_TOP, 0.005):
             # Past the tables' widest finger the current scales with the width.
             drawn = min(wf, tables.WIDTHS[-1])
-            found = table.lookup(drawn, min(length, tables.LENGTHS[-1]), vgs, vds)
+            found = table.lookup(drawn, min(length, tables.LENGTHS[table.kind][-1]), vgs, vds)
             found["id"] *= wf / drawn
             ratio = found["gm"] / found["id"]
             if best is None or abs(ratio - gm_over_id) < abs(best[0] - gm_over_id):

@@ -21,8 +21,8 @@ GUARDS = {"dc_gain": ("absolute", 1.0), "gbw": ("relative", 0.10), "phase_margin
           # The slew bench reads 5% lower after extraction than on the schematic (3.15 and 2.98 V/us at ss_rc_high
           # for the sizing of commit 9c7f319).
           "slew": ("relative", 0.10)}
-# The search's figure for each binding row. Swing comes from the saturation voltages of M7 and M8.
-FIGURE_OF_ROW = dict(batch.FIGURE_OF_ROW, **{"swing.swing_vpp": "swing_est"})
+# The search's figure for each binding row. Swing comes from the swing bench's measures on a DC sweep.
+FIGURE_OF_ROW = dict(batch.FIGURE_OF_ROW, **{"swing.swing_vpp": "swing_vpp"})
 HEADROOM_MARGIN = 0.020    # V, as the repairs set it: VDS - max(VDSAT, 4 kT/q) at every device and point
 # The tail current within 5% of its mirror value is a goal of the second objective, not a constraint: no candidate
 # of three recorded runs met it together with the rest (doc/ota_sizing.md, Tail mirror), and the one sizing found

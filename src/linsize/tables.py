@@ -1,133 +1,430 @@
-"""gm/ID tables of one LVT finger over width, length, VDS and VGS, from ngspice DC sweeps."""
+"""Tables of one LVT finger in the batch deck's own instance form, from ngspice DC sweeps."""
 
 import concurrent.futures
+import json
 import math
 import os
+import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 
-from . import kit
+from . import arrangement, kit
 
-WIDTHS = (0.42, 0.6, 0.84, 1.2, 1.7, 2.4, 3.4, 4.8, 6.8)   # um, one finger
-LENGTHS = (0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0)        # um
-DRAINS = (0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0)   # |VDS|, V
+# GRID
+# Every model-bin edge inside the sizing space has a node on it and one 0.01 um below, so that no cell of the grid
+# spans two bins. The widths cover the space's 1 to 8 um, the lengths its 0.5 to 8 um (NMOS) and 0.35 to 3 um (PMOS).
+WIDTHS = (1.0, 1.7, 2.99, 3.0, 4.0, 4.99, 5.0, 6.0, 6.99, 7.0, 8.0)
+LENGTHS = {
+    "nfet_01v8_lvt": (0.5, 0.7, 0.99, 1.0, 1.4, 1.99, 2.0, 2.8, 3.99, 4.0, 5.6, 7.99, 8.0),
+    "pfet_01v8_lvt": (0.35, 0.42, 0.49, 0.5, 0.7, 0.99, 1.0, 1.2, 1.49, 1.5, 1.99, 2.0, 2.5, 3.0),
+}
+BODIES = {"nfet_01v8_lvt": (0.0, 0.1, 0.2, 0.3), "pfet_01v8_lvt": (0.0,)}   # |VSB|, V
+DRAINS = (0.02, 0.04, 0.06, 0.08, 0.1, 0.125, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.95, 1.1, 1.32)
 GATE_STEP = 0.01
-GATE_TOP = 1.32                                              # |VGS| from 0 to the highest supply
+GATE_TOP = 1.1
+CAP_EVERY = 5            # the capacitances take every fifth gate node
 TEMPERATURES = (-40.0, 27.0, 85.0)
 KINDS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
-QUANTITIES = ("id", "gm", "gds", "vdsat", "cgg", "cgd", "cgs", "capbd")
-RUN_SECONDS = 600
+
+# QUANTITIES
+# Currents and conductances are interpolated in their log, the saturation voltage and capacitances as they are.
+# The intrinsic capacitances are the model's charge derivatives dQi/dVj of the gate, drain and body rows at the
+# gate, drain and source columns, signed and not reciprocal; the rest of the matrix follows because every row and
+# every column sums to zero. The overlaps and junctions come apart.
+CURRENTS = ("id", "gm", "gds", "gmbs")
+DC = CURRENTS + ("vdsat",)
+INTRINSIC = ("cgg", "cgd", "cgs", "cdg", "cdd", "cds", "cbg", "cbd", "cbs")
+CAPACITANCES = INTRINSIC + ("cgso", "cgdo", "cgbo", "capbd", "capbs")
+QUANTITIES = DC + CAPACITANCES
+GROUPS = {"dc": DC, "caps": CAPACITANCES}
+
+# STRESS CLASSES
+# The model's length-of-diffusion terms are linear in rho = 1/(sa + l/2) + 1/(sb + l/2). One class sits at the
+# kit's reference (sa = sb = 3 um, the same as the stress terms left out), the other at a finger next to one dummy
+# on both sides; a device takes the mean rho of its fingers, interpolated or extrapolated on the line between them.
+REFERENCE_SA = 3.0
+FORMAT = 4
+RUN_SECONDS = 3600
 
 
 class TableError(ValueError):
     pass
 
 
-def _instance(kind, width, length):
-    return f"x{kind[0]}_{WIDTHS.index(width)}_{LENGTHS.index(length)}"
+def gates(group="dc"):
+    step = GATE_STEP * (CAP_EVERY if group == "caps" else 1)
+    return np.round(np.arange(int(round(GATE_TOP / step)) + 1) * step, 6)
 
 
-def deck(process, models):
-    """One deck for one model section: every finger of both kinds on shared gate and drain nodes."""
-    lines = [f"* LVT finger tables at {process}", f".include {models}",
-             "Vg g 0 0", "Vd d 0 0", "Egn gn 0 g 0 -1", "Edn dn 0 d 0 -1"]
-    saves, columns = [], {}
-    for kind in KINDS:
-        model = kit.model_name(kind)
-        gate, drain = ("g", "d") if kind.startswith("n") else ("gn", "dn")
-        for width in WIDTHS:
-            for length in LENGTHS:
-                name = _instance(kind, width, length)
-                lines.append(f"X{name[1:]} {drain} {gate} 0 0 {model} w={width:g} l={length:g} nf=1")
-                saves.append("save " + " ".join(f"@m.{name}.m{model}[{quantity}]" for quantity in QUANTITIES))
-        for quantity in QUANTITIES:
-            columns[kind, quantity] = " ".join(f"@m.{_instance(kind, width, length)}.m{model}[{quantity}]"
-                                               for width in WIDTHS for length in LENGTHS)
-    lines += [".control"] + saves
-    drains = " ".join(f"{value:g}" for value in DRAINS)
-    for temperature in TEMPERATURES:
-        lines += [f"option temp={temperature:g}", f"foreach drain {drains}", "  alter vd dc = $drain",
-                  f"  dc vg 0 {GATE_TOP:g} {GATE_STEP:g}"]
-        # ngspice reads a letter, digit or dot after $drain as part of its name, so the drain ends each file name.
-        lines += [f"  wrdata {quantity}_{kind}_{temperature:g}_$drain {vectors}"
-                  for (kind, quantity), vectors in columns.items()]
-        lines.append("end")
+def rho(sa, sb, length):
+    return 1 / (sa + length / 2) + 1 / (sb + length / 2)
+
+
+def class_sa(length):
+    """The sa (= sb) of each stress class at one length."""
+    return (REFERENCE_SA, length + 2 * arrangement.STRIP_UM)
+
+
+def class_of(sa, sb, length):
+    """Where a finger lies on the line from the reference class (0) to the class beside one dummy (1)."""
+    low, high = (rho(value, value, length) for value in class_sa(length))
+    return (rho(sa, sb, length) - low) / (high - low)
+
+
+# DECKS
+def _name(kind, width, length, stress):
+    return f"x{kind[0]}{WIDTHS.index(width)}_{LENGTHS[kind].index(length)}_{stress}"
+
+
+def instance(kind, width, length, sa, drain, gate, body):
+    """One finger as the batch deck writes it, with its strips, sa and sb."""
+    strip = arrangement.STRIP_UM
+    area, perimeter = width * strip, 2 * (width + strip)
+    return (f"{drain} {gate} 0 {body} {kit.model_name(kind)} w={width:g} l={length:g} nf=1 ad={area:.6g} "
+            f"as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g} nrd={strip / width:.6g} nrs={strip / width:.6g} "
+            f"sa={sa:.6g} sb={sa:.6g} sd=0")
+
+
+def deck(kind, temperature, models, group="dc"):
+    """Every finger of one kind at one temperature on shared nodes; one DC sweep of the gate a body and drain bias.
+
+    A PMOS sees the gate, drain and body nodes through inverting sources, so every sweep runs from 0 upwards. The
+    capacitances run apart on a coarser gate step, because each saved vector costs about as much as the model."""
+    sign = 1 if kind.startswith("n") else -1
+    lines = [f"* LVT finger tables, {kind} at {temperature:g} C, {group}", f".include {models}",
+             "Vg g 0 0", "Vd d 0 0", "Vb b 0 0",
+             f"Eg gx 0 g 0 {sign}", f"Ed dx 0 d 0 {sign}", f"Eb bx 0 b 0 {sign}"]
+    saves = []
+    model = kit.model_name(kind)
+    for width in WIDTHS:
+        for length in LENGTHS[kind]:
+            for stress, sa in enumerate(class_sa(length)):
+                name = _name(kind, width, length, stress)
+                lines.append(f"X{name[1:]} {instance(kind, width, length, sa, 'dx', 'gx', 'bx')}")
+                saves.append(" ".join(f"@m.{name}.m{model}[{quantity}]" for quantity in GROUPS[group]))
+    lines += [".control", "set filetype=binary", f"option temp={temperature:g}"]
+    lines += [f"save {entry}" for entry in saves]
+    step = GATE_STEP * (CAP_EVERY if group == "caps" else 1)
+    for body_index, body in enumerate(BODIES[kind]):
+        lines.append(f"alter vb dc = {-body:g}")
+        for drain_index, drain in enumerate(DRAINS):
+            lines += [f"alter vd dc = {drain:g}", f"dc vg 0 {GATE_TOP:g} {step:g}",
+                      f"write sweep_{body_index}_{drain_index}.raw", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def build_one(process, folder):
-    folder = Path(folder) / process
-    folder.mkdir(parents=True, exist_ok=True)
-    kit.write_section(process, folder / "models.spice")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (folder / "tables.sp").write_text(deck(process, (folder / "models.spice").resolve()))
+def read_raw(path):
+    """Names and values of an ngspice binary raw file with one real plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: not written")
+    data = path.read_bytes()
+    mark = data.find(b"Binary:\n")
+    if mark < 0:
+        raise TableError(f"{path}: no binary section")
+    header = data[:mark].decode(errors="replace").splitlines()
+    fields = {}
+    for line in header:
+        if ":" in line and not line.startswith("\t"):
+            key, _, value = line.partition(":")
+            fields[key.strip()] = value.strip()
     try:
-        done = subprocess.run(["ngspice", "-b", "tables.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=RUN_SECONDS, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise TableError(f"{path}: no variable or point count") from None
+    if fields.get("Flags") != "real":
+        raise TableError(f"{path}: flags {fields.get('Flags')!r}, not real")
+    start = header.index("Variables:") + 1
+    names = [_bare(line.split()[1]) for line in header[start:start + count]]
+    values = np.frombuffer(data, dtype="<f8", offset=mark + len("Binary:\n"))
+    if len(names) != count or values.size != count * points:
+        raise TableError(f"{path}: {values.size} values, not {points} points of {count} variables")
+    return names, values.reshape(points, count)
+
+
+def _bare(name):
+    """A saved device quantity without the i( ) or v( ) that ngspice puts round a current or voltage."""
+    if name[:2] in ("i(", "v(") and name.endswith(")") and name[2:3] == "@":
+        return name[2:-1]
+    return name
+
+
+def build_one(process, kind, temperature, group, folder):
+    """One group of tables of one kind at one process and temperature, as an array beside the run's folder."""
+    run = Path(folder) / process / f"{kind}_{temperature:g}_{group}"
+    run.mkdir(parents=True, exist_ok=True)
+    kit.write_section(process, run / "models.spice")
+    (run / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (run / "tables.sp").write_text(deck(kind, temperature, (run / "models.spice").resolve(), group))
+    try:
+        done = subprocess.run(["ngspice", "-b", "tables.sp"], cwd=run, capture_output=True, text=True,
+                              timeout=RUN_SECONDS, env=dict(os.environ, SPICE_USERINIT_DIR=str(run)))
     except FileNotFoundError:
         raise TableError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise TableError(f"{folder}: ngspice ran past {RUN_SECONDS} s") from None
-    (folder / "tables.log").write_text(done.stdout + done.stderr)
+        raise TableError(f"{run}: ngspice ran past {RUN_SECONDS} s") from None
+    (run / "tables.log").write_text(done.stdout + done.stderr)
     bad = [line for line in (done.stdout + done.stderr).splitlines()
            if line.lower().startswith(("error", "fatal")) or "failed" in line.lower() and "gmin" not in line.lower()]
     if done.returncode != 0 or bad:
-        raise TableError(f"{folder}: ngspice failed: {(bad or [done.stderr.strip()[-200:]])[0]}")
-    gates = int(round(GATE_TOP / GATE_STEP)) + 1
-    arrays = {}
-    for kind in KINDS:
-        for temperature in TEMPERATURES:
-            cube = np.empty((len(QUANTITIES), len(WIDTHS), len(LENGTHS), len(DRAINS), gates))
-            for index, drain in enumerate(DRAINS):
-                for number, quantity in enumerate(QUANTITIES):
-                    path = folder / f"{quantity}_{kind}_{temperature:g}_{drain:g}"
-                    if not path.is_file():
-                        raise TableError(f"{path}: not written")
-                    data = np.loadtxt(path)
-                    if data.shape != (gates, 2 * len(WIDTHS) * len(LENGTHS)):
-                        raise TableError(f"{path}: {data.shape} values, not {gates} rows of every finger")
-                    cube[number, :, :, index, :] = data[:, 1::2].T.reshape(len(WIDTHS), len(LENGTHS), gates)
-            arrays[f"{kind}_{temperature:g}"] = cube
-    np.savez_compressed(Path(folder).parent / f"{process}.npz", **arrays)
-    return process
+        raise TableError(f"{run}: ngspice failed: {(bad or [done.stderr.strip()[-200:]])[0]}")
+
+    model, quantities = kit.model_name(kind), GROUPS[group]
+    lengths, bodies, count = LENGTHS[kind], BODIES[kind], len(gates(group))
+    printed = np.empty((len(WIDTHS), len(lengths), 2, len(bodies), len(DRAINS), count, len(quantities)))
+    for body_index in range(len(bodies)):
+        for drain_index in range(len(DRAINS)):
+            path = run / f"sweep_{body_index}_{drain_index}.raw"
+            names, values = read_raw(path)
+            if values.shape[0] != count:
+                raise TableError(f"{path}: {values.shape[0]} gate points, not {count}")
+            column = {name: index for index, name in enumerate(names)}
+            for width_index, width in enumerate(WIDTHS):
+                for length_index, length in enumerate(lengths):
+                    for stress in range(2):
+                        name = _name(kind, width, length, stress)
+                        keys = [f"@m.{name}.m{model}[{quantity}]" for quantity in quantities]
+                        missing = [key for key in keys if key not in column]
+                        if missing:
+                            raise TableError(f"{path}: no {missing[0]}")
+                        printed[width_index, length_index, stress, body_index, drain_index] = \
+                            values[:, [column[key] for key in keys]]
+            path.unlink()
+    if group == "dc":
+        printed = np.abs(printed)
+        printed[..., :len(CURRENTS)] = np.log(np.maximum(printed[..., :len(CURRENTS)], 1e-30))
+    if not np.isfinite(printed).all():
+        raise TableError(f"{run}: a quantity is not finite")
+    np.save(Path(folder) / process / f"{kind}_{temperature:g}_{group}.npy", printed.astype(np.float32))
+    return process, kind, temperature
+
+
+# PASSIVES
+# The MiM is ca (w + dw)(l + dw) and the poly resistor a head and a body linear in its length, at every process,
+# passive corner and temperature; two sizes of each give the coefficients. The resistance is read from the current,
+# because the instance's resistance parameter stays at the model's own temperature.
+PASSIVE_DECK = """* MiM and poly resistor at {process}, {passives} passives
+.include {models}
+Va a 0 1
+Vs short 0 1
+Vl long 0 1
+Xc1 a 0 {mim} w=10 l=10
+Xc2 a 0 {mim} w=20 l=20
+Xr1 short 0 0 {resistor} l=5
+Xr2 long 0 0 {resistor} l=20
+.control
+{runs}.endc
+.end
+"""
+
+
+def passive_deck(process, passives, models):
+    runs = "".join(f"reset\noption temp={temperature:g}\nop\necho TEMPERATURE {temperature:g}\n"
+                   "print @c.xc1.c1[capacitance] @c.xc2.c1[capacitance]\n"
+                   "print i(vs) i(vl)\n" for temperature in TEMPERATURES)
+    return PASSIVE_DECK.format(process=process, passives=passives, models=models, runs=runs,
+                               mim=kit.model_name("cap_mim_m3_1"), resistor=kit.model_name("res_high_po_0p35"))
+
+
+def passive_coefficients(text):
+    """The MiM's ca (F/um2) and dw (um) and the resistor's ohms at zero length and per um, at each temperature."""
+    out = {}
+    for block in text.split("TEMPERATURE ")[1:]:
+        temperature = float(block.split()[0])
+        found = dict(re.findall(r"(?m)^@(\S+) = (\S+)$", block))
+        currents = dict(re.findall(r"(?m)^i\((\w+)\) = (\S+)$", block))
+        try:
+            small, large = float(found["c.xc1.c1[capacitance]"]), float(found["c.xc2.c1[capacitance]"])
+            short, long = -1 / float(currents["vs"]), -1 / float(currents["vl"])
+        except (KeyError, ValueError):
+            raise TableError(f"the passive run printed no capacitance or resistance at {temperature:g} C") from None
+        root = (math.sqrt(large) - math.sqrt(small)) / 10
+        per_um = (long - short) / 15
+        out[f"{temperature:g}"] = {"ca": root ** 2, "dw": math.sqrt(small) / root - 10,
+                                   "r0": short - 5 * per_um, "r_per_um": per_um}
+    if sorted(out) != sorted(f"{temperature:g}" for temperature in TEMPERATURES):
+        raise TableError("the passive run missed a temperature")
+    return out
+
+
+def build_passives(process, passives, folder):
+    run = Path(folder) / process / f"passives_{passives}"
+    run.mkdir(parents=True, exist_ok=True)
+    kit.write_section(process, run / "models.spice", passives=passives)
+    (run / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n")
+    (run / "passives.sp").write_text(passive_deck(process, passives, (run / "models.spice").resolve()))
+    try:
+        done = subprocess.run(["ngspice", "-b", "passives.sp"], cwd=run, capture_output=True, text=True,
+                              timeout=RUN_SECONDS, env=dict(os.environ, SPICE_USERINIT_DIR=str(run)))
+    except FileNotFoundError:
+        raise TableError("ngspice is not on PATH") from None
+    (run / "passives.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise TableError(f"{run}: ngspice failed: {done.stderr.strip()[-200:]}")
+    return (process, passives), passive_coefficients(done.stdout)
+
+
+def axes():
+    """The grid as the loader checks it."""
+    return {"format": FORMAT, "widths": WIDTHS, "lengths": LENGTHS, "bodies": BODIES, "drains": DRAINS,
+            "gate_step": GATE_STEP, "gate_top": GATE_TOP, "cap_every": CAP_EVERY, "temperatures": TEMPERATURES,
+            "dc": DC, "capacitances": CAPACITANCES, "reference_sa": REFERENCE_SA, "strip": arrangement.STRIP_UM}
 
 
 def build(folder="build/tables", jobs=1, processes=kit.PROCESSES):
+    """Every process, kind, temperature and group, the NMOS runs first because they take the longest."""
+    work = [(process, kind, temperature, group) for kind in KINDS for group in GROUPS for process in processes
+            for temperature in TEMPERATURES]
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "axes.json").unlink(missing_ok=True)
+    corners = [(process, passives) for process in processes for passives in kit.PASSIVES]
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        return list(pool.map(lambda process: build_one(process, folder), processes))
+        done = list(pool.map(lambda job: build_one(*job, folder), work))
+        found = dict(pool.map(lambda job: build_passives(*job, folder), corners))
+    (Path(folder) / "passives.json").write_text(json.dumps({f"{process} {passives}": values for
+                                                           (process, passives), values in found.items()}, indent=1) + "\n")
+    (Path(folder) / "axes.json").write_text(json.dumps(axes(), indent=1) + "\n")
+    return sorted({process for process, _, _ in done}, key=processes.index)
+
+
+# LOOKUPS
+def _same(stored, expected):
+    return json.loads(json.dumps(expected)) == stored
+
+
+class Grid:
+    """The tables of one kind at every process and temperature that a caller names, stacked for vectorised lookups.
+
+    Lookups are multilinear on the axes log W, log L, stress class, |VSB|, |VDS| and |VGS|. A size off the grid
+    raises; a bias off the grid gives NaN, which the caller counts as a failed point."""
+
+    def __init__(self, folder, kind, settings):
+        folder = Path(folder)
+        if kind not in KINDS:
+            raise TableError(f"{kind!r} has no tables")
+        index = folder / "axes.json"
+        if not index.is_file():
+            raise TableError(f"{index}: no tables, run make tables")
+        try:
+            stored = json.loads(index.read_text())
+        except ValueError:
+            raise TableError(f"{index}: not readable, run make tables") from None
+        if not _same(stored, axes()):
+            raise TableError(f"{index}: the tables were built on another grid, run make tables")
+        self.kind, self.settings = kind, list(settings)
+        self.lengths, self.bodies = np.array(LENGTHS[kind]), np.array(BODIES[kind])
+        self.gate_axis = gates()
+        self.cap_axis = self.gate_axis[::CAP_EVERY]
+        shape = (len(WIDTHS), len(self.lengths), 2, len(self.bodies), len(DRAINS))
+        direct, capacitance = [], []
+        for process, temperature in self.settings:
+            for group, store, count, width in (("dc", direct, len(self.gate_axis), len(DC)),
+                                               ("caps", capacitance, len(self.cap_axis), len(CAPACITANCES))):
+                path = folder / process / f"{kind}_{float(temperature):g}_{group}.npy"
+                if not path.is_file():
+                    raise TableError(f"{path}: no table of {kind} at {process}, {temperature:g} C, run make tables")
+                try:
+                    array = np.load(path, mmap_mode="r")
+                except ValueError as error:
+                    raise TableError(f"{path}: not readable ({error})") from None
+                if array.shape != shape + (count, width) or array.dtype != np.float32:
+                    raise TableError(f"{path}: shape {array.shape} of {array.dtype}, not {shape + (count, width)}")
+                store.append(np.asarray(array))
+        self.direct = np.stack(direct)
+        self.capacitance = np.stack(capacitance)
+        if not (np.isfinite(self.direct).all() and np.isfinite(self.capacitance).all()):
+            raise TableError(f"{folder}: a table of {kind} holds a value that is not finite, run make tables")
+        self.log_widths, self.log_lengths = np.log(WIDTHS), np.log(self.lengths)
+
+    def place(self, wf, l, stress):
+        """Corner indices and weights of each device's size and stress class; a size off the grid raises."""
+        wf, l, stress = (np.asarray(value, dtype=float) for value in (wf, l, stress))
+        for name, value, grid in (("wf", wf, WIDTHS), ("l", l, self.lengths)):
+            bad = ~np.isfinite(value) | (value < grid[0] * (1 - 1e-9)) | (value > grid[-1] * (1 + 1e-9))
+            if bad.any():
+                raise TableError(f"{self.kind}: {name} = {float(value[bad].flat[0]):g} um is outside the tables' "
+                                 f"{grid[0]:g} to {grid[-1]:g} um")
+        if not np.isfinite(stress).all():
+            raise TableError(f"{self.kind}: a stress class is not finite")
+        width = _cell(self.log_widths, np.log(np.clip(wf, WIDTHS[0], WIDTHS[-1])))
+        length = _cell(self.log_lengths, np.log(np.clip(l, self.lengths[0], self.lengths[-1])))
+        return width, length, (np.zeros_like(stress, dtype=int), stress)
+
+    def lookup(self, setting, size, vgs, vds, vsb=0.0, capacitances=False):
+        """Quantities of one finger at each query, last axis in the order of DC (or CAPACITANCES); NaN off the grid.
+
+        setting indexes the settings given at load; size is what place gave for the same queries."""
+        (w0, wt), (l0, lt), (c0, ct) = size
+        vgs, vds, vsb, setting = np.broadcast_arrays(*(np.abs(np.asarray(value, dtype=float))
+                                                       for value in (vgs, vds, vsb)), np.asarray(setting))
+        axis, table = (self.cap_axis, self.capacitance) if capacitances else (self.gate_axis, self.direct)
+        inside = ((vgs >= axis[0]) & (vgs <= axis[-1] + 1e-12) & (vds >= DRAINS[0] - 1e-12)
+                  & (vds <= DRAINS[-1] + 1e-12) & (vsb <= self.bodies[-1] + 1e-12))
+        g0, gt = _cell(axis, np.clip(vgs, axis[0], axis[-1]))
+        d0, dt = _cell(np.array(DRAINS), np.clip(vds, DRAINS[0], DRAINS[-1]))
+        steps = [(w0, wt), (l0, lt), (c0, ct)]
+        if len(self.bodies) > 1:
+            steps.append(_cell(self.bodies, np.clip(vsb, self.bodies[0], self.bodies[-1])))
+        else:
+            steps.append((np.zeros(vsb.shape, dtype=int), None))
+        steps += [(d0, dt), (g0, gt)]
+        strides = np.array(table.strides[:-1]) // table.strides[-2]
+        rows = table.reshape(-1, table.shape[-1])
+        base = setting.astype(np.int64) * strides[0]
+        offsets, weights = np.zeros(1, dtype=np.int64), np.ones(vgs.shape + (1,))
+        for stride, (start, fraction) in zip(strides[1:], steps):
+            base = base + np.asarray(start, dtype=np.int64) * stride
+            if fraction is None:
+                continue
+            fraction = np.broadcast_to(fraction, vgs.shape)[..., None]
+            offsets = np.concatenate([offsets, offsets + stride])
+            weights = np.concatenate([weights * (1 - fraction), weights * fraction], axis=-1)
+        gathered = rows[base[..., None] + offsets]
+        total = np.matmul(weights[..., None, :], gathered)[..., 0, :]
+        if not capacitances:
+            total[..., :len(CURRENTS)] = np.exp(total[..., :len(CURRENTS)])
+        return np.where(inside[..., None], total, np.nan)
+
+
+def _cell(grid, value):
+    """The lower node and the fraction past it of each value on a sorted grid."""
+    grid = np.asarray(grid, dtype=float)
+    start = np.clip(np.searchsorted(grid, value, side="right") - 1, 0, len(grid) - 2)
+    return start, (value - grid[start]) / (grid[start + 1] - grid[start])
 
 
 class Table:
-    """Lookups of one process, kind and temperature, interpolated in log of each quantity.
-
-    The axes are log W, log L, |VDS| and |VGS|; a current or capacitance is close to linear in log W and log L, and
-    exponential in VGS in weak inversion, so the log keeps the error of a step small.
-    """
+    """Lookups of one finger at one process and temperature, at the reference stress class and zero VSB."""
 
     def __init__(self, folder, process, kind, temperature):
-        path = Path(folder) / f"{process}.npz"
-        if not path.is_file():
-            raise TableError(f"{path}: no table, run make tables")
-        key = f"{kind}_{float(temperature):g}"
-        with np.load(path) as stored:
-            if key not in stored:
-                raise TableError(f"{path}: no {kind} at {temperature:g} C")
-            cube = stored[key]
-        gates = np.arange(cube.shape[-1]) * GATE_STEP
-        axes = (np.log(WIDTHS), np.log(LENGTHS), np.array(DRAINS), gates)
+        if float(temperature) not in TEMPERATURES:
+            raise TableError(f"no {kind} at {temperature:g} C")
         self.kind = kind
-        self.interpolators = {quantity: RegularGridInterpolator(axes, np.log(np.maximum(np.abs(cube[index]), 1e-30)))
-                              for index, quantity in enumerate(QUANTITIES)}
+        self.grid = Grid(folder, kind, [(process, float(temperature))])
 
-    def lookup(self, wf, l, vgs, vds):
-        """Every quantity of one finger at |VGS| and |VDS|, with signs dropped."""
-        limits = {"wf": (wf, WIDTHS), "l": (l, LENGTHS), "vds": (abs(vds), DRAINS), "vgs": (abs(vgs), (0.0, GATE_TOP))}
-        for name, (value, grid) in limits.items():
-            if not (isinstance(value, (int, float)) and math.isfinite(value)) or not grid[0] <= value <= grid[-1]:
-                raise TableError(f"{self.kind}: {name} = {value!r} is outside the table's {grid[0]:g} to {grid[-1]:g}")
-        point = (math.log(wf), math.log(l), abs(vds), abs(vgs))
-        return {quantity: float(np.exp(interpolator(point))) for quantity, interpolator in self.interpolators.items()}
+    def lookup(self, wf, l, vgs, vds, vsb=0.0):
+        """Every quantity of one finger at |VGS|, |VDS| and |VSB|, with signs dropped."""
+        values = {"wf": wf, "l": l, "vgs": vgs, "vds": vds, "vsb": vsb}
+        for name, value in values.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise TableError(f"{self.kind}: {name} = {value!r} is no number")
+        size = self.grid.place([wf], [l], [0.0])
+        limits = {"vgs": (0.0, GATE_TOP), "vds": (DRAINS[0], DRAINS[-1]),
+                  "vsb": (BODIES[self.kind][0], BODIES[self.kind][-1])}
+        for name, (low, high) in limits.items():
+            if not low <= abs(values[name]) <= high:
+                raise TableError(f"{self.kind}: {name} = {values[name]!r} is outside the table's {low:g} to {high:g}")
+        direct = self.grid.lookup(0, size, [vgs], [vds], [vsb])[0]
+        found = dict(zip(CAPACITANCES, map(float, self.grid.lookup(0, size, [vgs], [vds], [vsb],
+                                                                   capacitances=True)[0])))
+        return {**dict(zip(DC, map(float, direct))), **terminal_capacitances(found)}
+
+
+def terminal_capacitances(found):
+    """Gate to source, drain and body with the overlaps, and the two junctions, from one finger's quantities."""
+    gate_body = -(found["cgg"] + found["cgd"] + found["cgs"])
+    return {"cgs": max(-found["cgs"], 0.0) + found["cgso"], "cgd": max(-found["cgd"], 0.0) + found["cgdo"],
+            "cgb": max(-gate_body, 0.0) + found["cgbo"], "cdb": found["capbd"], "csb": found["capbs"]}

@@ -96,12 +96,17 @@ The optimiser stands on four parts.
   between a point's tags voids that point, and the process restarts after a point that may leave a stale deck.
   Each point runs three copies of the OTA in one deck (follower with a voltage probe, follower with a current
   probe, open loop with the RC loop), so one op and one ac give supply current, gain, GBW, loop phase margin,
-  every device's headroom, the tail current against its mirror value, the zero against the loop's crossing, the
-  swing that M7 and M8 leave and the slew estimate; at the stretch points the open-loop copy also runs the noise
-  and psrr benches' analyses. `reset` reads every model card again, so each deck includes a copy of the kit's
-  transistor models cut to the kinds and bins that its candidates use (a test holds the figures equal to those of
-  the whole section), and fingers that the model cannot tell apart (same nets, and the same sa and sb in either
-  order) are one instance with m. At tt 27 C 1.2 V, sf -40 C 1.08 V and fs 85 C 1.08 V it agrees with `signoff
+  every device's headroom, the tail current against its mirror value, the zero against the loop's crossing and
+  the slew estimate; at the stretch points the open-loop copy also runs the noise and psrr benches' analyses. A
+  fourth copy, in the swing bench's inverting gain of -1, runs in a second deck after the first. It sweeps the
+  bench's input range at DC in 6 mV steps and takes the bench's own measures for `swing_vpp`, which reads within
+  2 mV of the swing bench at tt 27 C 1.2 V and fs 85 C 1.08 V (`tests/test_batch.py` holds it within 20 mV). A
+  copy in the first deck would move the last digits of the others' op. The second deck runs without HSPICE
+  compatibility, because in that mode ngspice solves every point of a DC sweep from scratch. `reset` reads every
+  model card again, so each deck includes a copy of the kit's transistor models cut to the kinds and bins that its
+  candidates use (a test holds the figures equal to those of the whole section), and fingers that the model cannot
+  tell apart (same nets, and the same sa and sb in either order) are one instance with m. At tt 27 C 1.2 V, sf
+  -40 C 1.08 V and fs 85 C 1.08 V it agrees with `signoff
   sim --schematic` within 0.1% of supply current, 0.1 dB, 1% of GBW and 0.5 deg, and with the headroom bench on
   M5's headroom and the tail ratio (`tests/test_batch.py`). `linsize evaluate SIZING` prints each binding row's
   worst figure and where. `make bench` on the evaluator of commit
@@ -133,8 +138,8 @@ sizing and back, `linsize.problem` holds the constraints, their guard bands and 
   engine's proof and the area fit draw their sizings.
 - **Objective.** The area model's prediction of the bounding box (`designs/ota/area_model.json`).
 - **Constraints.** Each binding row at the dominant points with a guard band of the optimiser's own (3 deg of phase
-  margin, 10% of GBW, 1 dB of gain, 0.05 V of swing, none on supply current); swing comes from the saturation
-  voltages of M7 and M8. The headroom VDS - max(VDSAT, 4 kT/q) of every device at every dominant point at least
+  margin, 10% of GBW, 1 dB of gain, 0.05 V of swing, none on supply current); swing is the batch evaluator's
+  `swing_vpp`. The headroom VDS - max(VDSAT, 4 kT/q) of every device at every dominant point at least
   20 mV; the nulling zero at or above the loop's crossing; the model area under 95% of the area row; and a sizing
   that the layout writer accepts. Each constraint is counted in units of its guard band, so that a degree of phase
   margin and a decibel of gain weigh alike.
