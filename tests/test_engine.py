@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 from scipy.optimize import brentq
 
-from linsize import engine, sizing
+from linsize import engine, problem, sizing, space, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 OTA = sizing.load(ROOT / "designs/ota/sizing.toml")
@@ -275,3 +275,15 @@ def test_passives_come_from_the_sizing_by_default_and_the_load_as_given():
 def test_a_missing_or_garbled_load_fails(cload, message):
     with pytest.raises(engine.EngineError, match=message):
         engine.Ota(OTA, HAND, cload=cload)
+
+
+# FIRST GUESS
+def test_the_first_guess_is_the_start_of_the_committed_sizing():
+    # make size started here for the committed sizing, whose header names the run.
+    rows, corners = spec.load(ROOT / "signoff/ota.toml")
+    gbw = problem.limit_with_guard(next(row for row in rows if row.name == "gbw"))
+    guess = engine.first_guess(OTA, space.of_template(OTA), max(corner.cload for corner in corners), gbw,
+                               ROOT / "build/tables")
+    assert guess == {"units_M1": 8, "wf_pair": 8.0, "l_pair": 1.0, "units_M3": 1, "wf_load": 4.0, "l_load": 1.0,
+                     "units_M5": 2, "units_M6": 4, "units_M7": 8, "wf_sink": 6.0, "l_sink": 5.0, "units_M8": 9,
+                     "wf_driver": 4.0, "l_driver": 1.0, "cm_w": 17.0, "cm_l": 17.0, "rz_l": 18.5}

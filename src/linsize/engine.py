@@ -317,11 +317,11 @@ def first_guess(template, space, cload, gbw_mhz, table_folder="build/tables"):
     """The lecture's two-stage design by gm/ID from the device tables at tt and 27 C.
 
     CM is 0.3 CL; gm1 sets GBW on CM with 30% over the guarded limit for the slow corners; gm8 puts p2 at 2.5 times
-    GBW; RZ puts the zero on p2. The pair takes the widest fingers of the space in weak inversion (gm/ID 25), so that
-    its VGS stays low and the tail sink keeps the VDS that its mirror needs at -40 C; the sinks take 5 um for the
-    same reason (their lookups use 4 um, the tables' longest). The tail's finger ratio is the fraction nearest the
-    tail current with at most six bias fingers. Every other device takes the fingers that carry its current at its
-    gm/ID. The load is the heaviest of the specification's corners, and gbw_mhz the guarded GBW limit."""
+    GBW; RZ puts the zero on p2. The tail carries the pair at gm/ID 25, and the pair takes the most and widest
+    fingers of the space, deep in weak inversion, so that its VGS stays low and the tail sink keeps the VDS that its
+    mirror needs at -40 C; the sinks take 5 um for the same reason. The tail's finger ratio is the fraction nearest
+    the tail current with at most six bias fingers. Every other device takes the fingers that carry its current at
+    its gm/ID. The load is the heaviest of the specification's corners, and gbw_mhz the guarded GBW limit."""
     iref = template.conditions["ibias_ua"] * 1e-6
     cm = 0.3 * cload
     side = math.sqrt(cm / (kit.MIM_FF_PER_UM2 * 1e-15)) - kit.MIM_EDGE_GROWTH_UM
@@ -342,6 +342,7 @@ def first_guess(template, space, cload, gbw_mhz, table_folder="build/tables"):
             drawn = min(wf, tables.WIDTHS[-1])
             found = table.lookup(drawn, min(length, tables.LENGTHS[table.kind][-1]), vgs, vds)
             found["id"] *= wf / drawn
+            found["gm"] *= wf / drawn
             ratio = found["gm"] / found["id"]
             if best is None or abs(ratio - gm_over_id) < abs(best[0] - gm_over_id):
                 best = (ratio, found["id"])
@@ -352,12 +353,12 @@ def first_guess(template, space, cload, gbw_mhz, table_folder="build/tables"):
               "driver": (4.0, 1.0, 10.0)}
     tail = 2 * gm1 / shapes["pair"][2]
     stage = gm8 / shapes["driver"][2]
-    per = {row: finger_current(n_table if row in ("pair", "sink") else p_table, *shapes[row]) for row in shapes}
+    per = {row: finger_current(n_table if row == "sink" else p_table, *shapes[row]) for row in shapes if row != "pair"}
     # Even counts in the patterned rows, so that every unit starts and ends on its source and the rows'
     # diffusion runs unbroken between the end dummies.
     bias, tail_units = min(((count, max(2, 2 * round(count * tail / iref / 2))) for count in (2, 4, 6)),
                            key=lambda pair: (abs(pair[1] / pair[0] - tail / iref), pair[0]))
-    params = {"units_M1": max(2, 2 * math.ceil(tail / 2 / per["pair"] / 4)),
+    params = {"units_M1": space.variable("units_M1").high,
               "units_M3": max(1, math.ceil(tail / 2 / per["load"])),
               "units_M6": bias, "units_M5": tail_units,
               "units_M7": max(2, 2 * round(bias * stage / iref / 4)),

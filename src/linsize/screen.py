@@ -82,7 +82,8 @@ class Devices:
                     classes.setdefault(finger.device, []).append(tables.class_of(sa, sb, length))
                     if finger.device is None:
                         for terminal in ("d", "s"):
-                            strips[finger.nets[terminal], terminal] = strips.get((finger.nets[terminal], terminal), 0) + 1
+                            key = (finger.nets[terminal], terminal)
+                            strips[key] = strips.get(key, 0) + 1
                 for name in row.devices:
                     per[name].append((design.device(name).fingers, wf, length, float(np.mean(classes[name]))))
                 dummy = float(np.mean(classes[None])) if None in classes else 0.0
@@ -247,7 +248,6 @@ class State:
             x = np.clip(x + step * np.minimum(1.0, NEWTON_STEP_V / np.maximum(largest, 1e-30))[:, None],
                         0.0, self.vdd[:, None])
             done = ok & (largest < NEWTON_DONE_V)
-            self.steps = getattr(self, "steps", 0) + 1
             if done.all():
                 break
         self.x = np.where(done[:, None], x, np.nan)

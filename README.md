@@ -26,8 +26,8 @@ that failed stands in `signoff/pending`, which CI prints at the end of every run
 Other targets: `make ota` (netlist and GDS under `build/ota`), `make views` (copies the written netlist over the
 committed `designs/ota/ota.spice`), `make sweeps` (the LVT finger sweeps behind the first sizing), `make proof`
 (the equation engine against ngspice, below), `make mirror` (the tail mirror's current against its VDS at fs and
--40 C), `make mc` (500 mismatch samples of the offset, report in `doc/ota_mismatch.md`), `make tables` (gm/ID tables
-of the LVT fingers at every process under `build/tables`), `make area` (the area model's fit, written to
+-40 C), `make mc` (500 mismatch samples of the offset, report in `doc/ota_mismatch.md`), `make tables` (tables
+of the LVT fingers and the passives at every process under `build/tables`), `make area` (the area model's fit, written to
 `designs/ota/area_model.json` and `doc/area_model.md`), `make bench` (the batch evaluator's speed), `make feol`
 (the kit's older KLayout deck with its front-end rules switched on, run on the built OTA, below), `make pictures`
 (the built OTA rendered in the kit's colours, and `doc/ota_layout.md`).
@@ -82,11 +82,21 @@ is above the lecture's 8kT/3 gm. The proof took 6 s with `-j 8` on this machine,
 
 The optimiser stands on four parts.
 
-- `linsize.tables` sweeps one finger of each LVT kind over 9 widths (0.42 to 6.8 um), 8 lengths (0.35 to 4 um),
-  10 values of |VDS| and |VGS| from 0 to 1.32 V, at the five processes and -40, 27 and 85 C, with each model
-  section loaded once (`make tables`, 26 s on six cores). Lookups interpolate the log of each quantity. Off the
-  grid at tt they meet a direct .op within 3% (10% for gds), but for the PMOS gds, which reads 13% high
-  (`tests/test_tables.py`, listed in `signoff/pending`).
+- `linsize.tables` sweeps one finger of each LVT kind in the batch deck's own instance form (its strip areas and
+  perimeters, nrd, nrs, sa and sb) over 11 widths from 1 to 8 um and 13 lengths from 0.5 to 8 um (NMOS) or 14 from
+  0.35 to 3 um (PMOS), which cover the sizing space. Every model-bin edge inside the space has a node on it and
+  one 0.01 um below it. Two stress classes stand at sa = sb = 3 um (the kit's reference) and beside one dummy on
+  each side, since the model's length-of-diffusion terms are linear in 1/(sa + l/2) + 1/(sb + l/2), and a device
+  takes the mean of its fingers on the line between them. NMOS has |VSB| from 0 to 0.3 V with gmb. |VDS| takes 18
+  values from 0.02 to 1.32 V and |VGS| runs from 0 to 1.1 V in 10 mV steps, at the five processes and -40, 27 and
+  85 C. The capacitances are the model's whole charge matrix (dQi/dVj, which is not reciprocal) with the overlaps
+  and junctions, in 50 mV steps of VGS. The same run reads the MiM's and the poly resistor's coefficients at every
+  process, passive corner and temperature, the resistor from the current through it. `make tables` took 288 s
+  on this 8-core machine (2,217 core-seconds, commit 51e5060, from a fresh clone) and writes 1.2 GB under
+  `build/tables`. Lookups interpolate the log of currents and conductances and the rest as they are. A size off
+  the grid is refused, and a bias off it reads NaN. Off the grid in every axis at tt, five fingers (two at the
+  VSB of the pair and one halfway along the stress line) meet a direct .op within 3%, and within 10% for gds
+  (`tests/test_tables.py`).
 - `linsize.corners` keeps the worst value of each row over its points (the least for a min, the greatest for a
   max, NaN worst of all) and lists the dominant points. `linsize.spec` reads the rows and corners from the
   configuration and its locked limits.
