@@ -364,3 +364,56 @@ the Makefile's, and drew ten mutants of the project's own code (a score, seed 20
      - A loaded sizing's conditions and every device's nets are read-only mappings as well.
      - ``tests/test_sizing.py``: no field, device, capacitor, condition or net of a loaded sizing can be changed
        in place. The surviving mutant applied to a copy fails that test. The other nine mutants were not run again.
+
+
+The table model (finding R17)
+-----------------------------
+
+Finding R17 of the review of commit e5477f7 and two finds of the work on the table model. The table model is
+``linsize.screen``; ``make agree`` holds it to the batch evaluator and writes the section of ``doc/ota_sizing.md``
+that gives its worst errors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The tables swept one finger with source and body at ground, no diffusion areas and sa = sb = 0, on a grid
+       that stopped at 6.8 um of width and 4 um of length, and PMOS gds read 13% high off the grid (R17).
+     - high
+     - The tables sweep the batch deck's own instance form, with two stress classes, a VSB axis for NMOS and a
+       node on every model-bin edge inside the space, and they hold the model's whole charge matrix. A size off
+       the grid is refused and a bias off it voids the point.
+     - ``tests/test_tables.py``: five fingers between the grid's nodes against a direct .op, the old tables' two
+       cases among them, and the grid's bin edges. ``tests/test_screen.py``: the table model against the batch evaluator on
+       eleven sizings at all 81 points.
+   * - T2
+     - The search's swing figure was vdd less the saturation voltages of M7 and M8, 110 mV under the swing bench
+       at fs, 85 C, 1.08 V on the committed sizing.
+     - medium
+     - The batch evaluator runs the swing bench's inverting gain of -1 as a DC sweep in a second deck, and the
+       table model takes the same measure from the inverting stage.
+     - ``tests/test_batch.py`` and ``tests/test_screen.py``: both within 20 mV of the swing bench at tt 27 C
+       1.2 V and fs 85 C 1.08 V. ``make size`` no longer writes the committed sizing (``sizer:same_sizing`` in
+       ``signoff/pending``).
+   * - T3
+     - The first guess scaled a finger's current past the tables' widest finger but not its gm, so the pair's
+       gm/ID read 15% low, the aim of 25 fell deep in weak inversion, and the pair took the space's largest
+       count. With the tables reaching 8 um the same rule gave the pair 2 units, and ``make size`` at commit
+       51e5060 ended at 1,542.7 um2.
+     - low
+     - gm scales with the current, and the pair takes the space's largest count by rule, the start from which
+       the committed sizing came.
+     - ``tests/test_engine.py``: the first guess equals that start.
+   * - T4
+     - The batch evaluator's zero ratio reads RZ from the resistor's resistance parameter, which stays at the
+       model's 30 C, 2.9% over the resistance at -40 C.
+     - low
+     - None yet: a fix changes the search's zero constraint, so it waits for a sizing run of its own. The table
+       model takes the resistance from the current.
+     - ``tests/test_screen.py``, a strict xfail listed as ``sizer:zero_temperature``.

@@ -10,16 +10,16 @@ from linsize import kit, tables
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build/tables"
 
-# Fingers off the grid, in the batch deck's instance form: the first two at the reference stress class with source
-# and body together, the next two with the NMOS source 0.15 V above its body, and an NMOS halfway along the stress
-# line. Each entry is kind, W, L, place on the stress line, and the gate, drain and source voltages.
+# Fingers between the grid's nodes, in the batch deck's instance form: the old tables' two cases at the reference
+# stress class with source and body together, two more with the NMOS source 0.15 V above its body, and an NMOS
+# halfway along the stress line. Each entry is kind, W, L, place on the stress line, and the gate, drain and source voltages.
 CASES = {"x1": ("nfet_01v8_lvt", 2.0, 0.8, 0.0, (0.55, 0.45, 0.0)),
          "x2": ("pfet_01v8_lvt", 3.0, 1.5, 0.0, (-0.6, -0.55, 0.0)),
          "x3": ("nfet_01v8_lvt", 2.0, 0.8, 0.0, (0.55, 0.6, 0.15)),
          "x4": ("pfet_01v8_lvt", 3.5, 1.3, 0.0, (-0.6, -0.55, 0.0)),
          "x5": ("nfet_01v8_lvt", 2.0, 0.8, 0.5, (0.55, 0.6, 0.15))}
 FIELDS = ("id", "gm", "gds", "vdsat", "cgs")
-TOLERANCE = {"id": 0.03, "gm": 0.03, "vdsat": 0.03, "cgs": 0.03, "gds": 0.10}   # off the grid in every axis
+TOLERANCE = {"id": 0.03, "gm": 0.03, "vdsat": 0.03, "cgs": 0.03, "gds": 0.10}
 
 
 def stress_sa(length, fraction):
@@ -62,7 +62,7 @@ def compared(tmp_path_factory):
 
 
 @pytest.mark.parametrize("name, field", [(name, field) for name in CASES for field in FIELDS])
-def test_lookup_off_the_grid_against_a_direct_op(compared, name, field):
+def test_lookup_between_the_nodes_against_a_direct_op(compared, name, field):
     found, looked = compared
     assert looked[name][field] == pytest.approx(found[name, field], rel=TOLERANCE[field])
 

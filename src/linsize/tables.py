@@ -382,7 +382,8 @@ class Grid:
             fraction = np.broadcast_to(fraction, vgs.shape)[..., None]
             offsets = np.concatenate([offsets, offsets + stride])
             weights = np.concatenate([weights * (1 - fraction), weights * fraction], axis=-1)
-        gathered = rows[base[..., None] + offsets]
+        # take is faster than fancy indexing here; the sum runs in float64, which Newton's last steps need
+        gathered = np.take(rows, base[..., None] + offsets, axis=0)
         total = np.matmul(weights[..., None, :], gathered)[..., 0, :]
         if not capacitances:
             total[..., :len(CURRENTS)] = np.exp(total[..., :len(CURRENTS)])

@@ -80,7 +80,7 @@ is above the lecture's 8kT/3 gm. The proof took 6 s with `-j 8` on this machine,
 
 ## Sizer core
 
-The optimiser stands on four parts.
+The optimiser stands on five parts.
 
 - `linsize.tables` sweeps one finger of each LVT kind in the batch deck's own instance form (its strip areas and
   perimeters, nrd, nrs, sa and sb) over 11 widths from 1 to 8 um and 13 lengths from 0.5 to 8 um (NMOS) or 14 from
@@ -94,9 +94,9 @@ The optimiser stands on four parts.
   process, passive corner and temperature, the resistor from the current through it. `make tables` took 288 s
   on this 8-core machine (2,217 core-seconds, commit 51e5060, from a fresh clone) and writes 1.2 GB under
   `build/tables`. Lookups interpolate the log of currents and conductances and the rest as they are. A size off
-  the grid is refused, and a bias off it reads NaN. Off the grid in every axis at tt, five fingers (two at the
-  VSB of the pair and one halfway along the stress line) meet a direct .op within 3%, and within 10% for gds
-  (`tests/test_tables.py`).
+  the grid is refused, and a bias off it reads NaN. At tt, five fingers between the grid's nodes (the old tables'
+  two cases, two at a VSB of 0.15 V and one halfway along the stress line) meet a direct .op within 3%, and within
+  10% for gds (`tests/test_tables.py`).
 - `linsize.corners` keeps the worst value of each row over its points (the least for a min, the greatest for a
   max, NaN worst of all) and lists the dominant points. `linsize.spec` reads the rows and corners from the
   configuration and its locked limits.
@@ -122,6 +122,20 @@ The optimiser stands on four parts.
   worst figure and where. `make bench` on the evaluator of commit
   b44b4c9 gave 2.42 evaluations a core-second against 0.168 with one deck a point that loads the models
   through `.lib`, a ratio of 14.4; the aims were 25 and 50.
+- `linsize.screen` is the table model of the OTA, vectorised over candidates and points. At each point it solves
+  the follower's operating point from the tables' currents by Newton on five nodes (the bias diode at the
+  configuration's current, the tail against the pair at the common mode, the mirror load, and M8 against M7 with
+  the output at the common mode). It then builds the small-signal network over seven nodes from every device's
+  conductances and charge matrix, the dummies, CM, RZ and the load, both at the corner's values, and finds the
+  open-loop crossing and the loop's crossing by the batch deck's voltage and current injections. Supply current,
+  headroom, the tail ratio, the zero ratio and the slew estimate follow from the operating point, and swing from
+  the inverting stage's transfer as the swing bench measures it. A point whose DC solution does not settle, or
+  leaves the grid, gives NaN figures, which count as violations. `make agree` (`linsize agree`) runs the model and
+  the batch evaluator on the committed sizing and ten sizings drawn with seed 1, at all 81 points. At commit
+  a57c9ef no point of any sizing fell outside the tolerances (1 dB of gain, 5% of GBW, 3 deg of phase margin, 3%
+  of supply current, 10 mV of headroom, 20 mV of swing); the worst errors were -0.31 dB, -4.2% of GBW, -2.3 deg,
+  -0.66% of supply current, 4.2 mV of headroom and 5.8 mV of swing, each given with its place in
+  `doc/ota_sizing.md`. The search does not use the model yet.
 - `linsize.area` predicts the bounding box from the layout writer's plan, with a scale and offset fitted to
   layouts that Magic built (`make area`). The plan counts the MiM cell's whole metal 3, which reaches 1.66 um past
   capm on the right to the bottom plate's via column. In `doc/area_model.md` its largest error over eight drawn
