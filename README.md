@@ -19,7 +19,9 @@ On a fresh machine, from the repository's root:
 
 Both need `PDK_ROOT` with `sky130A` in it (default `/opt/pdk`), and ngspice 45, Magic, Netgen and KLayout on the
 path. Both use as many jobs as `nproc` gives (`make JOBS=N` sets another count); on this 8-core machine `make size`
-took 366 s with the device tables built, and `signoff run signoff/ota.toml -j 8` 272 s. They also need the machine's sign-off command, `signoff`, which is the project's sign-off. Its last line
+took 1,483 s at commit a57c9ef with the device tables built, from a fresh clone, and `signoff run signoff/ota.toml
+-j 8` 272 s. That run wrote a larger sizing than the committed one, which stays (`sizer:same_sizing` in
+`signoff/pending`). They also need the machine's sign-off command, `signoff`, which is the project's sign-off. Its last line
 gives the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed stands in `signoff/pending`, which CI prints at the end of every run.
 
@@ -28,7 +30,7 @@ committed `designs/ota/ota.spice`), `make sweeps` (the LVT finger sweeps behind 
 (the equation engine against ngspice, below), `make mirror` (the tail mirror's current against its VDS at fs and
 -40 C), `make mc` (500 mismatch samples of the offset, report in `doc/ota_mismatch.md`), `make tables` (tables
 of the LVT fingers and the passives at every process under `build/tables`), `make area` (the area model's fit, written to
-`designs/ota/area_model.json` and `doc/area_model.md`), `make bench` (the batch evaluator's speed), `make feol`
+`designs/ota/area_model.json` and `doc/area_model.md`), `make bench` (the evaluators' speeds), `make agree` (the table model against the batch evaluator), `make feol`
 (the kit's older KLayout deck with its front-end rules switched on, run on the built OTA, below), `make pictures`
 (the built OTA rendered in the kit's colours, and `doc/ota_layout.md`).
 
@@ -120,8 +122,9 @@ The optimiser stands on five parts.
   sim --schematic` within 0.1% of supply current, 0.1 dB, 1% of GBW and 0.5 deg, and with the headroom bench on
   M5's headroom and the tail ratio (`tests/test_batch.py`). `linsize evaluate SIZING` prints each binding row's
   worst figure and where. `make bench` on the evaluator of commit
-  b44b4c9 gave 2.42 evaluations a core-second against 0.168 with one deck a point that loads the models
-  through `.lib`, a ratio of 14.4; the aims were 25 and 50.
+  cc6851b gave 1.96 evaluations a core-second against 0.073 with one deck a point that loads the models
+  through `.lib`, a ratio of 26.8; the aims were 25 and 50. The swing deck's `reset` at every point costs most of
+  the drop from 3.31 a core-second at commit 0e490c6.
 - `linsize.screen` is the table model of the OTA, vectorised over candidates and points. At each point it solves
   the follower's operating point from the tables' currents by Newton on five nodes (the bias diode at the
   configuration's current, the tail against the pair at the common mode, the mirror load, and M8 against M7 with
@@ -135,7 +138,8 @@ The optimiser stands on five parts.
   a57c9ef no point of any sizing fell outside the tolerances (1 dB of gain, 5% of GBW, 3 deg of phase margin, 3%
   of supply current, 10 mV of headroom, 20 mV of swing); the worst errors were -0.31 dB, -4.2% of GBW, -2.3 deg,
   -0.66% of supply current, 4.2 mV of headroom and 5.8 mV of swing, each given with its place in
-  `doc/ota_sizing.md`. The search does not use the model yet.
+  `doc/ota_sizing.md`. `make bench` at commit cc6851b gave the model 1,078 candidate-points a core-second on 16
+  sizings at 81 points, 550 times the batch evaluator's rate. The search does not use the model yet.
 - `linsize.area` predicts the bounding box from the layout writer's plan, with a scale and offset fitted to
   layouts that Magic built (`make area`). The plan counts the MiM cell's whole metal 3, which reaches 1.66 um past
   capm on the right to the bottom plate's via column. In `doc/area_model.md` its largest error over eight drawn
@@ -262,12 +266,12 @@ for every code (12 values), so that a dead or misrouted channel fails a row.
   copies with one fault each, the capm check on a case for each layer it guards, the layout drawers (a row, a
   stepped tap ring, tracks and straps, labels) on small cases, the MiM's placements, a layout whose MiM stands
   above the pair band built by Magic with a clean DRC, the headroom of every device at all 81 points on the schematic, the device
-  tables against a direct .op, the reducer, the area model, the sizing space (its reader, and its draws against
+  tables against a direct .op, the table model against the batch evaluator on eleven sizings at all 81 points
+  and against the swing bench, the reducer, the area model, the sizing space (its reader, and its draws against
   the proof's and the area fit's reports), a loaded sizing that can't be changed in place, and the search on a
   problem whose least area is known in closed form (with its study stopped and resumed, and the trust region
-  from three starts). Three cases
-  fail (the tail mirror, one table lookup, and the sink sweep written on the first sizing) and are marked xfail
-  with strict=True; they stand in `signoff/pending` under `tests:`.
+  from three starts). Three cases fail (the tail mirror, the sink sweep written on the first sizing, and the
+  evaluator's RZ at -40 C) and are marked xfail with strict=True; they stand in `signoff/pending`.
 - `linsize area-check designs/ota/sizing.toml build/ota/ota.gds`: `checks:area_model`, the area model against
   the built layout's bounding box within 3%.
 - `linsize check build/ota/ota.gds`: `checks:rings` (every island with gates lies in a closed tap ring of its own
