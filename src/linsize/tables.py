@@ -37,7 +37,6 @@ CURRENTS = ("id", "gm", "gds", "gmbs")
 DC = CURRENTS + ("vdsat",)
 INTRINSIC = ("cgg", "cgd", "cgs", "cdg", "cdd", "cds", "cbg", "cbd", "cbs")
 CAPACITANCES = INTRINSIC + ("cgso", "cgdo", "cgbo", "capbd", "capbs")
-QUANTITIES = DC + CAPACITANCES
 GROUPS = {"dc": DC, "caps": CAPACITANCES}
 
 # STRESS CLASSES

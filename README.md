@@ -38,12 +38,12 @@ of the LVT fingers and the passives at every process under `build/tables`), `mak
 
 | path | holds |
 |---|---|
-| `src/linsize/` | the sizing tool: kit facts, sizing reader and writer, specification reader, row arrangement, netlist writer, layout drawers and the OTA's floorplan, own checks, equation engine with its first guess and its proof, device tables, batch evaluator, corner reducer, area model, sizing space, sizing problem and search |
+| `src/linsize/` | the sizing tool: kit facts, sizing reader and writer, specification reader, row arrangement, netlist writer, layout drawers and the OTA's floorplan, own checks, equation engine with its first guess and its proof, device tables, batch evaluator, table model, corner reducer, area model, sizing space, sizing problem and search |
 | `designs/ota/` | `sizing.toml`, the sizing space `space.toml`, the written `ota.spice`, the finger sweep deck, and the proof's open-loop and device-noise decks |
 | `benches/ota/` | ngspice decks for the sign-off (op, ac, loop, swing, slew, offset, cmrr, psrr, zout, noise, step), and the headroom, zero and input-range decks for `signoff sim --schematic` |
 | `signoff/` | `ota.toml` and `mux.toml`, the locked specification tables, `pending` |
 | `tests/` | pytest; `cases/` holds the tests' own inputs, `faults/` the patches that plant the faults |
-| `doc/` | the tool's sizing report, the first sizing's report with its repairs, the characterisation, mismatch and headroom reports with their generators, the engine proof report, the layout report with its pictures, and the project's table of design-review findings |
+| `doc/` | the tool's sizing report with the table model's section (`screen_report.py`), the first sizing's report with its repairs, the characterisation, mismatch and headroom reports with their generators, the engine proof report, the layout report with its pictures, and the project's table of design-review findings |
 
 ## Specification
 
