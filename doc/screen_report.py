@@ -48,7 +48,7 @@ def section(report, bench):
             f"{hand['gm8']:.4g} S, gds2 {hand['gds2']:.4g} S, gds4 {hand['gds4']:.4g} S, gds7 {hand['gds7']:.4g} S, "
             f"gds8 {hand['gds8']:.4g} S).", ""]
     if bench:
-        out += ["`linsize bench -j 8` on the same commit:", ""] + [f"- {line}" for line in bench] + [""]
+        out += ["`linsize bench` on the same commit:", ""] + [f"- {line}" for line in bench] + [""]
     return out
 
 

@@ -70,3 +70,39 @@ With the same seed and budget, the run with the engine's first guess evaluated 1
 - screen points: fs -40 C 1.08 V, sf -40 C 1.08 V, ss_rc_low 27 C 1.08 V
 - trust region, 22 steps at 20 points: 1454 um2, every constraint met at all 81 points
 - slew bench on 1 finalists at the stretch points: 1454 um2 2.78 V/us
+
+## Table model against the batch evaluator
+
+The table model (`linsize.screen`) solves the follower's operating point from the device tables by Newton, then the small-signal network with CM, RZ and the load over frequency, and the swing from the inverting stage as the swing bench measures it. It is held to the batch evaluator on the committed sizing and 10 sizings drawn from the space, at all 81 points, by `linsize agree designs/ota/sizing.toml --draws 10 --seed 1 -j 6` at commit c7a4717, clean tree, 2026-12-26.
+
+| figure | tolerance | worst error | model | evaluator | where |
+|---|---|---|---|---|---|
+| gain (dB) | 1 | -0.3114 | 64.99 | 65.3 | sizing 10 at fs 85 C 1.08 V |
+| GBW | 5% | -4.24% | 15.69 | 16.38 | sizing 8 at ss -40 C 1.32 V |
+| phase margin (deg) | 3 | -2.254 | 56.92 | 59.18 | sizing 2 at sf 85 C 1.32 V |
+| supply current | 3% | -0.66% | 48.23 | 48.56 | sizing 2 at fs -40 C 1.32 V |
+| swing (V) | 0.02 | +0.005808 | 0.842 | 0.8362 | sizing 3 at sf -40 C 1.08 V |
+| headroom of M1 (V) | 0.01 | +0.004151 | 0.6948 | 0.6906 | sizing 10 at fs -40 C 1.32 V |
+| headroom of M2 (V) | 0.01 | +0.002812 | 0.5961 | 0.5933 | sizing 10 at ff 85 C 1.32 V |
+| headroom of M3 (V) | 0.01 | -0.003549 | 0.5779 | 0.5814 | sizing 8 at ss -40 C 1.32 V |
+| headroom of M4 (V) | 0.01 | -0.003482 | 0.1494 | 0.1529 | sizing 5 at fs 85 C 1.32 V |
+| headroom of M5 (V) | 0.01 | -0.002586 | 0.07771 | 0.0803 | sizing 10 at ff 85 C 1.32 V |
+| headroom of M6 (V) | 0.01 | +0.001121 | 0.5233 | 0.5222 | sizing 3 at ss -40 C 1.2 V |
+| headroom of M7 (V) | 0.01 | +0.0008206 | 0.4648 | 0.464 | sizing 2 at ff 85 C 1.32 V |
+| headroom of M8 (V) | 0.01 | +0.003549 | 0.5526 | 0.5491 | sizing 2 at tt 85 C 1.32 V |
+
+Points outside a tolerance, by sizing (0 is the committed sizing): 0: 0, 1: 0, 2: 0, 3: 0, 4: 0, 5: 0, 6: 0, 7: 0, 8: 0, 9: 0, 10: 0.
+
+| swing point | table model (V) | batch evaluator (V) | swing bench (V) |
+|---|---|---|---|
+| tt 27 C 1.2 V | 1.0566 | 1.0561 | 1.0572 |
+| fs 85 C 1.08 V | 0.8846 | 0.8831 | 0.8848 |
+
+At tt 27 C 1.2 V the model's gain is 66.15 dB, against 66.20 dB from gm2 gm8 / ((gds2 + gds4)(gds7 + gds8)) with its own values (gm2 3.054e-05 S, gm8 0.0002092 S, gds2 4.59e-07 S, gds4 1.635e-07 S, gds7 2.152e-06 S, gds8 2.872e-06 S).
+
+`linsize bench` on the same commit:
+
+- 18 evaluations (3 candidates at 6 points): batch evaluator 1.71 a core-second, one deck a point through .lib 0.0705 a core-second, ratio 24.2; the two ways agree on phase margin
+- table model on the same 18 evaluations: 128.5 candidate-points a core-second
+- table model on 16 sizings at 81 points: 1107 candidate-points a core-second
+- table model against the batch evaluator: 649.4 times as many a core-second
