@@ -159,12 +159,15 @@ def test_a_size_off_the_grid_is_refused(model):
         model.evaluate([(OTA, candidate)], [TT])
 
 
-def test_a_point_whose_operating_point_fails_is_nan(model):
-    # 5 mA into the bias diode needs far more gate voltage than the tables hold.
-    design = type(OTA)(**{**OTA.__dict__, "conditions": sizing.Frozen({**OTA.conditions, "ibias_ua": 5000.0})})
+@pytest.mark.parametrize("conditions", [{"ibias_ua": 5000.0}, {"vcm": 0.95}],
+                         ids=["bias diode above the gate grid", "pair above the body grid"])
+def test_a_point_whose_operating_point_fails_or_leaves_the_grid_is_nan(model, conditions):
+    # 5 mA into the bias diode needs more gate voltage than the tables hold; a common mode of 0.95 V lifts the
+    # tail past the 0.3 V of VSB that they hold.
+    design = type(OTA)(**{**OTA.__dict__, "conditions": sizing.Frozen({**OTA.conditions, **conditions})})
     found = model.evaluate([(OTA, batch.parameters(OTA)), (design, batch.parameters(design))], [TT])
     assert all(math.isfinite(found[name][0, 0]) for name in screen.FIGURES)
-    assert all(math.isnan(found[name][1, 0]) for name in ("gain_db", "pm_deg", "idd_ua", "swing_vpp"))
+    assert all(math.isnan(found[name][1, 0]) for name in screen.FIGURES)
 
 
 def test_the_passives_match_the_kits_nominal_formulas(model):

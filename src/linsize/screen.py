@@ -148,7 +148,10 @@ class Model:
         state.small_signal()
         state.response()
         state.swing()
-        return {name: state.figures[name].reshape(len(pairs), len(points)) for name in FIGURES}
+        # A point with any device off the grid at its operating point gives no figure at all.
+        placed = np.logical_and.reduce([np.isfinite(state.op[name]["id"]) for name in state.devices.names])
+        return {name: np.where(placed, state.figures[name], np.nan).reshape(len(pairs), len(points))
+                for name in FIGURES}
 
 
 class State:
