@@ -3,6 +3,7 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from linsize import kit, tables
@@ -109,3 +110,10 @@ def test_a_raw_file_that_is_cut_short_fails(tmp_path):
                      b"\t0\tv(v-sweep)\tvoltage\n\t1\t@m.x1.m[id]\tcurrent\nBinary:\n" + bytes(8 * 5))
     with pytest.raises(tables.TableError, match="5 values, not 3 points of 2 variables"):
         tables.read_raw(path)
+
+
+def test_a_reversed_bias_reads_nan():
+    grid = tables.Grid(FOLDER, "nfet_01v8_lvt", [("tt", 27.0)])
+    size = grid.place([2.0, 2.0, 2.0], [1.0, 1.0, 1.0], [0.0, 0.0, 0.0])
+    found = grid.lookup([0, 0, 0], size, [0.5, -0.5, 0.5], [0.5, 0.5, -0.5])
+    assert found[0, 0] > 0 and np.isnan(found[1]).all() and np.isnan(found[2]).all()

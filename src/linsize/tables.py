@@ -355,13 +355,15 @@ class Grid:
     def lookup(self, setting, size, vgs, vds, vsb=0.0, capacitances=False):
         """Quantities of one finger at each query, last axis in the order of DC (or CAPACITANCES); NaN off the grid.
 
-        setting indexes the settings given at load; size is what place gave for the same queries."""
+        VGS, VDS and VSB are magnitudes, positive for a PMOS as for an NMOS. setting indexes the settings given at
+        load; size is what place gave for the same queries."""
         (w0, wt), (l0, lt), (c0, ct) = size
-        vgs, vds, vsb, setting = np.broadcast_arrays(*(np.abs(np.asarray(value, dtype=float))
-                                                       for value in (vgs, vds, vsb)), np.asarray(setting))
+        vgs, vds, vsb, setting = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)),
+                                                     np.asarray(setting))
         axis, table = (self.cap_axis, self.capacitance) if capacitances else (self.gate_axis, self.direct)
+        # A reversed device (a negative magnitude) is off the grid as well.
         inside = ((vgs >= axis[0]) & (vgs <= axis[-1] + 1e-12) & (vds >= DRAINS[0] - 1e-12)
-                  & (vds <= DRAINS[-1] + 1e-12) & (vsb <= self.bodies[-1] + 1e-12))
+                  & (vds <= DRAINS[-1] + 1e-12) & (vsb >= -1e-12) & (vsb <= self.bodies[-1] + 1e-12))
         g0, gt = _cell(axis, np.clip(vgs, axis[0], axis[-1]))
         d0, dt = _cell(np.array(DRAINS), np.clip(vds, DRAINS[0], DRAINS[-1]))
         steps = [(w0, wt), (l0, lt), (c0, ct)]
@@ -417,6 +419,7 @@ class Table:
         for name, (low, high) in limits.items():
             if not low <= abs(values[name]) <= high:
                 raise TableError(f"{self.kind}: {name} = {values[name]!r} is outside the table's {low:g} to {high:g}")
+        vgs, vds, vsb = abs(vgs), abs(vds), abs(vsb)
         direct = self.grid.lookup(0, size, [vgs], [vds], [vsb])[0]
         found = dict(zip(CAPACITANCES, map(float, self.grid.lookup(0, size, [vgs], [vds], [vsb],
                                                                    capacitances=True)[0])))
