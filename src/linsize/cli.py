@@ -281,7 +281,7 @@ def argument_parser():
     command.add_argument("--config", default="signoff/ota.toml")
     command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     command.add_argument("--folder", default="build/batch")
-    command = commands.add_parser("bench", help="evaluations a core-second, batch evaluator against one deck a point")
+    command = commands.add_parser("bench", help="evaluations a core-second: batch evaluator, one deck a point, table model")
     command.add_argument("--sizing", default="designs/ota/sizing.toml")
     command.add_argument("--config", default="signoff/ota.toml")
     command.add_argument("-j", "--jobs", type=int, default=1)

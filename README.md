@@ -15,7 +15,7 @@ On a fresh machine, from the repository's root:
 | command | does |
 |---|---|
 | `make` | builds the Python environment and the device tables, sizes the OTA with `linsize size` from the locked specification, writes its netlist and layout, and signs it off |
-| `make test` | runs the pytest suite, then `signoff run` on every configuration, and fails when either fails |
+| `make test` | builds the device tables, runs the pytest suite, then `signoff run` on every configuration, and fails when either fails |
 
 Both need `PDK_ROOT` with `sky130A` in it (default `/opt/pdk`), and ngspice 45, Magic, Netgen and KLayout on the
 path. Both use as many jobs as `nproc` gives (`make JOBS=N` sets another count); on this 8-core machine `make size`
