@@ -141,6 +141,12 @@ def test_missing_or_garbled_tables_fail_with_a_clear_message(tmp_path):
     np.save(folder / "tt" / "nfet_01v8_lvt_27_dc.npy", np.zeros((3, 4), dtype=np.float32))
     with pytest.raises(tables.TableError, match=r"shape \(3, 4\)"):
         tables.Grid(folder, "nfet_01v8_lvt", [("tt", 27.0)])
+    caps = np.load(TABLES / "tt" / "pfet_01v8_lvt_27_caps.npy")
+    caps[3, 2, 1, 0, 5, 7, 0] = np.nan
+    (folder / "tt" / "pfet_01v8_lvt_27_caps.npy").unlink()
+    np.save(folder / "tt" / "pfet_01v8_lvt_27_caps.npy", caps)
+    with pytest.raises(tables.TableError, match="holds a value that is not finite"):
+        tables.Grid(folder, "pfet_01v8_lvt", [("tt", 27.0)])
 
 
 def test_a_missing_or_garbled_passive_table_fails(tmp_path):
