@@ -288,12 +288,10 @@ for every code (12 values), so that a dead or misrouted channel fails a row.
 - `linsize step-gbw build/signoff/ota/spec/values.csv`: `checks:step_gbw`, the step bench's unity-gain frequency
   against the open-loop crossing at tt, within 10% of the ratio a two-pole loop gives at the measured phase margin.
 
-One whole CI run was timed on a clean clone of commit cb285aa with an empty HOME, held to two cores by taskset,
-so that `nproc` gave 2 and every command ran with two jobs. It was green in 17.7 min. The OTA's sign-off took
-561 s for its spec check and 359 s for its faults check, and pytest (376 cases and the 3 expected failures) 89 s.
-The same run at commit 495070f took 13.0 min (384 and 305 s). `make size` also took about 11 min on the day of
-the later run against 6.1 min at commit 19290e1, for the same 308 candidates and 6,713 evaluations, so every run
-of that day was slower.
+One whole CI run was timed on a clean clone of commit 4c37fd6 with an empty HOME, held to two cores by taskset,
+so that `nproc` gave 2 and every command ran with two jobs. It was green in 37.2 min. The device tables took
+13.2 min, pytest (448 cases and the 3 expected failures) 349 s, and the OTA's sign-off 583 s for its spec check
+and 434 s for its faults check. At commit cb285aa, before the tables grew, the same run took 17.7 min.
 As counted at commit a19363e, the spec check makes 417 ngspice runs: op, ac, loop and swing at 81 points each,
 seven stretch benches at the nine corners, and 30 mismatch samples of the offset. The faults check runs the same
 417 again on a clean copy, then loop at 81 points for each of the three sizing faults (243 runs) and one LVS for
