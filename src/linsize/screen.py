@@ -204,10 +204,10 @@ class State:
         sign = 1.0 if self.devices.kind[name].startswith("n") else -1.0
         return sign * (gate - source), sign * (drain - source), sign * (source - body), sign
 
-    def voltages(self, x, inn=None):
+    def voltages(self, x):
+        """Every net's voltage in the follower, where inn is out."""
         found = {net: x[:, position] for position, net in enumerate(UNKNOWN)}
-        found.update(inn=found["out"] if inn is None else inn, inp=self.vcm, vdd=self.vdd,
-                     vss=np.zeros_like(self.vdd))
+        found.update(inn=found["out"], inp=self.vcm, vdd=self.vdd, vss=np.zeros_like(self.vdd))
         return found
 
     # OPERATING POINT
@@ -493,7 +493,8 @@ def error(name, model, evaluator):
 
 def agreement(model, evaluator, points, names=tuple(TOLERANCES)):
     """The worst error of each figure over sizings and points, and the count of each sizing's points at which a
-    figure falls outside its tolerance. model holds arrays of sizings by points; evaluator one {figure: {point: [values]}} a sizing.
+    figure falls outside its tolerance. model holds arrays of sizings by points, evaluator one {figure: {point:
+    [values]}} a sizing.
 
     A missing figure on either side is the worst error of all and counts outside the tolerance."""
     worst, outside = {}, [set() for _ in evaluator]
