@@ -117,3 +117,23 @@ def test_a_reversed_bias_reads_nan():
     size = grid.place([2.0, 2.0, 2.0], [1.0, 1.0, 1.0], [0.0, 0.0, 0.0])
     found = grid.lookup([0, 0, 0], size, [0.5, -0.5, 0.5], [0.5, 0.5, -0.5])
     assert found[0, 0] > 0 and np.isnan(found[1]).all() and np.isnan(found[2]).all()
+
+
+PASSIVE_TEXT = "".join(f"TEMPERATURE {temperature:g}\n@c.xc1.c1[capacitance] = {2e-15 * 10.15 ** 2:.6e}\n"
+                       f"@c.xc2.c1[capacitance] = {2e-15 * 20.15 ** 2:.6e}\ni(vs) = {-1 / 6000:.9e}\n"
+                       f"i(vl) = {-1 / 21000:.9e}\n" for temperature in tables.TEMPERATURES)
+
+
+def test_the_passive_coefficients_come_back_from_their_own_figures():
+    found = tables.passive_coefficients(PASSIVE_TEXT)["27"]
+    assert found["ca"] == pytest.approx(2e-15, rel=1e-5) and found["dw"] == pytest.approx(0.15, abs=1e-4)
+    assert found["r_per_um"] == pytest.approx(1000.0, rel=1e-6) and found["r0"] == pytest.approx(1000.0, rel=1e-5)
+
+
+@pytest.mark.parametrize("text, message", [
+    (PASSIVE_TEXT.split("TEMPERATURE 85")[0], "missed a temperature"),
+    (PASSIVE_TEXT.replace("i(vl) = ", "i(vl) = garbled", 1), "no capacitance or resistance at -40 C"),
+    (PASSIVE_TEXT.replace("@c.xc2.c1[capacitance]", "@c.xc9.c1[capacitance]"), "no capacitance or resistance")])
+def test_a_passive_run_that_misses_or_garbles_a_figure_fails(text, message):
+    with pytest.raises(tables.TableError, match=re.escape(message)):
+        tables.passive_coefficients(text)

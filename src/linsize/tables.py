@@ -260,6 +260,8 @@ def build_passives(process, passives, folder):
                               timeout=RUN_SECONDS, env=dict(os.environ, SPICE_USERINIT_DIR=str(run)))
     except FileNotFoundError:
         raise TableError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise TableError(f"{run}: ngspice ran past {RUN_SECONDS} s") from None
     (run / "passives.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise TableError(f"{run}: ngspice failed: {done.stderr.strip()[-200:]}")
