@@ -135,7 +135,7 @@ The optimiser stands on five parts.
   the inverting stage's transfer as the swing bench measures it. A point whose DC solution does not settle, or
   leaves the grid, gives NaN figures, which count as violations. `make agree` (`linsize agree`) runs the model and
   the batch evaluator on the committed sizing and ten sizings drawn with seed 1, at all 81 points. At commit
-  a57c9ef no point of any sizing fell outside the tolerances (1 dB of gain, 5% of GBW, 3 deg of phase margin, 3%
+  c7a4717 no point of any sizing fell outside the tolerances (1 dB of gain, 5% of GBW, 3 deg of phase margin, 3%
   of supply current, 10 mV of headroom, 20 mV of swing); the worst errors were -0.31 dB, -4.2% of GBW, -2.3 deg,
   -0.66% of supply current, 4.2 mV of headroom and 5.8 mV of swing, each given with its place in
   `doc/ota_sizing.md`. `make bench` at commit cc6851b gave the model 1,078 candidate-points a core-second on 16
