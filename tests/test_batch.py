@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from linsize import batch, sizing, spec
+from linsize import batch, sizing, spec, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 OTA = sizing.load(ROOT / "designs/ota/sizing.toml")
@@ -114,6 +114,27 @@ def test_tail_ratio_and_headroom_against_the_headroom_bench(tmp_path):
     outcome = batch.evaluate(OTA, [GOOD], [point], CORNERS, tmp_path, jobs=1)[0]
     assert outcome.figures["tail_ratio"][point][0] == pytest.approx(float(found["tail_ratio"]), abs=0.01)
     assert outcome.figures["headroom_m5"][point][0] == pytest.approx(float(found["headroom_m5"]), abs=0.002)
+
+
+# RZ AT TEMPERATURE
+def test_the_evaluators_rz_follows_the_temperature_of_the_passive_table(tmp_path):
+    # The passive table reads the resistor from its current at each temperature; its parameter stays at 30 C,
+    # 2.9% high at -40 C and 3.1% low at 85 C for the committed RZ.
+    cold, hot = spec.Point("tt", -40.0, 1.2), spec.Point("tt", 85.0, 1.2)
+    _, coefficients = tables.build_passives("tt", "nom", tmp_path / "passives")
+    outcome = batch.evaluate(OTA, [GOOD], [cold, hot], CORNERS, tmp_path / "batch", jobs=1)[0]
+    length = OTA.resistors[0].l
+    for point in (cold, hot):
+        table = coefficients[f"{point.temp:g}"]
+        expected = table["r0"] + length * table["r_per_um"]
+        assert outcome.figures["rz_ohm"][point][0] == pytest.approx(expected, rel=0.005), point
+    assert outcome.figures["rz_ohm"][cold][0] < outcome.figures["rz_ohm"][hot][0] * 0.96
+
+
+def test_the_zero_ratio_takes_the_resistor_from_its_current():
+    text = batch.deck(OTA, "models.spice", [("0 tt 27 1.2", GOOD, TT)], CORNERS)
+    assert "rz_ohm = -1/i(vrzs)" in text and "abs($rz_value - 1/gm_driver)" in text
+    assert "[resistance]" not in text
 
 
 # SECOND SIMULATION

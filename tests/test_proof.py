@@ -216,6 +216,47 @@ def test_flicker_fit_recovers_density_and_slope():
         proof.flicker_fit(low, high, "M4", "here")
 
 
+@pytest.mark.parametrize("low, high", [(0.0, 1e-9), (1e-9, 0.0), (0.0, 0.0)])
+def test_flicker_fit_with_no_flicker_at_either_frequency_fails(low, high):
+    name = "onoise.m.x_m3.msky130_fd_pr__pfet_01v8_lvt.1overf"
+    with pytest.raises(proof.ProofError, match="M3 has no flicker noise"):
+        proof.flicker_fit({name: low}, {name: high}, "M3", "here")
+
+
+def test_flicker_fit_takes_densities_just_above_zero():
+    name = "onoise.m.x_m3.msky130_fd_pr__pfet_01v8_lvt.1overf"
+    density, slope = proof.flicker_fit({name: 1e-150}, {name: 1e-151}, "M3", "here")
+    assert slope == pytest.approx(1.0) and density == pytest.approx(1e-297)
+
+
+# DRAWS SET ASIDE
+def fake_runs(monkeypatch, saturated):
+    def simulate(index, design, folder, models, cload):
+        return proof.Result(index, design, 0.05 if index in saturated else -0.05, "M1"), {}, {}, ""
+
+    def measure(result, fingers, found, log, folder, models, cload):
+        return result
+
+    monkeypatch.setattr(proof, "simulate", simulate)
+    monkeypatch.setattr(proof, "measure", measure)
+    monkeypatch.setattr(proof.kit, "write_section", lambda process, output: Path(output).write_text(""))
+
+
+@pytest.mark.parametrize("jobs", [1, 2])
+def test_the_draws_set_aside_are_those_before_the_last_kept(tmp_path, monkeypatch, jobs):
+    # With two jobs draw 6 runs beside draw 5 and fails after the last kept draw, so it is not counted.
+    fake_runs(monkeypatch, {0, 2, 5, 7})
+    results, rejected = proof.run(seed=1, count=3, draws=8, jobs=jobs, folder=tmp_path)
+    assert [result.index for result in results] == [0, 2, 5]
+    assert [result.index for result in rejected] == [1, 3, 4]
+
+
+def test_too_few_draws_in_saturation_fail(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, {0, 2, 5})
+    with pytest.raises(proof.ProofError, match="only 3 of 8 draws keep every device in saturation, not 4"):
+        proof.run(seed=1, count=4, draws=8, jobs=1, folder=tmp_path)
+
+
 # PENDING LIST
 def test_pending_block_is_replaced_and_the_rest_kept(tmp_path):
     path = tmp_path / "pending"

@@ -145,6 +145,15 @@ def test_the_trust_region_keeps_its_start_where_no_step_helps():
     assert best.params == {"x": 4.0, "y": 4.0}
 
 
+def test_a_region_that_collapses_before_any_step_stops_without_a_restart():
+    # A restart from the same centre with a fresh model would repeat the same halvings and evaluations.
+    halvings = math.ceil(math.log2(search.FIRST_RADIUS / search.LEAST_RADIUS))
+    problem = closed_form.ClosedForm()
+    best, _, taken = search.trust_region(problem, {"x": 4.0, "y": 4.0}, ["only"], 3 * halvings, False)
+    assert best.params == {"x": 4.0, "y": 4.0}
+    assert taken == halvings, f"{taken} steps taken, not {halvings}"
+
+
 def test_an_infeasible_space_ends_at_its_least_violation():
     problem = closed_form.ClosedForm(limit=1000.0)
     best, _, _ = search.trust_region(problem, {"x": 2.0, "y": 3.0}, ["only"], 40, False)

@@ -20,7 +20,7 @@ STALE = re.compile(r"(?i)(could not find a valid modelname|error on line|unknown
                    r"parameter value out of range|undefined parameter|no circuit loaded)")
 HARMLESS = re.compile(r"(?i)dynamic gmin stepping failed")
 FIGURES = ("idd_ua", "gain_db", "gbw_mhz", "pm_deg", "ugf_mhz", "tail_ratio", "zero_ratio", "swing_vpp",
-           "slew_est", "gm_m1", "gm_m3") + tuple(f"headroom_m{index}" for index in range(1, 9))
+           "slew_est", "gm_m1", "gm_m3", "rz_ohm") + tuple(f"headroom_m{index}" for index in range(1, 9))
 # Printed only at the points given as stretch points, with the noise and psrr benches' own circuit and measures.
 STRETCH_FIGURES = ("noise_nv", "psrr_db")
 
@@ -157,6 +157,9 @@ Rcc outc innc 1T
 Ccc innc 0 1
 Xc inpc innc outc ibc vddc 0 {block}
 Cloadc outc 0 {{cload}}
+* RZ's resistance parameter stays at the model's own temperature, so a copy of RZ across 1 V gives it from its current.
+Vrzs rzs 0 1
+Xrzs rzs 0 0 {resistor} l={{rz_l}}
 """
 
 POINT = """\
@@ -167,7 +170,9 @@ reset
 option temp={temp:g}
 op
 let idd_ua = -i(vdda)*1e6
-print idd_ua
+let rz_ohm = -1/i(vrzs)
+print idd_ua rz_ohm
+set rz_value = "$&rz_ohm"
 {headroom}
 ac dec 20 1 1g
 let tv = -v(outa)/v(inna)
@@ -265,14 +270,12 @@ def derived_commands(design):
     """Tail current against its mirror value, the zero against the loop's crossing, the slew estimate, and the
     pair's and load's transconductance for the offset estimate, from copy a's operating point."""
     tail, bias = design.device("M5"), design.device("M6")
-    capacitor, resistor = design.capacitors[0], design.resistors[0]
+    capacitor = design.capacitors[0]
     lines = [f"let i_tail = {_total(design, 'M5', 'id')}",
              f"let tail_ratio = i_tail*{bias.fingers}/({{iref}}*{tail.fingers})",
              f"let gm_driver = {_total(design, 'M8', 'gm')}",
              f"let cm_f = @c.xa.x{capacitor.name.lower()}.c1[capacitance]",
-             f"let rz_ohm = @r.xa.x{resistor.name.lower()}.x0.rbody[resistance] + "
-             f"@r.xa.x{resistor.name.lower()}.x0.rhead[resistance]",
-             "let zero_ratio = 1/(2*pi*cm_f*abs(rz_ohm - 1/gm_driver))/ugf",
+             "let zero_ratio = 1/(2*pi*cm_f*abs($rz_value - 1/gm_driver))/ugf",
              f"let gm_m1 = {_total(design, 'M1', 'gm')}",
              f"let gm_m3 = {_total(design, 'M3', 'gm')}",
              f"let i_stage = {_total(design, 'M7', 'id')}",
@@ -312,7 +315,8 @@ def deck(design, models, jobs_list, corners, stretch=()):
         raise BatchError("a deck needs one job or more")
     start = {**parameters(design), **conditions(design, corner_of(jobs_list[0][2], corners))}
     head = BENCH.format(parameters=".param " + " ".join(f"{name}={value:g}" for name, value in start.items()),
-                        subcircuit="\n".join(subcircuit(design)), block=design.block)
+                        subcircuit="\n".join(subcircuit(design)), block=design.block,
+                        resistor=kit.model_name(design.resistors[0].kind))
     control = [point_commands(design, tag, candidate, point, corner_of(point, corners), point in stretch)
                for tag, candidate, point in jobs_list]
     return f"{head}.include {models}\n.control\n" + "".join(control) + ".endc\n.end\n"

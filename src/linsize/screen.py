@@ -186,7 +186,7 @@ class State:
         self.floor = 4 * batch.BOLTZMANN_OVER_Q * (self.temp + KELVIN)
         self.size = {name: model.grids[self.devices.kind[name]].place(
             self.devices.wf[name], self.devices.l[name], self.devices.stress[name]) for name in self.devices.names}
-        self.figures = {}
+        self.figures = {"rz_ohm": self.rz}
 
     # LOOKUPS
     def look(self, name, vgs, vds, vsb=0.0, capacitances=False):
