@@ -7,8 +7,10 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell nproc)
 
 OTA_SIZING := designs/ota/sizing.toml
+TABLE_CUT := build/tables_ci
+TABLE_CELLS := tests/cases/table_cells.txt
 
-.PHONY: all venv size ota views signoff test clean sweeps proof mirror mc tables area bench agree pictures feol
+.PHONY: all venv size ota views signoff test clean sweeps proof mirror mc tables tables-ci area bench agree pictures feol
 
 # The main job: size the OTA from the locked specification, build its views and layout, and sign it off.
 all: venv size
@@ -48,7 +50,7 @@ signoff: ota
 	@status=0; for configuration in $(CONFIGURATIONS); do \
 	  signoff run $$configuration -j $(JOBS) || status=1; done; exit $$status
 
-test: venv ota build/tables/axes.json
+test: venv ota $(TABLE_CUT)/cut.json
 	@status=0; $(PY) -m pytest -q || status=1; \
 	$(PY) -m linsize.cli check build/ota/ota.gds || status=1; \
 	$(PY) -m linsize.cli area-check $(OTA_SIZING) build/ota/ota.gds || status=1; \
@@ -100,11 +102,18 @@ mc: ota
 	$(PY) doc/mismatch_report.py build/mc $$(git rev-parse --short HEAD)
 
 # DEVICE TABLES
+# The whole grid serves size, bench and agree. The tests read a cut of it in a folder of its own: the cells that
+# tests/cases/table_cells.txt lists and those of the committed sizing, with an index of them in place of axes.json.
 tables: | venv
 	$(PY) -m linsize.cli tables -j $(JOBS)
 
 build/tables/axes.json: | venv
 	$(PY) -m linsize.cli tables -j $(JOBS)
+
+tables-ci: $(TABLE_CUT)/cut.json
+
+$(TABLE_CUT)/cut.json: $(TABLE_CELLS) $(OTA_SIZING) src/linsize/tables.py | venv
+	$(PY) -m linsize.cli tables -j $(JOBS) --folder $(TABLE_CUT) --cut $(TABLE_CELLS) --sizing $(OTA_SIZING)
 
 # SIZING
 # Writes designs/ota/sizing.toml on the budget that linsize.search sets; the study lives in

@@ -414,6 +414,93 @@ that gives its worst errors.
      - The batch evaluator's zero ratio reads RZ from the resistor's resistance parameter, which stays at the
        model's 30 C, 2.9% over the resistance at -40 C.
      - low
-     - None yet: a fix changes the search's zero constraint, so it waits for a sizing run of its own. The table
-       model takes the resistance from the current.
-     - ``tests/test_screen.py``, a strict xfail listed as ``sizer:zero_temperature``.
+     - The batch evaluator now reads RZ from the current through a copy of it, as the table model does (R27
+       below).
+     - ``tests/test_batch.py``, under R27 below.
+
+
+Fifth review: the repairs
+-------------------------
+
+Findings R22 and R25 to R28 of the review of commit a35dd4d, and three mutants of ``src/linsize`` that a draw of
+ten left alive with every test passing. The draw is a score of that review, not a gate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R22
+     - cm_third, rz_shorted and stage2_half were diffs of the committed sizing's lines, so a fresh ``make``, which
+       wrote a sizing of 1,814.8 um2, ended SIGNOFF FAIL with three patches that no longer applied.
+     - high
+     - The three faults patch the sizing reader (``src/linsize/sizing.py``), which the netlist and layout writers
+       both read, so each acts on whatever sizing is loaded.
+     - ``tests/test_faults.py``: each patch on a copy of the tool writes the netlist and the layout script of the
+       committed sizing and of ``tests/cases/sizing_odd_stage2.toml``, and both views follow the patch's rule.
+       The faults check of ``signoff run`` on the committed sizing in CI, and a fresh clone's ``make``.
+   * - R25
+     - Halving M7's 14 fingers gave 7, which the sink row's pattern CABC refuses, and a third of CM's area left
+       its sides off the 10 nm draw grid, so a patched reader would have crashed the build.
+     - medium
+     - stage2_half keeps half of the pattern units of M7 and M8, rounded up. cm_third divides each side by the
+       square root of three, rounded to the draw grid, and holds the kit's least side. Each patch states its
+       rule in its first lines.
+     - ``tests/test_faults.py``: the case has an odd count of M7 units (9) and an odd count of M8 fingers (13);
+       the netlist and the layout script of each patched copy are written without error and agree instance
+       for instance.
+   * - R26
+     - A cut table grid in CI could serve ``make size`` and void points silently.
+     - medium
+     - ``make test`` builds a cut of the grid in ``build/tables_ci`` with an index of its own cells
+       (``cut.json``), while the whole grid keeps ``axes.json`` in ``build/tables``, on which ``make size``,
+       ``make bench`` and ``make agree`` depend. A lookup in a cell that the cut does not hold raises an error
+       that names the kind, W, L, process and temperature, so NaN still means only a bias off the grid.
+       ``linsize size``, ``bench`` and ``agree`` refuse a cut or a missing grid and say to run ``make tables``.
+       A cut's sweeps keep every check of the whole grid's.
+     - ``tests/test_tables.py``: lookups in and just past a cut's cells, a cell missing at one setting only, NaN
+       only at a bias off the grid, a missing or garbled cut index and arrays, garbled sweeps of a cut (a missing
+       column, a value that is not finite, a sweep cut short), a cut refused in a folder that holds the whole
+       grid, and ``size``, ``bench`` and ``agree`` refusing a cut and a missing grid. ``tests/test_screen.py``:
+       the table model raises on a sizing in a cell that the cut does not hold.
+   * - R27
+     - The strict xfail for RZ at temperature built a deck of its own, so a repair of the evaluator would not
+       have reached it.
+     - medium
+     - The batch deck carries a copy of RZ across 1 V and takes RZ from its current at each point; the zero
+       ratio uses that value. On the committed sizing at tt, 1.2 V it moved from 2.477 to 2.575 at -40 C and
+       from 3.674 to 3.518 at 85 C, and the printed gain, phase margin and crossing kept every digit.
+     - ``tests/test_batch.py``: RZ through the evaluator's own deck at -40 and 85 C within 0.5% of the passive
+       table's run, and the deck takes no resistance parameter. ``sizer:zero_temperature`` left
+       ``signoff/pending`` in the same commit.
+   * - R28
+     - Tables and pytest could not fit in 5 minutes on two cores, and the plan now gives them 7.
+     - medium
+     - The cut holds the cells that the pytest suite and the first guess read on the whole grid, which
+       ``tests/cases/table_cells.py`` lists in ``tests/cases/table_cells.txt``, and the cells of the sizing
+       file: 1,351 of 4,455 cells, 416 MiB against 1.3 GiB. On two cores it took 136 s against 656 s for the
+       whole grid.
+     - The two-core run in the README. Tables and pytest together stay over seven minutes (``ci:budget`` in
+       ``signoff/pending``), because the agreement test's eleven sizings at 81 points take about 240 s of
+       pytest's time.
+   * - M1
+     - ``proof.flicker_fit`` checking ``max(densities) <= 0`` in place of ``min`` survived.
+     - low
+     - A test of a zero density at either frequency, in both orders.
+     - ``tests/test_proof.py``: the mutant crashes on ``log(0)`` or a division by zero where the test wants the
+       proof's own error.
+   * - M2
+     - The proof's list of draws set aside, cut at ``results[+1]`` in place of ``results[-1]``, survived.
+     - low
+     - A test with stand-ins for the simulation, three kept draws of eight, at one and two jobs.
+     - ``tests/test_proof.py``: the mutant sets aside one draw where three were set aside.
+   * - M3
+     - The trust region starting with ``moved_since`` True survived, because the best sizing is the same.
+     - low
+     - A test of a region that collapses before any step: the mutant restarts once from the same centre and
+       repeats every halving, which doubles the steps reported and the ngspice runs.
+     - ``tests/test_search.py``: six steps, not twelve.

@@ -1,6 +1,7 @@
 import cmath
 import dataclasses
 import math
+import os
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,8 @@ from scipy.optimize import brentq
 from linsize import engine, problem, sizing, space, spec
 
 ROOT = Path(__file__).resolve().parents[1]
+# The cut of the grid that make tables-ci builds; tests/cases/table_cells.py runs the suite on the whole grid.
+TABLES = Path(os.environ.get("LINSIZE_TABLES", ROOT / "build/tables_ci"))
 OTA = sizing.load(ROOT / "designs/ota/sizing.toml")
 KT = engine.BOLTZMANN * 300.15
 
@@ -282,8 +285,7 @@ def test_the_first_guess_is_the_start_of_the_committed_sizing():
     # make size started here for the committed sizing, whose header names the run.
     rows, corners = spec.load(ROOT / "signoff/ota.toml")
     gbw = problem.limit_with_guard(next(row for row in rows if row.name == "gbw"))
-    guess = engine.first_guess(OTA, space.of_template(OTA), max(corner.cload for corner in corners), gbw,
-                               ROOT / "build/tables")
+    guess = engine.first_guess(OTA, space.of_template(OTA), max(corner.cload for corner in corners), gbw, TABLES)
     assert guess == {"units_M1": 8, "wf_pair": 8.0, "l_pair": 1.0, "units_M3": 1, "wf_load": 4.0, "l_load": 1.0,
                      "units_M5": 2, "units_M6": 4, "units_M7": 8, "wf_sink": 6.0, "l_sink": 5.0, "units_M8": 9,
                      "wf_driver": 4.0, "l_driver": 1.0, "cm_w": 17.0, "cm_l": 17.0, "rz_l": 18.5}

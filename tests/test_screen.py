@@ -2,7 +2,6 @@ import json
 import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -12,14 +11,16 @@ import pytest
 from linsize import batch, kit, screen, sizing, spec, tables
 
 ROOT = Path(__file__).resolve().parents[1]
-TABLES = ROOT / "build/tables"
+# The cut of the grid that make tables-ci builds; tests/cases/table_cells.py runs the suite on the whole grid.
+TABLES = Path(os.environ.get("LINSIZE_TABLES", ROOT / "build/tables_ci"))
 OTA = sizing.load(ROOT / "designs/ota/sizing.toml")
 ROWS, CORNERS = spec.load(ROOT / "signoff/ota.toml")
 POINTS = screen.binding_points(ROWS, CORNERS)
 TT = spec.Point("tt", 27.0, 1.2)
 HOT = spec.Point("fs", 85.0, 1.08)
 BINDING = [spec.Point("sf", -40.0, 1.08), spec.Point("fs", -40.0, 1.08)]
-JOBS = min(8, os.cpu_count() or 1)
+# The cores that the run may use, which taskset can hold below the machine's count.
+JOBS = min(8, len(os.sched_getaffinity(0)))
 # Sizings of the agreement run whose count of points outside a tolerance is not zero, each a row of signoff/pending.
 MISSES = {}
 
@@ -112,51 +113,51 @@ def test_another_topology_is_refused():
 
 
 # TABLES
-def copy_tables(destination):
-    shutil.copytree(TABLES, destination, ignore=shutil.ignore_patterns("*_*_*", "passives_*"),
-                    dirs_exist_ok=True)
-    for path in TABLES.glob("*/*.npy"):
-        target = destination / path.parent.name / path.name
-        target.parent.mkdir(parents=True, exist_ok=True)
-        target.symlink_to(path)
-    return destination
+ONE_CELL = {"nfet_01v8_lvt": [(1.0, 0.5)], "pfet_01v8_lvt": [(1.0, 0.35)]}
 
 
-def test_missing_or_garbled_tables_fail_with_a_clear_message(tmp_path):
+def test_missing_or_garbled_tables_fail_with_a_clear_message(tmp_path, plain_tables):
     with pytest.raises(tables.TableError, match="no tables, run make tables"):
         tables.Grid(tmp_path, "nfet_01v8_lvt", [("tt", 27.0)])
-    folder = copy_tables(tmp_path / "copy")
+    folder = plain_tables(tmp_path / "whole", kinds=("pfet_01v8_lvt",))
     (folder / "axes.json").write_text("{ not json")
     with pytest.raises(tables.TableError, match="not readable, run make tables"):
-        tables.Grid(folder, "nfet_01v8_lvt", [("tt", 27.0)])
+        tables.Grid(folder, "pfet_01v8_lvt", [("tt", 27.0)])
     axes = tables.axes()
     axes["drains"] = list(axes["drains"])[:-1]
     (folder / "axes.json").write_text(json.dumps(axes))
     with pytest.raises(tables.TableError, match="built on another grid"):
-        tables.Grid(folder, "nfet_01v8_lvt", [("tt", 27.0)])
+        tables.Grid(folder, "pfet_01v8_lvt", [("tt", 27.0)])
     (folder / "axes.json").write_text(json.dumps(tables.axes()))
-    (folder / "tt" / "nfet_01v8_lvt_27_dc.npy").unlink()
-    with pytest.raises(tables.TableError, match="no table of nfet_01v8_lvt at tt, 27 C"):
-        tables.Grid(folder, "nfet_01v8_lvt", [("tt", 27.0)])
-    np.save(folder / "tt" / "nfet_01v8_lvt_27_dc.npy", np.zeros((3, 4), dtype=np.float32))
-    with pytest.raises(tables.TableError, match=r"shape \(3, 4\)"):
-        tables.Grid(folder, "nfet_01v8_lvt", [("tt", 27.0)])
-    caps = np.load(TABLES / "tt" / "pfet_01v8_lvt_27_caps.npy")
+    caps = np.load(folder / "tt" / "pfet_01v8_lvt_27_caps.npy")
     caps[3, 2, 1, 0, 5, 7, 0] = np.nan
-    (folder / "tt" / "pfet_01v8_lvt_27_caps.npy").unlink()
     np.save(folder / "tt" / "pfet_01v8_lvt_27_caps.npy", caps)
     with pytest.raises(tables.TableError, match="holds a value that is not finite"):
         tables.Grid(folder, "pfet_01v8_lvt", [("tt", 27.0)])
+    (folder / "tt" / "pfet_01v8_lvt_27_dc.npy").unlink()
+    with pytest.raises(tables.TableError, match="no table of pfet_01v8_lvt at tt, 27 C"):
+        tables.Grid(folder, "pfet_01v8_lvt", [("tt", 27.0)])
+    np.save(folder / "tt" / "pfet_01v8_lvt_27_dc.npy", np.zeros((3, 4), dtype=np.float32))
+    with pytest.raises(tables.TableError, match=r"shape \(3, 4\)"):
+        tables.Grid(folder, "pfet_01v8_lvt", [("tt", 27.0)])
 
 
-def test_a_missing_or_garbled_passive_table_fails(tmp_path):
-    folder = copy_tables(tmp_path / "copy")
+def test_a_missing_or_garbled_passive_table_fails(tmp_path, plain_tables):
+    folder = plain_tables(tmp_path / "cut", ONE_CELL)
+    screen.Model([TT], CORNERS, folder)
     (folder / "passives.json").unlink()
     with pytest.raises(tables.TableError, match="no passive table, run make tables"):
         screen.Model([TT], CORNERS, folder)
     (folder / "passives.json").write_text(json.dumps({"tt nom": {"27": {"ca": "two"}}}))
     with pytest.raises(tables.TableError, match="no dw at tt, nom passives, 27 C|ca = 'two' is no number"):
         screen.Model([TT], CORNERS, folder)
+
+
+def test_a_size_in_a_cell_that_the_cut_does_not_hold_raises_and_is_no_failed_point(tmp_path, plain_tables):
+    model = screen.Model([TT], CORNERS, plain_tables(tmp_path / "cut", ONE_CELL))
+    with pytest.raises(tables.TableError, match=re.escape("nfet_01v8_lvt W = 4 um, L = 0.5 um at tt, 27 C is not in "
+                                                          "the cut of the grid")):
+        model.evaluate([(OTA, batch.parameters(OTA))], [TT])
 
 
 def test_a_size_off_the_grid_is_refused(model):

@@ -102,7 +102,35 @@ def run_evaluate(arguments):
     return 0
 
 
+def run_tables(arguments):
+    cut = None
+    if arguments.cut:
+        cut = tables.read_cells(arguments.cut)
+        added = set()
+        for path in arguments.sizing:
+            added |= sizing_cells(sizing.load(path))
+        for process, kind, temperature in list(cut):
+            cut[process, kind, temperature] = set(cut[process, kind, temperature]) | {
+                (width, length) for cell_kind, width, length in added if cell_kind == kind}
+    elif arguments.sizing:
+        raise tables.TableError("--sizing adds the cells of a sizing to a cut, and needs --cut")
+    for process in tables.build(arguments.folder, arguments.jobs, cut=cut):
+        print(f"{arguments.folder}/{process}")
+    if cut is not None:
+        held = sum(len(cells) for cells in tables.index(arguments.folder).values())
+        every = sum(len(tables.every_cell(kind)) for _, kind, _ in cut)
+        print(f"{arguments.folder}: {held} of the {every} cells of its {len(cut)} settings")
+
+
+def sizing_cells(design):
+    """The grid's cells that a sizing's rows read, as kind, W and L."""
+    values = batch.parameters(design)
+    return {(row.kind, width, length) for row in design.rows
+            for width, length in tables.nodes(row.kind, values[f"wf_{row.name}"], values[f"l_{row.name}"])}
+
+
 def run_bench(arguments):
+    tables.require_whole(arguments.tables, "linsize bench")
     design = sizing.load(arguments.sizing)
     rows, corner_list = spec.load(arguments.config)
     start = batch.parameters(design)
@@ -127,6 +155,7 @@ def run_bench(arguments):
 
 
 def run_agree(arguments):
+    tables.require_whole(arguments.tables, "linsize agree")
     template = sizing.load(arguments.sizing)
     rows, corner_list = spec.load(arguments.config)
     points = screen.binding_points(rows, corner_list)
@@ -193,7 +222,7 @@ def run_size(arguments):
     """Sizes the block, writes its sizing file, netlist and layout script, and a report of the run."""
 
     sizing_problem = problem.Problem(arguments.sizing, arguments.config, arguments.model, arguments.folder,
-                                     arguments.jobs, arguments.start, arguments.space)
+                                     arguments.jobs, arguments.start, arguments.space, arguments.tables)
     storage = arguments.storage or search.default_storage(arguments.folder)
     command = size_command(arguments)
     try:
@@ -263,6 +292,9 @@ def argument_parser():
     command = commands.add_parser("tables", help="tables of the LVT fingers and the passives at every process, under build/")
     command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     command.add_argument("--folder", default="build/tables")
+    command.add_argument("--cut", help="build only the cells that this file lists, at its settings, for the tests")
+    command.add_argument("--sizing", action="append", default=[],
+                         help="with --cut, add the cells that this sizing reads at every setting of the cut")
     command = commands.add_parser("area-fit", help="fit the area model to layouts of drawn sizings")
     command.add_argument("--count", type=int, default=8)
     command.add_argument("--seed", type=int, default=3)
@@ -321,6 +353,7 @@ def argument_parser():
     command.add_argument("--build", default="build/ota", help="where the netlist and layout script go")
     command.add_argument("--output", help="write the sizing here instead of over the template")
     command.add_argument("--quiet", action="store_true")
+    command.add_argument("--tables", default="build/tables", help="the whole grid of device tables")
     command = commands.add_parser("step-gbw", help="hold step.gbw_mhz against ac.gbw_mhz at tt from a sign-off run")
     command.add_argument("values", help="values.csv of a signoff run")
     return parser
@@ -336,8 +369,7 @@ def main(argv=None):
         elif arguments.command == "check":
             return run_checks(arguments)
         elif arguments.command == "tables":
-            for process in tables.build(arguments.folder, arguments.jobs):
-                print(f"{arguments.folder}/{process}")
+            run_tables(arguments)
         elif arguments.command == "area-fit":
             run_area_fit(arguments)
         elif arguments.command == "area-check":

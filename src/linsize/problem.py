@@ -9,7 +9,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from . import area, arrangement, batch, corners, engine, kit, sizing, spec
+from . import area, arrangement, batch, corners, engine, kit, sizing, spec, tables
 from .space import Space, SpaceError, of_template
 from .space import load as load_space
 from .layout import ota
@@ -228,7 +228,7 @@ class Problem:
     evaluator's settings. The space is the one beside the template's file unless one is given."""
 
     def __init__(self, template, configuration="signoff/ota.toml", model="designs/ota/area_model.json",
-                 folder="build/size", jobs=1, start=None, space=None):
+                 folder="build/size", jobs=1, start=None, space=None, table_folder="build/tables"):
         self.template = sizing.load(template) if not isinstance(template, sizing.Sizing) else template
         if space is None:
             self.space = of_template(self.template)
@@ -244,6 +244,7 @@ class Problem:
         self.rows, self.corners = spec.load(configuration)
         self.model = area.Model.load(model)
         self.folder = Path(folder)
+        self.table_folder = Path(table_folder)
         self.jobs = jobs
         self.runs = 0
         self.evaluations = 0
@@ -279,8 +280,9 @@ class Problem:
         """The engine's first guess: the heaviest load of the corners sets the second stage, and GBW aims 30% over
         its guarded limit."""
         rows = {row.name: row for row in self.rows}
+        tables.require_whole(self.table_folder, "linsize size")
         return engine.first_guess(self.template, self.space, max(corner.cload for corner in self.corners),
-                                  limit_with_guard(rows["gbw"]))
+                                  limit_with_guard(rows["gbw"]), self.table_folder)
 
     def starts(self, guess):
         """The trials that a study with a first guess begins with: the engine's guess, and the sizing of a re-sizing

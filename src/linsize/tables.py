@@ -86,8 +86,13 @@ def instance(kind, width, length, sa, drain, gate, body):
             f"sa={sa:.6g} sb={sa:.6g} sd=0")
 
 
-def deck(kind, temperature, models, group="dc"):
-    """Every finger of one kind at one temperature on shared nodes; one DC sweep of the gate a body and drain bias.
+def every_cell(kind):
+    return [(width, length) for width in WIDTHS for length in LENGTHS[kind]]
+
+
+def deck(kind, temperature, models, group="dc", cells=None):
+    """The fingers of one kind at one temperature on shared nodes, every cell of the grid or the cells given; one
+    DC sweep of the gate a body and drain bias.
 
     A PMOS sees the gate, drain and body nodes through inverting sources, so every sweep runs from 0 upwards. The
     capacitances run apart on a coarser gate step, because each saved vector costs about as much as the model."""
@@ -97,12 +102,11 @@ def deck(kind, temperature, models, group="dc"):
              f"Eg gx 0 g 0 {sign}", f"Ed dx 0 d 0 {sign}", f"Eb bx 0 b 0 {sign}"]
     saves = []
     model = kit.model_name(kind)
-    for width in WIDTHS:
-        for length in LENGTHS[kind]:
-            for stress, sa in enumerate(class_sa(length)):
-                name = _name(kind, width, length, stress)
-                lines.append(f"X{name[1:]} {instance(kind, width, length, sa, 'dx', 'gx', 'bx')}")
-                saves.append(" ".join(f"@m.{name}.m{model}[{quantity}]" for quantity in GROUPS[group]))
+    for width, length in (every_cell(kind) if cells is None else cells):
+        for stress, sa in enumerate(class_sa(length)):
+            name = _name(kind, width, length, stress)
+            lines.append(f"X{name[1:]} {instance(kind, width, length, sa, 'dx', 'gx', 'bx')}")
+            saves.append(" ".join(f"@m.{name}.m{model}[{quantity}]" for quantity in GROUPS[group]))
     lines += [".control", "set filetype=binary", f"option temp={temperature:g}"]
     lines += [f"save {entry}" for entry in saves]
     step = GATE_STEP * (CAP_EVERY if group == "caps" else 1)
@@ -151,13 +155,15 @@ def _bare(name):
     return name
 
 
-def build_one(process, kind, temperature, group, folder):
-    """One group of tables of one kind at one process and temperature, as an array beside the run's folder."""
+def build_one(process, kind, temperature, group, folder, cells=None):
+    """One group of tables of one kind at one process and temperature, as an array beside the run's folder.
+
+    The array's leading axes are W and L, or with cells given one axis of those cells in their order."""
     run = Path(folder) / process / f"{kind}_{temperature:g}_{group}"
     run.mkdir(parents=True, exist_ok=True)
     kit.write_section(process, run / "models.spice")
     (run / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (run / "tables.sp").write_text(deck(kind, temperature, (run / "models.spice").resolve(), group))
+    (run / "tables.sp").write_text(deck(kind, temperature, (run / "models.spice").resolve(), group, cells))
     try:
         done = subprocess.run(["ngspice", "-b", "tables.sp"], cwd=run, capture_output=True, text=True,
                               timeout=RUN_SECONDS, env=dict(os.environ, SPICE_USERINIT_DIR=str(run)))
@@ -172,8 +178,9 @@ def build_one(process, kind, temperature, group, folder):
         raise TableError(f"{run}: ngspice failed: {(bad or [done.stderr.strip()[-200:]])[0]}")
 
     model, quantities = kit.model_name(kind), GROUPS[group]
-    lengths, bodies, count = LENGTHS[kind], BODIES[kind], len(gates(group))
-    printed = np.empty((len(WIDTHS), len(lengths), 2, len(bodies), len(DRAINS), count, len(quantities)))
+    bodies, count = BODIES[kind], len(gates(group))
+    chosen = every_cell(kind) if cells is None else list(cells)
+    printed = np.empty((len(chosen), 2, len(bodies), len(DRAINS), count, len(quantities)))
     for body_index in range(len(bodies)):
         for drain_index in range(len(DRAINS)):
             path = run / f"sweep_{body_index}_{drain_index}.raw"
@@ -181,17 +188,17 @@ def build_one(process, kind, temperature, group, folder):
             if values.shape[0] != count:
                 raise TableError(f"{path}: {values.shape[0]} gate points, not {count}")
             column = {name: index for index, name in enumerate(names)}
-            for width_index, width in enumerate(WIDTHS):
-                for length_index, length in enumerate(lengths):
-                    for stress in range(2):
-                        name = _name(kind, width, length, stress)
-                        keys = [f"@m.{name}.m{model}[{quantity}]" for quantity in quantities]
-                        missing = [key for key in keys if key not in column]
-                        if missing:
-                            raise TableError(f"{path}: no {missing[0]}")
-                        printed[width_index, length_index, stress, body_index, drain_index] = \
-                            values[:, [column[key] for key in keys]]
+            for position, (width, length) in enumerate(chosen):
+                for stress in range(2):
+                    name = _name(kind, width, length, stress)
+                    keys = [f"@m.{name}.m{model}[{quantity}]" for quantity in quantities]
+                    missing = [key for key in keys if key not in column]
+                    if missing:
+                        raise TableError(f"{path}: no {missing[0]}")
+                    printed[position, stress, body_index, drain_index] = values[:, [column[key] for key in keys]]
             path.unlink()
+    if cells is None:
+        printed = printed.reshape((len(WIDTHS), len(LENGTHS[kind])) + printed.shape[1:])
     if group == "dc":
         printed = np.abs(printed)
         printed[..., :len(CURRENTS)] = np.log(np.maximum(printed[..., :len(CURRENTS)], 1e-30))
@@ -275,20 +282,171 @@ def axes():
             "dc": DC, "capacitances": CAPACITANCES, "reference_sa": REFERENCE_SA, "strip": arrangement.STRIP_UM}
 
 
-def build(folder="build/tables", jobs=1, processes=kit.PROCESSES):
-    """Every process, kind, temperature and group, the NMOS runs first because they take the longest."""
+def build(folder="build/tables", jobs=1, processes=kit.PROCESSES, cut=None):
+    """Every process, kind, temperature and group, the NMOS runs first because they take the longest.
+
+    With a cut, {(process, kind, temperature): cells}, only its cells at its settings, with the cut's index in place
+    of axes.json."""
+    folder = Path(folder)
+    if cut is not None:
+        cut = in_grid_order(checked_cut(cut))
+        if (folder / "axes.json").is_file():
+            raise TableError(f"{folder} holds the whole grid; a cut goes in a folder of its own")
+        processes = [process for process in processes if any(key[0] == process for key in cut)]
     work = [(process, kind, temperature, group) for kind in KINDS for group in GROUPS for process in processes
-            for temperature in TEMPERATURES]
-    Path(folder).mkdir(parents=True, exist_ok=True)
-    (Path(folder) / "axes.json").unlink(missing_ok=True)
+            for temperature in TEMPERATURES if cut is None or (process, kind, temperature) in cut]
+    folder.mkdir(parents=True, exist_ok=True)
+    for index in ("axes.json", CUT_INDEX):
+        (folder / index).unlink(missing_ok=True)
     corners = [(process, passives) for process in processes for passives in kit.PASSIVES]
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        done = list(pool.map(lambda job: build_one(*job, folder), work))
+        done = list(pool.map(lambda job: build_one(*job, folder, None if cut is None else cut[job[:3]]), work))
         found = dict(pool.map(lambda job: build_passives(*job, folder), corners))
-    (Path(folder) / "passives.json").write_text(json.dumps({f"{process} {passives}": values for
-                                                           (process, passives), values in found.items()}, indent=1) + "\n")
-    (Path(folder) / "axes.json").write_text(json.dumps(axes(), indent=1) + "\n")
-    return sorted({process for process, _, _ in done}, key=processes.index)
+    (folder / "passives.json").write_text(json.dumps({f"{process} {passives}": values for
+                                                      (process, passives), values in found.items()}, indent=1) + "\n")
+    if cut is None:
+        (folder / "axes.json").write_text(json.dumps(axes(), indent=1) + "\n")
+    else:
+        cells = {_key(*setting): [list(cell) for cell in held] for setting, held in cut.items()}
+        (folder / CUT_INDEX).write_text(json.dumps({"axes": axes(), "cells": cells}, indent=1) + "\n")
+    return sorted({process for process, _, _ in done}, key=list(processes).index)
+
+
+# CUTS
+# A cut holds some cells of the grid, each the nodes W and L of one kind at one process and temperature, with every
+# stress class, VSB, VDS and VGS. Its index lists them, and its arrays hold those cells alone in the index's order.
+# A lookup that reads a cell the cut does not hold raises, so NaN still means only a bias off the grid.
+CUT_INDEX = "cut.json"
+
+
+def _key(process, kind, temperature):
+    return f"{process} {kind} {float(temperature):g}"
+
+
+def _starts(kind, wf, l):
+    """The lower node in W and in L of each finger's cell and its fraction past it; a size off the grid raises."""
+    lengths = LENGTHS[kind]
+    wf, l = (np.asarray(value, dtype=float) for value in (wf, l))
+    for name, value, grid in (("wf", wf, WIDTHS), ("l", l, lengths)):
+        bad = ~np.isfinite(value) | (value < grid[0] * (1 - 1e-9)) | (value > grid[-1] * (1 + 1e-9))
+        if bad.any():
+            raise TableError(f"{kind}: {name} = {float(value[bad].flat[0]):g} um is outside the tables' "
+                             f"{grid[0]:g} to {grid[-1]:g} um")
+    return (_cell(np.log(WIDTHS), np.log(np.clip(wf, WIDTHS[0], WIDTHS[-1]))),
+            _cell(np.log(lengths), np.log(np.clip(l, lengths[0], lengths[-1]))))
+
+
+def nodes(kind, wf, l):
+    """The grid's nodes that a lookup of one finger reads: the nearest on both sides in W and in L."""
+    (width, _), (length, _) = _starts(kind, [wf], [l])
+    return {(WIDTHS[int(width[0]) + step], LENGTHS[kind][int(length[0]) + other])
+            for step in (0, 1) for other in (0, 1)}
+
+
+def checked_cut(cut):
+    """A cut with every setting and cell checked against the grid, each setting's cells in the order given."""
+    out = {}
+    for setting, cells in cut.items():
+        try:
+            process, kind, temperature = setting
+            temperature = float(temperature)
+        except (TypeError, ValueError):
+            raise TableError(f"{setting!r} is not a process, kind and temperature") from None
+        if process not in kit.PROCESSES or kind not in KINDS or temperature not in TEMPERATURES:
+            raise TableError(f"{_key(process, kind, temperature)} is not a setting of the grid")
+        if (process, kind, temperature) in out:
+            raise TableError(f"{_key(process, kind, temperature)} is given twice")
+        held = []
+        for cell in cells:
+            try:
+                width, length = (float(value) for value in cell)
+            except (TypeError, ValueError):
+                raise TableError(f"{_key(*setting)}: {cell!r} is not a W and an L") from None
+            if width not in WIDTHS or length not in LENGTHS[kind]:
+                raise TableError(f"{_key(*setting)}: W = {width:g} um, L = {length:g} um is not a node of the grid")
+            if (width, length) in held:
+                raise TableError(f"{_key(*setting)}: W = {width:g} um, L = {length:g} um is given twice")
+            held.append((width, length))
+        if not held:
+            raise TableError(f"{_key(*setting)}: the cut holds no cell")
+        out[process, kind, temperature] = held
+    if not out:
+        raise TableError("the cut holds no setting")
+    return out
+
+
+def in_grid_order(cut):
+    return {(process, kind, temperature): sorted(set(cells), key=lambda cell: (WIDTHS.index(cell[0]),
+                                                                                LENGTHS[kind].index(cell[1])))
+            for (process, kind, temperature), cells in cut.items()}
+
+
+def read_cells(path):
+    """A cut from a text file of lines of process, kind, temperature, W and L; a line that starts with # is a note."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no list of cells")
+    cut = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            process, kind, temperature, width, length = fields
+            setting, cell = (process, kind, float(temperature)), (float(width), float(length))
+        except ValueError:
+            raise TableError(f"{path}:{number}: {line!r} is not a process, kind, temperature, W and L") from None
+        cut.setdefault(setting, set()).add(cell)
+    try:
+        return in_grid_order(checked_cut(cut))
+    except TableError as error:
+        raise TableError(f"{path}: {error}") from None
+
+
+def write_cells(path, cut, note):
+    """The text file that read_cells reads, with a note on its first line."""
+    ordered = sorted(in_grid_order(checked_cut(cut)).items(),
+                     key=lambda item: (kit.PROCESSES.index(item[0][0]), KINDS.index(item[0][1]),
+                                       TEMPERATURES.index(item[0][2])))
+    lines = [f"# {note}"] + [f"{process} {kind} {temperature:g} {width:g} {length:g}"
+                             for (process, kind, temperature), cells in ordered for width, length in cells]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def index(folder):
+    """What a folder's tables hold: None for the whole grid, or the cut's {(process, kind, temperature): cells}."""
+    folder = Path(folder)
+    whole, cut = folder / "axes.json", folder / CUT_INDEX
+    if whole.is_file() and cut.is_file():
+        raise TableError(f"{folder}: both the whole grid's index and a cut's, run make tables")
+    if not cut.is_file():
+        if not whole.is_file():
+            raise TableError(f"{whole}: no tables, run make tables")
+        try:
+            stored = json.loads(whole.read_text())
+        except ValueError:
+            raise TableError(f"{whole}: not readable, run make tables") from None
+        if not _same(stored, axes()):
+            raise TableError(f"{whole}: the tables were built on another grid, run make tables")
+        return None
+    try:
+        stored = json.loads(cut.read_text())
+        found = {tuple(key.split(" ")): [tuple(cell) for cell in cells] for key, cells in stored["cells"].items()}
+    except (ValueError, KeyError, TypeError, AttributeError):
+        raise TableError(f"{cut}: not readable, run make tables-ci") from None
+    if not _same(stored.get("axes"), axes()):
+        raise TableError(f"{cut}: the cut was built on another grid, run make tables-ci")
+    try:
+        return checked_cut(found)
+    except TableError as error:
+        raise TableError(f"{cut}: {error}, run make tables-ci") from None
+
+
+def require_whole(folder, command):
+    """Refuses a folder of tables that is not the whole grid, for a command that may read any cell."""
+    if index(folder) is not None:
+        raise TableError(f"{folder} holds a cut of the device tables, which the tests read; {command} needs the "
+                         f"whole grid, run make tables")
 
 
 # LOOKUPS
@@ -300,59 +458,74 @@ class Grid:
     """The tables of one kind at every process and temperature that a caller names, stacked for vectorised lookups.
 
     Lookups are multilinear on the axes log W, log L, stress class, |VSB|, |VDS| and |VGS|. A size off the grid
-    raises; a bias off the grid gives NaN, which the caller counts as a failed point."""
+    raises, and so does a lookup in a cell that a cut does not hold; a bias off the grid gives NaN, which the
+    caller counts as a failed point."""
 
     def __init__(self, folder, kind, settings):
         folder = Path(folder)
         if kind not in KINDS:
             raise TableError(f"{kind!r} has no tables")
-        index = folder / "axes.json"
-        if not index.is_file():
-            raise TableError(f"{index}: no tables, run make tables")
-        try:
-            stored = json.loads(index.read_text())
-        except ValueError:
-            raise TableError(f"{index}: not readable, run make tables") from None
-        if not _same(stored, axes()):
-            raise TableError(f"{index}: the tables were built on another grid, run make tables")
-        self.kind, self.settings = kind, list(settings)
+        cut = index(folder)
+        remedy = "run make tables" if cut is None else "run make tables-ci"
+        self.folder, self.kind, self.settings = folder, kind, list(settings)
         self.lengths, self.bodies = np.array(LENGTHS[kind]), np.array(BODIES[kind])
         self.gate_axis = gates()
         self.cap_axis = self.gate_axis[::CAP_EVERY]
         shape = (len(WIDTHS), len(self.lengths), 2, len(self.bodies), len(DRAINS))
-        direct, capacitance = [], []
-        for process, temperature in self.settings:
-            for group, store, count, width in (("dc", direct, len(self.gate_axis), len(DC)),
-                                               ("caps", capacitance, len(self.cap_axis), len(CAPACITANCES))):
+        self.held = None if cut is None else np.zeros((len(self.settings), len(WIDTHS), len(self.lengths)), bool)
+        # Cells outside a cut hold NaN, but lookups check the cut before they read.
+        blank = np.empty if cut is None else lambda size, dtype: np.full(size, np.nan, dtype)
+        self.direct = blank((len(self.settings),) + shape + (len(self.gate_axis), len(DC)), np.float32)
+        self.capacitance = blank((len(self.settings),) + shape + (len(self.cap_axis), len(CAPACITANCES)), np.float32)
+        for position, (process, temperature) in enumerate(self.settings):
+            cells = None
+            if cut is not None:
+                cells = cut.get((process, kind, float(temperature)))
+                if cells is None:
+                    raise TableError(f"{folder}: the cut holds no {kind} at {process}, {temperature:g} C, {remedy}")
+                for width, length in cells:
+                    self.held[position, WIDTHS.index(width), LENGTHS[kind].index(length)] = True
+            for group, store in (("dc", self.direct), ("caps", self.capacitance)):
                 path = folder / process / f"{kind}_{float(temperature):g}_{group}.npy"
                 if not path.is_file():
-                    raise TableError(f"{path}: no table of {kind} at {process}, {temperature:g} C, run make tables")
+                    raise TableError(f"{path}: no table of {kind} at {process}, {temperature:g} C, {remedy}")
                 try:
                     array = np.load(path, mmap_mode="r")
                 except ValueError as error:
                     raise TableError(f"{path}: not readable ({error})") from None
-                if array.shape != shape + (count, width) or array.dtype != np.float32:
-                    raise TableError(f"{path}: shape {array.shape} of {array.dtype}, not {shape + (count, width)}")
-                store.append(np.asarray(array))
-        self.direct = np.stack(direct)
-        self.capacitance = np.stack(capacitance)
-        if not (np.isfinite(self.direct).all() and np.isfinite(self.capacitance).all()):
-            raise TableError(f"{folder}: a table of {kind} holds a value that is not finite, run make tables")
-        self.log_widths, self.log_lengths = np.log(WIDTHS), np.log(self.lengths)
+                expected = (shape if cells is None else (len(cells),) + shape[2:]) + store.shape[-2:]
+                if array.shape != expected or array.dtype != np.float32:
+                    raise TableError(f"{path}: shape {array.shape} of {array.dtype}, not {expected}")
+                array = np.asarray(array)
+                if not np.isfinite(array).all():
+                    raise TableError(f"{path}: a table of {kind} holds a value that is not finite, {remedy}")
+                if cells is None:
+                    store[position] = array
+                else:
+                    for cell, (cell_width, cell_length) in enumerate(cells):
+                        store[position, WIDTHS.index(cell_width), LENGTHS[kind].index(cell_length)] = array[cell]
 
     def place(self, wf, l, stress):
         """Corner indices and weights of each device's size and stress class; a size off the grid raises."""
-        wf, l, stress = (np.asarray(value, dtype=float) for value in (wf, l, stress))
-        for name, value, grid in (("wf", wf, WIDTHS), ("l", l, self.lengths)):
-            bad = ~np.isfinite(value) | (value < grid[0] * (1 - 1e-9)) | (value > grid[-1] * (1 + 1e-9))
-            if bad.any():
-                raise TableError(f"{self.kind}: {name} = {float(value[bad].flat[0]):g} um is outside the tables' "
-                                 f"{grid[0]:g} to {grid[-1]:g} um")
+        stress = np.asarray(stress, dtype=float)
+        width, length = _starts(self.kind, wf, l)
         if not np.isfinite(stress).all():
             raise TableError(f"{self.kind}: a stress class is not finite")
-        width = _cell(self.log_widths, np.log(np.clip(wf, WIDTHS[0], WIDTHS[-1])))
-        length = _cell(self.log_lengths, np.log(np.clip(l, self.lengths[0], self.lengths[-1])))
         return width, length, (np.zeros_like(stress, dtype=int), stress)
+
+    def check_held(self, setting, width, length):
+        """Raises on the first query whose cell, the nodes on both sides in W and L, a cut does not hold."""
+        setting, width, length = np.broadcast_arrays(np.asarray(setting, dtype=np.int64), width, length)
+        for step in (0, 1):
+            for other in (0, 1):
+                missing = ~self.held[setting, width + step, length + other]
+                if missing.any():
+                    first = np.flatnonzero(missing)[0]
+                    process, temperature = self.settings[int(setting.flat[first])]
+                    raise TableError(f"{self.kind} W = {WIDTHS[int(width.flat[first]) + step]:g} um, "
+                                     f"L = {LENGTHS[self.kind][int(length.flat[first]) + other]:g} um at {process}, "
+                                     f"{float(temperature):g} C is not in the cut of the grid in {self.folder}; "
+                                     f"tests/cases/table_cells.py lists the cells that the tests read")
 
     def lookup(self, setting, size, vgs, vds, vsb=0.0, capacitances=False):
         """Quantities of one finger at each query, last axis in the order of DC (or CAPACITANCES); NaN off the grid.
@@ -362,6 +535,8 @@ class Grid:
         (w0, wt), (l0, lt), (c0, ct) = size
         vgs, vds, vsb, setting = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)),
                                                      np.asarray(setting))
+        if self.held is not None:
+            self.check_held(setting, w0, l0)
         axis, table = (self.cap_axis, self.capacitance) if capacitances else (self.gate_axis, self.direct)
         # A reversed device (a negative magnitude) is off the grid as well.
         inside = ((vgs >= axis[0]) & (vgs <= axis[-1] + 1e-12) & (vds >= DRAINS[0] - 1e-12)

@@ -15,21 +15,29 @@ On a fresh machine, from the repository's root:
 | command | does |
 |---|---|
 | `make` | builds the Python environment and the device tables, sizes the OTA with `linsize size` from the locked specification, writes its netlist and layout, and signs it off |
-| `make test` | builds the device tables, runs the pytest suite, then `signoff run` on every configuration, and fails when either fails |
+| `make test` | builds a cut of the device tables, runs the pytest suite, then `signoff run` on every configuration, and fails when either fails |
 
 Both need `PDK_ROOT` with `sky130A` in it (default `/opt/pdk`), and ngspice 45, Magic, Netgen and KLayout on the
-path. Both use as many jobs as `nproc` gives (`make JOBS=N` sets another count); on this 8-core machine `make size`
-took 1,483 s at commit a57c9ef with the device tables built, from a fresh clone, and `signoff run signoff/ota.toml
--j 8` 272 s. That run wrote a larger sizing than the committed one, which stays (`sizer:same_sizing` in
-`signoff/pending`). They also need the machine's sign-off command, `signoff`, which is the project's sign-off. Its last line
+path. Both use as many jobs as `nproc` gives (`make JOBS=N` sets another count). `make` on a fresh clone of
+commit 16786bb with an empty HOME, held to six cores of this machine by taskset with `JOBS=6`, took 30.3 min
+from the venv to the verdicts and ended `SIGNOFF PASS ota` and `SIGNOFF OPEN mux`. They also need the machine's sign-off command, `signoff`, which is the project's sign-off. Its last line
 gives the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed stands in `signoff/pending`, which CI prints at the end of every run.
+
+`make` writes `designs/ota/sizing.toml`, `designs/ota/ota.spice` and `designs/ota/ota.lef` anew and signs off
+what it wrote, so where its sizing differs from the committed one `git status` shows the three files changed and
+the verdict speaks of the new sizing. The run above wrote 1,843.2 um2 against the committed 1,453.7 um2
+(`sizer:same_sizing` in `signoff/pending`), with every binding row met at 81 points after extraction and all six
+faults caught; the Optimiser section gives its figures. The planted circuit faults act through the sizing reader,
+so they apply to whatever sizing is loaded. The committed sizing is the one that CI signs off, and
+`git checkout designs/ota` brings it back.
 
 Other targets: `make ota` (netlist and GDS under `build/ota`), `make views` (copies the written netlist over the
 committed `designs/ota/ota.spice`), `make sweeps` (the LVT finger sweeps behind the first sizing), `make proof`
 (the equation engine against ngspice, below), `make mirror` (the tail mirror's current against its VDS at fs and
 -40 C), `make mc` (500 mismatch samples of the offset, report in `doc/ota_mismatch.md`), `make tables` (tables
-of the LVT fingers and the passives at every process under `build/tables`), `make area` (the area model's fit, written to
+of the LVT fingers and the passives at every process under `build/tables`), `make tables-ci` (the cut of them
+that the tests read, under `build/tables_ci`), `make area` (the area model's fit, written to
 `designs/ota/area_model.json` and `doc/area_model.md`), `make bench` (the evaluators' speeds), `make agree` (the table model against the batch evaluator), `make feol`
 (the kit's older KLayout deck with its front-end rules switched on, run on the built OTA, below), `make pictures`
 (the built OTA rendered in the kit's colours, and `doc/ota_layout.md`).
@@ -93,9 +101,17 @@ The optimiser stands on five parts.
   values from 0.02 to 1.32 V and |VGS| runs from 0 to 1.1 V in 10 mV steps, at the five processes and -40, 27 and
   85 C. The capacitances are the model's whole charge matrix (dQi/dVj, which is not reciprocal) with the overlaps
   and junctions, in 50 mV steps of VGS. The same run reads the MiM's and the poly resistor's coefficients at every
-  process, passive corner and temperature, the resistor from the current through it. `make tables` took 288 s
-  on this 8-core machine (2,217 core-seconds, commit 51e5060, from a fresh clone) and writes 1.2 GB under
-  `build/tables`. Lookups interpolate the log of currents and conductances and the rest as they are. A size off
+  process, passive corner and temperature, the resistor from the current through it. `make tables` builds the whole grid
+  under `build/tables`, 1.3 GiB, in 656 s held to two cores with `JOBS=2` (1,304 core-seconds, on the code
+  of commit CUTCOMMIT). `make size`, `make bench` and `make agree` read it, and `linsize size`, `bench` and `agree` refuse a
+  folder that holds less. `make test` builds a cut of the grid in `build/tables_ci` instead. A cell is one kind's
+  nodes in W and L at one process and temperature, with every stress class and bias. The cut holds the cells that
+  the pytest suite and the engine's first guess read, which `python tests/cases/table_cells.py` lists in
+  `tests/cases/table_cells.txt` from a run on the whole grid, and the cells of `designs/ota/sizing.toml`: 1,351 of
+  the 4,455 cells, with an index of its own (`cut.json`) in place of `axes.json`. It took 136 s on two cores
+  (269 core-seconds, the same code) and takes 416 MiB, and its values equal the whole grid's bit for bit. A lookup in a cell that
+  the cut does not hold raises an error that names the cell, so NaN still means only a bias off the grid, and a
+  test that reads a new cell fails until the list is written again. Lookups interpolate the log of currents and conductances and the rest as they are. A size off
   the grid is refused, and a bias off it reads NaN. At tt, five fingers between the grid's nodes (the old tables'
   two cases, two at a VSB of 0.15 V and one halfway along the stress line) meet a direct .op within 3%, and within
   10% for gds (`tests/test_tables.py`).
@@ -229,6 +245,15 @@ wrote the same sizing body and run report as the code before the split at commit
 with other runs on the machine. `signoff/pending` holds the open items of the optimiser (the tail window, the
 project's own specifications and the extracted capacitances).
 
+Once the evaluator took RZ from its current (R27 in `doc/design_review.rst`), `make` from a fresh clone of commit
+16786bb (above) wrote a sizing of 1,843.2 um2: 32 TPE trials with no feasible trial, then a trust region that met
+every constraint at all 81 points and ended after 39 steps at 19 points. `signoff run` on it, inside that `make`,
+ended SIGNOFF PASS with worst figures after extraction of 60.88 dB of gain (fs, 85 C, 1.08 V), 5.93 MHz of GBW
+(ss_rc_high, 85 C, 1.08 V), 58.51 deg of phase margin (ff_rc_low, 85 C, 1.2 V), 30.1 uA (sf, 85 C, 1.32 V),
+0.889 Vpp of swing (fs, 85 C, 1.08 V) and a box of 1,843 um2. Noise (43.4 nV/rtHz) and psrr (56.3 dB) were met,
+offset sigma (3.45 mV) and slew (2.996 V/us at ss_rc_high, against 3) missed. The faults check caught
+stage2_half at 47.4 deg, rz_shorted at 42.4 deg and cm_third at 14.5 deg of phase margin, against 58.5 deg clean.
+
 ## Layout
 
 `linsize layout` writes the OTA's Magic script from its sizing. Devices come from Magic's own sky130 generators, and
@@ -270,8 +295,9 @@ for every code (12 values), so that a dead or misrouted channel fails a row.
   and against the swing bench, the reducer, the area model, the sizing space (its reader, and its draws against
   the proof's and the area fit's reports), a loaded sizing that can't be changed in place, and the search on a
   problem whose least area is known in closed form (with its study stopped and resumed, and the trust region
-  from three starts). Three cases fail (the tail mirror, the sink sweep written on the first sizing, and the
-  evaluator's RZ at -40 C) and are marked xfail with strict=True; they stand in `signoff/pending`.
+  from three starts). Two cases fail (the tail mirror, and the sink sweep written on the first sizing) and are
+  marked xfail with strict=True; they stand in `signoff/pending`. `tests/test_faults.py` plants each circuit
+  fault in a copy of the tool and holds the netlist and the layout script of two sizings to its rule.
 - `linsize area-check designs/ota/sizing.toml build/ota/ota.gds`: `checks:area_model`, the area model against
   the built layout's bounding box within 3%.
 - `linsize check build/ota/ota.gds`: `checks:rings` (every island with gates lies in a closed tap ring of its own
