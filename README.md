@@ -103,7 +103,7 @@ The optimiser stands on five parts.
   and junctions, in 50 mV steps of VGS. The same run reads the MiM's and the poly resistor's coefficients at every
   process, passive corner and temperature, the resistor from the current through it. `make tables` builds the whole grid
   under `build/tables`, 1.3 GiB, in 656 s held to two cores with `JOBS=2` (1,304 core-seconds, on the code
-  of commit CUTCOMMIT). `make size`, `make bench` and `make agree` read it, and `linsize size`, `bench` and `agree` refuse a
+  of commit 1e959d9). `make size`, `make bench` and `make agree` read it, and `linsize size`, `bench` and `agree` refuse a
   folder that holds less. `make test` builds a cut of the grid in `build/tables_ci` instead. A cell is one kind's
   nodes in W and L at one process and temperature, with every stress class and bias. The cut holds the cells that
   the pytest suite and the engine's first guess read, which `python tests/cases/table_cells.py` lists in
