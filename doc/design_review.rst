@@ -478,7 +478,7 @@ ten left alive with every test passing. The draw is a score of that review, not 
        table's run, and the deck takes no resistance parameter. ``sizer:zero_temperature`` left
        ``signoff/pending`` in the same commit.
    * - R28
-     - Tables and pytest could not fit in 5 minutes on two cores, and the plan now gives them 7.
+     - Tables and pytest could not fit in 5 minutes on two cores. Their budget is now 7 minutes.
      - medium
      - The cut holds the cells that the pytest suite and the first guess read on the whole grid, which
        ``tests/cases/table_cells.py`` lists in ``tests/cases/table_cells.txt``, and the cells of the sizing

@@ -20,7 +20,8 @@ On a fresh machine, from the repository's root:
 Both need `PDK_ROOT` with `sky130A` in it (default `/opt/pdk`), and ngspice 45, Magic, Netgen and KLayout on the
 path. Both use as many jobs as `nproc` gives (`make JOBS=N` sets another count). `make` on a fresh clone of
 commit 16786bb with an empty HOME, held to six cores of this machine by taskset with `JOBS=6`, took 30.3 min
-from the venv to the verdicts and ended `SIGNOFF PASS ota` and `SIGNOFF OPEN mux`. They also need the machine's sign-off command, `signoff`, which is the project's sign-off. Its last line
+from the venv to the verdicts and ended `SIGNOFF PASS ota` and `SIGNOFF OPEN mux`. The same on a fresh clone of commit 36092fd, with a
+two-core run of `.ci/run` beside it, took 37.6 min and wrote the same sizing body. They also need the machine's sign-off command, `signoff`, which is the project's sign-off. Its last line
 gives the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed stands in `signoff/pending`, which CI prints at the end of every run.
 
