@@ -310,15 +310,21 @@ for every code (12 values), so that a dead or misrouted channel fails a row.
   extracted netlist, the stretch and measured rows at the nine corners with offset sigma over 30 mismatch
   samples, the planted faults (cm_third, rz_shorted and stage2_half on phase margin, tail_open on lvs,
   reducer_best on the reducer's tests, area_sign on the optimiser's closed-form test), and
-  the check that the committed netlist and LEF equal the ones just written.
+  the check that the committed netlist and LEF equal the ones just written. The three circuit faults patch the
+  sizing reader, so they act on whatever sizing `make` wrote. In the two-core run below, on the committed sizing,
+  they took the worst phase margin from 57.96 deg to 45.41 deg (stage2_half), 41.00 deg (rz_shorted) and
+  18.55 deg (cm_third).
 - `signoff run signoff/mux.toml`: the mux's rows, all open until the mux is built.
 - `linsize step-gbw build/signoff/ota/spec/values.csv`: `checks:step_gbw`, the step bench's unity-gain frequency
   against the open-loop crossing at tt, within 10% of the ratio a two-pole loop gives at the measured phase margin.
 
-One whole CI run was timed on a clean clone of commit 4c37fd6 with an empty HOME, held to two cores by taskset,
-so that `nproc` gave 2 and every command ran with two jobs. It was green in 37.2 min. The device tables took
-13.2 min, pytest (448 cases and the 3 expected failures) 349 s, and the OTA's sign-off 583 s for its spec check
-and 434 s for its faults check. At commit cb285aa, before the tables grew, the same run took 17.7 min.
+One whole CI run was timed on a clean clone of commit 4b6814d with an empty HOME, held to two cores by taskset
+with nothing else on the machine, so that `nproc` gave 2 and every command ran with two jobs. It was green in
+27.1 min: the venv and the OTA's layout 45 s, the cut of the device tables 176 s, pytest (513 cases and the 2
+expected failures) 354 s, the OTA's sign-off 578 s for its spec check and 449 s for its faults check, and the
+own checks, the engine proof and the mux's sign-off 22 s together. The aims were 19 min for the run and 7 min for
+the tables and pytest together, and both are missed (`ci:budget` in `signoff/pending`). At commit 4c37fd6, with
+the whole grid built in CI, the same run took 37.2 min.
 As counted at commit a19363e, the spec check makes 417 ngspice runs: op, ac, loop and swing at 81 points each,
 seven stretch benches at the nine corners, and 30 mismatch samples of the offset. The faults check runs the same
 417 again on a clean copy, then loop at 81 points for each of the three sizing faults (243 runs) and one LVS for
