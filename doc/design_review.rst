@@ -484,7 +484,7 @@ ten left alive with every test passing. The draw is a score of that review, not 
        ``tests/cases/table_cells.py`` lists in ``tests/cases/table_cells.txt``, and the cells of the sizing
        file: 1,351 of 4,455 cells, 416 MiB against 1.3 GiB. On two cores it took 136 s against 656 s for the
        whole grid.
-     - The two-core run in the README. Tables and pytest together stay over seven minutes (``ci:budget`` in
+     - The two-core run in the README. Tables and pytest together stay over seven minutes (``sizer:ci_budget`` in
        ``signoff/pending``), because the agreement test's eleven sizings at 81 points take about 240 s of
        pytest's time.
    * - M1
