@@ -471,9 +471,8 @@ ten left alive with every test passing. The draw is a score of that review, not 
      - The strict xfail for RZ at temperature built a deck of its own, so a repair of the evaluator would not
        have reached it.
      - medium
-     - The batch deck carries a copy of RZ across 1 V and takes RZ from its current at each point; the zero
-       ratio uses that value. On the committed sizing at tt, 1.2 V it moved from 2.477 to 2.575 at -40 C and
-       from 3.674 to 3.518 at 85 C, and the printed gain, phase margin and crossing kept every digit.
+     - The batch deck carries a copy of RZ across 1 V and takes RZ from its current at each point, and the zero
+       ratio uses that value. The copy stands apart from the three OTA copies, so their figures stay as before.
      - ``tests/test_batch.py``: RZ through the evaluator's own deck at -40 and 85 C within 0.5% of the passive
        table's run, and the deck takes no resistance parameter. ``sizer:zero_temperature`` left
        ``signoff/pending`` in the same commit.
