@@ -472,7 +472,7 @@ ten left alive with every test passing. The draw is a score of that review, not 
        have reached it.
      - medium
      - The batch deck carries a copy of RZ across 1 V and takes RZ from its current at each point, and the zero
-       ratio uses that value. The copy stands apart from the three OTA copies, so their figures stay as before.
+       ratio uses that value.
      - ``tests/test_batch.py``: RZ through the evaluator's own deck at -40 and 85 C within 0.5% of the passive
        table's run, and the deck takes no resistance parameter. ``sizer:zero_temperature`` left
        ``signoff/pending`` in the same commit.
