@@ -138,9 +138,9 @@ agree: build/tables/axes.json | venv
 	$(PY) -m linsize.cli agree -j $(JOBS) --report build/agree/report.json
 
 # LAYOUT REPORT
-# The built OTA in the kit's KLayout colours, and doc/ota_layout.md with its figures and checks.
-pictures: feol
-	$(PY) doc/render_layout.py build/ota/ota.gds doc/ota_layout_after.png
+# Three sizings laid out by the writer of commit 43eb8e4 and by this tree's, each built, checked and run through
+# the kit deck under build/layout_report. The report and its pictures go to doc/ota_layout.md.
+pictures: | venv
 	$(PY) doc/layout_report.py $$(git rev-parse --short HEAD)
 
 # KIT DECK WITH ITS FRONT-END RULES

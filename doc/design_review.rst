@@ -503,3 +503,46 @@ ten left alive with every test passing. The draw is a score of that review, not 
      - A test of a region that collapses before any step: the mutant restarts once from the same centre and
        repeats every halving, which doubles the steps reported and the ngspice runs.
      - ``tests/test_search.py``: six steps, not twelve.
+
+
+The floorplan's second pass
+---------------------------
+
+Findings R23 and R24 of the review of commit a35dd4d. The boxes and utilisations before and after, for the
+committed sizing, the sizing of commit e5477f7 and one that a fresh ``make`` wrote, are in the OTA layout note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R23
+     - The floorplan left half of the box empty (a utilisation of 0.53 on the committed sizing), and the sizing
+       of commit e5477f7 came out larger than on the floorplan before, because four fixed bands cannot balance a
+       56 um sink row against a 19 um pair.
+     - high
+     - Any row may fold into stacked sub-rows, each with its own end dummies, and a patterned row's odd
+       sub-rows take the pattern turned by half its length (the pair as A B B A over B A A B). CM may be a
+       column of equal MiM cells, whose sides fill the room beside the bands. RZ may stand vertical beside the
+       NMOS sub-rows. The arrangement of least planned box is chosen from a fixed list of thirteen.
+     - ``tests/test_layout.py``: Magic builds every arrangement of the list on
+       ``tests/cases/layout_arrangements.toml`` with a clean full DRC and the own checks (rings, dummies,
+       capm.10). The targets of 1,200 um2 for the committed sizing and 1,300 um2 for that of e5477f7 are not
+       met, and ``sizer:floorplan_box`` in ``signoff/pending`` gives the best boxes and what sets them.
+   * - R24
+     - The arrangement that the writer picked was unknown to the netlist, the evaluator and LVS, which drops sa
+       and sb and merges parallel dummies.
+     - high
+     - The sizing file holds the arrangement (``folds`` of each row, ``cells`` and ``beside`` of the MiM,
+       ``orientation`` of RZ), and ``linsize arrange`` or the sizer writes it. The netlist writer, the layout
+       writer, the batch deck, the table model and the area model read it and none picks it again. The batch
+       deck's grouping key holds the folds and the cell count, and every MiM cell is its own instance. A sizing
+       with an impossible arrangement is refused by the reader.
+     - ``tests/test_layout.py``: for every arrangement of the list, the netlist's fingers (gate and strip nets,
+       sa, sb, W and L, and the count of dummies) equal those read from the layout writer's drawing, from each
+       via to the net of the metal2 track under it, and the MiM cells and RZ agree. ``tests/test_sizing.py``:
+       the five refused cases in ``tests/cases/``. ``tests/test_batch.py``: the deck's key and its cells.

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 from pathlib import Path
 
@@ -40,6 +41,14 @@ def test_missing_or_garbled_model_fails(tmp_path):
     (tmp_path / "short.json").write_text(json.dumps({"coefficients": [1.0]}))
     with pytest.raises(area.AreaError, match="not this model's"):
         area.Model.load(tmp_path / "short.json")
+
+
+def test_the_summed_forms_mim_term_counts_every_cell():
+    one = dataclasses.replace(OTA, capacitors=(dataclasses.replace(OTA.capacitors[0], cells=1, w=17.0, l=17.5),))
+    two = dataclasses.replace(OTA, capacitors=(dataclasses.replace(OTA.capacitors[0], cells=2, w=8.5, l=17.5),))
+    mim = area.FEATURES.index("mim")
+    assert area.features(one)[mim] == pytest.approx(17.0 * 17.5)
+    assert area.features(two)[mim] == pytest.approx(2 * 8.5 * 17.5)
 
 
 def test_fit_needs_six_layouts():

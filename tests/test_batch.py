@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from linsize import batch, sizing, spec, tables
+from linsize import batch, sizing, space, spec, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 OTA = sizing.load(ROOT / "designs/ota/sizing.toml")
@@ -15,6 +15,13 @@ ROWS, CORNERS = spec.load(ROOT / "signoff/ota.toml")
 GOOD = batch.parameters(OTA)
 TT = spec.Point("tt", 27.0, 1.2)
 TYPICAL = next(corner for corner in CORNERS if corner.name == "tt")
+# The committed sizing before its arrangement: one 17 x 17.5 um MiM cell, unfolded rows and RZ horizontal
+PLAIN = dataclasses.replace(space.plain(OTA), capacitors=(
+    dataclasses.replace(OTA.capacitors[0], cells=1, w=17.0, l=17.5),))
+# CM in two cells whose sides after the edge growth, 2 x 17.15 x 8.825 um, give the single cell's 17.15 x 17.65 um
+HALVES = dataclasses.replace(PLAIN, capacitors=(dataclasses.replace(PLAIN.capacitors[0], cells=2, l=8.675),))
+FOLDED = dataclasses.replace(PLAIN, rows=tuple(dataclasses.replace(row, folds=2) if row.name == "driver" else row
+                                               for row in PLAIN.rows))
 
 
 def finite(outcome, point=TT):
@@ -76,13 +83,15 @@ def test_the_process_restarts_after_a_stale_point(tmp_path, monkeypatch):
 
 
 def test_every_finger_lands_in_one_group():
-    for row in OTA.rows:
-        found = {}
-        for _, finger, count in batch.groups(row, OTA):
-            found[finger.device] = found.get(finger.device, 0) + count
-        for name in row.devices:
-            assert found[name] == OTA.device(name).fingers
-        assert found[None] == 2 * row.dummies
+    # Every sub-row of a folded row has its own end dummies
+    for design in (PLAIN, OTA):
+        for row in design.rows:
+            found = {}
+            for _, finger, count in batch.groups(row, design):
+                found[finger.device] = found.get(finger.device, 0) + count
+            for name in row.devices:
+                assert found[name] == design.device(name).fingers
+            assert found[None] == 2 * row.dummies * row.folds
 
 
 def test_groups_join_only_fingers_with_the_same_ends():
@@ -93,6 +102,28 @@ def test_groups_join_only_fingers_with_the_same_ends():
             assert count <= 2 * sum(1 for other in batch.arrangement.fingers(row, OTA)
                                     if other.device == finger.device and other.index == finger.index
                                     and other.nets["g"] == finger.nets["g"])
+
+
+# ARRANGEMENT
+def test_folds_cells_and_orientation_each_change_the_structure():
+    vertical = dataclasses.replace(PLAIN, resistors=(dataclasses.replace(PLAIN.resistors[0], orientation="vertical"),))
+    assert len({batch.structure(design) for design in (PLAIN, HALVES, FOLDED, vertical)}) == 4
+
+
+def test_the_deck_has_one_instance_a_mim_cell_and_sums_their_capacitance():
+    cells = [line for line in batch.subcircuit(HALVES) if line.startswith("XCM")]
+    assert cells == [f"XCM_{index} nz out sky130_fd_pr__cap_mim_m3_1 w={{cm_w}} l={{cm_l}}" for index in (1, 2)]
+    assert batch.parameters(HALVES)["cm_l"] == 8.675
+    assert "let cm_f = @c.xa.xcm_1.c1[capacitance] + @c.xa.xcm_2.c1[capacitance]\n" in batch.derived_commands(HALVES)
+
+
+def test_two_cells_of_the_same_capacitance_evaluate_as_one_and_a_folded_row_evaluates(tmp_path):
+    assert HALVES.capacitors[0].farads == pytest.approx(PLAIN.capacitors[0].farads, rel=1e-12)
+    pairs = [(design, batch.parameters(design)) for design in (PLAIN, HALVES, FOLDED)]
+    one, two, folded = batch.evaluate_designs(pairs, [TT], CORNERS, tmp_path, jobs=3)
+    for name in batch.FIGURES:
+        assert two.figures[name][TT][0] == pytest.approx(one.figures[name][TT][0], rel=1e-4, abs=1e-9), name
+    assert finite(folded)
 
 
 def test_stretch_figures_only_at_stretch_points(tmp_path):

@@ -10,6 +10,7 @@ from linsize.checks import layout as checks
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build/ota/ota.gds"
 CASES = Path(__file__).parent / "cases"
+NMOS_ISLANDS = sum(row.folds for row in sizing.load(ROOT / "designs/ota/sizing.toml").rows if "nfet" in row.kind)
 
 
 @pytest.fixture(scope="module")
@@ -31,6 +32,13 @@ def edited(source, target, cuts):
         top.shapes(index).insert(shapes)
     layout.write(str(target))
     return target
+
+
+def pair_island(built):
+    """The top NMOS island, which is the pair's top sub-row."""
+    layout, top = checks.load(built)
+    found = [entry for entry in checks.islands(layout, top) if entry[2] == "n"]
+    return max(found, key=lambda entry: entry[0].bbox().bottom)
 
 
 def island(built, polarity, index):
@@ -61,7 +69,7 @@ def test_ring_with_a_gap_of_one_grid_step_fails(built, tmp_path):
     middle = (box.bottom + box.top) // 2
     gap = edited(built, tmp_path / "gap.gds", [("tap", (box.left - 1000, middle, box.left + 1000, middle + 5))])
     problems = checks.check_rings(gap)
-    assert len(problems) == 2 and all("no closed P+ tap ring" in problem for problem in problems)
+    assert len(problems) == NMOS_ISLANDS and all("no closed P+ tap ring" in problem for problem in problems)
     assert checks.check_dummies(gap) == []
 
 
@@ -70,7 +78,7 @@ def test_ring_of_the_wrong_kind_fails(built, tmp_path):
     layout, top = checks.load(built)
     gap = edited(built, tmp_path / "implant.gds", [("psdm", (-10 ** 7, -10 ** 7, 10 ** 7, 10 ** 7))])
     problems = checks.check_rings(gap)
-    assert len(problems) == 2 and all("nMOS island" in problem for problem in problems)
+    assert len(problems) == NMOS_ISLANDS and all("nMOS island" in problem for problem in problems)
 
 
 # DUMMIES
@@ -84,7 +92,7 @@ def test_row_missing_its_single_right_dummy_fails(built, tmp_path):
 
 
 def test_pair_missing_its_left_dummies_fails(built, tmp_path):
-    _, gates, _ = island(built, "n", 1)
+    _, gates, _ = pair_island(built)
     left = gates[0].bbox() + gates[1].bbox()
     cut = edited(built, tmp_path / "pair.gds", [("poly", (left.left, left.bottom, left.right, left.top))])
     problems = checks.check_dummies(cut)
@@ -93,7 +101,7 @@ def test_pair_missing_its_left_dummies_fails(built, tmp_path):
 
 def test_dummy_that_lost_its_rail_fails(built, tmp_path):
     # The pair's dummy gates reach vss by a metal2 track and a via at the ring; without the via they float.
-    _, gates, _ = island(built, "n", 1)
+    _, gates, _ = pair_island(built)
     top_gate = max(gate.bbox().top for gate in gates)
     layout, top = checks.load(built)
     vias = checks.region(layout, top, "via")
@@ -146,8 +154,8 @@ def test_netlist_sa_and_sb_are_the_drawn_distances(built):
         lines = [line.split() for line in netlist.lines(design) if line.startswith("X") and "fet" in line]
         names = {f"X{finger.name}" for finger in arrangement.fingers(row, design)}
         values = [dict(word.split("=") for word in words if "=" in word) for words in lines if words[0] in names]
-        written.append([(float(value["sa"]), float(value["sb"])) for value in values])
-    assert sorted(drawn) == sorted(written)
+        written.extend((float(value["sa"]), float(value["sb"])) for value in values)
+    assert sorted(pair for island in drawn for pair in island) == sorted(written)
 
 
 # CAPM OVER FIELD
@@ -175,7 +183,7 @@ def test_capm_beside_touching_or_covered_passes(tmp_path):
 
 def test_built_mim_stands_over_field(built):
     layout, top = checks.load(built)
-    assert len(checks.plates(layout, top)) == 1
+    assert len(checks.plates(layout, top)) == sizing.load(ROOT / "designs/ota/sizing.toml").capacitors[0].cells
     assert checks.check_capm(built) == []
 
 

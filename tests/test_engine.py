@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 from scipy.optimize import brentq
 
-from linsize import engine, problem, sizing, space, spec
+from linsize import engine, kit, problem, sizing, space, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 # The cut of the grid that make tables-ci builds; tests/cases/table_cells.py runs the suite on the whole grid.
@@ -270,6 +270,8 @@ def test_passives_come_from_the_sizing_by_default_and_the_load_as_given():
     assert amplifier.cm_drawn == pytest.approx(OTA.capacitors[0].farads)
     assert amplifier.rz == pytest.approx(OTA.resistors[0].ohms)
     assert amplifier.cload == 4e-12 and amplifier.cl == pytest.approx(4e-12 + CL_DEVICES)
+    two = dataclasses.replace(OTA, capacitors=(dataclasses.replace(OTA.capacitors[0], cells=2, w=8.5, l=17.5),))
+    assert engine.Ota(two, HAND, cload=4e-12).cm_drawn == pytest.approx(2 * kit.mim_farads(8.5, 17.5))
 
 
 @pytest.mark.parametrize("cload, message", [(None, "needs the load"), (0.0, "not a positive figure"),

@@ -90,10 +90,13 @@ def test_cm_third_divides_the_mims_area_by_three_on_the_draw_grid_in_the_netlist
     capacitor = sizing.load(SIZINGS[which]).capacitors[0]
     schematic, drawn, _ = patched_views("cm_third", SIZINGS[which], tmp_path)
     assert drawn == schematic
-    (width, length), = schematic["CM"]["sizes"]
-    for side in (width, length):
-        assert side >= 2.0 and abs(side * 100 - round(side * 100)) < 1e-6
-    assert width * length == pytest.approx(capacitor.w * capacitor.l / 3, abs=0.005 * (width + length) + 1e-6)
+    cells = [name for name in schematic if name.startswith("CM_")]
+    assert len(cells) == capacitor.cells
+    for name in cells:
+        (width, length), = schematic[name]["sizes"]
+        for side in (width, length):
+            assert side >= 2.0 and abs(side * 100 - round(side * 100)) < 1e-6
+        assert width * length == pytest.approx(capacitor.w * capacitor.l / 3, abs=0.005 * (width + length) + 1e-6)
 
 
 @pytest.mark.parametrize("which", SIZINGS)
@@ -102,8 +105,9 @@ def test_rz_shorted_puts_the_mim_on_rzs_far_net_in_the_netlist_and_the_layout(wh
     resistor, capacitor = design.resistors[0], design.capacitors[0]
     schematic, drawn, lines = patched_views("rz_shorted", SIZINGS[which], tmp_path)
     assert drawn == schematic
-    assert "RZ" not in schematic and "CM" in schematic
-    mim = next(line.split() for line in lines if line.startswith("XCM "))
-    assert mim[1:3] == [resistor.r0, capacitor.bottom]
+    assert "RZ" not in schematic and "CM_1" in schematic
+    cells = [line.split() for line in lines if line.startswith("XCM_")]
+    assert len(cells) == capacitor.cells
+    assert all(cell[1:3] == [resistor.r0, capacitor.bottom] for cell in cells)
     assert not any(resistor.r1 in line.split() for line in lines if line.startswith("X"))
 

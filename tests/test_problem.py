@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from linsize import area, problem, sizing, space, spec
+from linsize import arrangement, area, problem, sizing, space, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 ROWS, CORNERS = spec.load(ROOT / "signoff/ota.toml")
@@ -132,7 +132,7 @@ def test_point_terms_keep_each_point_apart():
     assert terms[("headroom_m1", str(P1))] == pytest.approx((problem.HEADROOM_MARGIN - 0.1) / problem.HEADROOM_MARGIN)
 
 
-def test_the_step_search_reads_the_area_model_and_refuses_islands_that_end_on_gates():
+def test_the_step_search_reads_the_area_model_and_arranges_each_sizing():
     ota = problem.Problem(ROOT / "designs/ota/sizing.toml", ROOT / "signoff/ota.toml",
                                ROOT / "designs/ota/area_model.json")
     params = SPACE.params_of(ota.template)
@@ -140,11 +140,14 @@ def test_the_step_search_reads_the_area_model_and_refuses_islands_that_end_on_ga
     gate, strips, mim, _, _ = area.features(ota.template)
     assert model_area == pytest.approx(ota.area_of(ota.template))
     assert drawn == pytest.approx(gate + strips + mim)
-    # A wider MiM widens the box, and islands that end on gates are refused here as in the evaluator. The sizing
-    # reader's own checks are left to the evaluator, for speed, and are not tested here.
+    # A wider MiM widens the box. Counts whose unfolded rows would end islands on gates are drawn in an
+    # arrangement that ends every island on dummies, and a pair too narrow for its tracks is refused.
     assert ota.areas(dict(params, cm_w=params["cm_w"] + 2))[0] > model_area
-    odd = dict(params, units_M5=1, units_M6=2, units_M7=13)
-    assert ota.areas(odd) == (math.inf, math.inf) and ota.drawn(odd)[0] is None
+    odd = dict(params, units_M5=1, units_M6=1, units_M7=1)
+    design, reason = ota.drawn(odd)
+    assert reason is None and not any(arrangement.open_ends(row, design) for row in design.rows)
+    narrow = dict(params, wf_pair=1.0)
+    assert ota.areas(narrow) == (math.inf, math.inf) and ota.drawn(narrow)[0] is None
 
 
 @pytest.mark.parametrize("first, second", [(0.010, 0.030), (0.030, 0.010)])

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 from pathlib import Path
@@ -5,11 +6,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from linsize import kit, proof, sizing
+from linsize import proof, sizing, space
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 TEMPLATE = sizing.load(ROOT / "designs/ota/sizing.toml")
+# The committed sizing before its arrangement: one 17 x 17.5 um MiM cell, unfolded rows and RZ horizontal
+PLAIN = dataclasses.replace(space.plain(TEMPLATE), capacitors=(
+    dataclasses.replace(TEMPLATE.capacitors[0], cells=1, w=17.0, l=17.5),))
 
 
 # TOLERANCES
@@ -296,7 +300,7 @@ def test_hand_figures_of_the_committed_sizing(tmp_path):
     # both figures of the committed sizing.
     design = sizing.load(ROOT / "designs/ota/sizing.toml")
     mirror = design.conditions["ibias_ua"] * design.device("M5").fingers / design.device("M6").fingers
-    plates = kit.mim_farads(design.capacitors[0].w, design.capacitors[0].l) * 1e12
+    plates = design.capacitors[0].farads * 1e12
     assert 0.8 < found["tail_ua"] / mirror < 1.1 and 0.94 < found["cm_pf"] / plates < 1.07
     # The lecture's white floor and ngspice's thermal part at 100 kHz stay within a factor of two.
     assert 0.5 < found["noise_lecture_nv"] / found["thermal_100k_nv"] < 2
@@ -323,3 +327,20 @@ def test_the_open_loop_deck_carries_the_given_load_and_the_block_conditions(tmp_
     monkeypatch.setattr(proof, "DECKS", tmp_path)
     with pytest.raises(proof.ProofError, match="has lost its line '\\* CONDITIONS'"):
         proof.open_loop_deck(TEMPLATE, tmp_path / "models.spice", 4e-12)
+
+
+def test_the_open_loop_deck_prints_every_mim_cell(tmp_path):
+    two = dataclasses.replace(PLAIN, capacitors=(dataclasses.replace(PLAIN.capacitors[0], cells=2),))
+    deck = proof.open_loop_deck(two, tmp_path / "models.spice", 2e-12)
+    assert "print @c.xdut.xcm_1.c1[capacitance] @c.xdut.xcm_2.c1[capacitance]\n" in deck
+    assert proof.mim_names(PLAIN) == ["@c.xdut.xcm_1.c1[capacitance]"]
+
+
+def test_the_hand_figures_sum_every_mim_cell(tmp_path):
+    # Two cells of 17 x 8.675 um hold exactly the single cell's 17.15 x 17.65 um after the edge growth.
+    halves = dataclasses.replace(PLAIN, capacitors=(dataclasses.replace(PLAIN.capacitors[0], cells=2, l=8.675),))
+    (tmp_path / "one.toml").write_text(sizing.dumps(PLAIN))
+    (tmp_path / "two.toml").write_text(sizing.dumps(halves))
+    one = proof.hand(tmp_path / "one.toml", tmp_path / "one")
+    two = proof.hand(tmp_path / "two.toml", tmp_path / "two")
+    assert two["cm_pf"] == pytest.approx(one["cm_pf"], rel=1e-6) and two["slew_vus"] == pytest.approx(one["slew_vus"])

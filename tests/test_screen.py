@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import os
@@ -8,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from linsize import batch, kit, screen, sizing, spec, tables
+from linsize import batch, kit, screen, sizing, space, spec, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 # The cut of the grid that make tables-ci builds; tests/cases/table_cells.py runs the suite on the whole grid.
@@ -183,6 +184,21 @@ def test_the_passives_match_the_kits_nominal_formulas(model):
     assert state.cm[0] == pytest.approx(kit.mim_farads(capacitor.w, capacitor.l), rel=1e-6)
     # The kit's formula holds at the model's 30 C; the poly body moves 0.05% a degree.
     assert state.rz[0] == pytest.approx(kit.high_po_ohms(resistor.l), rel=3e-3)
+
+
+def test_the_mim_counts_every_cell(model):
+    # The committed sizing before its arrangement: one 17 x 17.5 um MiM cell, unfolded rows and RZ horizontal
+    plain = dataclasses.replace(space.plain(OTA), capacitors=(
+        dataclasses.replace(OTA.capacitors[0], cells=1, w=17.0, l=17.5),))
+    two = dataclasses.replace(plain, capacitors=(dataclasses.replace(plain.capacitors[0], cells=2, w=8.5, l=17.5),))
+    state = screen.State(model, [(plain, batch.parameters(plain)), (two, batch.parameters(two))], [TT])
+    assert state.cm[0] == pytest.approx(kit.mim_farads(17.0, 17.5), rel=1e-6)
+    assert state.cm[1] == pytest.approx(2 * kit.mim_farads(8.5, 17.5), rel=1e-6)
+    # Two cells of 17 x 8.675 um hold exactly the single cell's 17.15 x 17.65 um after the edge growth.
+    halves = dataclasses.replace(plain, capacitors=(dataclasses.replace(plain.capacitors[0], cells=2, l=8.675),))
+    found = model.evaluate([(plain, batch.parameters(plain)), (halves, batch.parameters(halves))], [TT])
+    for name in screen.FIGURES:
+        assert found[name][1, 0] == pytest.approx(found[name][0, 0], rel=1e-9), name
 
 
 # HAND CHECK

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from linsize import arrangement, netlist, sizing
+from linsize import arrangement, kit, netlist, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -96,6 +96,51 @@ def test_pattern_that_splits_a_finger_fails():
         sizing.parse(table)
 
 
+# ARRANGEMENT
+def arranged(design):
+    """The design with CM in two cells of about the same capacitance and the driver row in two folds."""
+    rows = tuple(dataclasses.replace(row, folds=2) if row.name == "driver" else row for row in design.rows)
+    capacitor = dataclasses.replace(design.capacitors[0], cells=2, w=8.5, l=17.5)
+    return dataclasses.replace(design, rows=rows, capacitors=(capacitor,))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("sizing_fold_alone", "row load: 3 folds of 2 fingers leave a sub-row with its dummies alone"),
+    ("sizing_fold_zero", "row driver: folds must be a whole number of 1 or more, not 0"),
+    ("sizing_mim_cell_side", "capacitor CM: w = 31 um is outside 2 to 30 um"),
+    ("sizing_mim_cells_garbled", "capacitor CM: cells must be a whole number of 1 or more, not 'two'"),
+    ("sizing_rz_orientation", "resistor RZ: orientation must be horizontal or vertical, not 'diagonal'")])
+def test_a_garbled_arrangement_is_refused(case, message):
+    with pytest.raises(sizing.SizingError, match=re.escape(message)):
+        sizing.load(CASES / f"{case}.toml")
+
+
+def test_as_many_folds_as_fingers_load_and_one_more_is_refused():
+    table = tomllib.loads((CASES / "sizing_fold_alone.toml").read_text())
+    table["row"][1]["folds"] = 2
+    assert sizing.parse(table).row("load").folds == 2
+    table["row"][1]["folds"] = 3
+    with pytest.raises(sizing.SizingError, match="3 folds of 2 fingers"):
+        sizing.parse(table)
+
+
+def test_a_cell_side_of_30_um_loads_and_one_past_it_is_refused():
+    table = tomllib.loads((CASES / "sizing_mim_cell_side.toml").read_text())
+    table["capacitor"][0]["w"] = 30.0
+    capacitor = sizing.parse(table).capacitors[0]
+    assert capacitor.cells == 2 and capacitor.farads == pytest.approx(2 * kit.mim_farads(30.0, 8.5))
+    table["capacitor"][0]["w"] = 30.01
+    with pytest.raises(sizing.SizingError, match="w = 30.01 um is outside 2 to 30 um"):
+        sizing.parse(table)
+
+
+def test_an_arrangement_is_written_and_read_back():
+    design = arranged(sizing.load(OTA))
+    design = dataclasses.replace(design, resistors=(dataclasses.replace(design.resistors[0], orientation="vertical"),))
+    again = sizing.parse(tomllib.loads(sizing.dumps(design)))
+    assert again.rows == design.rows and again.capacitors == design.capacitors and again.resistors == design.resistors
+
+
 # SCHEMATIC NETLIST
 def instances(text):
     found = {}
@@ -132,7 +177,7 @@ def test_dummies_take_the_net_of_the_strip_they_touch():
         rail = "vss" if "nfet" in row.kind else "vdd"
         lines = [line.split() for line in netlist.lines(design) if line.startswith(("XM", f"XD{row.name}_"))]
         found = [words for words in lines if words[0].startswith(f"XD{row.name}_")]
-        assert len(found) == 2 * row.dummies
+        assert len(found) == 2 * row.dummies * row.folds
         members = [words for words in lines if words[0][1:].rsplit("_", 1)[0] in row.devices]
         ends = {net for words in members for net in (words[1], words[3])}
         for words in found:
@@ -148,7 +193,7 @@ def test_pair_dummies_share_the_pair_diffusion():
     assert [finger.device for finger in fingers[:pair.dummies]] == [None] * pair.dummies
     assert fingers[pair.dummies].device == "M1" and fingers[-pair.dummies - 1].device == "M1"
     # The dummies carry the net of the strip that the first M1 finger starts on, whichever end of M1 that is.
-    units = arrangement.units(pair, design)
+    units = arrangement.units(pair, design)[0]
     shared = units[1].strips[0]
     assert units[0].strips[-1] == shared != "vss" and units[1].shared
     first = fingers[pair.dummies].nets
@@ -156,3 +201,16 @@ def test_pair_dummies_share_the_pair_diffusion():
     assert fingers[0].sa == pytest.approx(0.29)
     length = design.device("M1").l
     assert fingers[pair.dummies].sa == pytest.approx(0.29 + pair.dummies * (length + 0.29))
+
+
+def test_each_mim_cell_and_each_finger_of_a_folded_row_is_one_instance():
+    design = arranged(sizing.load(OTA))
+    text = "\n".join(netlist.lines(design)) + "\n"
+    cells = [line.split() for line in text.splitlines() if line.startswith("XCM")]
+    assert [words[0] for words in cells] == ["XCM_1", "XCM_2"]
+    assert all(words[1:4] == ["nz", "out", "sky130_fd_pr__cap_mim_m3_1"] and words[4:] == ["w=8.5", "l=17.5"]
+               for words in cells)
+    assert not re.search(r"(?im)^x.*\b(m|mult)\s*=", text)
+    driver = design.row("driver")
+    assert instances(text)["M8"] == [(2.95, 1.05, "1")] * 15
+    assert len(re.findall(r"(?m)^XDdriver_\d+ ", text)) == 2 * driver.folds * driver.dummies

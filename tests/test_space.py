@@ -12,14 +12,21 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 TEMPLATE = sizing.load(ROOT / "designs/ota/sizing.toml")
 SPACE = space.load(ROOT / "designs/ota/space.toml")
+# The committed sizing before its arrangement: one 17 x 17.5 um MiM cell, unfolded rows and RZ horizontal
+PLAIN = dataclasses.replace(space.plain(TEMPLATE), capacitors=(
+    dataclasses.replace(TEMPLATE.capacitors[0], cells=1, w=17.0, l=17.5),))
 
 
 # SIZING SPACE
 def test_parameters_give_back_the_committed_sizing():
+    # CM's two cells of 8.07 x 18.26 um go back to the one cell that they were arranged from.
     design = sizing.load(ROOT / "designs/ota/sizing.toml")
-    again = SPACE.design_of(design, SPACE.params_of(design))
-    assert again.devices == design.devices and again.capacitors == design.capacitors
-    assert again.resistors == design.resistors
+    params = SPACE.params_of(design)
+    again = SPACE.design_of(design, params)
+    assert SPACE.snap(params) == params
+    assert again.capacitors[0].farads == pytest.approx(design.capacitors[0].farads, rel=space.CELL_TOLERANCE)
+    assert again.capacitors == PLAIN.capacitors
+    assert again.devices == design.devices and again.resistors == space.plain(design).resistors
 
 
 def test_snap_keeps_the_grid_and_the_bounds():
@@ -38,6 +45,49 @@ def test_a_sizing_whose_islands_end_on_gates_is_refused_before_ngspice():
     assert any(arrangement.open_ends(row, design) for row in design.rows)
     even = SPACE.design_of(template, dict(params, units_M5=2, units_M6=2, units_M7=12))
     assert not any(arrangement.open_ends(row, even) for row in even.rows)
+
+
+# ARRANGEMENT
+def arranged(w, l, cells=2):
+    """The plain sizing with CM in cells of w by l, the driver row in two folds and RZ vertical."""
+    rows = tuple(dataclasses.replace(row, folds=2) if row.name == "driver" else row for row in PLAIN.rows)
+    capacitors = (dataclasses.replace(PLAIN.capacitors[0], cells=cells, w=w, l=l),)
+    resistors = (dataclasses.replace(PLAIN.resistors[0], orientation="vertical"),)
+    return dataclasses.replace(PLAIN, rows=rows, capacitors=capacitors, resistors=resistors)
+
+
+@pytest.mark.parametrize("w, l", [(8.5, 17.5), (17.5, 8.5)])
+def test_cells_go_over_to_one_cell_on_the_grid_of_nearly_the_same_capacitance(w, l):
+    design = arranged(w, l)
+    params = SPACE.params_of(design)
+    again = SPACE.design_of(design, params)
+    capacitor = again.capacitors[0]
+    assert capacitor.cells == 1 and capacitor.farads == pytest.approx(design.capacitors[0].farads, rel=0.005)
+    assert (capacitor.w, capacitor.l) == (params["cm_w"], params["cm_l"]) and SPACE.snap(params) == params
+    assert capacitor.w == capacitor.l or (capacitor.w > capacitor.l) == (w > l)
+    assert all(row.folds == 1 for row in again.rows) and again.resistors[0].orientation == "horizontal"
+    assert again.devices == design.devices
+
+
+def test_cells_that_no_single_cell_of_the_space_reaches_are_refused():
+    # The space's largest cell, 30 x 30 um, holds 1.818 pF: two cells of 30 x 15 um are 0.5% more, of 30 x 15.5
+    # um 3.8% more.
+    assert SPACE.params_of(arranged(30.0, 15.0))["cm_w"] == SPACE.params_of(arranged(30.0, 15.0))["cm_l"] == 30.0
+    with pytest.raises(space.SpaceError, match=r"no single cell within cm_w and cm_l comes within 2% of CM's 2 cells "
+                                               r"of 30 x 15.5 um"):
+        SPACE.params_of(arranged(30.0, 15.5))
+    for w in (30.0, 4.0):
+        with pytest.raises(space.SpaceError, match="no single cell"):
+            SPACE.params_of(arranged(w, w))
+
+
+def test_the_draws_and_the_description_follow_the_arrangement():
+    design = arranged(8.5, 17.5)
+    assert space.describe(design).endswith("driver 15 x 2.95/1.05 in 2 folds, CM 2x(8.5x17.5), RZ l=16 vertical")
+    assert space.describe(PLAIN).endswith("driver 15 x 2.95/1.05, CM 17x17.5, RZ l=16")
+    drawn = SPACE.draw(design, np.random.default_rng(7))
+    assert drawn.devices == SPACE.draw(TEMPLATE, np.random.default_rng(7)).devices
+    assert drawn.capacitors[0].cells == 1 and drawn.rows == PLAIN.rows
 
 
 # DRAWS

@@ -21,10 +21,11 @@ ugf_mhz = 15.362
 """
 
 
-def run_folder(folder, log=LOG, fingers=24):
+def run_folder(folder, log=LOG, fingers=24, cells=1):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.log").write_text(log)
     lines = [f"XM8_{index} out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.5" for index in range(1, fingers + 1)]
+    lines += [f"XCM_{index} nz out sky130_fd_pr__cap_mim_m3_1 w=17 l=17.5" for index in range(1, cells + 1)]
     (folder / "cells.spice").write_text(".subckt ota a b\n" + "\n".join(lines) + "\nXM7_1 out ibias vss vss x\n.ends\n")
     return folder
 
@@ -56,6 +57,12 @@ def test_finger_count_comes_from_the_run_netlist(tmp_path):
     assert half["gm8_ms"] == pytest.approx(0.39895 / 2, rel=1e-4)
 
 
+def test_cell_count_of_cm_comes_from_the_run_netlist(tmp_path):
+    # Two cells of the run's 1.1035 pF halve fz: 1/(2 pi 2.207 pF x 17981 Ohm) = 4.0105 MHz.
+    found = zero.figures(run_folder(tmp_path, cells=2))
+    assert found["fz_mhz"] == pytest.approx(8.021 / 2, rel=1e-3)
+
+
 @pytest.mark.parametrize("log, message", [
     (LOG.replace("ugf_mhz = 15.362\n", ""), "no ugf_mhz"),
     (LOG.replace("rz_ohm = 20488", "rz_ohm = nan(ind)"), "rz_ohm has no number"),
@@ -71,6 +78,8 @@ def test_missing_files_fail(tmp_path):
         zero.figures(tmp_path)
     with pytest.raises(zero.ZeroError, match="no M8 finger"):
         zero.figures(run_folder(tmp_path, fingers=0))
+    with pytest.raises(zero.ZeroError, match="no CM cell"):
+        zero.figures(run_folder(tmp_path / "cells", cells=0))
 
 
 def test_script_exits_non_zero_and_prints_no_figure_on_a_failure(tmp_path):

@@ -1,6 +1,7 @@
 """Nulling zero fz = 1/(2 pi CM (RZ - 1/gm8)) beside the loop crossing, after a run of zero.sp.
 
-gm8 is finger 1's gm times the count of M8 fingers in the run's netlist. fz is positive in the left half-plane.
+gm8 is finger 1's gm times the count of M8 fingers in the run's netlist, and CM is cell 1's capacitance times the
+count of its equal cells there. fz is positive in the left half-plane.
 """
 
 import math
@@ -36,10 +37,14 @@ def figures(folder):
     if fingers == 0:
         raise ZeroError(f"{cells}: no M8 finger")
     gm8 = found["gm8_finger"] * fingers
-    if not (gm8 > 0 and found["cm_farad"] > 0 and found["ugf_mhz"] > 0):
+    cells_of_cm = len(re.findall(r"(?im)^xcm_\d+\s", cells.read_text()))
+    if cells_of_cm == 0:
+        raise ZeroError(f"{cells}: no CM cell")
+    cm = found["cm_farad"] * cells_of_cm
+    if not (gm8 > 0 and cm > 0 and found["ugf_mhz"] > 0):
         raise ZeroError(f"{log}: gm8, CM and the crossing must be positive")
     spread = found["rz_ohm"] - 1 / gm8
-    fz = math.inf if spread == 0 else 1 / (2 * math.pi * found["cm_farad"] * spread) / 1e6
+    fz = math.inf if spread == 0 else 1 / (2 * math.pi * cm * spread) / 1e6
     return {"gm8_ms": gm8 * 1e3, "fz_mhz": fz, "zero_ratio": fz / found["ugf_mhz"]}
 
 

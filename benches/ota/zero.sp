@@ -18,7 +18,7 @@ Iprobe 0 out dc 0 ac 0
 op
 let gm8_finger = @m.xdut.xm8_1.msky130_fd_pr__pfet_01v8_lvt[gm]
 let rz_ohm = @r.xdut.xrz.x0.rbody[resistance] + @r.xdut.xrz.x0.rhead[resistance]
-let cm_farad = @c.xdut.xcm.c1[capacitance]
+let cm_farad = @c.xdut.xcm_1.c1[capacitance]
 print gm8_finger rz_ohm cm_farad
 ac dec 40 1 1g
 let tv = -v(out)/v(inn)

@@ -31,22 +31,14 @@ def features(design):
         count = len(arrangement.fingers(row, design))
         gate += count * first.wf * first.l
         strips += count * first.wf * arrangement.STRIP_UM
-    mim = sum(part.w * part.l for part in design.capacitors)
+    mim = sum(part.cells * part.w * part.l for part in design.capacitors)
     resistor = sum(part.l for part in design.resistors)
     return np.array([gate, strips, mim, resistor, 1.0])
 
 
 def plan_box(design):
-    """Bounding box in um2 of what the layout writer plans: every painted shape and the MiM cell's metal3."""
-    drawing = ota.plan(design)
-    boxes = [rect[1:] for rect in drawing.rects]
-    for instance in drawing.instances:
-        if instance.kind in kit.MIM:
-            width, length = instance.params["w"], instance.params["l"]
-            boxes.append(ota.mim_cell(instance.x - ota.MIM_SHIFT - width // 2, instance.y - length // 2, width, length))
-    left, bottom = min(box[0] for box in boxes), min(box[1] for box in boxes)
-    right, top = max(box[2] for box in boxes), max(box[3] for box in boxes)
-    return (right - left) * (top - bottom) / 1e6
+    """Bounding box in um2 of what the layout writer plans for the design's arrangement."""
+    return ota.planned_box(design)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -128,26 +120,9 @@ def draw_layout(design, folder):
     return bounding_box(folder / "ota.gds")
 
 
-MIM_ASPECT = 3.0       # the widest and tallest MiM drawn for the fit, as a side ratio
-
-
-def stretched(design, generator):
-    """The design with its MiM drawn at another side ratio and the same area, because the MiM's shape now sets
-    how it fits beside the rows."""
-    ratio = MIM_ASPECT ** generator.uniform(-1.0, 1.0)
-    capacitors = []
-    for part in design.capacitors:
-        area = part.w * part.l
-        low, high = kit.MIM[part.kind]["min_side"], kit.MIM[part.kind]["max_side"]
-        w = min(max(round(2 * math.sqrt(area * ratio)) / 2, low), high)
-        l = min(max(round(2 * area / w) / 2, low), high)
-        capacitors.append(dataclasses.replace(part, w=w, l=l))
-    return dataclasses.replace(design, capacitors=tuple(capacitors))
-
-
 def draws(count, seed, template):
-    """Sizings of the template's topology drawn from its space until count of them can be laid out, and the
-    layout writer's reasons for those it refused."""
+    """Sizings of the template's topology drawn from its space, each in the least-box arrangement of the writer's
+    list, until count of them can be laid out, and the writer's reasons for those it refused."""
     template = sizing.load(template)
     drawn = space.of_template(template)
     generator = np.random.default_rng(seed)
@@ -155,9 +130,8 @@ def draws(count, seed, template):
     while len(designs) < count:
         if len(designs) + len(refused) >= 10 * count:
             raise AreaError(f"only {len(designs)} of {len(designs) + len(refused)} draws could be laid out")
-        design = stretched(drawn.draw(template, generator), generator)
         try:
-            ota.plan(design)
+            design, _ = ota.arrange(drawn.draw(template, generator))
         except ota.LayoutError as error:
             refused.append(str(error))
             continue
@@ -180,8 +154,8 @@ def report(designs, boxes, model, command, revision, target=None):
             f"Written by `{command}` ({revision}). Edit the generator, `src/linsize/area.py`, not this file.", "",
             "The model takes the bounding box of everything the layout writer plans, with the MiM cell's metal3, "
             "and fits a scale and an offset to the boxes of layouts that Magic built from sizings drawn in the "
-            "proof's sizing space with a fixed seed, each MiM redrawn at a side ratio between 1/3 and 3 with "
-            "the same area. It needs no Magic run, so the optimiser can call it for every "
+            "proof's sizing space with a fixed seed, each in the least-box arrangement of the writer's list. "
+            "It needs no Magic run, so the optimiser can call it for every "
             "candidate. Beside it stands the summed form (gate area of every finger with the dummies, one 0.29 um "
             "strip a finger, the MiM's area, the resistor's length and a fixed part, each coefficient zero or "
             "above), fitted to the same boxes.", "",

@@ -1,6 +1,8 @@
 """Order, orientation and diffusion of the fingers in each row, shared by the netlist and the layout."""
 
+import collections
 import dataclasses
+import functools
 
 from . import kit
 
@@ -38,6 +40,7 @@ def rail(row):
 
 
 def _members(row, design):
+    """The row's units in order, each a device and its count of fingers: the pattern's letters, or each device once."""
     members = [design.device(name) for name in row.devices]
     if not row.pattern:
         return [(device, device.fingers) for device in members]
@@ -45,6 +48,92 @@ def _members(row, design):
     by_letter = dict(zip(letters, sorted(members, key=lambda device: device.name)))
     order = [by_letter[letter] for letter in row.pattern]
     return [(device, device.fingers // order.count(device)) for device in order]
+
+
+def folded(row, design):
+    """The units of each sub-row, from the bottom up.
+
+    Each unit's fingers are dealt to the sub-rows, and every second sub-row of a patterned row takes the pattern
+    turned by half its length, so that a pair folds as a two-dimensional common centroid: A B B A over B A A B. The
+    deal is the one that a short search finds with, in turn, the fewest breaks in a sub-row's diffusion, the
+    shortest longest sub-row, each device's counts closest across the sub-rows and the sub-rows closest in length.
+    """
+    members = _members(row, design)
+    if row.folds == 1:
+        return [members]
+    key = (row.folds, bool(row.pattern), tuple((device.name, device.nets["d"], device.nets["s"], count)
+                                               for device, count in members))
+    shares = _deal(key)
+    return _order(members, shares, bool(row.pattern))
+
+
+def _order(members, shares, patterned):
+    half = len(members) // 2 if patterned else 0
+    out = []
+    for sub, share in enumerate(shares):
+        units = list(zip(members, share))
+        if sub % 2:
+            units = units[half:] + units[:half]
+        out.append([(device, count) for (device, _), count in units if count])
+    return out
+
+
+@functools.lru_cache(maxsize=4096)
+def _deal(key):
+    """Each unit's count in each sub-row: first two fingers at a time to the shortest sub-row, then moves of one or
+    two fingers while they better the score, with at most 200 rounds."""
+    folds, patterned, units = key
+    Member = collections.namedtuple("Member", "name nets")
+    members = [(Member(name, {"d": drain, "s": source}), count) for name, drain, source, count in units]
+    shares = [[0] * len(members) for _ in range(folds)]
+    totals = [0] * folds
+    for index, (_, count) in enumerate(members):
+        for part in [2] * (count // 2) + [1] * (count % 2):
+            sub = min(range(folds), key=lambda sub: (totals[sub], sub))
+            shares[sub][index] += part
+            totals[sub] += part
+
+    def score(shares):
+        subs = _order(members, shares, patterned)
+        breaks = sum(min(_chain(sub, flip)[1] for flip in (0, 1)) for sub in subs)
+        lengths = [sum(count for _, count in sub) for sub in subs]
+        spread = 0
+        for name in dict.fromkeys(device.name for device, _ in members):
+            counts = [sum(count for (device, _), count in zip(members, share) if device.name == name)
+                      for share in shares]
+            spread += max(counts) - min(counts)
+        return (breaks, max(lengths), spread, max(lengths) - min(lengths))
+
+    # A unit and its mirror image in the pattern, where both are one device, keep equal shares, so that every
+    # sub-row stays symmetric about its middle.
+    partners = {index: [index] + ([len(members) - 1 - index] if patterned and len(members) - 1 - index != index
+                                  and members[len(members) - 1 - index][0].name == members[index][0].name else [])
+                for index in range(len(members))}
+    for index, others in partners.items():
+        for other in others[1:]:
+            for share in shares:
+                share[other] = share[index]
+    best = score(shares)
+    for _ in range(200):
+        moved = False
+        for index in range(len(members)):
+            for source in range(folds):
+                for target in range(folds):
+                    for step in (1, 2):
+                        if source == target or shares[source][index] < step:
+                            continue
+                        trial = [list(share) for share in shares]
+                        for unit in partners[index]:
+                            trial[source][unit] -= step
+                            trial[target][unit] += step
+                        if any(not any(share) for share in trial):
+                            continue
+                        found = score(trial)
+                        if found < best:
+                            shares, best, moved = trial, found, True
+        if not moved:
+            break
+    return tuple(tuple(share) for share in shares)
 
 
 def _chain(members, flip):
@@ -70,20 +159,24 @@ def _chain(members, flip):
 
 
 def units(row, design):
-    """The row's units left to right. Each dummy takes the net of the strip it touches and has its gate on the rail.
+    """The units of each sub-row, left to right. Each sub-row has its own end dummies; each dummy takes the net of
+    the strip it touches and has its gate on the rail.
 
-    Where both orientations of the first unit break the diffusion equally often, the row starts on a source.
+    Where both orientations of a sub-row's first unit break the diffusion equally often, it starts on a source.
     """
-    members = _members(row, design)
-    chain = min((_chain(members, flip) for flip in (0, 1)), key=lambda found: found[1])[0]
     tie = rail(row)
-    out = [Unit(f"D{row.name}_1", None, row.dummies, tie, (chain[0][2][0],) * (row.dummies + 1), False)]
-    seen = {}
-    for device, fingers, strips, shared in chain:
-        seen[device.name] = seen.get(device.name, 0) + 1
-        out.append(Unit(f"{device.name}_{seen[device.name]}", device.name, fingers, device.nets["g"], strips,
-                        shared or len(out) == 1))
-    out.append(Unit(f"D{row.name}_2", None, row.dummies, tie, (chain[-1][2][-1],) * (row.dummies + 1), True))
+    out, seen, dummies = [], {}, 0
+    for members in folded(row, design):
+        chain = min((_chain(members, flip) for flip in (0, 1)), key=lambda found: found[1])[0]
+        dummies += 1
+        sub = [Unit(f"D{row.name}_{dummies}", None, row.dummies, tie, (chain[0][2][0],) * (row.dummies + 1), False)]
+        for device, fingers, strips, shared in chain:
+            seen[device.name] = seen.get(device.name, 0) + 1
+            sub.append(Unit(f"{device.name}_{seen[device.name]}", device.name, fingers, device.nets["g"], strips,
+                            shared or len(sub) == 1))
+        dummies += 1
+        sub.append(Unit(f"D{row.name}_{dummies}", None, row.dummies, tie, (chain[-1][2][-1],) * (row.dummies + 1), True))
+        out.append(sub)
     return out
 
 
@@ -92,7 +185,7 @@ def fingers(row, design):
     length = design.device(row.devices[0]).l
     pitch = length + STRIP_UM
     islands, island = [], []
-    for unit in units(row, design):
+    for unit in (unit for sub in units(row, design) for unit in sub):
         if island and not unit.shared:
             islands.append(island)
             island = []

@@ -63,9 +63,13 @@ def out_of_bin(design, candidate):
 
 
 def structure(design):
-    """What one deck fixes: the finger counts, dummies and patterns of every row."""
-    return tuple((row.name, row.pattern, row.dummies, tuple(design.device(name).fingers for name in row.devices))
-                 for row in design.rows)
+    """What one deck fixes: the finger counts, dummies, patterns and folds of every row, the count of MiM cells and
+    the resistor's orientation."""
+    rows = tuple((row.name, row.pattern, row.dummies, row.folds,
+                  tuple(design.device(name).fingers for name in row.devices)) for row in design.rows)
+    passives = tuple((part.name, part.cells) for part in design.capacitors)
+    passives += tuple((part.name, part.orientation) for part in design.resistors)
+    return rows + passives
 
 
 # DECK
@@ -111,8 +115,9 @@ def subcircuit(design):
                          f"nrd={{{strip}/{wf}}} nrs={{{strip}/{wf}}} sa={{{strip}+{index}*({length}+{strip})}} "
                          f"sb={{{strip}+{gates - 1 - index}*({length}+{strip})}} sd=0 m={count}")
     capacitor, resistor = design.capacitors[0], design.resistors[0]
-    lines.append(f"X{capacitor.name} {capacitor.top} {capacitor.bottom} {kit.model_name(capacitor.kind)} "
-                 "w={cm_w} l={cm_l}")
+    for name in capacitor.instances:
+        lines.append(f"X{name} {capacitor.top} {capacitor.bottom} {kit.model_name(capacitor.kind)} "
+                     "w={cm_w} l={cm_l}")
     lines.append(f"X{resistor.name} {resistor.r0} {resistor.r1} {resistor.body} {kit.model_name(resistor.kind)} "
                  "l={rz_l}")
     lines.append(f".ends {design.block}")
@@ -270,11 +275,11 @@ def derived_commands(design):
     """Tail current against its mirror value, the zero against the loop's crossing, the slew estimate, and the
     pair's and load's transconductance for the offset estimate, from copy a's operating point."""
     tail, bias = design.device("M5"), design.device("M6")
-    capacitor = design.capacitors[0]
+    cells = " + ".join(f"@c.xa.x{name.lower()}.c1[capacitance]" for name in design.capacitors[0].instances)
     lines = [f"let i_tail = {_total(design, 'M5', 'id')}",
              f"let tail_ratio = i_tail*{bias.fingers}/({{iref}}*{tail.fingers})",
              f"let gm_driver = {_total(design, 'M8', 'gm')}",
-             f"let cm_f = @c.xa.x{capacitor.name.lower()}.c1[capacitance]",
+             f"let cm_f = {cells}",
              "let zero_ratio = 1/(2*pi*cm_f*abs($rz_value - 1/gm_driver))/ugf",
              f"let gm_m1 = {_total(design, 'M1', 'gm')}",
              f"let gm_m3 = {_total(design, 'M3', 'gm')}",

@@ -66,6 +66,27 @@ def run_area_fit(arguments):
           f"{100 * largest:+.2f}%; {arguments.model}, {arguments.report}")
 
 
+def describe_arrangement(design):
+    folds = ", ".join(f"{row.name} {row.folds}" for row in design.rows)
+    capacitor, resistor = design.capacitors[0], design.resistors[0]
+    return (f"sub-rows {folds}; {capacitor.name} as {capacitor.cells} cell{'s' * (capacitor.cells > 1)} of "
+            f"{capacitor.w:g} x {capacitor.l:g} um beside the {'bands' if capacitor.beside == 'all' else capacitor.beside} "
+            f"band{'s' * (capacitor.beside != 'nwell')}; {resistor.name} {resistor.orientation}")
+
+
+def run_arrange(arguments):
+    source = Path(arguments.sizing)
+    design = sizing.load(source)
+    chosen, box = ota.arrange(design)
+    kept = [line[2:] for line in source.read_text().splitlines() if line.startswith("# ")]
+    kept = [line for line in kept if not line.startswith("Arranged by")]
+    command = f"linsize arrange {arguments.sizing}" + (f" --output {arguments.output}" if arguments.output else "")
+    header = kept + [f"Arranged by `{command}` at {proof.revision()}: {describe_arrangement(chosen)}; planned box "
+                     f"{box:.1f} um2."]
+    Path(arguments.output or source).write_text(sizing.dumps(chosen, header))
+    print(f"{arguments.output or source}: {describe_arrangement(chosen)}; planned box {box:.1f} um2")
+
+
 def run_area_check(arguments):
     model = area.Model.load(arguments.model)
     verdict = area.check(model, sizing.load(arguments.sizing), area.bounding_box(arguments.gds))
@@ -304,6 +325,10 @@ def argument_parser():
     command.add_argument("--gds", default="build/ota/ota.gds")
     command.add_argument("--model", default="designs/ota/area_model.json")
     command.add_argument("--report", default="doc/area_model.md")
+    command = commands.add_parser("arrange", help="choose a sizing's arrangement from the layout writer's list and "
+                                  "write it into the sizing file")
+    command.add_argument("sizing")
+    command.add_argument("--output", help="write here instead of over the sizing")
     command = commands.add_parser("area-check", help="hold the area model against a built layout's bounding box")
     command.add_argument("sizing")
     command.add_argument("gds")
@@ -372,6 +397,8 @@ def main(argv=None):
             run_tables(arguments)
         elif arguments.command == "area-fit":
             run_area_fit(arguments)
+        elif arguments.command == "arrange":
+            run_arrange(arguments)
         elif arguments.command == "area-check":
             return run_area_check(arguments)
         elif arguments.command == "evaluate":

@@ -29,8 +29,9 @@ def lines(design, source="the sizing file"):
 
     out.append("* PASSIVES")
     for capacitor in design.capacitors:
-        out.append(f"X{capacitor.name} {capacitor.top} {capacitor.bottom} {kit.model_name(capacitor.kind)} "
-                   f"w={capacitor.w:g} l={capacitor.l:g}")
+        for name in capacitor.instances:
+            out.append(f"X{name} {capacitor.top} {capacitor.bottom} {kit.model_name(capacitor.kind)} "
+                       f"w={capacitor.w:g} l={capacitor.l:g}")
     for resistor in design.resistors:
         out.append(f"X{resistor.name} {resistor.r0} {resistor.r1} {resistor.body} {kit.model_name(resistor.kind)} l={resistor.l:g}")
     out.append(f".ends {design.block}")

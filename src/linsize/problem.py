@@ -251,6 +251,7 @@ class Problem:
         self.candidates = 0     # parameter sets evaluated, each call of a set counted once
         self.found = []         # (candidates so far, area) of every set that met every constraint
         self.coefficients = mismatch_coefficients()
+        self.arrangements = {}  # parameter set to its arranged design, or the writer's refusal
 
     def violations(self, result, points):
         return violations(self.rows, result.figures, points)
@@ -300,12 +301,24 @@ class Problem:
         terms[("area", "")] = area_violation(self.rows, result.area)
         return terms
 
+    def arranged(self, params):
+        """The design of a parameter set in the least-box arrangement of the writer's list; raises where refused."""
+        key = tuple(sorted(params.items()))
+        if key not in self.arrangements:
+            try:
+                self.arrangements[key] = ota.arrange(self.space.design_of(self.template, params))[0]
+            except (sizing.SizingError, ota.LayoutError, KeyError, ValueError) as error:
+                self.arrangements[key] = error
+        found = self.arrangements[key]
+        if isinstance(found, Exception):
+            raise found
+        return found
+
     def drawn(self, params):
         """The design of a parameter set, or None and the reason where the sizing or the layout writer refuses it."""
         try:
-            design = self.space.design_of(self.template, params)
+            design = self.arranged(params)
             sizing.parse(sizing_table(design))
-            ota.plan(design)
             ends = [finger.name for row in design.rows for finger in arrangement.open_ends(row, design)]
             if ends:
                 raise ota.LayoutError(f"islands end on gates of {', '.join(ends)}, not on dummies")
@@ -317,7 +330,7 @@ class Problem:
         """The model area and the drawn area (gates, strips and MiM) of a parameter set, both inf where refused:
         the trust region's steps weigh them without ngspice."""
         try:
-            design = self.space.design_of(self.template, params)
+            design = self.arranged(params)
             if any(arrangement.open_ends(row, design) for row in design.rows):
                 return math.inf, math.inf
         except (sizing.SizingError, ota.LayoutError, KeyError, ValueError):

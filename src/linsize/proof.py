@@ -88,6 +88,11 @@ def finger_names(design):
     return names
 
 
+def mim_names(design):
+    """ngspice's name of the capacitance of each of CM's cells."""
+    return [f"@c.xdut.x{name.lower()}.c1[capacitance]" for name in design.capacitors[0].instances]
+
+
 def typical_load(configuration=CONFIGURATION):
     """The load of the typical corner of the specification, in farads."""
     _, corners = spec.load(configuration)
@@ -101,7 +106,7 @@ def open_loop_deck(design, models, cload):
     """The open-loop deck with the block's own vcm and iref and the given load."""
     probes = [f"print @{name}[{parameter}]" for names in finger_names(design).values() for name in names
               for parameter in PARAMETERS]
-    probes += ["print @c.xdut.xcm.c1[capacitance]",
+    probes += ["print " + " ".join(mim_names(design)),
                "print @r.xdut.xrz.x0.rbody[resistance] @r.xdut.xrz.x0.rhead[resistance]"]
     text = (DECKS / "open_loop.sp").read_text()
     for marker in ("* PROBES\n", ".include models.spice\n", "* CONDITIONS\n"):
@@ -413,9 +418,9 @@ def measure(result, fingers, found, log, folder, models, cload):
         table[device]["flicker_slope"] = slope
         gamma[device] = channel_thermal(parts[1], device) / (4 * kt * fingers[device][0]["gm"])
 
+    cm = sum(op[name] for name in mim_names(result.design))
     rz = op["@r.xdut.xrz.x0.rbody[resistance]"] + op["@r.xdut.xrz.x0.rhead[resistance]"]
-    ota = engine.Ota(result.design, table, cm=op["@c.xdut.xcm.c1[capacitance]"], rz=rz, cload=cload,
-                     temperature=TEMPERATURE)
+    ota = engine.Ota(result.design, table, cm=cm, rz=rz, cload=cload, temperature=TEMPERATURE)
     predicted = {"gain_db": ota.gain_db, "gbw": ota.gbw, "ugf": ota.ugf, "pm_deg": ota.phase_margin,
                  "pm_p3_deg": ota.phase_margin_p3, "zero": ota.zero}
     simulated = response(folder)
@@ -623,7 +628,7 @@ def hand(sizing_path, folder="build/hand", configuration=CONFIGURATION):
     result, fingers, found, _ = simulate(0, design, folder, models.resolve(), cload)
     where = str(folder / "open_loop.sp")
     op = values(found["op"], where)
-    cm = op["@c.xdut.xcm.c1[capacitance]"]
+    cm = sum(op[name] for name in mim_names(design))
     rz = op["@r.xdut.xrz.x0.rbody[resistance]"] + op["@r.xdut.xrz.x0.rhead[resistance]"]
     tail = sum(entry["id"] for entry in fingers["M5"])
     ota = engine.Ota(design, small_signal(fingers), cm=cm, rz=rz, cload=cload, temperature=TEMPERATURE)

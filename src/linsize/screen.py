@@ -181,7 +181,8 @@ class State:
                                                  for name in ("vcm", "iref", "cm_w", "cm_l", "rz_l"))
         ca, dw, r0, per_um = (tiled([model.passive(point, key) for point in points])
                               for key in ("ca", "dw", "r0", "r_per_um"))
-        self.cm = ca * (cm_w + dw) * (cm_l + dw)
+        cells = np.repeat([design.capacitors[0].cells for design, _ in pairs], count).astype(float)
+        self.cm = cells * ca * (cm_w + dw) * (cm_l + dw)
         self.rz = r0 + per_um * rz_l
         self.floor = 4 * batch.BOLTZMANN_OVER_Q * (self.temp + KELVIN)
         self.size = {name: model.grids[self.devices.kind[name]].place(

@@ -12,6 +12,10 @@ TERMINALS = ("d", "g", "s", "b")
 CONDITIONS = ("vcm", "ibias_ua")
 
 
+ORIENTATIONS = ("horizontal", "vertical")   # of RZ's strip
+BESIDE = ("nwell", "pair", "all")           # the bands that the MiM's column stands beside
+
+
 class SizingError(ValueError):
     pass
 
@@ -53,6 +57,7 @@ class Row:
     devices: tuple
     dummies: int
     pattern: str
+    folds: int = 1      # stacked sub-rows, each with its own end dummies
 
 
 @dataclasses.dataclass(frozen=True)
@@ -61,12 +66,19 @@ class Capacitor:
     kind: str
     top: str
     bottom: str
-    w: float
+    w: float            # of one cell
     l: float
+    cells: int = 1      # equal cells in parallel, one instance a cell
+    beside: str = "all"     # the top bands that its column stands beside, above the rest
 
     @property
     def farads(self):
-        return kit.mim_farads(self.w, self.l)
+        return self.cells * kit.mim_farads(self.w, self.l)
+
+    @property
+    def instances(self):
+        """The name of each cell."""
+        return [f"{self.name}_{index}" for index in range(1, self.cells + 1)]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -77,6 +89,7 @@ class Resistor:
     r1: str
     body: str
     l: float
+    orientation: str = "horizontal"
 
     @property
     def ohms(self):
@@ -222,7 +235,19 @@ def _row(entry, devices):
         for letter, device in zip(letters, sorted(members, key=lambda one: one.name)):
             if device.fingers % pattern.count(letter):
                 raise SizingError(f"{where}: {device.name} has {device.fingers} fingers, not a multiple of its {pattern.count(letter)} units")
-    return Row(name, kinds.pop(), tuple(listed), dummies, pattern)
+    folds = _count(entry, "folds", where)
+    total = sum(device.fingers for device in members)
+    if folds > total:
+        raise SizingError(f"{where}: {folds} folds of {total} fingers leave a sub-row with its dummies alone")
+    return Row(name, kinds.pop(), tuple(listed), dummies, pattern, folds)
+
+
+def _count(entry, key, where):
+    """An arrangement's count, 1 where the file gives none."""
+    value = entry.get(key, 1)
+    if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+        raise SizingError(f"{where}: {key} must be a whole number of 1 or more, not {value!r}")
+    return value
 
 
 def _capacitor(entry):
@@ -236,7 +261,11 @@ def _capacitor(entry):
     for value, label in ((w, "w"), (length, "l")):
         if not limits["min_side"] <= value <= limits["max_side"]:
             raise SizingError(f"{where}: {label} = {value:g} um is outside {limits['min_side']:g} to {limits['max_side']:g} um")
-    return Capacitor(name, kind, _need(entry, "top", str, where), _need(entry, "bottom", str, where), w, length)
+    beside = entry.get("beside", BESIDE[-1])
+    if beside not in BESIDE:
+        raise SizingError(f"{where}: beside must be one of {', '.join(BESIDE)}, not {beside!r}")
+    return Capacitor(name, kind, _need(entry, "top", str, where), _need(entry, "bottom", str, where), w, length,
+                     _count(entry, "cells", where), beside)
 
 
 def _resistor(entry):
@@ -248,7 +277,11 @@ def _resistor(entry):
     length = _number(entry, "l", where)
     if length < kit.RESISTOR[kind]["min_l"]:
         raise SizingError(f"{where}: l = {length:g} um is under {kit.RESISTOR[kind]['min_l']:g} um")
-    return Resistor(name, kind, _need(entry, "r0", str, where), _need(entry, "r1", str, where), _need(entry, "body", str, where), length)
+    orientation = entry.get("orientation", ORIENTATIONS[0])
+    if orientation not in ORIENTATIONS:
+        raise SizingError(f"{where}: orientation must be {' or '.join(ORIENTATIONS)}, not {orientation!r}")
+    return Resistor(name, kind, _need(entry, "r0", str, where), _need(entry, "r1", str, where), _need(entry, "body", str, where), length,
+                    orientation)
 
 
 # WRITER

@@ -6,10 +6,11 @@ from pathlib import Path
 
 import optuna
 
-from . import sizing
+from . import kit, sizing
 
 KINDS = ("int", "float")
 GRID = 0.05     # um, the step of a float variable or draw that names none
+CELL_TOLERANCE = 0.02   # of the capacitance, for one cell in place of several
 
 
 class SpaceError(ValueError):
@@ -68,7 +69,9 @@ class Space:
         return out
 
     def design_of(self, template, params):
-        """The template's topology with the sizes of one set of parameters."""
+        """The template's topology with the sizes of one set of parameters, in one MiM cell, unfolded rows and a
+        horizontal resistor."""
+        template = plain(template)
         units = pattern_units(template)
         devices = []
         for device in template.devices:
@@ -93,10 +96,39 @@ class Space:
             first = design.device(row.devices[0])
             params[f"wf_{row.name}"], params[f"l_{row.name}"] = first.wf, first.l
         for part in design.capacitors:
-            params[f"{part.name.lower()}_w"], params[f"{part.name.lower()}_l"] = part.w, part.l
+            sides = (part.w, part.l) if part.cells == 1 else self.single_cell(part)
+            params[f"{part.name.lower()}_w"], params[f"{part.name.lower()}_l"] = sides
         for part in design.resistors:
             params[f"{part.name.lower()}_l"] = part.l
         return params
+
+    def single_cell(self, part):
+        """The sides on the space's grid of the one cell whose capacitance is nearest that of the part's cells.
+
+        Among equal capacitances the squarest cell is taken, turned as the part's cells are."""
+        names = (f"{part.name.lower()}_w", f"{part.name.lower()}_l")
+        where = self.path or "the space"
+        try:
+            sides = [self.variable(name) for name in names]
+        except KeyError:
+            raise SpaceError(f"{where}: {part.name} has {part.cells} cells and no {names[0]} and {names[1]} "
+                             "to size one cell in their place") from None
+        grids = [[round(side.low + side.step * index, 6)
+                  for index in range(round((side.high - side.low) / side.step) + 1)] for side in sides]
+
+        # Rounded, so that a cell and the same cell turned tie
+        def error(w, l):
+            return round(abs(kit.mim_farads(w, l) / part.farads - 1), 9)
+
+        turned = part.w > part.l
+        w, l = min(((w, l) for w in grids[0] for l in grids[1]),
+                   key=lambda pair: (error(*pair), abs(pair[0] - pair[1]), (pair[0] > pair[1]) != turned))
+        if error(w, l) > CELL_TOLERANCE:
+            raise SpaceError(f"{where}: no single cell within {names[0]} and {names[1]} comes within "
+                             f"{100 * CELL_TOLERANCE:g}% of {part.name}'s {part.cells} cells of {part.w:g} x {part.l:g} "
+                             f"um ({part.farads * 1e12:.4g} pF); the nearest, {w:g} x {l:g} um, gives "
+                             f"{kit.mim_farads(w, l) * 1e12:.4g} pF")
+        return w, l
 
     def check(self, template):
         """Refuses a space whose variables and the template's sizes do not match one to one."""
@@ -118,6 +150,7 @@ class Space:
         """One sizing of the OTA's topology with every size drawn from the draw ranges, for the engine's proof and
         the area fit."""
         ranges = self.draws
+        template = plain(template)
 
         def step(name, row):
             low, high, size = ranges[row][name]
@@ -217,6 +250,14 @@ def _range(where, value):
 
 
 # SIZINGS
+def plain(design):
+    """The design with one MiM cell of each capacitor's sides, every row unfolded and every resistor horizontal."""
+    rows = tuple(dataclasses.replace(row, folds=1) for row in design.rows)
+    capacitors = tuple(dataclasses.replace(part, cells=1) for part in design.capacitors)
+    resistors = tuple(dataclasses.replace(part, orientation=sizing.ORIENTATIONS[0]) for part in design.resistors)
+    return dataclasses.replace(design, rows=rows, capacitors=capacitors, resistors=resistors)
+
+
 def pattern_units(design):
     """How many units each device of a patterned row is split into."""
     units = {}
@@ -232,7 +273,12 @@ def describe(design):
     for row in design.rows:
         first = design.device(row.devices[0])
         counts = "/".join(str(design.device(name).fingers) for name in row.devices)
-        parts.append(f"{row.name} {counts} x {first.wf:g}/{first.l:g}")
-    parts += [f"{part.name} {part.w:g}x{part.l:g}" for part in design.capacitors]
-    parts += [f"{part.name} l={part.l:g}" for part in design.resistors]
+        folds = f" in {row.folds} folds" if row.folds > 1 else ""
+        parts.append(f"{row.name} {counts} x {first.wf:g}/{first.l:g}{folds}")
+    for part in design.capacitors:
+        cell = f"{part.w:g}x{part.l:g}"
+        parts.append(f"{part.name} {cell}" if part.cells == 1 else f"{part.name} {part.cells}x({cell})")
+    for part in design.resistors:
+        turned = f" {part.orientation}" if part.orientation != sizing.ORIENTATIONS[0] else ""
+        parts.append(f"{part.name} l={part.l:g}{turned}")
     return ", ".join(parts)

@@ -1,5 +1,5 @@
-# The sizing of commit 2e7679d with M8 of 6 fingers, CM 28 x 7 um and RZ 20 um, whose MiM stands above the pair
-# band beside the PMOS band, so that the bottom plate strap crosses the pair band and the top plate feed turns up.
+# The sizing of commit 2e7679d with M8 of 6 fingers, CM 28 x 7 um and RZ 20 um, whose MiM stands beside the n-well
+# and above the pair band, so that the bottom plate strap crosses the pair band and the top plate feed turns up.
 [block]
 name = "ota"
 ports = ["inp", "inn", "out", "ibias", "vdd", "vss"]
@@ -113,6 +113,7 @@ top = "nz"
 bottom = "out"
 w = 28.0
 l = 7.0
+beside = "nwell"
 
 [[resistor]]
 name = "RZ"

@@ -54,6 +54,7 @@ class Drawing:
         self.instances = []
         self.rects = []
         self.labels = []
+        self.tracks = []    # the net of every metal2 track, as (net, x0, y0, x1, y1)
 
     def rect(self, layer, x0, y0, x1, y1):
         self.rects.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))

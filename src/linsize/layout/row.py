@@ -23,8 +23,9 @@ BREAK = 300            # diffusion gap where two units share no strip
 
 class Row:
     # Each unit is its own gencell, and neighbours overlap on their end strip wherever its net agrees.
-    def __init__(self, row, design):
-        self.name = row.name
+    def __init__(self, row, design, sub=0):
+        self.name = row.name if row.folds == 1 else f"{row.name}_{sub + 1}"
+        self.family = row.name
         self.kind = row.kind
         self.polarity = kit.MOS[row.kind]["polarity"]
         first = design.device(row.devices[0])
@@ -40,7 +41,7 @@ class Row:
                                   f"here is the {'substrate' if self.polarity == 'n' else 'n-well'} on {self.rail}")
             if device.nets["g"] == self.rail:
                 raise LayoutError(f"device {name}: a gate on the rail {self.rail} is drawn only for dummies")
-        self.units = arrangement.units(row, design)
+        self.units = arrangement.units(row, design)[sub]
         self.tracks = {}
         self.place(0, 0)
 
@@ -130,3 +131,4 @@ class Row:
 
         for track in self.tracks.values():
             drawing.rect("m2", track.left, track.y - TRACK, track.right, track.y + TRACK)
+            drawing.tracks.append((track.net, track.left, track.y - TRACK, track.right, track.y + TRACK))

@@ -157,11 +157,11 @@ The optimiser stands on five parts.
   -0.66% of supply current, 4.2 mV of headroom and 5.8 mV of swing, each given with its place in
   `doc/ota_sizing.md`. `make bench` at commit cc6851b gave the model 1,078 candidate-points a core-second on 16
   sizings at 81 points, 550 times the batch evaluator's rate. The search does not use the model yet.
-- `linsize.area` predicts the bounding box from the layout writer's plan, with a scale and offset fitted to
-  layouts that Magic built (`make area`). The plan counts the MiM cell's whole metal 3, which reaches 1.66 um past
-  capm on the right to the bottom plate's via column. In `doc/area_model.md` its largest error over eight drawn
-  sizings, each MiM drawn at a side ratio from 1/3 to 3, is +0.13%, against +7.4% for a sum of finger, strip, MiM
-  and resistor terms, and it reads the committed OTA within 0.01%.
+- `linsize.area` predicts the bounding box from the layout writer's plan of the sizing's arrangement, with a scale
+  and offset fitted to layouts that Magic built (`make area`). The plan counts each MiM cell's whole metal 3,
+  which reaches 1.66 um past capm on the right to the bottom plate's via column. In `doc/area_model.md` its largest
+  error over eight drawn sizings, each in its least-box arrangement, is -0.10%, against +26.3% for a sum of finger,
+  strip, MiM and resistor terms, and it reads the committed OTA within +0.09%.
 
 ## Optimiser
 
@@ -268,13 +268,24 @@ everything else is painted. `src/linsize/layout/` holds drawers that every block
 | `route.py` | the metal 3 straps that join the tracks of one net |
 | `ota.py` | the OTA's floorplan |
 
-The NMOS rows stand in one P+ ring that steps in or out between the sink row and the pair band, so that each part
-is as long as its row, and RZ is one straight strip beyond the pair. The PMOS rows stand side by side in an n-well
-above. The MiM stands over field beside the bands that leave room at their right ends and above the rest, wherever
-the box comes out least, so no edge of nwell, diff, tap, poly, li1 or met1 runs under its plate. SkyWater's capm.10
+A sizing file holds its layout's arrangement: the sub-rows that each row folds into (`folds`), the count of equal
+MiM cells that make CM and the bands that their column stands beside (`cells`, `beside`), and RZ's orientation.
+`linsize arrange SIZING` tries the writer's fixed list of thirteen arrangements (`ARRANGEMENTS` in
+`src/linsize/layout/ota.py`, picked by `doc/arrangement_list.py`), reshapes the MiM's cells to fill the room beside
+the bands at the same capacitance, and writes the arrangement of least planned box into the file, and the sizer
+does the same for every candidate. The netlist writer, the layout writer, the batch deck, the table model and the
+area model all read the arrangement from the file, and none of them picks it again.
+
+The NMOS sub-rows stand in one P+ ring that steps in or out between them, the sink's at the bottom and the pair's
+above, and each sub-row has its own end dummies. A patterned row's odd sub-rows take the pattern turned by half,
+so a folded pair is a two-dimensional common centroid (A B B A over B A A B). RZ is one straight strip, beyond the
+top pair sub-row or standing beside the NMOS sub-rows. The PMOS sub-rows stand in an n-well above, the load beside
+the driver's first sub-row. The MiM's cells stand in a column over field beside the bands that the sizing names
+and above the rest, so no edge of nwell, diff, tap, poly, li1 or met1 runs under a plate. SkyWater's capm.10
 forbids that, and neither DRC deck that `signoff` runs codes it, so `checks:capm` stands in and `signoff/pending`
-holds a `tool:` row for it. `doc/ota_layout.md` shows the layout before and after, with the counts of the kit's
-older deck from `make feol`, and `doc/design_review.rst` (R19) reads each of that deck's flags against the rule.
+holds a `tool:` row for it. `doc/ota_layout.md` gives the box and utilisation of three sizings on the writer
+before and after, with the counts of the kit's older deck from `make feol`, and `doc/design_review.rst` (R19)
+reads each of that deck's flags against the rule.
 
 ## Mux
 
