@@ -69,9 +69,9 @@ def run_area_fit(arguments):
 def describe_arrangement(design):
     folds = ", ".join(f"{row.name} {row.folds}" for row in design.rows)
     capacitor, resistor = design.capacitors[0], design.resistors[0]
+    bands = {"nwell": "the n-well", "pair": "the n-well and the pair", "all": "every band"}[capacitor.beside]
     return (f"sub-rows {folds}; {capacitor.name} as {capacitor.cells} cell{'s' * (capacitor.cells > 1)} of "
-            f"{capacitor.w:g} x {capacitor.l:g} um beside the {'bands' if capacitor.beside == 'all' else capacitor.beside} "
-            f"band{'s' * (capacitor.beside != 'nwell')}; {resistor.name} {resistor.orientation}")
+            f"{capacitor.w:g} x {capacitor.l:g} um beside {bands}; {resistor.name} {resistor.orientation}")
 
 
 def run_arrange(arguments):
