@@ -160,8 +160,8 @@ The optimiser stands on five parts.
 - `linsize.area` predicts the bounding box from the layout writer's plan of the sizing's arrangement, with a scale
   and offset fitted to layouts that Magic built (`make area`). The plan counts each MiM cell's whole metal 3,
   which reaches 1.66 um past capm on the right to the bottom plate's via column. In `doc/area_model.md` its largest
-  error over eight drawn sizings, each in its least-box arrangement, is -0.10%, against +26.3% for a sum of finger,
-  strip, MiM and resistor terms, and it reads the committed OTA within +0.09%.
+  error over eight drawn sizings, each in its least-box arrangement, is +0.12%, against +10.5% for a sum of finger,
+  strip, MiM and resistor terms, and it reads the committed OTA within +0.12%.
 
 ## Optimiser
 
