@@ -528,11 +528,18 @@ committed sizing, the sizing of commit e5477f7 and one that a fresh ``make`` wro
      - Any row may fold into stacked sub-rows, each with its own end dummies, and a patterned row's odd
        sub-rows take the pattern turned by half its length (the pair as A B B A over B A A B). CM may be a
        column of equal MiM cells, whose sides fill the room beside the bands. RZ may stand vertical beside the
-       NMOS sub-rows. The arrangement of least planned box is chosen from a fixed list of thirteen.
+       NMOS sub-rows. The arrangement of least planned box is chosen from a fixed list of thirteen, and one that
+       would leave a sub-row farther than latch-up allows from its tap ring, or run a track into the stack on
+       RZ's far head, is refused.
      - ``tests/test_layout.py``: Magic builds every arrangement of the list on
        ``tests/cases/layout_arrangements.toml`` with a clean full DRC and the own checks (rings, dummies,
-       capm.10). The targets of 1,200 um2 for the committed sizing and 1,300 um2 for that of e5477f7 are not
-       met, and ``sizer:floorplan_box`` in ``signoff/pending`` gives the best boxes and what sets them.
+       capm.10), and the two refusals each have a case. In the OTA layout note, the committed sizing's box went
+       from 1,453 to 1,334 um2 and its utilisation from 0.53 to 0.65. The targets of 1,200 um2 for the committed
+       sizing and 1,300 um2 for that of e5477f7 are not met, and ``sizer:floorplan_box`` in ``signoff/pending``
+       gives the best boxes and what sets them. The kit's older deck flags m4.5ab three times on a column of two
+       cells against once before, at the metal4 spine's joins to the plates, which is the same coding that R19
+       reads at the feed's join. On the fresh sizing it flags licon.12 once, before and after alike, which R19
+       does not read.
    * - R24
      - The arrangement that the writer picked was unknown to the netlist, the evaluator and LVS, which drops sa
        and sb and merges parallel dummies.

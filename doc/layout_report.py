@@ -258,11 +258,11 @@ def write_report(commit, figures):
     unread = [rule for rule in flagged if rule not in REVIEWED]
     notes = []
     if read:
-        notes.append(f"Item R19 of doc/design_review.rst reads the deck's flags of {listed(read)} against the "
+        notes.append(f"The design review (R19) reads the deck's flags of {listed(read)} against the "
                      "rules' text.")
     if unread:
         notes.append(f"It does not read {listed(unread)}." if read else
-                     f"Item R19 of doc/design_review.rst does not read {listed(unread)}.")
+                     f"The design review (R19) does not read {listed(unread)}.")
     out += ["", " ".join(notes), ""] if notes else [""]
     out += ["## Pictures", "",
             "The pictures show the committed sizing's two layouts, rendered by doc/render_layout.py in the kit's "

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from linsize import arrangement, area, problem, sizing, space, spec
+from linsize.layout import ota
 
 ROOT = Path(__file__).resolve().parents[1]
 ROWS, CORNERS = spec.load(ROOT / "signoff/ota.toml")
@@ -179,3 +180,14 @@ def test_a_problem_takes_the_space_beside_its_sizing_or_the_one_given(tmp_path):
     renamed.write_text((ROOT / "designs/ota/space.toml").read_text().replace("rz_l = ", "rz_w = "))
     with pytest.raises(space.SpaceError, match="rz_w sets nothing of ota"):
         problem.Problem(*paths, space=renamed)
+
+
+def test_the_area_of_a_held_arrangement_is_the_writers_own():
+    ota_problem = problem.Problem(ROOT / "designs/ota/sizing.toml", ROOT / "signoff/ota.toml",
+                                  ROOT / "designs/ota/area_model.json")
+    params = SPACE.params_of(ota_problem.template)
+    held = ota.entry_of(ota_problem.template)
+    assert ota_problem.areas(params, held) == pytest.approx(ota_problem.areas(params))
+    # The load has two fingers, so an arrangement of three load sub-rows can't draw it.
+    folded = (tuple((name, 3 if name == "load" else folds) for name, folds in held[0]),) + held[1:]
+    assert ota_problem.areas(params, folded) == (math.inf, math.inf)

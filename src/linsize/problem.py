@@ -301,12 +301,18 @@ class Problem:
         terms[("area", "")] = area_violation(self.rows, result.area)
         return terms
 
-    def arranged(self, params):
-        """The design of a parameter set in the least-box arrangement of the writer's list; raises where refused."""
-        key = tuple(sorted(params.items()))
+    def arranged(self, params, held=None):
+        """The design of a parameter set in the least-box arrangement of the writer's list, or in the arrangement
+        held (ota.entry_of); raises where refused."""
+        key = (tuple(sorted(params.items())), held)
         if key not in self.arrangements:
             try:
-                self.arrangements[key] = ota.arrange(self.space.design_of(self.template, params))[0]
+                design = self.space.design_of(self.template, params)
+                if held is None:
+                    self.arrangements[key] = ota.arrange(design)[0]
+                else:
+                    self.arrangements[key] = ota.arranged(design, held) or ota.LayoutError(
+                        "the arrangement held can't draw this sizing")
             except (sizing.SizingError, ota.LayoutError, KeyError, ValueError) as error:
                 self.arrangements[key] = error
         found = self.arrangements[key]
@@ -326,11 +332,12 @@ class Problem:
             return None, f"refused: {error}"
         return design, None
 
-    def areas(self, params):
+    def areas(self, params, held=None):
         """The model area and the drawn area (gates, strips and MiM) of a parameter set, both inf where refused:
-        the trust region's steps weigh them without ngspice."""
+        the trust region's steps weigh them without ngspice, in the arrangement of their centre where one is held,
+        because choosing it afresh for every move of the model's search costs a hundred times more."""
         try:
-            design = self.arranged(params)
+            design = self.arranged(params, held)
             if any(arrangement.open_ends(row, design) for row in design.rows):
                 return math.inf, math.inf
         except (sizing.SizingError, ota.LayoutError, KeyError, ValueError):

@@ -15,6 +15,7 @@ import numpy as np
 import optuna
 
 from . import batch
+from .layout import ota
 from .problem import NAN_VIOLATION, STRETCH_ROWS, Result, met_rows, stretch_shortfall, tail_excess, violation
 
 # BUDGET
@@ -392,11 +393,14 @@ def trust_region(problem, start, points, steps=30, progress=True, log=None, ever
     points = points if isinstance(points, list) else list(points)
     areas = {}
 
-    def areas_of(params):
-        key = tuple(params[name] for name in names)
+    def areas_of(params, held=None):
+        key = (tuple(params[name] for name in names), held)
         if key not in areas:
-            areas[key] = problem.areas(params)
+            areas[key] = problem.areas(params) if held is None else problem.areas(params, held)
         return areas[key]
+
+    def held_by(step):
+        return ota.entry_of(step.result.design) if step.result.design is not None else None
 
     def vector(params):
         return (np.array([float(params[name]) for name in names]) - low) / span
@@ -427,16 +431,16 @@ def trust_region(problem, start, points, steps=30, progress=True, log=None, ever
     reference = centre.result.area if math.isfinite(centre.result.area) else 1000.0
     seen, radius, taken, model, weight, carried = [centre.result], FIRST_RADIUS, 0, None, MERIT_WEIGHT, 0
 
-    def area_slope(params):
+    def area_slope(params, held=None):
         slope = np.zeros(len(names))
-        here_area = areas_of(params)[0]
+        here_area = areas_of(params, held)[0]
         for index, name in enumerate(names):
             value = params[name] + difference[index]
             if value > high[index] + 1e-9:
                 value = params[name] - difference[index]
             moved = problem.snap(dict(params, **{name: value}))
             step = (float(moved[name]) - float(params[name])) / span[index]
-            found = areas_of(moved)[0]
+            found = areas_of(moved, held)[0]
             if step and math.isfinite(found) and math.isfinite(here_area):
                 slope[index] = (found - here_area) / step
         return slope
@@ -474,7 +478,7 @@ def trust_region(problem, start, points, steps=30, progress=True, log=None, ever
                 return bool(np.all(moved >= low_edge) and np.all(moved <= high_edge))
 
             def score(params):
-                model_area, drawn = areas_of(params)
+                model_area, drawn = areas_of(params, held_by(centre))
                 if not math.isfinite(model_area):
                     return math.inf
                 linear = base + jacobian @ (vector(params) - here) + aim
@@ -531,7 +535,7 @@ def trust_region(problem, start, points, steps=30, progress=True, log=None, ever
                 model["base"] = np.array([centre.terms[key] for key in model["keys"]])
                 model["lower"] = np.maximum(-1.0, -vector(params))
                 model["upper"] = np.minimum(1.0, 1.0 - vector(params))
-                model["slope"] = area_slope(params)
+                model["slope"] = area_slope(params, held_by(centre))
                 model["seen"] = []
             if everywhere is not None:
                 seen.append(centre.result)

@@ -5,6 +5,7 @@ import dataclasses
 from pathlib import Path
 
 from .. import arrangement, kit, sizing
+from ..sizing import ORIENTATIONS
 from .drawing import (VIA1, VIA1_END, VIA2, VIA2_END, VIA3, VIA3_TOP, DRAW_GRID, GRID, Drawing, Instance, LayoutError,
                       drawable, tcl)
 from .ring import RING, RING_GAP, WELL_MARGIN, outer, ring, staircase
@@ -446,9 +447,17 @@ def cells_for(capacitor, height, count):
     return dataclasses.replace(capacitor, w=width, l=length / 1000, cells=count)
 
 
+def entry_of(design):
+    """A design's arrangement as an entry of the list, in a form that can key a cache."""
+    capacitor = design.capacitors[0]
+    orientation = design.resistors[0].orientation if design.resistors else ORIENTATIONS[0]
+    return (tuple((row.name, row.folds) for row in design.rows), capacitor.cells, capacitor.beside, orientation)
+
+
 def arranged(design, entry):
     """The design drawn in one arrangement of the list, or None where it can't be."""
     folds, count, beside, orientation = entry
+    folds = dict(folds)
     try:
         rows = tuple(dataclasses.replace(row, folds=folds[row.name]) for row in design.rows)
         for row in rows:

@@ -301,8 +301,11 @@ for every code (12 values), so that a dead or misrouted channel fails a row.
   netlist, the benches against stand-ins whose figures follow in closed form, the extracted netlist's
   operating point against the schematic's at tt (within 2%), the own layout checks on the built GDS and on
   copies with one fault each, the capm check on a case for each layer it guards, the layout drawers (a row, a
-  stepped tap ring, tracks and straps, labels) on small cases, the MiM's placements, a layout whose MiM stands
-  above the pair band built by Magic with a clean DRC, the headroom of every device at all 81 points on the schematic, the device
+  stepped tap ring, tracks and straps, labels) on small cases, the folds of a row (the pair's two-dimensional
+  common centroid, odd units, every finger kept), every arrangement of the writer's list built by Magic with a
+  clean full DRC and the own checks, and in each of them the netlist's fingers (nets, sa, sb, dummies) and MiM
+  cells held to those that the writer places, arrangements refused for latch-up reach or a track into RZ's
+  stack, a layout whose MiM stands above the pair band built by Magic with a clean DRC, the headroom of every device at all 81 points on the schematic, the device
   tables against a direct .op, the table model against the batch evaluator on eleven sizings at all 81 points
   and against the swing bench, the reducer, the area model, the sizing space (its reader, and its draws against
   the proof's and the area fit's reports), a loaded sizing that can't be changed in place, and the search on a

@@ -1,6 +1,6 @@
 # OTA layout
 
-Written by `python3 doc/layout_report.py WORKTREE`, which builds and checks every layout below itself under build/layout_report.
+Written by `python3 doc/layout_report.py 9580c73`, which builds and checks every layout below itself under build/layout_report.
 
 ## Floorplan
 
@@ -30,6 +30,6 @@ Before (the writer of commit 43eb8e4):
 
 ![OTA layout before](ota_layout_before.png)
 
-After (commit WORKTREE):
+After (commit 9580c73):
 
 ![OTA layout after](ota_layout_after.png)
