@@ -8,24 +8,20 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
+
+from linsize.checks import layout as checks  # noqa: E402
+
 
 class UtilisationError(Exception):
     pass
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise UtilisationError(f"{path}: no layout")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise UtilisationError(f"{path}: unreadable ({str(error).splitlines()[0]})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise UtilisationError(f"{path}: {len(tops)} top cells, not one")
-    return layout, tops[0]
+        return checks.load(path)
+    except checks.CheckError as error:
+        raise UtilisationError(str(error)) from None
 
 
 def device_boxes(layout, top):

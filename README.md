@@ -284,8 +284,18 @@ the driver's first sub-row. The MiM's cells stand in a column over field beside 
 and above the rest, so no edge of nwell, diff, tap, poly, li1 or met1 runs under a plate. SkyWater's capm.10
 forbids that, and neither DRC deck that `signoff` runs codes it, so `checks:capm` stands in and `signoff/pending`
 holds a `tool:` row for it. `doc/ota_layout.md` gives the box and utilisation of three sizings on the writer
-before and after, with the counts of the kit's older deck from `make feol`, and `doc/design_review.rst` (R19)
+before and after, with the counts of the kit's older deck from `make feol`, and the design review (R19, R23)
 reads each of that deck's flags against the rule.
+
+The committed sizing, arranged at commit d7dc75e with four sink sub-rows, two driver sub-rows, CM as two cells of
+8.07 x 18.26 um and RZ vertical, is 35.21 x 37.89 um (1,334 um2, utilisation 0.65) against 61.51 x 23.63 um
+(1,453 um2, 0.53) on the floorplan before. `signoff run signoff/ota.toml -j 5` at commit 9580c73 ends SIGNOFF PASS
+with every fault caught. After extraction the worst binding figures are 60.85 dB of gain (fs, 85 C, 1.08 V),
+5.32 MHz of GBW (ss_rc_high, 85 C, 1.08 V), 57.96 deg of phase margin (ff_rc_low, 27 C, 1.32 V), 25.2 uA
+(sf, 85 C, 1.32 V) and 0.883 V of swing (fs, 85 C, 1.08 V). Offset sigma over its 30 samples came to 2.84 mV
+(3.21 mV before), which meets the stretch row. The re-arranged fingers draw other mismatch samples, and a sigma
+from 30 samples has a standard error of about 13%, so this is no gain in matching. Slew stays at 2.67 V/us
+at ss_rc_high.
 
 ## Mux
 
@@ -325,9 +335,9 @@ for every code (12 values), so that a dead or misrouted channel fails a row.
   samples, the planted faults (cm_third, rz_shorted and stage2_half on phase margin, tail_open on lvs,
   reducer_best on the reducer's tests, area_sign on the optimiser's closed-form test), and
   the check that the committed netlist and LEF equal the ones just written. The three circuit faults patch the
-  sizing reader, so they act on whatever sizing `make` wrote. In the two-core run below, on the committed sizing,
-  they took the worst phase margin from 57.96 deg to 45.41 deg (stage2_half), 41.00 deg (rz_shorted) and
-  18.55 deg (cm_third).
+  sizing reader, so they act on whatever sizing `make` wrote. In the run at commit 9580c73 on the arranged
+  committed sizing, they took the worst phase margin from 57.96 deg to 45.25 deg (stage2_half), 41.02 deg
+  (rz_shorted) and 18.71 deg (cm_third).
 - `signoff run signoff/mux.toml`: the mux's rows, all open until the mux is built.
 - `linsize step-gbw build/signoff/ota/spec/values.csv`: `checks:step_gbw`, the step bench's unity-gain frequency
   against the open-loop crossing at tt, within 10% of the ratio a two-pole loop gives at the measured phase margin.
