@@ -1,6 +1,6 @@
 # OTA layout
 
-Written by `python3 doc/layout_report.py 9580c73`, which builds and checks every layout below itself under build/layout_report.
+Written by `python3 doc/layout_report.py 8a024b2`, which builds and checks every layout below itself under build/layout_report.
 
 ## Floorplan
 
@@ -20,7 +20,7 @@ We compare the writer of commit 43eb8e4 (before) with this tree's (after) on thr
 | commit e5477f7 | 91.29 x 18.18 um, 1,660 um2 | 87.89 x 18.18 um, 1,598 um2 | 51 % | 53 % | passes | passes | licon.7 (2), m4.5ab (1) | licon.7 (2), m3.3ab (1), m4.5ab (1) | sub-rows pair 1, load 1, sink 1, driver 1; 1 MiM cell of 22.22 x 11.85 um beside the n-well and pair bands; RZ horizontal |
 | fresh make at 36092fd (tests/cases/sizing_fresh_make.toml) | 77.83 x 23.68 um, 1,843 um2 | 37.61 x 39.65 um, 1,491 um2 | 49 % | 69 % | passes | passes | licon.7 (2), licon.12 (1), m3.3ab (1), m4.5ab (1) | licon.7 (2), licon.12 (1), m4.5ab (3) | sub-rows pair 2, load 1, sink 4, driver 1; 2 MiM cells of 7.45 x 19.14 um beside the n-well; RZ vertical |
 
-Item R19 of doc/design_review.rst reads the deck's flags of licon.7, m3.3ab and m4.5ab against the rules' text. It does not read licon.12.
+The design review (R19) reads the deck's flags of licon.7, m3.3ab and m4.5ab against the rules' text. It does not read licon.12.
 
 ## Pictures
 
@@ -30,6 +30,6 @@ Before (the writer of commit 43eb8e4):
 
 ![OTA layout before](ota_layout_before.png)
 
-After (commit 9580c73):
+After (commit 8a024b2):
 
 ![OTA layout after](ota_layout_after.png)
