@@ -25,7 +25,6 @@ class Row:
     # Each unit is its own gencell, and neighbours overlap on their end strip wherever its net agrees.
     def __init__(self, row, design, sub=0):
         self.name = row.name if row.folds == 1 else f"{row.name}_{sub + 1}"
-        self.family = row.name
         self.kind = row.kind
         self.polarity = kit.MOS[row.kind]["polarity"]
         first = design.device(row.devices[0])
