@@ -181,7 +181,8 @@ sizing and back, `linsize.problem` holds the constraints, their guard bands and 
   units of each row's pattern (the pair's and the mirror's halves take one count), finger width and length of each
   row step by 0.05 um, and the MiM's sides and RZ's length by 0.5 um. The same file holds the ranges from which the
   engine's proof and the area fit draw their sizings.
-- **Objective.** The area model's prediction of the bounding box (`designs/ota/area_model.json`).
+- **Objective.** The area model's prediction of the bounding box (`designs/ota/area_model.json`), each candidate
+  drawn in the least-box arrangement of the layout writer's list, which the written sizing carries.
 - **Constraints.** Each binding row at the dominant points with a guard band of the optimiser's own (3 deg of phase
   margin, 10% of GBW, 1 dB of gain, 0.05 V of swing, none on supply current); swing is the batch evaluator's
   `swing_vpp`. The headroom VDS - max(VDSAT, 4 kT/q) of every device at every dominant point at least
@@ -201,7 +202,7 @@ sizing and back, `linsize.problem` holds the constraints, their guard bands and 
   first guess as its first trial, and the batch evaluator runs each batch. A trust region then starts from the
   guess (with `--start`, from the better of the guess and that sizing by Deb's rule). Each step fits a linear model of every constraint at every point of its model from one-sided differences
   (one batch of one move a variable, carried by rank-one updates for two more steps), and searches the box
-  around the centre for the least of the area model itself (a few milliseconds a sizing, no ngspice) plus a
+  around the centre for the least of the area model itself in the centre's arrangement (no ngspice) plus a
   penalty on the model's violations; the drawn area of gates, strips and MiM is a small second term, so that a row
   that does not yet set the bounding box can shrink. The penalty's weight grows tenfold while the linear step
   leaves violation that the box could remove. Every new centre runs at all 81 points, and a constraint that fails
