@@ -349,7 +349,9 @@ with nothing else on the machine, so that `nproc` gave 2 and every command ran w
 expected failures) 354 s, the OTA's sign-off 578 s for its spec check and 449 s for its faults check, and the
 own checks, the engine proof and the mux's sign-off 22 s together. The aims were 19 min for the run and 7 min for
 the tables and pytest together, and both are missed (`sizer:ci_budget` in `signoff/pending`). At commit 4c37fd6, with
-the whole grid built in CI, the same run took 37.2 min.
+the whole grid built in CI, the same run took 37.2 min. At commit 30e1667, with the arranged floorplan and Magic builds of its thirteen
+arrangements in pytest, the same run was green in 27.5 min: pytest 432 s (576 cases and the 2 expected failures),
+the spec check 555 s and the faults check 426 s.
 As counted at commit a19363e, the spec check makes 417 ngspice runs: op, ac, loop and swing at 81 points each,
 seven stretch benches at the nine corners, and 30 mismatch samples of the offset. The faults check runs the same
 417 again on a clean copy, then loop at 81 points for each of the three sizing faults (243 runs) and one LVS for
