@@ -91,7 +91,8 @@ def describe(design):
     for device in design.devices:
         parts.append(f"{device.name} {device.fingers} x {device.wf:g}/{device.l:g}")
     capacitor, resistor = design.capacitors[0], design.resistors[0]
-    parts.append(f"CM {capacitor.w:g} x {capacitor.l:g}")
+    cells = f"{capacitor.cells} x " if capacitor.cells > 1 else ""
+    parts.append(f"CM {cells}{capacitor.w:g} x {capacitor.l:g}")
     parts.append(f"RZ l {resistor.l:g}")
     return ", ".join(parts)
 
