@@ -196,3 +196,13 @@ def test_the_sizing_modules_take_nothing_from_the_proof():
         text = (ROOT / f"src/linsize/{name}.py").read_text()
         assert not re.search(r"^\s*(from \S+ )?import .*\bproof\b", text, re.M), name
         assert "proof." not in text, name
+
+
+def test_a_reshaped_single_cell_gives_back_a_cell_on_the_grid():
+    # The writer reshapes even a single cell to fill its room, off the space's 0.5 um grid.
+    committed = sizing.load(ROOT / "designs/ota/sizing.toml")
+    reshaped = dataclasses.replace(committed.capacitors[0], cells=1, w=22.22, l=11.85)
+    params = SPACE.params_of(dataclasses.replace(committed, capacitors=(reshaped,)))
+    for side in ("cm_w", "cm_l"):
+        assert params[side] * 2 == round(params[side] * 2)
+    assert kit.mim_farads(params["cm_w"], params["cm_l"]) == pytest.approx(reshaped.farads, rel=space.CELL_TOLERANCE)

@@ -96,11 +96,22 @@ class Space:
             first = design.device(row.devices[0])
             params[f"wf_{row.name}"], params[f"l_{row.name}"] = first.wf, first.l
         for part in design.capacitors:
-            sides = (part.w, part.l) if part.cells == 1 else self.single_cell(part)
+            sides = (part.w, part.l) if part.cells == 1 and self.on_grid(part) else self.single_cell(part)
             params[f"{part.name.lower()}_w"], params[f"{part.name.lower()}_l"] = sides
         for part in design.resistors:
             params[f"{part.name.lower()}_l"] = part.l
         return params
+
+    def on_grid(self, part):
+        """Whether a capacitor's sides are values of its variables, as a layout's reshaped cell need not be."""
+        names = (f"{part.name.lower()}_w", f"{part.name.lower()}_l")
+        try:
+            sides = [self.variable(name) for name in names]
+        except KeyError:
+            return True
+        return all(side.low - 1e-9 <= value <= side.high + 1e-9
+                   and abs((value - side.low) / side.step - round((value - side.low) / side.step)) < 1e-6
+                   for side, value in zip(sides, (part.w, part.l)))
 
     def single_cell(self, part):
         """The sides on the space's grid of the one cell whose capacitance is nearest that of the part's cells.
