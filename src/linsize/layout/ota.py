@@ -456,6 +456,12 @@ def entry_of(design):
 
 def arranged(design, entry):
     """The design drawn in one arrangement of the list, or None where it can't be."""
+    found = _arranged(design, entry)
+    return found and found[0]
+
+
+def _arranged(design, entry):
+    """The design in one arrangement and the writer's drawing of it, or None."""
     folds, count, beside, orientation = entry
     folds = dict(folds)
     try:
@@ -472,20 +478,21 @@ def arranged(design, entry):
         shaped = dataclasses.replace(shaped, capacitors=(capacitor,))
         if any(arrangement.open_ends(row, shaped) for row in shaped.rows):
             return None
-        plan(shaped)
+        drawing = plan(shaped)
     except (LayoutError, KeyError, IndexError):
         return None
-    return shaped
+    return shaped, drawing
 
 
 def arrange(design, entries=ARRANGEMENTS):
     """The design in the arrangement of the list whose planned box is least, and that box in um2."""
     best = None
     for entry in entries:
-        shaped = arranged(design, entry)
-        if shaped is None:
+        found = _arranged(design, entry)
+        if found is None:
             continue
-        box = planned_box(shaped)
+        shaped, drawing = found
+        box = drawn_box(drawing)
         if best is None or box < best[1]:
             best = (shaped, box)
     if best is None:
@@ -495,7 +502,10 @@ def arrange(design, entries=ARRANGEMENTS):
 
 def planned_box(design):
     """Bounding box in um2 of what the writer plans: every painted shape and the MiM cells' metal3."""
-    drawing = plan(design)
+    return drawn_box(plan(design))
+
+
+def drawn_box(drawing):
     boxes = [rect[1:] for rect in drawing.rects]
     for instance in drawing.instances:
         if instance.kind in kit.MIM:
