@@ -398,8 +398,9 @@ def write(sizing_path, script_path):
 # The fixed list that a sizing's arrangement is chosen from: fold counts of the pair, sink and driver rows, the
 # MiM's cell count and the bands beside which its column stands, and RZ's orientation. The load never folds, so
 # that the mirror's halves stay side by side. The first twelve entries are the greedy picks of
-# doc/arrangement_list.py over the full product of these choices, which bring the mean excess over the product's
-# least box to 0.02% (0.3% at worst) on its 24 drawable sizings; the last is the committed sizing's own least.
+# doc/arrangement_list.py (run at commit cc2ac80) over the full product of these choices, which bring the mean
+# excess over the product's least box to 0.02% (0.3% at worst) on its 24 drawable sizings; the last is the
+# committed sizing's own least.
 ARRANGEMENTS = tuple(
     ({"pair": pair, "load": 1, "sink": sink, "driver": driver}, cells, beside, orientation)
     for pair, sink, driver, cells, beside, orientation in (
