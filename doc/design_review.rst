@@ -213,7 +213,7 @@ seed 20261226). Its findings are covered here as the work reaches them.
        proof read the load there; the common mode and the reference current are the configuration's. No constant
        is left in the tool, and a sizing file with ``cload_pf`` is refused.
      - ``tests/test_batch.py``: the batch evaluator that ``linsize evaluate`` runs, on the committed sizing under
-       ``tests/cases/ota_4pf.toml``, against ``signoff sim --schematic`` of the loop bench at tt, 27 C, 1.2 V:
+       ``tests/cases/ota_load4pf.toml``, against ``signoff sim --schematic`` of the loop bench at tt, 27 C, 1.2 V:
        phase margin within 0.5 deg, and below the figure at the locked 2 pF.
    * - T2
      - From the engine's first guess alone, 400 TPE trials found no feasible trial and the compass search ended

@@ -286,7 +286,7 @@ def test_the_least_bench_figure_over_points_in_both_orders(monkeypatch):
 
 
 # CONDITIONS FROM THE SPECIFICATION
-HEAVY = next(corner for corner in spec.load(ROOT / "tests/cases/ota_4pf.toml")[1] if corner.name == "tt")
+HEAVY = next(corner for corner in spec.load(ROOT / "tests/cases/ota_load4pf.toml")[1] if corner.name == "tt")
 
 
 def blocks(text):
@@ -385,9 +385,9 @@ def signoff_margin(configuration, folder):
 def test_phase_margin_follows_the_load_of_the_specification(tmp_path):
     # The project's own specification at 4 pF against signoff sim on the same schematic, and against the
     # locked one at 2 pF, which must give more margin.
-    heavy = batch.evaluate(OTA, [GOOD], [TT], spec.load(ROOT / "tests/cases/ota_4pf.toml")[1], tmp_path / "heavy")
+    heavy = batch.evaluate(OTA, [GOOD], [TT], spec.load(ROOT / "tests/cases/ota_load4pf.toml")[1], tmp_path / "heavy")
     light = batch.evaluate(OTA, [GOOD], [TT], CORNERS, tmp_path / "light")
     heavy_margin, light_margin = heavy[0].figures["pm_deg"][TT][0], light[0].figures["pm_deg"][TT][0]
-    signed = signoff_margin("tests/cases/ota_4pf.toml", tmp_path / "signoff")
+    signed = signoff_margin("tests/cases/ota_load4pf.toml", tmp_path / "signoff")
     assert heavy_margin == pytest.approx(signed, abs=0.5)
     assert heavy_margin < light_margin

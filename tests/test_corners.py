@@ -84,7 +84,7 @@ def test_missing_or_garbled_configuration_fails(tmp_path):
 # LOAD OF EACH CORNER
 def test_every_corner_carries_its_load_locked_or_not():
     _, light = spec.load(ROOT / "signoff/ota.toml")
-    _, heavy = spec.load(ROOT / "tests/cases/ota_4pf.toml")
+    _, heavy = spec.load(ROOT / "tests/cases/ota_load4pf.toml")
     assert [corner.name for corner in light] == [corner.name for corner in heavy]
     assert {corner.name: corner.cload for corner in light} == {corner.name: 2e-12 for corner in light}
     assert {corner.name: corner.cload for corner in heavy} == {corner.name: 4e-12 for corner in heavy}

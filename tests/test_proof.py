@@ -310,7 +310,7 @@ def test_hand_figures_of_the_committed_sizing(tmp_path):
 # LOAD
 def test_the_proof_takes_the_load_of_the_tt_corner(tmp_path):
     assert proof.typical_load() == 2e-12
-    assert proof.typical_load(ROOT / "tests/cases/ota_4pf.toml") == 4e-12
+    assert proof.typical_load(ROOT / "tests/cases/ota_load4pf.toml") == 4e-12
     (tmp_path / "limits.toml").write_text('[[corner]]\nname = "ss"\nprocess = "ss"\nvdd = 1.2\ntemp = 27\n'
                                           'params = {cload = 2e-12}\n'
                                           '[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = 60\n')

@@ -236,3 +236,15 @@ def test_the_committed_sizing_agrees_where_gain_and_headroom_bind(binding):
     if index in MISSES else index for index in range(11)])
 def test_each_sizing_agrees_at_every_point(every, index):
     assert every["outside"][index] == 0, every["worst"]
+
+
+def test_a_singular_system_is_nan_and_the_rest_are_solved():
+    regular = np.array([[2.0, 0.0], [0.0, 4.0]], dtype=complex)
+    singular = np.array([[1.0, 1.0], [1.0, 1.0]], dtype=complex)
+    for order in ((regular, singular), (singular, regular)):
+        found = screen._solve(np.stack(order), np.ones((2, 2, 1), dtype=complex))
+        for matrix, value in zip(order, found):
+            if matrix is regular:
+                assert np.allclose(value[:, 0], [0.5, 0.25])
+            else:
+                assert np.isnan(value).all()

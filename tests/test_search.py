@@ -51,27 +51,30 @@ def test_an_infeasible_sizing_writes_no_sizing_file(tmp_path, monkeypatch, capsy
 
 
 def size_arguments(**changes):
-    found = dict(sizing="designs/ota/sizing.toml", trials=32, seed=1, steps=60, generations=8, population=16,
-                 guess=True, start=None, storage=None, folder="build/size", study="ota", space=None)
+    found = dict(sizing="designs/ota/sizing.toml", trials=0, seed=1, global_population=40, global_generations=30,
+                 keep=3, race_steps=3, steps=20, generations=12, population=24, guess=True, start=None,
+                 storage=None, folder="build/size", study="ota", space=None, config="signoff/ota.toml")
     found.update(changes)
     return argparse.Namespace(**found)
 
 
 def test_the_header_says_the_run_started_from_the_guess_alone():
-    header = cli.size_header(size_arguments(), "commit abc1234, clean tree, 2026-12-26", 32, 1438.2, 1438.2)
-    assert header[0].startswith("Written by `linsize size designs/ota/sizing.toml --trials 32 --seed 1 --steps 60 "
-                                "--generations 8 --population 16` at commit abc1234, clean tree")
-    assert "study ota in build/size/study.db, 32 trials, started from the engine's first guess alone." in header[0]
-    assert "--start" not in header[0]
+    header = cli.size_header(size_arguments(), "commit abc1234, clean tree, 2026-12-26", 1438.2, 1438.2)
+    assert header[0].startswith("Written by `linsize size designs/ota/sizing.toml --seed 1 --global-population 40 "
+                                "--global-generations 30 --keep 3 --race-steps 3 --steps 20 --generations 12 "
+                                "--population 24` at commit abc1234, clean tree")
+    assert header[0].endswith("started from the engine's first guess alone.")
+    assert "--start" not in header[0] and "--trials" not in header[0]
     assert header[1].startswith("Model area 1438.2 um2; binding rows alone 1438.2 um2.")
 
 
-def test_the_header_and_the_command_name_a_start_sizing():
-    arguments = size_arguments(start="tests/cases/sizing_smallest.toml")
-    header = cli.size_header(arguments, "commit abc1234, clean tree, 2026-12-26", 32, 1500.0, 1400.0)
-    assert "--start tests/cases/sizing_smallest.toml`" in header[0]
+def test_the_header_and_the_command_name_a_start_sizing_and_another_specification():
+    arguments = size_arguments(start="tests/cases/sizing_smallest.toml", config="tests/cases/ota_gbw10.toml")
+    header = cli.size_header(arguments, "commit abc1234, clean tree, 2026-12-26", 1500.0, 1400.0)
+    assert "--start tests/cases/sizing_smallest.toml --config tests/cases/ota_gbw10.toml`" in header[0]
     assert "started from the engine's first guess and the sizing tests/cases/sizing_smallest.toml." in header[0]
     assert "Model area 1500.0 um2; binding rows alone 1400.0 um2" in header[1]
+    assert "started from seeded random draws alone" in cli.size_header(size_arguments(guess=False), "", 1.0, 1.0)[0]
 
 
 # STUDY STORAGE
@@ -133,7 +136,7 @@ def test_only_trials_of_stopped_workers_are_asked_again():
 def test_the_trust_region_reaches_the_closed_form_least_area(start):
     # From (9, 9) a compass search stalled at 9.5 on the curved boundary x y = 16; (1, 1) starts infeasible.
     problem = closed_form.ClosedForm()
-    best, seen, taken = search.trust_region(problem, start, ["only"], 60, False)
+    best, seen, taken = search.trust_region(problem, start, 60, False)
     assert best.feasible and closed_form.distance(best.area) <= TOLERANCE, (best.area, best.params)
     assert problem.evaluations < 200
 
@@ -141,22 +144,81 @@ def test_the_trust_region_reaches_the_closed_form_least_area(start):
 def test_the_trust_region_keeps_its_start_where_no_step_helps():
     # At the least area already, every step either breaks the constraint or adds area.
     problem = closed_form.ClosedForm()
-    best, _, _ = search.trust_region(problem, {"x": 4.0, "y": 4.0}, ["only"], 20, False)
+    best, _, _ = search.trust_region(problem, {"x": 4.0, "y": 4.0}, 20, False)
     assert best.params == {"x": 4.0, "y": 4.0}
 
 
 def test_a_region_that_collapses_before_any_step_stops_without_a_restart():
-    # A restart from the same centre with a fresh model would repeat the same halvings and evaluations.
-    halvings = math.ceil(math.log2(search.FIRST_RADIUS / search.LEAST_RADIUS))
+    # Every move that the table model finds no better halves the region without a run; a restart from the same
+    # centre would repeat the same halvings.
     problem = closed_form.ClosedForm()
-    best, _, taken = search.trust_region(problem, {"x": 4.0, "y": 4.0}, ["only"], 3 * halvings, False)
+    best, _, taken = search.trust_region(problem, {"x": 4.0, "y": 4.0}, 30, False)
     assert best.params == {"x": 4.0, "y": 4.0}
-    assert taken == halvings, f"{taken} steps taken, not {halvings}"
+    assert taken == 0 and problem.evaluations == 1
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_the_global_stage_finds_the_closed_form_least_area_from_random_starts(seed):
+    problem = closed_form.ClosedForm()
+    kept, seen = search.global_stage(problem, 16, 40, seed, 3, None, progress=False)
+    assert kept[0].feasible and closed_form.distance(kept[0].area) <= TOLERANCE, (kept[0].area, kept[0].params)
+    assert len(seen) == 16 * 41 and problem.evaluations == 0
+    # Kept candidates lie apart, least area first.
+    assert [result.area for result in kept] == sorted(result.area for result in kept)
+    axes = search.Axes(problem)
+    for index, one in enumerate(kept):
+        for other in kept[index + 1:]:
+            assert np.abs(axes.vector(one.params) - axes.vector(other.params)).max() >= search.SPACING
+
+
+def test_the_global_stage_keeps_the_least_violations_where_none_is_feasible():
+    problem = closed_form.ClosedForm(limit=1000.0)
+    kept, seen = search.global_stage(problem, 8, 10, 1, 2, None, progress=False)
+    assert not kept[0].feasible and kept[0] is search.least(seen)
+    assert search.violation(kept[0]) < search.violation(kept[1])
+
+
+@pytest.mark.parametrize("bias", [0.9, 1.1])
+def test_the_refinement_reaches_the_least_area_through_a_table_model_that_ngspice_corrects(bias):
+    # A model reading the product 10% low or high would end 5% off the least area on its own; the error that the
+    # runs find moves it back.
+    problem = closed_form.ClosedForm(bias=bias)
+    best, regions, _ = search.refine(problem, [{"x": 9.0, "y": 9.0}, {"x": 2.0, "y": 9.5}], 40, 3, progress=False)
+    assert best.feasible and closed_form.distance(best.area) <= TOLERANCE, (best.area, best.params)
+    assert len(regions) == 2
+
+
+def test_the_corrections_take_the_nearest_run():
+    problem = closed_form.ClosedForm(bias=0.5)
+    corrections = search.Corrections(problem)
+    assert corrections({"x": 2.0, "y": 2.0}) == {}
+    corrections.add(problem.evaluate([{"x": 2.0, "y": 2.0}, {"x": 8.0, "y": 8.0}], ["only"]))
+    assert corrections({"x": 2.5, "y": 2.0})[("product", "only")] == pytest.approx(2.0)
+    assert corrections({"x": 7.0, "y": 9.0})[("product", "only")] == pytest.approx(32.0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_least_of_two_unequal_refined_areas_in_both_orders(order):
+    small = Result({"x": 4.0, "y": 4.05}, None, 8.05, {"product": -0.01}, {}, [])
+    large = Result({"x": 5.0, "y": 5.0}, None, 10.0, {"product": -0.5}, {}, [])
+    near = Result({"x": 3.0, "y": 3.0}, None, 6.0, {"product": 0.4}, {}, [])
+    pair = [(small, large)[index] for index in order]
+    assert search.least(pair) is small
+    assert search.least(pair + [near]) is small
+    assert search.least([near, Result({}, None, 5.0, {"product": 0.6}, {}, [])]) is near
+
+
+def test_the_race_goes_on_with_the_best_start_and_the_least_area_of_all_wins():
+    problem = closed_form.ClosedForm()
+    best, regions, leader = search.refine(problem, [{"x": 1.0, "y": 1.0}, {"x": 4.5, "y": 4.0}], 30, 1,
+                                          progress=False)
+    assert leader is regions[1] and regions[0].taken == 1
+    assert best is leader.standing() and best.feasible
 
 
 def test_an_infeasible_space_ends_at_its_least_violation():
     problem = closed_form.ClosedForm(limit=1000.0)
-    best, _, _ = search.trust_region(problem, {"x": 2.0, "y": 3.0}, ["only"], 40, False)
+    best, _, _ = search.trust_region(problem, {"x": 2.0, "y": 3.0}, 40, False)
     assert not best.feasible and best.params == {"x": 10.0, "y": 10.0}
 
 
@@ -208,19 +270,6 @@ def test_the_weight_stops_at_its_greatest():
     model = model_of([0.5], [[-2.0]], [1e6])
     move, weight = search.linear_step(model, [(0.0, 1.0)], 1.0, 1.0, 0.0)
     assert weight == pytest.approx(search.MOST_WEIGHT) and move[0] == pytest.approx(0.0)
-
-
-def test_the_rank_one_update_reads_the_found_terms_along_its_move():
-    model = model_of([0.2, -1.0], [[1.0, 0.0], [0.0, 1.0]], [0.0, 0.0])
-    move = np.array([0.1, 0.0])
-    search.updated(model, move, {("c", "0"): 0.5, ("c", "1"): -1.0})
-    assert model["base"] + model["jacobian"] @ move == pytest.approx([0.5, -1.0])
-    # Across the move the model is unchanged.
-    assert model["jacobian"] @ np.array([0.0, 1.0]) == pytest.approx([0.0, 1.0])
-    before = model["jacobian"].copy()
-    search.updated(model, move, None)
-    search.updated(model, np.zeros(2), {("c", "0"): 9.0})
-    assert (model["jacobian"] == before).all()
 
 
 @pytest.mark.parametrize("greedy", [False, True])
@@ -297,11 +346,16 @@ def test_an_infeasible_trial_is_no_least_area():
 # BUDGET
 def test_the_command_and_make_size_run_one_budget():
     arguments = cli.argument_parser().parse_args(["size", "designs/ota/sizing.toml"])
-    assert (arguments.trials, arguments.steps, arguments.generations, arguments.population, arguments.batch) == \
-        (search.TRIALS, search.STEPS, search.GENERATIONS, search.POPULATION, search.BATCH) == (32, 60, 8, 16, 16)
+    assert (arguments.global_population, arguments.global_generations, arguments.keep, arguments.race_steps,
+            arguments.steps, arguments.generations, arguments.population, arguments.trials) == \
+        (search.GLOBAL_POPULATION, search.GLOBAL_GENERATIONS, search.KEEP, search.RACE_STEPS, search.STEPS,
+         search.GENERATIONS, search.POPULATION, search.TRIALS)
     defaults = inspect.signature(search.run).parameters
-    assert [defaults[name].default for name in ("trials", "refine_steps", "generations", "population", "batch_size")] \
-        == [32, 60, 8, 16, 16]
+    assert all(defaults[name].default is None for name in ("population", "generations", "keep", "race_steps",
+                                                            "refine_steps", "front_generations",
+                                                            "front_population", "polish_steps"))
+    assert defaults["trials"].default == search.TRIALS == 0
     recipe = (ROOT / "Makefile").read_text().split("\nsize:")[1].split("\n\n")[0]
     assert "linsize.cli size $(OTA_SIZING)" in recipe
-    assert not any(option in recipe for option in ("--trials", "--steps", "--generations", "--population", "--batch"))
+    assert not any(option in recipe for option in ("--trials", "--steps", "--generations", "--population",
+                                                   "--keep", "--race-steps"))

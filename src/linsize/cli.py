@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import sys
 import time
@@ -172,6 +173,16 @@ def run_bench(arguments):
         rates.append(len(pairs) * len(where) / (time.process_time() - clock))
         print(f"table model on {label}: {rates[-1]:.4g} candidate-points a core-second")
     print(f"table model against the batch evaluator: {rates[-1] / found['batch_rate']:.4g} times as many a core-second")
+    # The search's own unit: a parameter set arranged in its least box, then run through the table model at every
+    # point, in one process.
+    sizing_problem = problem.Problem(arguments.sizing, arguments.config, jobs=1, table_folder=arguments.tables)
+    drawn = [sizing_problem.space.params_of(design) for design in screen.sample(design, 15, 1)]
+    sizing_problem.table()
+    clock = time.process_time()
+    sizing_problem.modelled(drawn)
+    rate = len(drawn) * len(every) / (time.process_time() - clock)
+    print(f"search's table-model candidates (arranged, then the table model at {len(every)} points): {rate:.4g} "
+          "candidate-points a core-second")
     return 0 if found["agree"] else 1
 
 
@@ -223,19 +234,22 @@ def run_agree(arguments):
 
 
 def size_command(arguments):
-    return (f"linsize size {arguments.sizing} --trials {arguments.trials} --seed {arguments.seed} "
-            f"--steps {arguments.steps} --generations {arguments.generations} --population {arguments.population}"
+    return (f"linsize size {arguments.sizing} --seed {arguments.seed} --global-population "
+            f"{arguments.global_population} --global-generations {arguments.global_generations} --keep "
+            f"{arguments.keep} --race-steps {arguments.race_steps} --steps {arguments.steps} --generations "
+            f"{arguments.generations} --population {arguments.population}"
+            + (f" --trials {arguments.trials}" if arguments.trials else "")
             + ("" if arguments.guess else " --no-guess") + (f" --start {arguments.start}" if arguments.start else "")
-            + (f" --space {arguments.space}" if arguments.space else ""))
+            + (f" --space {arguments.space}" if arguments.space else "")
+            + (f" --config {arguments.config}" if arguments.config != "signoff/ota.toml" else ""))
 
 
-def size_header(arguments, revision, trials, chosen_area, binding_area):
-    """The sizing file's first lines: the command, the code, the storage as given, the start and the areas."""
-    shown = arguments.storage or str(Path(arguments.folder) / "study.db")
+def size_header(arguments, revision, chosen_area, binding_area):
+    """The sizing file's first lines: the command, the code, the start and the areas."""
     started = (f"started from the engine's first guess and the sizing {arguments.start}" if arguments.start
-               else "started from the engine's first guess alone")
-    return [f"Written by `{size_command(arguments)}` at {revision}: study {arguments.study} in {shown}, "
-            f"{trials} trials, {started}.",
+               else "started from the engine's first guess alone" if arguments.guess
+               else "started from seeded random draws alone")
+    return [f"Written by `{size_command(arguments)}` at {revision}, {started}.",
             f"Model area {chosen_area:.1f} um2; binding rows alone {binding_area:.1f} um2. Run it again, do not edit."]
 
 
@@ -246,40 +260,48 @@ def run_size(arguments):
                                      arguments.jobs, arguments.start, arguments.space, arguments.tables)
     storage = arguments.storage or search.default_storage(arguments.folder)
     command = size_command(arguments)
+    Path(arguments.folder).mkdir(parents=True, exist_ok=True)
+    started = time.monotonic()
     try:
-        sized = search.run(sizing_problem, arguments.trials, storage, arguments.study, arguments.seed, arguments.batch,
-                           arguments.guess, arguments.generations, arguments.population,
-                           progress=not arguments.quiet, refine_steps=arguments.steps)
+        sized = search.run(sizing_problem, arguments.seed, arguments.guess, arguments.global_population,
+                           arguments.global_generations, arguments.keep, arguments.race_steps, arguments.steps,
+                           arguments.generations, arguments.population, arguments.trials, storage, arguments.study,
+                           arguments.batch, progress=not arguments.quiet)
     except search.Infeasible as error:
         print(f"error: {error}; no sizing file is written", file=sys.stderr)
         for name, value in sorted((error.best or {}).items()):
             print(f"  {name}: {value:+.4f} (zero or less is met)", file=sys.stderr)
-        Path(arguments.folder).mkdir(parents=True, exist_ok=True)
         (Path(arguments.folder) / "infeasible.json").write_text(json.dumps(
-            {"command": command, "message": str(error), "least_violation": error.best, "params": error.params},
-            indent=1) + "\n")
+            {"command": command, "commit": proof.revision(), "seconds": time.monotonic() - started,
+             "message": str(error), "least_violation": error.best, "params": error.params,
+             "candidates": sizing_problem.candidates, "evaluations": sizing_problem.evaluations,
+             "table_candidates": sizing_problem.modelled_candidates}, indent=1) + "\n")
         return 1
+    finally:
+        sizing_problem.close()
+    seconds = time.monotonic() - started
     chosen, binding = sized.chosen, sized.binding
-    shown = arguments.storage or str(Path(arguments.folder) / "study.db")
     # Read before the sizing file is written over, which would mark the work tree dirty.
     revision = proof.revision()
-    header = size_header(arguments, revision, len(sized.study.trials), chosen.area, binding.area)
+    header = size_header(arguments, revision, chosen.area, binding.area)
     written = Path(arguments.output or arguments.sizing)
     written.write_text(sizing.dumps(chosen.design, header))
-    report = {"command": command, "commit": revision, "start": arguments.start or "first guess",
-              "storage": shown, "study": arguments.study, "trials": len(sized.study.trials),
+    report = {"command": command, "commit": revision, "config": arguments.config,
+              "start": arguments.start or ("first guess" if arguments.guess else "random draws"),
+              "seconds": seconds, "jobs": arguments.jobs, "counts": sized.counts, "trials": sized.trials,
               "evaluations": sizing_problem.evaluations, "notes": sized.log,
-              "candidates": sizing_problem.candidates,
+              "candidates": sizing_problem.candidates, "table_candidates": sizing_problem.modelled_candidates,
+              "table_points": sizing_problem.modelled_points,
+              "candidates_to_first_feasible": search.candidates_to_best(sizing_problem.found, math.inf),
               "candidates_to_least_area": search.candidates_to_best(sizing_problem.found, 0.01),
               "binding_only": {"area_um2": binding.area, "params": binding.params, "stretch": binding.stretch,
+                               "sizing": sizing.dumps(binding.design, header),
                                "worst": problem.worst_figures(sizing_problem.rows, binding.figures, sized.everywhere)},
               "chosen": {"area_um2": chosen.area, "params": chosen.params, "stretch": chosen.stretch,
                          "stretch_met": sized.met,
                          "worst": problem.worst_figures(sizing_problem.rows, chosen.figures, sized.everywhere)},
               "stretch_cost_um2": {name: (None if value is None else value - binding.area)
-                                   for name, value in sized.cost.items()},
-              "dominant": sized.dominant}
-    Path(arguments.folder).mkdir(parents=True, exist_ok=True)
+                                   for name, value in sized.cost.items()}}
     (Path(arguments.folder) / "report.json").write_text(json.dumps(report, indent=1, default=str) + "\n")
     Path(arguments.build).mkdir(parents=True, exist_ok=True)
     netlist.write(written, Path(arguments.build) / "ota.spice")
@@ -359,15 +381,22 @@ def argument_parser():
     command.add_argument("--folder", default="build/hand")
     command = commands.add_parser("size", help="least-area sizing under the specification; writes the sizing file")
     command.add_argument("sizing", help="the sizing file, read as the template and written over")
-    command.add_argument("--trials", type=int, default=search.TRIALS, help="TPE trials of the first round")
+    command.add_argument("--global-population", type=int, default=search.GLOBAL_POPULATION,
+                         help="differential evolution on the table model")
+    command.add_argument("--global-generations", type=int, default=search.GLOBAL_GENERATIONS)
+    command.add_argument("--keep", type=int, default=search.KEEP, help="its distinct candidates that start regions")
+    command.add_argument("--race-steps", type=int, default=search.RACE_STEPS,
+                         help="steps of every region before the best goes on alone")
+    command.add_argument("--steps", type=int, default=search.STEPS, help="trust-region steps of the one that goes on")
     command.add_argument("--generations", type=int, default=search.GENERATIONS,
-                         help="NSGA-II generations for the stretch rows")
+                         help="NSGA-II generations on the table model for the stretch rows")
     command.add_argument("--population", type=int, default=search.POPULATION)
+    command.add_argument("--trials", type=int, default=search.TRIALS, help="TPE trials in ngspice before the regions")
     command.add_argument("--seed", type=int, default=1)
-    command.add_argument("--batch", type=int, default=search.BATCH, help="trials asked for and evaluated together")
-    command.add_argument("--no-guess", dest="guess", action="store_false", help="no first trial from the engine")
+    command.add_argument("--batch", type=int, default=search.BATCH, help="TPE trials asked for and evaluated together")
+    command.add_argument("--no-guess", dest="guess", action="store_false",
+                         help="no start from the engine's first guess")
     command.add_argument("--start", help="a sizing file to seed a re-sizing beside the first guess")
-    command.add_argument("--steps", type=int, default=search.STEPS, help="trust-region steps")
     command.add_argument("--storage", help="an Optuna storage URL; default a SQLite file in the folder")
     command.add_argument("--study", default="ota")
     command.add_argument("--space", help="the sizing space; default space.toml beside the sizing file")

@@ -5,6 +5,7 @@ Constraints follow Optuna's sense: a value of zero or less is met.
 
 import dataclasses
 import math
+import multiprocessing
 import re
 import tomllib
 from pathlib import Path
@@ -180,11 +181,11 @@ def stretch_figures(design, figures, stretch_points, coefficients, typical):
     return out
 
 
-def stretch_shortfall(rows, found):
+def stretch_shortfall(rows, found, names=STRETCH_ROWS):
     """Each stretch row's shortfall against its limit, scaled by the limit; zero where met, 1e3 where unknown."""
     by_name = {row.name: row for row in rows}
     out = {}
-    for name in STRETCH_ROWS:
+    for name in names:
         row, value = by_name[name], found[name]
         limit = limit_with_guard(row)
         if not math.isfinite(value):
@@ -252,6 +253,10 @@ class Problem:
         self.found = []         # (candidates so far, area) of every set that met every constraint
         self.coefficients = mismatch_coefficients()
         self.arrangements = {}  # parameter set to its arranged design, or the writer's refusal
+        self.modelled_candidates = 0    # parameter sets through the table model
+        self.modelled_points = 0        # and their candidate-points
+        self._table = None
+        self._pool = None
 
     def violations(self, result, points):
         return violations(self.rows, result.figures, points)
@@ -413,6 +418,96 @@ class Problem:
                                                  self.typical())
             results[index] = result
         return results
+
+
+    # TABLE MODEL
+    def table(self):
+        """The table model at every binding point, loaded once."""
+        if self._table is None:
+            from . import screen
+            self._table = screen.Model(self.all_points(), self.corners, self.table_folder)
+        return self._table
+
+    def modelled(self, params_list, errors=None):
+        """Results of the table model at every binding point, in the form of evaluate's.
+
+        errors, where given, maps a parameter set to the model's error that ngspice found near it, {(figure, point):
+        ngspice less model}, which is added to the model's figures. The sets are shared among jobs processes forked
+        once the tables are loaded, so each reads them without a copy."""
+        points = self.all_points()
+        self.table()
+        chunks = [params_list[index::self.jobs] for index in range(self.jobs)] if self.jobs > 1 and \
+            len(params_list) >= 2 * self.jobs else [params_list]
+        if len(chunks) > 1:
+            if self._pool is None:
+                global _FORKED
+                _FORKED = self
+                self._pool = multiprocessing.get_context("fork").Pool(self.jobs)
+            found = self._pool.map(_modelled_chunk, chunks)
+            rows = [None] * len(params_list)
+            for index, chunk in enumerate(found):
+                rows[index::self.jobs] = chunk
+        else:
+            rows = self._modelled(params_list)
+        self.modelled_candidates += len(params_list)
+        self.modelled_points += len(params_list) * len(points)
+        results = []
+        for params, (design, reason, area_um2, values) in zip(params_list, rows):
+            if design is None:
+                refused = dict({name: NAN_VIOLATION for name in self.constraint_names()}, layout=1.0, screen=-1.0)
+                results.append(Result(params, None, math.inf, refused, {}, [reason]))
+                continue
+            shift = errors(params) if errors is not None else {}
+            figures = {name: {point: [float(values[name][column]) + shift.get((name, point), 0.0)]
+                              for column, point in enumerate(points)} for name in values}
+            found = dict(violations(self.rows, figures, points), area=area_violation(self.rows, area_um2),
+                         layout=-1.0, screen=-1.0)
+            result = Result(params, design, area_um2, found, figures, [])
+            result.stretch = modelled_stretch(design, figures, self.stretch_points(), self.coefficients,
+                                              self.typical())
+            results.append(result)
+        return results
+
+    def _modelled(self, params_list):
+        """(design, refusal, model area, {figure: values at each point}) of each parameter set."""
+        rows, pairs = [], []
+        for params in params_list:
+            design, reason = self.drawn(params)
+            rows.append([design, reason, self.area_of(design) if design is not None else math.inf, None])
+            if design is not None:
+                pairs.append((design, batch.parameters(design)))
+        if pairs:
+            figures = self.table().evaluate(pairs)
+            taken = iter(range(len(pairs)))
+            for row in rows:
+                if row[0] is not None:
+                    index = next(taken)
+                    row[3] = {name: values[index] for name, values in figures.items()}
+        return [tuple(row) for row in rows]
+
+    def close(self):
+        if self._pool is not None:
+            self._pool.terminate()
+            self._pool = None
+
+
+_FORKED = None
+
+
+def _modelled_chunk(chunk):
+    return _FORKED._modelled(chunk)
+
+
+MODELLED_STRETCH = ("offset_sigma", "slew")   # the table model has no noise or psrr
+
+
+def modelled_stretch(design, figures, stretch_points, coefficients, typical):
+    """Offset sigma and the slew estimate from the table model's figures, as stretch_figures gives them."""
+    gm_pair = figures["gm_m1"].get(typical, [math.nan])[0]
+    gm_load = figures["gm_m3"].get(typical, [math.nan])[0]
+    slew = [value for point in stretch_points for value in figures["slew_est"].get(point, [math.nan])]
+    return {"offset_sigma": offset_sigma(design, gm_pair, gm_load, coefficients),
+            "slew": min(slew) if slew and all(map(math.isfinite, slew)) else math.nan}
 
 
 def sizing_table(design):

@@ -190,12 +190,17 @@ class State:
         self.figures = {"rz_ohm": self.rz}
 
     # LOOKUPS
-    def look(self, name, vgs, vds, vsb=0.0, capacitances=False):
-        """One device's quantities, all its fingers together, at terminal voltages given as magnitudes."""
+    def look(self, name, vgs, vds, vsb=0.0, capacitances=False, rows=None):
+        """One device's quantities, all its fingers together, at terminal voltages given as magnitudes; with rows,
+        at those queries alone."""
         grid = self.model.grids[self.devices.kind[name]]
-        values = grid.lookup(self.setting, self.size[name], vgs, vds, vsb, capacitances)
+        setting, size, fingers = self.setting, self.size[name], self.devices.fingers[name]
+        if rows is not None:
+            setting, fingers = setting[rows], fingers[rows]
+            size = tuple((np.broadcast_to(start, self.vdd.shape)[rows],
+                          np.broadcast_to(fraction, self.vdd.shape)[rows]) for start, fraction in size)
+        values = grid.lookup(setting, size, vgs, vds, vsb, capacitances)
         columns = tables.CAPACITANCES if capacitances else tables.DC
-        fingers = self.devices.fingers[name]
         return {quantity: values[..., index] * (1 if quantity == "vdsat" else fingers)
                 for index, quantity in enumerate(columns)}
 
@@ -205,10 +210,10 @@ class State:
         sign = 1.0 if self.devices.kind[name].startswith("n") else -1.0
         return sign * (gate - source), sign * (drain - source), sign * (source - body), sign
 
-    def voltages(self, x):
+    def voltages(self, x, rows=slice(None)):
         """Every net's voltage in the follower, where inn is out."""
         found = {net: x[:, position] for position, net in enumerate(UNKNOWN)}
-        found.update(inn=found["out"], inp=self.vcm, vdd=self.vdd, vss=np.zeros_like(self.vdd))
+        found.update(inn=found["out"], inp=self.vcm[rows], vdd=self.vdd[rows], vss=np.zeros_like(self.vdd[rows]))
         return found
 
     # OPERATING POINT
@@ -221,16 +226,19 @@ class State:
         index = {net: position for position, net in enumerate(UNKNOWN)}
         x = np.stack([np.full(count, 0.5), self.vcm - 0.45, self.vdd - 0.55, self.vdd - 0.55, self.vcm], axis=1)
         done = np.zeros(count, dtype=bool)
+        # Each query's Newton is its own, so a settled query leaves the steps.
+        active = np.arange(count)
         for _ in range(NEWTON_STEPS):
-            voltages = self.voltages(x)
-            residual = np.zeros((count, len(UNKNOWN)))
-            jacobian = np.zeros((count, len(UNKNOWN), len(UNKNOWN)))
-            residual[:, index["ibias"]] += self.iref
+            size = len(active)
+            voltages = self.voltages(x[active], active)
+            residual = np.zeros((size, len(UNKNOWN)))
+            jacobian = np.zeros((size, len(UNKNOWN), len(UNKNOWN)))
+            residual[:, index["ibias"]] += self.iref[active]
             for name in self.devices.names:
                 vgs, vds, vsb, sign = self.terminal(name, voltages)
                 found = self.look(name, np.clip(vgs, 0.0, tables.GATE_TOP),
                                   np.clip(vds, tables.DRAINS[0], tables.DRAINS[-1]),
-                                  np.clip(vsb, 0.0, tables.BODIES[self.devices.kind[name]][-1]))
+                                  np.clip(vsb, 0.0, tables.BODIES[self.devices.kind[name]][-1]), rows=active)
                 # dI/dV of each terminal's node voltage, for the current from drain to source as a magnitude
                 slope = {"g": found["gm"], "d": found["gds"], "b": found["gmbs"],
                          "s": -(found["gm"] + found["gds"] + found["gmbs"])}
@@ -246,13 +254,15 @@ class State:
                             jacobian[:, index[node], index[net]] += into * sign * slope[terminal]
             ok = np.isfinite(residual).all(axis=1) & np.isfinite(jacobian).all(axis=(1, 2))
             ok &= np.abs(np.linalg.det(np.where(ok[:, None, None], jacobian, np.eye(len(UNKNOWN))))) > 0
-            step = np.zeros_like(x)
+            step = np.zeros((size, len(UNKNOWN)))
             step[ok] = -np.linalg.solve(jacobian[ok], residual[ok][..., None])[..., 0]
             largest = np.abs(step).max(axis=1)
-            x = np.clip(x + step * np.minimum(1.0, NEWTON_STEP_V / np.maximum(largest, 1e-30))[:, None],
-                        0.0, self.vdd[:, None])
-            done = ok & (largest < NEWTON_DONE_V)
-            if done.all():
+            x[active] = np.clip(x[active] + step * np.minimum(1.0, NEWTON_STEP_V / np.maximum(largest, 1e-30))[:, None],
+                                0.0, self.vdd[active][:, None])
+            settled = ok & (largest < NEWTON_DONE_V)
+            done[active] = settled
+            active = active[~settled]
+            if not len(active):
                 break
         self.x = np.where(done[:, None], x, np.nan)
 
@@ -439,13 +449,27 @@ def _solve(matrix, right):
     try:
         return np.linalg.solve(matrix, right)
     except np.linalg.LinAlgError:
-        out = np.full(np.broadcast_shapes(matrix.shape[:-2], right.shape[:-2]) + right.shape[-2:], np.nan + 0j)
-        for position in np.ndindex(matrix.shape[:-2]):
-            try:
-                out[position] = np.linalg.solve(matrix[position], right[position])
-            except np.linalg.LinAlgError:
-                pass
-        return out
+        pass
+    # Only the singular systems are solved one by one, since a loop over every system costs far more than the rest
+    # of the model.
+    shape = np.broadcast_shapes(matrix.shape[:-2], right.shape[:-2])
+    matrix = np.broadcast_to(matrix, shape + matrix.shape[-2:])
+    right = np.broadcast_to(right, shape + right.shape[-2:])
+    out = np.full(shape + right.shape[-2:], np.nan + 0j)
+    with np.errstate(all="ignore"):
+        determinant = np.linalg.det(matrix)
+    regular = np.isfinite(determinant) & (np.abs(determinant) > 0)
+    try:
+        out[regular] = np.linalg.solve(matrix[regular], right[regular])
+        rest = np.argwhere(~regular)
+    except np.linalg.LinAlgError:
+        rest = np.argwhere(np.ones(shape, dtype=bool))
+    for position in map(tuple, rest):
+        try:
+            out[position] = np.linalg.solve(matrix[position], right[position])
+        except np.linalg.LinAlgError:
+            pass
+    return out
 
 
 def _crossing(transfer, count):

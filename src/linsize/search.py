@@ -1,14 +1,13 @@
-"""The search: least model area under the binding rows at the dominant points, then the stretch rows by NSGA-II.
-
-Optuna's ask and tell hands out trials in batches; the batch evaluator runs each batch in one go, one ngspice process
-a finger structure and model section.
-"""
+"""The search: a global stage on the table model, trust regions in ngspice from several starts, then the stretch
+rows by NSGA-II on the table model with ngspice for its finalists."""
 
 import dataclasses
 import math
+import multiprocessing
 import os
 import socket
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -16,15 +15,23 @@ import optuna
 
 from . import batch
 from .layout import ota
-from .problem import NAN_VIOLATION, STRETCH_ROWS, Result, met_rows, stretch_shortfall, tail_excess, violation
+from .problem import (MODELLED_STRETCH, NAN_VIOLATION, STRETCH_ROWS, Result, met_rows, stretch_shortfall, tail_excess,
+                      violation)
 
 # BUDGET
 # The one budget of a sizing run: `linsize size` takes it as its defaults, and `make size` passes none of its own.
-TRIALS = 32         # TPE trials of the first round
-STEPS = 60          # trust-region steps
-GENERATIONS = 8     # NSGA-II generations for the stretch rows
-POPULATION = 16
-BATCH = 16          # trials asked for and evaluated together
+GLOBAL_POPULATION = 40     # differential evolution on the table model
+GLOBAL_GENERATIONS = 80
+KEEP = 7                   # its distinct candidates, each polished by a trust region on the table model
+POLISH_STEPS = 8           # steps of each of those trust regions, and of one from the guess
+RACE_STARTS = 3            # polished candidates, the guess's among them, that start trust regions in ngspice
+NEAR_VIOLATION = 0.1       # units of violation on the table model that a race start may carry
+RACE_STEPS = 3             # steps that every region takes before the best goes on alone
+STEPS = 20                 # trust-region steps of the region that goes on, the race's among them
+GENERATIONS = 12           # NSGA-II generations on the table model for the stretch rows
+POPULATION = 24
+TRIALS = 0                 # TPE trials on ngspice before the trust regions; none by default
+BATCH = 16                 # TPE trials asked for and evaluated together
 
 
 class SearchError(RuntimeError):
@@ -236,18 +243,17 @@ def better(first, second):
 
 
 # TRUST REGION
-# Each step fits a linear model of every constraint at every point from one-sided differences, and searches the
-# box around the centre for the least merit: the area model itself (no ngspice, a few milliseconds a sizing) plus a
-# penalty on the linear model's violations. The area model is a bounding box, a maximum over rows whose one-sided
-# differences read zero wherever two rows tie, so the search weighs it whole, with the drawn area (gates, strips
-# and MiM) as a small second term that lets a row shrink before it sets the box. Linear models of the constraints
-# follow a curved boundary where moves along one axis at a time stall. The penalty's weight is steered: where the
-# linear programme at the present weight leaves more violation than the least that the box allows, the weight
-# grows tenfold until it does not, so that area never buys violation that a step could remove. Each evaluated
-# step corrects the model along its move (Broyden's rank-one update), and the differences run again every third
-# step taken. A region whose radius collapses starts again once from its centre with fresh differences. With every
-# point given, each new centre is checked at all of them, and a constraint that fails worst outside the model
-# brings in its worst point.
+# Each step takes a linear model of every constraint at every point: the terms that ngspice found at the centre,
+# and the table model's one-sided differences around it. It then searches the box around the centre for the least
+# merit, which is the area model itself (no ngspice, a few milliseconds a sizing) plus a penalty on the linear
+# model's violations. The area model is a bounding box, a maximum over rows whose one-sided differences read zero
+# wherever two rows tie, so the search weighs it whole, with the drawn area (gates, strips and MiM) as a small
+# second term that lets a row shrink before it sets the box. The penalty's weight is steered: where the linear
+# programme at the present weight leaves more violation than the least that the box allows, the weight grows
+# tenfold until it does not, so that area never buys violation that a step could remove. The table model, with the
+# error that ngspice found nearest, picks the best of the step's moves, and only that one runs in ngspice at every
+# point; a move that the table model already finds no better shrinks the region at no ngspice cost. A region whose
+# radius collapses starts again once from its centre.
 MERIT_WEIGHT = 1.0          # first merit of one unit of violation at one point, against the whole area of the start
 MOST_WEIGHT = 1e3
 DRAWN_WEIGHT = 0.05         # of the drawn area, beside the model area
@@ -255,7 +261,6 @@ TARGET_MARGIN = 0.03        # units of violation that each linear step aims insi
 DIFFERENCE_FRACTION = 0.02  # of each float variable's range, at least one grid step
 FIRST_RADIUS, LEAST_RADIUS, MOST_RADIUS = 0.15, 0.003, 0.4   # fractions of each variable's range
 SEARCH_SWEEPS = 40          # passes over the variables in one step's search of the model
-REFRESH_STEPS = 3           # steps taken on a model carried by rank-one updates before differences are run again
 SEARCH_MOVES = (1, 2, 4, 8, 16)   # grid steps tried each way
 
 
@@ -273,38 +278,91 @@ class Step:
     drawn: float = 0.0
 
 
-def linear_model(problem, centre, points, names, difference, high, span, vector, measured):
-    """One-sided differences of every term around the centre, one batch of one move a variable. A refused or
-    voided neighbour closes that direction to the step."""
+class Axes:
+    """The space's variables as a unit box: names, bounds, grid and the differences of the linear models."""
+
+    def __init__(self, problem):
+        spaces = problem.distributions()
+        self.names = list(spaces)
+        self.low = np.array([spaces[name].low for name in self.names], dtype=float)
+        self.high = np.array([spaces[name].high for name in self.names], dtype=float)
+        self.span = self.high - self.low
+        integer = [isinstance(spaces[name], optuna.distributions.IntDistribution) for name in self.names]
+        self.grid = np.array([1.0 if integer[index] else spaces[name].step for index, name in enumerate(self.names)])
+        self.difference = np.array([self.grid[index] if integer[index] else
+                                    max(1, round(DIFFERENCE_FRACTION * self.span[index] / self.grid[index]))
+                                    * self.grid[index] for index in range(len(self.names))])
+
+    def vector(self, params):
+        return (np.array([float(params[name]) for name in self.names]) - self.low) / self.span
+
+    def params(self, vector):
+        return dict(zip(self.names, self.low + np.asarray(vector) * self.span))
+
+
+class Corrections:
+    """The table model's error at every candidate that ngspice ran: each figure at each point, ngspice less model.
+    A parameter set takes the errors of the nearest such candidate, for the rest of the run."""
+
+    def __init__(self, problem):
+        self.problem, self.axes, self.known = problem, Axes(problem), []
+
+    def add(self, results):
+        ran = [result for result in results if result.figures]
+        for result, modelled in zip(ran, self.problem.modelled([result.params for result in ran])):
+            errors = {}
+            for name, values in modelled.figures.items():
+                for point, found in values.items():
+                    measured = result.figures.get(name, {}).get(point, [math.nan])[-1]
+                    if math.isfinite(measured) and math.isfinite(found[0]):
+                        errors[(name, point)] = measured - found[0]
+            self.known.append((self.axes.vector(result.params), errors))
+
+    def __call__(self, params):
+        if not self.known:
+            return {}
+        here = self.axes.vector(params)
+        return min(self.known, key=lambda item: float(np.abs(item[0] - here).sum()))[1]
+
+
+def linear_model(problem, centre, axes, areas_of, held):
+    """The centre's terms from ngspice, with the table model's one-sided differences, one move a variable. A
+    refused or voided neighbour closes that direction to the step."""
     keys = sorted(centre.terms)
     moves = []
-    for index, name in enumerate(names):
-        value = centre.result.params[name] + difference[index]
-        if value > high[index] + 1e-9:
-            value = centre.result.params[name] - difference[index]
+    for index, name in enumerate(axes.names):
+        value = centre.result.params[name] + axes.difference[index]
+        if value > axes.high[index] + 1e-9:
+            value = centre.result.params[name] - axes.difference[index]
         moves.append(problem.snap(dict(centre.result.params, **{name: value})))
-    neighbours = measured(problem.evaluate(moves, points))
-    jacobian = np.zeros((len(keys), len(names)))
-    slope = np.zeros(len(names))
-    lower = np.maximum(-1.0, -vector(centre.result.params))
-    upper = np.minimum(1.0, 1.0 - vector(centre.result.params))
-    for index, step in enumerate(neighbours):
-        moved = (float(step.result.params[names[index]]) - float(centre.result.params[names[index]])) / span[index]
+    found = problem.modelled([centre.result.params] + moves)
+    here = problem.terms(found[0], problem.all_points())
+    jacobian = np.zeros((len(keys), len(axes.names)))
+    slope = np.zeros(len(axes.names))
+    lower = np.maximum(-1.0, -axes.vector(centre.result.params))
+    upper = np.minimum(1.0, 1.0 - axes.vector(centre.result.params))
+    here_area = areas_of(centre.result.params, held)[0]
+    for index, neighbour in enumerate(found[1:]):
+        moved = (float(neighbour.params[axes.names[index]]) - float(centre.result.params[axes.names[index]])) \
+            / axes.span[index]
         if moved == 0:
             continue
-        if step.terms is None or not math.isfinite(step.result.area):
+        terms = problem.terms(neighbour, problem.all_points())
+        if terms is None or here is None or not math.isfinite(neighbour.area):
             if moved > 0:
                 upper[index] = 0.0
             else:
                 lower[index] = 0.0
             continue
-        slope[index] = (step.result.area - centre.result.area) / moved
+        area_um2 = areas_of(neighbour.params, held)[0]
+        if math.isfinite(area_um2) and math.isfinite(here_area):
+            slope[index] = (area_um2 - here_area) / moved
         for row, key in enumerate(keys):
-            before, after = centre.terms[key], step.terms.get(key, NAN_VIOLATION)
+            before, after = here.get(key, NAN_VIOLATION), terms.get(key, NAN_VIOLATION)
             if before < NAN_VIOLATION and after < NAN_VIOLATION:
                 jacobian[row, index] = (after - before) / moved
     return {"keys": keys, "base": np.array([centre.terms[key] for key in keys]), "jacobian": jacobian,
-            "slope": slope, "lower": lower, "upper": upper, "seen": [step.result for step in neighbours]}
+            "slope": slope, "lower": lower, "upper": upper}
 
 
 def linear_step(model, box, reference, weight, aim):
@@ -329,17 +387,6 @@ def linear_step(model, box, reference, weight, aim):
         if solved.x[size:].sum() <= least.fun + 1e-6 * (1 + least.fun) or weight >= MOST_WEIGHT:
             return solved.x[:size], weight
         weight *= 10
-
-
-def updated(model, move, terms):
-    """Broyden's rank-one update of the constraint model from one evaluated move: the model then reads the found
-    terms along that move and is unchanged across it."""
-    if terms is None or not np.any(move):
-        return
-    found = np.array([terms.get(key, NAN_VIOLATION) for key in model["keys"]])
-    usable = (found < NAN_VIOLATION) & (model["base"] < NAN_VIOLATION)
-    residual = np.where(usable, found - model["base"] - model["jacobian"] @ move, 0.0)
-    model["jacobian"] += np.outer(residual, move) / (move @ move)
 
 
 def model_search(problem, starts, score, names, grid, inside, greedy=False):
@@ -372,228 +419,362 @@ def model_search(problem, starts, score, names, grid, inside, greedy=False):
     return best, best_score
 
 
-def trust_region(problem, start, points, steps=30, progress=True, log=None, everywhere=None):
-    """Least area under the constraints at the points from a start, feasible or not.
+class Region:
+    """One trust region whose centres ngspice runs at every point. propose() gives the next candidate, or None once
+    the region has ended, and tell() takes ngspice's result for it."""
 
-    With everywhere, every centre is checked at all those points, and where a constraint fails worst at a point
-    outside the model, that point joins it (a list of points given grows in place).
-    Returns, with everywhere, the least-area centre that met every constraint at all those points, and without it
-    the least-area candidate seen that met every constraint at the points; or the last centre where none did;
-    then every candidate evaluated, and the count of steps taken."""
-    spaces = problem.distributions()
-    names = list(spaces)
-    low = np.array([spaces[name].low for name in names], dtype=float)
-    high = np.array([spaces[name].high for name in names], dtype=float)
-    span = high - low
-    integer = [isinstance(spaces[name], optuna.distributions.IntDistribution) for name in names]
-    grid = np.array([1.0 if integer[index] else spaces[name].step for index, name in enumerate(names)])
-    difference = np.array([grid[index] if integer[index] else
-                           max(1, round(DIFFERENCE_FRACTION * span[index] / grid[index])) * grid[index]
-                           for index in range(len(names))])
-    points = points if isinstance(points, list) else list(points)
-    areas = {}
+    def __init__(self, problem, start, steps, corrections, label="", log=None, searches=(True,)):
+        self.problem, self.steps, self.corrections, self.label, self.log = problem, steps, corrections, label, log
+        self.searches = searches
+        self.axes = Axes(problem)
+        self.points = problem.all_points()
+        self.areas = {}
+        self.centre = self.step_of(start)
+        self.reference = start.area if math.isfinite(start.area) else 1000.0
+        self.radius, self.weight, self.taken, self.moved_since = FIRST_RADIUS, MERIT_WEIGHT, 0, False
+        self.best = start if start.feasible else None
+        self.seen = [start]
+        self.model, self.pending, self.ended = None, None, False
 
-    def areas_of(params, held=None):
-        key = (tuple(params[name] for name in names), held)
-        if key not in areas:
-            areas[key] = problem.areas(params) if held is None else problem.areas(params, held)
-        return areas[key]
+    def areas_of(self, params, held=None):
+        key = (tuple(params[name] for name in self.axes.names), held)
+        if key not in self.areas:
+            self.areas[key] = self.problem.areas(params) if held is None else self.problem.areas(params, held)
+        return self.areas[key]
 
-    def held_by(step):
-        return ota.entry_of(step.result.design) if step.result.design is not None else None
+    def step_of(self, result):
+        return Step(result, self.problem.terms(result, self.points), self.areas_of(result.params)[1])
 
-    def vector(params):
-        return (np.array([float(params[name]) for name in names]) - low) / span
+    def value(self, step):
+        return merit(step.terms, step.result.area, self.reference, self.weight, step.drawn)
 
-    def measured(results):
-        return [Step(result, problem.terms(result, points), areas_of(result.params)[1]) for result in results]
+    def held(self):
+        return ota.entry_of(self.centre.result.design) if self.centre.result.design is not None else None
 
-    def checked(params):
-        """The centre at every point; the points where it fails join the model."""
-        if everywhere is None:
-            return measured(problem.evaluate([params], points))[0]
-        full = problem.evaluate([params], everywhere)[0]
-        terms = problem.terms(full, everywhere) or {}
-        by_name = {str(point): point for point in everywhere}
-        held = {str(point) for point in points}
-        # A constraint whose worst point lies outside the model and fails there brings that point in.
-        worst = {}
-        for (name, where), value in terms.items():
-            if where in by_name and (name not in worst or value > worst[name][0]):
-                worst[name] = (value, where)
-        failing = sorted({by_name[where] for value, where in worst.values() if value > 0 and where not in held})
-        points.extend(failing)
-        if failing and log is not None:
-            log(f"{len(failing)} points join the model: {', '.join(str(point) for point in failing)}")
-        return Step(full, problem.terms(full, points), areas_of(params)[1])
+    def standing(self):
+        """The region's best feasible centre, or its centre where none was feasible."""
+        return self.best or self.centre.result
 
-    centre = checked(start)
-    reference = centre.result.area if math.isfinite(centre.result.area) else 1000.0
-    seen, radius, taken, model, weight, carried = [centre.result], FIRST_RADIUS, 0, None, MERIT_WEIGHT, 0
-
-    def area_slope(params, held=None):
-        slope = np.zeros(len(names))
-        here_area = areas_of(params, held)[0]
-        for index, name in enumerate(names):
-            value = params[name] + difference[index]
-            if value > high[index] + 1e-9:
-                value = params[name] - difference[index]
-            moved = problem.snap(dict(params, **{name: value}))
-            step = (float(moved[name]) - float(params[name])) / span[index]
-            found = areas_of(moved, held)[0]
-            if step and math.isfinite(found) and math.isfinite(here_area):
-                slope[index] = (found - here_area) / step
-        return slope
-    best = centre.result if centre.result.feasible else None
-
-    def value(step):
-        return merit(step.terms, step.result.area, reference, weight, step.drawn)
-
-    moved_since = False     # whether a step was taken since the last restart
-    while taken < steps and centre.terms is not None:
-        if radius < LEAST_RADIUS:
-            # A collapsed region starts again from its centre with a fresh model, once a step was taken since the
-            # last start.
-            if not moved_since:
+    def propose(self):
+        while not self.ended:
+            if self.taken >= self.steps or self.centre.terms is None:
+                self.ended = True
                 break
-            radius, model, weight, carried, moved_since = FIRST_RADIUS, None, MERIT_WEIGHT, 0, False
-        taken += 1
-        if model is None:
-            model = linear_model(problem, centre, points, names, difference, high, span, vector, measured)
-            seen.extend(model["seen"])
+            if self.radius < LEAST_RADIUS:
+                # A region that collapses on a centre that still misses a constraint weighs violation tenfold and
+                # starts again, since area bought that violation.
+                if not self.centre.result.feasible and self.weight < MOST_WEIGHT:
+                    self.radius, self.weight, self.moved_since = FIRST_RADIUS, self.weight * 10, False
+                    continue
+                if not self.moved_since:
+                    self.ended = True
+                    break
+                self.radius, self.moved_since = FIRST_RADIUS, False
+            tried = self.moves()
+            if not tried:
+                self.radius /= 2
+                continue
+            modelled = self.problem.modelled([params for params, _ in tried], self.corrections)
+            steps = [self.step_of(result) for result in modelled]
+            chosen = min(range(len(steps)), key=lambda index: self.value(steps[index]))
+            predicted = self.value(self.centre) - self.value(steps[chosen])
+            if not predicted > 1e-9:
+                self.radius /= 2
+                continue
+            self.taken += 1
+            self.pending = (tried[chosen][0], tried[chosen][1], predicted, steps[chosen])
+            return self.pending[0]
+        return None
+
+    def moves(self):
+        """The moves of the step's searches of the linear model, at three scales of the region."""
+        centre, axes = self.centre, self.axes
+        if self.model is None:
+            self.model = linear_model(self.problem, centre, axes, self.areas_of, self.held())
+        model = self.model
         base, jacobian = model["base"], model["jacobian"]
-        here = vector(centre.result.params)
+        here = axes.vector(centre.result.params)
         # The aim inside each constraint narrows with the radius, so that the last steps reach the boundary.
-        aim = TARGET_MARGIN * min(1.0, radius / FIRST_RADIUS)
+        aim = TARGET_MARGIN * min(1.0, self.radius / FIRST_RADIUS)
         tried = []
         for scale in (1.0, 0.5, 0.25):
-            box = [(max(model["lower"][index], -radius * scale), min(model["upper"][index], radius * scale))
-                   for index in range(len(names))]
-            move, weight = linear_step(model, box, reference, weight, aim)
-            low_edge = np.array([edge[0] for edge in box]) - 1e-9
-            high_edge = np.array([edge[1] for edge in box]) + 1e-9
+            box = [(max(model["lower"][index], -self.radius * scale), min(model["upper"][index], self.radius * scale))
+                   for index in range(len(axes.names))]
+            move, self.weight = linear_step(model, box, self.reference, self.weight, aim)
+            # A move rounded to the grid may pass the box's edge by up to one grid step.
+            low_edge = np.array([edge[0] for edge in box]) - axes.grid / axes.span - 1e-9
+            high_edge = np.array([edge[1] for edge in box]) + axes.grid / axes.span + 1e-9
 
             def inside(params):
-                moved = vector(params) - here
+                moved = axes.vector(params) - here
                 return bool(np.all(moved >= low_edge) and np.all(moved <= high_edge))
 
             def score(params):
-                model_area, drawn = areas_of(params, held_by(centre))
+                model_area, drawn = self.areas_of(params, self.held())
                 if not math.isfinite(model_area):
                     return math.inf
-                linear = base + jacobian @ (vector(params) - here) + aim
-                return (model_area + DRAWN_WEIGHT * drawn) / reference + weight * np.maximum(0.0, linear).sum()
+                linear = base + jacobian @ (axes.vector(params) - here) + aim
+                return ((model_area + DRAWN_WEIGHT * drawn) / self.reference
+                        + self.weight * np.maximum(0.0, linear).sum())
 
             starts = [centre.result.params]
             if move is not None:
-                lp = problem.snap(dict(zip(names, low + (here + move) * span)))
+                lp = self.problem.snap(axes.params(here + move))
                 if inside(lp):
                     starts.insert(0, lp)
-            for greedy in (False, True):
-                params, _ = model_search(problem, starts, score, names, grid, inside, greedy)
+            found = [starts[0]] if move is not None else []
+            # The search of the area model costs far more than the linear programme, so it runs at the full box only.
+            for greedy in self.searches if scale == 1.0 else ():
+                found.append(model_search(self.problem, starts, score, axes.names, axes.grid, inside, greedy)[0])
+            for params in found:
                 if params is not None and params != centre.result.params and all(params != other
                                                                                   for other, _ in tried):
                     tried.append((params, scale))
-        if not tried:
-            radius /= 2
-            continue
-        candidates = measured(problem.evaluate([params for params, _ in tried], points))
-        seen.extend(step.result for step in candidates)
-        for (params, _), step in zip(tried, candidates):
-            updated(model, vector(params) - here, step.terms)
-        if log is not None:
-            for (params, scale), step in zip(tried, candidates):
-                moved = ", ".join(f"{name} {centre.result.params[name]:g} to {params[name]:g}" for name in names
-                                  if params[name] != centre.result.params[name])
-                modelled = base + jacobian @ (vector(params) - here)
-                nearest = sorted(zip(modelled, model["keys"]), reverse=True)[:3]
-                log(f"step {taken} scale {scale} radius {radius:.3f}: area {step.result.area:.0f}, merit "
-                    f"{value(step):.4f} against {value(centre):.4f}, violation {violation(step.result):.3f}: "
-                    + ", ".join(f"{key[0]} at {key[1]} {term:+.3f}" for key, term in (step.terms or {}).items()
-                                if term > 0)
-                    + f"; moved {moved}; the model's nearest terms "
-                    + ", ".join(f"{key[0]} at {key[1]} {term:+.3f} (found {(step.terms or {}).get(key, math.nan):+.3f})"
-                                for term, key in nearest))
-        chosen = min(range(len(candidates)), key=lambda index: value(candidates[index]))
-        gain = value(centre) - value(candidates[chosen])
+        return tried
+
+    def tell(self, result):
+        params, scale, predicted, modelled = self.pending
+        self.pending = None
+        self.seen.append(result)
+        step = self.step_of(result)
+        gain = self.value(self.centre) - self.value(step)
+        if self.log is not None:
+            self.log(f"{self.label}step {self.taken} scale {scale} radius {self.radius:.3f}: area "
+                     f"{result.area:.0f}, merit {self.value(step):.4f} against {self.value(self.centre):.4f} "
+                     f"(table model {self.value(modelled):.4f}), violation {violation(result):.3f}")
         if gain > 1e-9:
-            params, scale = tried[chosen]
-            actual = vector(params) - here
-            model_area, drawn = areas_of(params)
-            predicted = value(centre) - ((model_area + DRAWN_WEIGHT * drawn) / reference
-                                         + weight * np.maximum(0.0, base + jacobian @ actual).sum())
-            ratio = gain / predicted if predicted > 0 else 0.0
-            radius = min(MOST_RADIUS, radius * scale * (2.0 if ratio > 0.75 else 1.0 if ratio > 0.25 else 0.5))
-            centre = checked(params) if everywhere is not None else candidates[chosen]
-            carried += 1
-            moved_since = True
-            if carried >= REFRESH_STEPS or sorted(centre.terms or {}) != model["keys"]:
-                model, carried = None, 0
-            else:
-                # The model moves to the new centre: its terms are found ones, its slopes carry the updates, the
-                # area's slope is the area model's own, and the box closes only at the space's bounds.
-                model["base"] = np.array([centre.terms[key] for key in model["keys"]])
-                model["lower"] = np.maximum(-1.0, -vector(params))
-                model["upper"] = np.minimum(1.0, 1.0 - vector(params))
-                model["slope"] = area_slope(params, held_by(centre))
-                model["seen"] = []
-            if everywhere is not None:
-                seen.append(centre.result)
-            if centre.result.feasible and (best is None or centre.result.area < best.area):
-                best = centre.result
+            ratio = gain / predicted
+            self.radius = min(MOST_RADIUS, self.radius * scale * (2.0 if ratio > 0.75 else 1.0 if ratio > 0.25
+                                                                   else 0.5))
+            self.centre, self.model, self.moved_since = step, None, True
+            if result.feasible and (self.best is None or result.area < self.best.area):
+                self.best = result
         else:
-            radius /= 2
+            self.radius /= 2
+
+
+def least(results):
+    """The best of results by Deb's rule: the least area of the feasible ones, or the least violation."""
+    found = None
+    for result in results:
+        if found is None or better(result, found):
+            found = result
+    return found
+
+
+def refine(problem, starts, steps=None, race_steps=None, corrections=None, progress=True, log=None, table=False):
+    """Trust regions from every start, run at every point in ngspice, or on the table model with table: they race
+    for race_steps steps, each step's candidates in one batch, and the one whose standing is best by Deb's rule goes
+    on alone to steps. Returns the best result of all the regions by Deb's rule, the regions, and the one that went
+    on."""
+    steps = STEPS if steps is None else steps
+    race_steps = RACE_STEPS if race_steps is None else race_steps
+    everywhere = problem.all_points()
+    if table:
+        corrections = None
+
+        def evaluate(params_list):
+            return problem.modelled(params_list)
+    else:
+        corrections = corrections if corrections is not None else Corrections(problem)
+
+        def evaluate(params_list):
+            results = problem.evaluate(params_list, everywhere)
+            corrections.add(results)
+            return results
+    found = evaluate(starts)
+    label = "table model, " if table else ""
+    # On the table model a step's moves cost little to run, so they come from the linear programme alone, with no
+    # search of the area model around it.
+    regions = [Region(problem, result, steps, corrections, f"{label}start {index + 1}: ", log,
+                      () if table else (True,)) for index, result in enumerate(found) if math.isfinite(result.area)]
+    if not regions:
+        raise Infeasible("the layout writer refuses every start", least(found).constraints if found else None)
+
+    def advance(live):
+        asked = [(region, region.propose()) for region in live]
+        asked = [(region, params) for region, params in asked if params is not None]
+        if not asked:
+            return False
+        for (region, _), result in zip(asked, evaluate([params for _, params in asked])):
+            region.tell(result)
         if progress:
-            state = (f"{centre.result.area:.0f} um2" if centre.result.feasible
-                     else f"violation {violation(centre.result):.3f}, {centre.result.area:.0f} um2")
-            sys.stderr.write(f"\rtrust region step {taken}/{steps}: {state}, radius {radius:.3f}, weight {weight:g}, "
-                             f"{len(points)} points   ")
+            leader = least(region.standing() for region in live)
+            state = (f"{leader.area:.0f} um2" if leader.feasible
+                     else f"violation {violation(leader):.3f}, {leader.area:.0f} um2")
+            sys.stderr.write(f"\rtrust region{' on the table model' if table else ''}, {len(live)} regions, step "
+                             f"{max(region.taken for region in live)}/{steps}: {state}   ")
+            sys.stderr.flush()
+        return True
+
+    for _ in range(race_steps):
+        if not advance(regions):
+            break
+    best = least(region.standing() for region in regions)
+    leader = next(region for region in regions if region.standing() is best)
+    while advance([leader]):
+        pass
+    if progress:
+        sys.stderr.write("\n")
+    return least(region.standing() for region in regions), regions, leader
+
+
+def trust_region(problem, start, steps=None, progress=True, log=None):
+    """One region from one start, with no race."""
+    best, regions, _ = refine(problem, [start], steps, 0, progress=progress, log=log)
+    return best, regions[0].seen, regions[0].taken
+
+
+# GLOBAL STAGE
+# Differential evolution (current-to-best, binomial crossover) on the unit box of the space, every candidate drawn
+# in its least-box arrangement and run through the table model at every point. A trial replaces its parent unless
+# the parent is better by Deb's rule, so violation is ranked before area.
+DIFFERENTIAL_WEIGHT = 0.5
+CROSSOVER = 0.3
+SPACING = 0.1               # of each variable's range: kept candidates differ by at least this on some variable
+
+
+def global_stage(problem, population=None, generations=None, seed=1, keep=None, guess=None, progress=True):
+    """The kept candidates of a differential evolution on the table model, each one feasible there where any is,
+    least area first and at least SPACING apart; then every candidate that it ran."""
+    population = GLOBAL_POPULATION if population is None else population
+    generations = GLOBAL_GENERATIONS if generations is None else generations
+    keep = KEEP if keep is None else keep
+    axes = Axes(problem)
+    size = len(axes.names)
+    generator = np.random.default_rng(seed)
+    strata = np.array([generator.permutation(population) for _ in range(size)]).T
+    vectors = (strata + generator.random((population, size))) / population
+    if guess is not None:
+        vectors[0] = axes.vector(guess)
+
+    def run(rows):
+        return problem.modelled([problem.snap(axes.params(row)) for row in rows])
+
+    current = run(vectors)
+    seen = list(current)
+    for generation in range(generations):
+        leader = vectors[current.index(least(current))]
+        trials = np.empty_like(vectors)
+        for index in range(population):
+            one, other = generator.choice([item for item in range(population) if item != index], 2, replace=False)
+            mutant = vectors[index] + DIFFERENTIAL_WEIGHT * (leader - vectors[index] + vectors[one] - vectors[other])
+            mask = generator.random(size) < CROSSOVER
+            mask[generator.integers(size)] = True
+            trials[index] = np.clip(np.where(mask, mutant, vectors[index]), 0.0, 1.0)
+        found = run(trials)
+        seen.extend(found)
+        for index, result in enumerate(found):
+            if not better(current[index], result):
+                vectors[index], current[index] = trials[index], result
+        if progress:
+            best = least(current)
+            state = (f"least area {best.area:.0f} um2" if best.feasible else
+                     f"least violation {violation(best):.3f}")
+            sys.stderr.write(f"\rglobal stage, generation {generation + 1}/{generations}: {state}   ")
             sys.stderr.flush()
     if progress:
         sys.stderr.write("\n")
-    if everywhere is None:
-        feasible = [result for result in seen if result.feasible]
-        best = min(feasible, key=lambda result: result.area) if feasible else None
-    return best or centre.result, seen, taken
+    return distinct(seen, keep, axes), seen
+
+
+def distinct(results, count, axes, spacing=SPACING, feasible_first=True):
+    """Up to count results, best first by Deb's rule (or by area alone), each at least spacing from those before on
+    some variable: only feasible ones where any is."""
+    feasible = [result for result in results if result.feasible]
+    if not feasible_first:
+        ordered = sorted(results, key=lambda result: result.area)
+    else:
+        ordered = sorted(feasible or results, key=lambda result: (result.area, 0.0) if result.feasible
+                         else (math.inf, violation(result)))
+    kept = []
+    for result in ordered:
+        here = axes.vector(result.params)
+        if all(np.abs(here - axes.vector(other.params)).max() >= spacing for other in kept):
+            kept.append(result)
+        if len(kept) == count:
+            break
+    return kept
+
+
+def polish(problem, starts, steps=None):
+    """A trust region on the table model from each start, each in a process of its own where the problem has jobs.
+    Returns, in the order of the starts, the best that each reached by Deb's rule and, where that is not its last
+    centre, the last centre too, which may miss a guard band by less than the table model's error."""
+    steps = POLISH_STEPS if steps is None else steps
+    jobs = min(getattr(problem, "jobs", 1), len(starts))
+    if jobs > 1:
+        global _POLISHING
+        problem.table()
+        _POLISHING = (problem, steps)
+        with multiprocessing.get_context("fork").Pool(jobs) as pool:
+            found = pool.map(_polish_forked, starts, chunksize=1)
+        for _, candidates, points in found:
+            problem.modelled_candidates += candidates
+            problem.modelled_points += points
+        return [result for results, _, _ in found for result in results]
+    return [result for start in starts for result in _polished(problem, start, steps)]
+
+
+_POLISHING = None
+
+
+def _polish_forked(start):
+    problem, steps = _POLISHING
+    problem.jobs, problem._pool = 1, None
+    before = (problem.modelled_candidates, problem.modelled_points)
+    result = _polished(problem, start, steps)
+    return result, problem.modelled_candidates - before[0], problem.modelled_points - before[1]
+
+
+def _polished(problem, start, steps):
+    result = problem.modelled([start])[0]
+    if not math.isfinite(result.area):
+        return [result]
+    region = Region(problem, result, steps, None)
+    while (params := region.propose()) is not None:
+        region.tell(problem.modelled([params])[0])
+    return [region.standing()] + ([region.centre.result] if region.centre.result is not region.standing() else [])
 
 
 # STRETCH ROWS
-def stretch_front(problem, seeds, points, generations=6, population=16, seed=1, progress=True, screen=()):
-    """NSGA-II on model area and the summed shortfall of the stretch rows, under the binding constraints.
+def stretch_front(problem, seeds, generations=None, population=None, seed=1, corrections=None, progress=True):
+    """NSGA-II on the table model: model area and the summed shortfall of the stretch rows that the model gives
+    (offset sigma and the slew estimate) with the tail window's excess, under the binding constraints at every
+    point, each figure corrected by the error that ngspice found nearest.
 
-    The population starts from the given parameter sets (the study's best trials) and fills up with draws of a
-    fixed seed. A candidate that meets every constraint at the screen points runs at the points and at the stretch
-    points. Infeasible candidates rank by their summed violation, so the search also looks for feasibility.
-    Returns every candidate evaluated."""
+    The population starts from the given parameter sets and fills up with draws of a fixed seed. Infeasible
+    candidates rank by their summed violation, so the search also looks for feasibility. Returns every candidate."""
     from pymoo.algorithms.moo.nsga2 import NSGA2
     from pymoo.core.evaluator import Evaluator
     from pymoo.core.population import Population
     from pymoo.core.problem import Problem as PymooProblem
     from pymoo.problems.static import StaticProblem
 
-    spaces = problem.distributions()
-    names = list(spaces)
-    lower = np.array([spaces[name].low for name in names], dtype=float)
-    upper = np.array([spaces[name].high for name in names], dtype=float)
+    generations = GENERATIONS if generations is None else generations
+    population = POPULATION if population is None else population
+    axes = Axes(problem)
+    points = problem.all_points()
     constraint_names = problem.constraint_names()
-    shape = PymooProblem(n_var=len(names), n_obj=2, n_ieq_constr=len(constraint_names), xl=lower, xu=upper)
-    start = np.array([[float(params[name]) for name in names] for params in seeds][:population])
+    shape = PymooProblem(n_var=len(axes.names), n_obj=2, n_ieq_constr=len(constraint_names), xl=axes.low,
+                         xu=axes.high)
+    start = np.array([[float(params[name]) for name in axes.names] for params in seeds][:population])
     generator = np.random.default_rng(seed)
     if len(start) < population:
-        drawn = lower + generator.random((population - len(start), len(names))) * (upper - lower)
+        drawn = axes.low + generator.random((population - len(start), len(axes.names))) * axes.span
         start = np.vstack([start, drawn]) if len(start) else drawn
     algorithm = NSGA2(pop_size=population, sampling=Population.new("X", start), eliminate_duplicates=True)
     algorithm.setup(shape, termination=("n_gen", generations), seed=seed, verbose=False)
     kept = []
     for generation in range(generations):
         offspring = algorithm.ask()
-        params_list = [problem.snap(dict(zip(names, row))) for row in offspring.get("X")]
-        results = problem.evaluate(params_list, points, stretch=True, screen=screen)
+        params_list = [problem.snap(dict(zip(axes.names, row))) for row in offspring.get("X")]
+        results = problem.modelled(params_list, corrections)
         objectives, constraints = [], []
         for result in results:
-            shortfall = (sum(stretch_shortfall(problem.rows, result.stretch).values())
+            shortfall = (sum(stretch_shortfall(problem.rows, result.stretch, MODELLED_STRETCH).values())
                          + tail_excess(result.figures, points) if result.stretch
-                         else NAN_VIOLATION * len(STRETCH_ROWS))
+                         else NAN_VIOLATION * len(MODELLED_STRETCH))
             area_value = result.area if math.isfinite(result.area) else 1e9
             objectives.append([area_value, shortfall])
             constraints.append([result.constraints.get(name, NAN_VIOLATION) for name in constraint_names])
@@ -623,114 +804,136 @@ def stretch_cost(problem, pool):
     return cost
 
 
+def ladder(pool, count):
+    """The finalists of a pool: the least-area candidate, then each larger one whose slew estimate beats every
+    smaller finalist's, so that the run finds the least area whose measured slew holds if any does."""
+    chosen, best = [], -math.inf
+    for result in sorted(pool, key=lambda result: result.area):
+        if not chosen or result.stretch["slew"] > best:
+            chosen.append(result)
+            best = max(best, result.stretch["slew"])
+        if len(chosen) == count:
+            break
+    return chosen
+
+
+def measure_finalists(problem, params_list):
+    """The finalists in ngspice at every point with the stretch benches' analyses, then the slew bench's
+    transient at the stretch points on those that meet every constraint, in place of the slew estimate."""
+    results = problem.evaluate(params_list, problem.all_points(), stretch=True)
+    passing = [result for result in results if result.feasible]
+    pairs = [(result.design, batch.parameters(result.design)) for result in passing]
+    slews = batch.bench_figures(pairs, problem.stretch_points(), problem.corners, "slew_vus",
+                                problem.folder / "finalists", problem.jobs) if pairs else []
+    for result, slew in zip(passing, slews):
+        result.stretch = dict(result.stretch, slew=slew, slew_estimate=result.stretch["slew"])
+    return results
+
+
 # THE WHOLE RUN
 @dataclasses.dataclass
 class Sized:
-    study: object
-    binding: Result         # the least-area candidate that meets the binding constraints alone
+    binding: Result         # the least-area candidate that meets the binding constraints at every point
     chosen: Result          # the least-area candidate of those that meet the most stretch rows
     met: list               # the stretch rows that the chosen candidate meets
     cost: dict              # each stretch row: the least area of a candidate that meets it, or None
     candidates: list        # every candidate of NSGA-II
-    dominant: list
     everywhere: list
+    counts: dict            # each stage's candidates and candidate-points, on the table model and in ngspice
     log: list
+    trials: int = 0         # TPE trials
 
 
-def run(problem, trials=TRIALS, storage=None, name="ota", seed=1, batch_size=BATCH, use_guess=True,
-        generations=GENERATIONS, population=POPULATION, progress=True, log=print, refine_steps=STEPS):
-    """TPE on area under the binding constraints from the engine's first guess, a trust region from the best of
-    its trials, then NSGA-II on area and the stretch rows, seeded with the trust region's candidate and the study's
-    best trials; the binding-only and the chosen candidates each pass a full check.
+STAGES = ("global", "polish", "tpe", "refinement", "front", "finalists")
 
-    Raises Infeasible with the least violations found when no candidate meets every constraint."""
-    notes = []
+
+def run(problem, seed=1, use_guess=True, population=None, generations=None, keep=None, race_steps=None,
+        refine_steps=None, front_generations=None, front_population=None, trials=TRIALS, storage=None, name="ota",
+        batch_size=BATCH, progress=True, log=print, polish_steps=None, race_starts=None):
+    """The global stage on the table model from the engine's guess and seeded random starts; a trust region on the
+    table model from each kept candidate and from the guess; trust regions in ngspice from the least areas of
+    those, which race; NSGA-II on the table model for the stretch rows, and its finalists in ngspice. With trials,
+    a TPE study on the guess's dominant points runs before the race and its three best trials join it.
+
+    Raises Infeasible with the least violations found when no candidate meets every constraint at every point."""
+    notes, counts = [], {}
+    polish_steps = POLISH_STEPS if polish_steps is None else polish_steps
+    race_starts = RACE_STARTS if race_starts is None else race_starts
 
     def say(text):
         notes.append(text)
         log(text)
 
-    searched = size(problem, trials, storage, name, seed, batch_size, use_guess, 1, progress, say, required=False)
-    study, dominant, everywhere = searched.study, searched.dominant, searched.everywhere
-    screen, guess, rejected = searched.screen, searched.guess, searched.rejected
-    complete = [trial for trial in study.get_trials(deepcopy=False)
-                if trial.state == optuna.trial.TrialState.COMPLETE and "constraints" in trial.user_attrs]
-    ranked = sorted(complete, key=lambda trial: (trial.number in rejected,
-                                                 sum(max(0.0, value) for value in trial.user_attrs["constraints"]),
-                                                 trial.value))
-    if not ranked:
-        raise Infeasible("the study holds no finished trial", None)
-    # The local search starts from the engine's first guess, or from the better by Deb's rule at every dominant
-    # point of the guess and a re-sizing's start; with no guess, from the best of the study's three least-violation
-    # trials (the study's violations of screened trials are only floors).
-    starts = problem.starts(guess) if use_guess else [trial.params for trial in ranked[:3]]
-    start = starts[0]
-    if len(starts) > 1:
-        tried = problem.evaluate(starts, sorted(dominant))
-        best = tried[0]
-        for result in tried[1:]:
-            if better(result, best):
-                best = result
-        start = best.params
-    # The trust region checks each of its centres at every point, and the points where one fails worst join its
-    # model; they are the points of NSGA-II too.
-    points = sorted(dominant)
-    refined, _, taken = trust_region(problem, start, points, refine_steps, progress, everywhere=everywhere)
-    dominant.update(points)
-    say(f"trust region, {taken} steps at {len(points)} points: "
-        + (f"{refined.area:.0f} um2, every constraint met at all {len(everywhere)} points" if refined.feasible
-           else f"least violation {violation(refined):.4f} at {refined.area:.0f} um2"))
-    seeds = [refined.params] + [trial.params for trial in ranked[:population - 1]]
-    candidates = stretch_front(problem, seeds, sorted(dominant), generations, population, seed, progress)
-    pool = [result for result in candidates if result.feasible and result.stretch]
-    if not pool:
-        worst = least_violation(study)
-        best = min(candidates, key=lambda result: sum(max(0.0, value) for value in result.constraints.values()),
-                   default=None)
-        found = best.constraints if best is not None else (
-            worst and dict(zip(worst.user_attrs["constraint_names"], worst.user_attrs["constraints"])))
-        raise Infeasible(f"no candidate of {len(study.trials)} trials and {len(candidates)} NSGA-II candidates meets "
-                         "every constraint at the dominant points", found, best.params if best is not None else None)
+    def counted(stage, action):
+        before = (problem.modelled_candidates, problem.modelled_points, problem.candidates, problem.evaluations,
+                  time.monotonic())
+        found = action()
+        after = (problem.modelled_candidates, problem.modelled_points, problem.candidates, problem.evaluations,
+                 time.monotonic())
+        counts[stage] = dict(zip(("table_candidates", "table_points", "ngspice_candidates", "ngspice_points",
+                                  "seconds"), (one - other for one, other in zip(after, before))))
+        return found
 
-    def first_passing(ordered, label):
-        for result in ordered:
-            full, failing = check_all_points(problem, result.params, everywhere)
-            if not failing:
-                full.stretch = result.stretch
-                full.figures = {**full.figures, **{key: values for key, values in result.figures.items()
-                                                   if key in batch.STRETCH_FIGURES}}
-                return full
-            say(f"{label} of {result.area:.0f} um2 fails at {len(failing)} of {len(everywhere)} points; the next "
-                "is tried")
-        raise Infeasible(f"no {label} meets every constraint at every point", None)
+    everywhere = problem.all_points()
+    guess = problem.guess() if use_guess else None
+    kept, seen = counted("global", lambda: global_stage(problem, population, generations, seed, keep, guess,
+                                                        progress))
+    say(f"global stage: {len(seen)} candidates on the table model, {sum(result.feasible for result in seen)} "
+        "feasible there; kept " + ", ".join(f"{result.area:.0f} um2" if result.feasible else
+                                            f"violation {violation(result):.3f}" for result in kept))
+    # The guess and a re-sizing's start each get a trust region on the table model beside the kept candidates.
+    polish_starts = [result.params for result in kept] + (problem.starts(guess) if use_guess else (
+        [problem.space.params_of(problem.start)] if problem.start is not None else []))
+    polished = counted("polish", lambda: polish(problem, polish_starts, polish_steps))
+    # The table model reads gain up to a few tenths of a decibel low (doc/ota_sizing.md), so a polished centre that
+    # misses its guard bands by less than NEAR_VIOLATION may still meet them in ngspice: the race starts from the
+    # least areas of those.
+    near = [result for result in polished if math.isfinite(result.area) and violation(result) <= NEAR_VIOLATION]
+    chosen = sorted(distinct(near, race_starts, Axes(problem), feasible_first=False) if near
+                    else distinct(polished, race_starts, Axes(problem)), key=lambda result: result.area)
+    say("trust regions on the table model: " + ", ".join(
+        f"{result.area:.0f} um2" if result.feasible else f"violation {violation(result):.3f}"
+        for result in polished) + "; the race starts from " + ", ".join(f"{result.area:.0f} um2"
+                                                                         for result in chosen))
+    starts = [result.params for result in chosen]
+    found_trials = 0
+    if trials:
+        searched = counted("tpe", lambda: size(problem, trials, storage, name, seed, batch_size, use_guess, 1,
+                                               progress, say, required=False))
+        complete = [trial for trial in searched.study.get_trials(deepcopy=False)
+                    if trial.state == optuna.trial.TrialState.COMPLETE and "constraints" in trial.user_attrs]
+        found_trials = len(complete)
+        starts += [trial.params for trial in sorted(complete, key=lambda trial: (
+            sum(max(0.0, value) for value in trial.user_attrs["constraints"]), trial.value))[:3]
+                   if trial.params not in starts]
+    corrections = Corrections(problem)
+    best, regions, leader = counted("refinement", lambda: refine(problem, starts, refine_steps, race_steps,
+                                                                 corrections, progress, notes.append))
+    for region in regions:
+        standing = region.standing()
+        say(f"{region.label}{region.taken} steps{' (went on alone)' if region is leader else ''}: "
+            + (f"{standing.area:.0f} um2, every constraint met at all {len(everywhere)} points" if standing.feasible
+               else f"least violation {violation(standing):.4f} at {standing.area:.0f} um2"))
+    if not best.feasible:
+        raise Infeasible(f"no candidate of {problem.candidates} run in ngspice meets every constraint at every "
+                         "point", best.constraints, best.params)
+    seeds = [best.params] + [region.standing().params for region in regions] + [result.params for result in kept]
+    candidates = counted("front", lambda: stretch_front(problem, seeds, front_generations, front_population, seed,
+                                                        corrections, progress))
+    pool = [result for result in candidates if result.feasible and result.params != best.params]
+    chosen_params = [best.params] + [result.params for result in ladder(pool, FINALISTS - 1)]
+    measured = counted("finalists", lambda: measure_finalists(problem, chosen_params))
+    passing = [result for result in measured if result.feasible]
+    say(f"finalists in ngspice at every point: " + ", ".join(
+        f"{result.area:.0f} um2 " + (f"{result.stretch['slew']:.2f} V/us" if result.feasible
+                                     else f"violation {violation(result):.3f}") for result in measured))
+    if not passing:
+        raise Infeasible("no finalist meets every constraint at every point", measured[0].constraints,
+                         measured[0].params)
+    binding = min(passing, key=lambda result: result.area)
+    chosen = finalists(problem, passing)[0]
+    return Sized(binding, chosen, met_rows(problem, chosen), stretch_cost(problem, passing), candidates,
+                 everywhere, counts, notes, found_trials)
 
-    binding = first_passing(sorted(pool, key=lambda result: result.area)[:5], "binding-only candidate")
-    measured = measure_finalists(problem, pool)
-    say(f"slew bench on {len(measured)} finalists at the stretch points: "
-        + ", ".join(f"{result.area:.0f} um2 {result.stretch['slew']:.2f} V/us" for result in measured))
-    chosen = first_passing(finalists(problem, measured)[:5], "finalist")
-    return Sized(study, binding, chosen, met_rows(problem, chosen), stretch_cost(problem, measured), candidates,
-                 sorted(dominant), everywhere, notes)
 
-
-FINALISTS = 12
-
-
-def measure_finalists(problem, pool, count=FINALISTS):
-    """The slew bench's transient on the finalists at the stretch points, in place of the slew estimate.
-
-    The finalists climb the area order: the least-area candidate, then each larger one whose slew estimate beats
-    every smaller finalist's, so that the run finds the least area whose measured slew holds if any does."""
-    ladder, best = [], -math.inf
-    for result in sorted(pool, key=lambda result: result.area):
-        if not ladder or result.stretch["slew"] > best:
-            ladder.append(result)
-            best = max(best, result.stretch["slew"])
-        if len(ladder) == count:
-            break
-    pairs = [(result.design, batch.parameters(result.design)) for result in ladder]
-    slews = batch.bench_figures(pairs, problem.stretch_points(), problem.corners, "slew_vus",
-                                problem.folder / "finalists", problem.jobs)
-    for result, slew in zip(ladder, slews):
-        result.stretch = dict(result.stretch, slew=slew, slew_estimate=result.stretch["slew"])
-    return ladder
+FINALISTS = 6

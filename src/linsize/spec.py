@@ -127,18 +127,27 @@ def load(configuration):
     table = _read(configuration)
     if "include" not in table:
         raise SpecError(f"{configuration}: includes no limits file")
-    limits = _read(_root(configuration, table["include"]) / table["include"])
+    path = _root(configuration, table["include"]) / table["include"]
+    limits = _read(path)
     corners = [_corner(entry, "limits") for entry in limits.get("corner", [])]
     corners += [_corner(entry, configuration.name) for entry in table.get("corner", [])]
     rows = []
-    for entry in limits.get("spec", []):
+    for number, entry in enumerate(limits.get("spec", []), 1):
+        name = entry.get("name") if isinstance(entry.get("name"), str) else f"number {number}"
         try:
             at = entry.get("at", {})
+            if not isinstance(entry["figure"], str):
+                raise ValueError("'figure'")
+            for key in ("min", "max"):
+                value = entry.get(key)
+                if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))
+                                          or not math.isfinite(value)):
+                    raise ValueError(f"{key!r}: {value!r} is no number")
             rows.append(Row(entry["name"], entry["figure"], entry.get("min"), entry.get("max"),
                             bool(entry.get("stretch", False)), tuple(map(float, at.get("temp", ()))),
                             tuple(map(float, at.get("vdd", ())))))
         except (KeyError, TypeError, ValueError) as error:
-            raise SpecError(f"limits: a row lacks or garbles {error}") from None
+            raise SpecError(f"{path}: row {name} lacks or garbles {error}") from None
     if not rows or not corners:
         raise SpecError(f"{configuration}: no rows or no corners")
     return rows, corners

@@ -1,7 +1,8 @@
 """A sizing problem whose least area is known in closed form, for the optimiser's tests.
 
 Two sides x and y, each 1 to 10 in steps of 0.05; area x + y; one constraint, the product x y at least a limit.
-With the limit 16 the least area is 8, at x = y = 4 (the arithmetic mean is at least the geometric mean).
+With the limit 16 the least area is 8, at x = y = 4 (the arithmetic mean is at least the geometric mean). Its table
+model reads the product times a bias, so that a search must correct it where it runs the problem itself.
 """
 
 import math
@@ -16,10 +17,16 @@ POINT = "only"
 
 
 class ClosedForm:
-    def __init__(self, limit=LIMIT, guess=None):
+    def __init__(self, limit=LIMIT, guess=None, bias=1.0):
         self.limit = limit
-        self.start = guess or {"x": 9.0, "y": 9.0}
+        self.bias = bias
+        self.first = guess or {"x": 9.0, "y": 9.0}
+        self.start = None
         self.evaluations = 0
+        self.candidates = 0
+        self.found = []
+        self.modelled_candidates = 0
+        self.modelled_points = 0
         self.batches = 0
         self.stop_after = None      # batches; a test sets it to stop a run part-way, as a kill would
 
@@ -34,7 +41,7 @@ class ClosedForm:
         return ["product"]
 
     def guess(self):
-        return dict(self.start)
+        return dict(self.first)
 
     def starts(self, guess):
         return [guess]
@@ -46,9 +53,9 @@ class ClosedForm:
         return [POINT], [], None
 
     def violations(self, result, points):
-        return {"product": (self.limit - result.figures["product"]) / self.limit}
+        return {"product": (self.limit - result.figures["product"][POINT][0]) / self.limit}
 
-    def areas(self, params):
+    def areas(self, params, held=None):
         return params["x"] + params["y"], 0.0
 
     def terms(self, result, points):
@@ -58,14 +65,35 @@ class ClosedForm:
         if self.stop_after is not None and self.batches >= self.stop_after:
             raise KeyboardInterrupt("stopped part-way")
         self.batches += 1
+        self.evaluations += len(params_list)
+        results = self.results(params_list, 1.0)
+        for result in results:
+            self.candidates += 1
+            if result.feasible:
+                self.found.append((self.candidates, result.area))
+        return results
+
+    def modelled(self, params_list, errors=None):
+        self.modelled_candidates += len(params_list)
+        self.modelled_points += len(params_list)
+        results = self.results(params_list, self.bias)
+        for result in results:
+            shift = errors(result.params).get(("product", POINT), 0.0) if errors is not None else 0.0
+            result.figures["product"][POINT][0] += shift
+            result.constraints = self.violations(result, [POINT])
+        return results
+
+    def results(self, params_list, scale):
         out = []
         for params in params_list:
-            self.evaluations += 1
-            figures = {"product": params["x"] * params["y"]}
+            figures = {"product": {POINT: [scale * params["x"] * params["y"]]}}
             result = Result(params, None, params["x"] + params["y"], {}, figures, [])
-            result.constraints = self.violations(result, points)
+            result.constraints = self.violations(result, [POINT])
             out.append(result)
         return out
+
+    def close(self):
+        pass
 
 
 def distance(area):

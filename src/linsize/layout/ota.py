@@ -424,8 +424,13 @@ def room(design):
     """The capm height free for the MiM's column in a design's plan, from the column's foot to the plan's top."""
     capacitor = design.capacitors[0]
     least = kit.MIM[capacitor.kind]["min_side"]
-    probe = dataclasses.replace(capacitor, w=least, l=least, cells=1)
-    drawing = plan(dataclasses.replace(design, capacitors=(probe,)))
+    probe = dataclasses.replace(design, capacitors=(dataclasses.replace(capacitor, w=least, l=least, cells=1),))
+    return _kept("room", probe, lambda: _room(probe))
+
+
+def _room(design):
+    probe = design.capacitors[0]
+    drawing = plan(design)
     cell = next(instance for instance in drawing.instances if instance.name == probe.instances[0])
     bottom = cell.y - cell.params["l"] // 2
     top = max(rect[4] for rect in drawing.rects if rect[0] not in ("m3", "m4") or rect[4] < bottom)
@@ -479,10 +484,10 @@ def _arranged(design, entry):
         shaped = dataclasses.replace(shaped, capacitors=(capacitor,))
         if any(arrangement.open_ends(row, shaped) for row in shaped.rows):
             return None
-        drawing = plan(shaped)
+        box = planned_box(shaped)
     except (LayoutError, KeyError, IndexError):
         return None
-    return shaped, drawing
+    return shaped, box
 
 
 def arrange(design, entries=ARRANGEMENTS):
@@ -492,8 +497,7 @@ def arrange(design, entries=ARRANGEMENTS):
         found = _arranged(design, entry)
         if found is None:
             continue
-        shaped, drawing = found
-        box = drawn_box(drawing)
+        shaped, box = found
         if best is None or box < best[1]:
             best = (shaped, box)
     if best is None:
@@ -503,7 +507,29 @@ def arrange(design, entries=ARRANGEMENTS):
 
 def planned_box(design):
     """Bounding box in um2 of what the writer plans: every painted shape and the MiM cells' metal3."""
-    return drawn_box(plan(design))
+    return _kept("box", design, lambda: drawn_box(plan(design)))
+
+
+# KEPT PLANS
+# The search asks for the box of one sizing many times (its arrangement's, then the area model's), so the boxes and
+# rooms are kept by the design's parts, refusals too.
+_KEPT = {}
+KEPT_MOST = 200000
+
+
+def _kept(kind, design, compute):
+    key = (kind, repr((design.devices, design.rows, design.capacitors, design.resistors)))
+    if key not in _KEPT:
+        if len(_KEPT) >= KEPT_MOST:
+            _KEPT.clear()
+        try:
+            _KEPT[key] = compute()
+        except (LayoutError, KeyError, IndexError) as error:
+            _KEPT[key] = error
+    found = _KEPT[key]
+    if isinstance(found, Exception):
+        raise found
+    return found
 
 
 def drawn_box(drawing):

@@ -65,7 +65,7 @@ engine's proof and `linsize hand` take it from there. The sizing file's `[block]
 `vcm` and `ibias_ua`, and a `cload_pf` there is refused. The sign-off benches keep their own
 `.param vcm=0.6 cload=2p iref=5u`: signoff sets each corner's cload after it, and `tests/test_benches.py` holds their
 vcm and iref equal to the `[block]`.
-`tests/cases/ota_4pf.toml` is the project's own test specification with every corner at 4 pF.
+`tests/cases/ota_load4pf.toml` is the project's own test specification with every corner at 4 pF.
 
 ## Equation engine
 
