@@ -41,7 +41,7 @@ def figures(**changes):
 @pytest.mark.parametrize("name, figure, limit, sense", [
     ("phase_margin", "pm_deg", 58.0, +1), ("gbw", "gbw_mhz", 5.5, +1), ("dc_gain", "gain_db", 61.0, +1),
     ("supply_current", "idd_ua", 80.0, -1), ("output_swing", "swing_vpp", 0.65, +1),
-    ("headroom", "headroom_m1", problem.HEADROOM_MARGIN, +1), ("zero", "zero_ratio", 1.0, +1)])
+    ("headroom", "headroom_m1", problem.HEADROOM_MARGIN + problem.HEADROOM_GUARD, +1), ("zero", "zero_ratio", 1.0, +1)])
 def test_a_constraint_just_past_its_guard_band_is_infeasible(name, figure, limit, sense):
     step = 1e-3 * max(1.0, abs(limit))
     inside = problem.violations(ROWS, figures(**{figure: limit + sense * step}), [P1])
@@ -130,7 +130,8 @@ def test_point_terms_keep_each_point_apart():
     terms = problem.point_terms(ROWS, found, [P1, P2])
     assert terms[("phase_margin", str(P1))] == pytest.approx((58 - 60) / 3)
     assert terms[("phase_margin", str(P2))] == pytest.approx((58 - 50) / 3)
-    assert terms[("headroom_m1", str(P1))] == pytest.approx((problem.HEADROOM_MARGIN - 0.1) / problem.HEADROOM_MARGIN)
+    assert terms[("headroom_m1", str(P1))] == pytest.approx((problem.HEADROOM_MARGIN + problem.HEADROOM_GUARD - 0.1)
+                                                          / problem.HEADROOM_MARGIN)
 
 
 def test_the_step_search_reads_the_area_model_and_arranges_each_sizing():
@@ -188,6 +189,7 @@ def test_the_area_of_a_held_arrangement_is_the_writers_own():
     params = SPACE.params_of(ota_problem.template)
     held = ota.entry_of(ota_problem.template)
     assert ota_problem.areas(params, held) == pytest.approx(ota_problem.areas(params))
-    # The load has two fingers, so an arrangement of three load sub-rows can't draw it.
-    folded = (tuple((name, 3 if name == "load" else folds) for name, folds in held[0]),) + held[1:]
+    # An arrangement of more load sub-rows than the load has fingers can't draw it.
+    fingers = sum(ota_problem.template.device(name).fingers for name in ota_problem.template.row("load").devices)
+    folded = (tuple((name, fingers + 1 if name == "load" else folds) for name, folds in held[0]),) + held[1:]
     assert ota_problem.areas(params, folded) == (math.inf, math.inf)

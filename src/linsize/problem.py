@@ -25,6 +25,9 @@ GUARDS = {"dc_gain": ("absolute", 1.0), "gbw": ("relative", 0.10), "phase_margin
 # The search's figure for each binding row. Swing comes from the swing bench's measures on a DC sweep.
 FIGURE_OF_ROW = dict(batch.FIGURE_OF_ROW, **{"swing.swing_vpp": "swing_vpp"})
 HEADROOM_MARGIN = 0.020    # V, as the repairs set it: VDS - max(VDSAT, 4 kT/q) at every device and point
+# The headroom bench read M5 0.3 mV under the batch evaluator at fs, -40 C, 1.08 V on a sizing that the search held at
+# 20.004 mV, so the search holds a millivolt more.
+HEADROOM_GUARD = 0.001
 # The tail current within 5% of its mirror value is a goal of the second objective, not a constraint: no candidate
 # of three recorded runs met it together with the rest (doc/ota_sizing.md, Tail mirror), and the one sizing found
 # that holds it at fs, -40 C and 1.08 V takes twice the area row. It stays listed as a miss in signoff/pending.
@@ -107,7 +110,7 @@ def violations(rows, figures, points):
             out[row.name] = (max(found) - limit) / scale
     headrooms = [value for name in figures if name.startswith("headroom_") for value in values(name)]
     out["headroom"] = NAN_VIOLATION if not headrooms or any(not math.isfinite(v) for v in headrooms) else \
-        (HEADROOM_MARGIN - min(headrooms)) / HEADROOM_MARGIN
+        (HEADROOM_MARGIN + HEADROOM_GUARD - min(headrooms)) / HEADROOM_MARGIN
     zero = values("zero_ratio")
     out["zero"] = NAN_VIOLATION if not zero or any(not math.isfinite(v) for v in zero) else \
         ZERO_ABOVE_CROSSING - min(zero)
@@ -123,7 +126,8 @@ def point_terms(rows, figures, points):
         for name in figures:
             if name.startswith("headroom_"):
                 value = figures[name].get(point, [math.nan])[0]
-                out[(name, str(point))] = ((HEADROOM_MARGIN - value) / HEADROOM_MARGIN if math.isfinite(value)
+                out[(name, str(point))] = ((HEADROOM_MARGIN + HEADROOM_GUARD - value) / HEADROOM_MARGIN
+                                           if math.isfinite(value)
                                            else NAN_VIOLATION)
     return out
 
