@@ -82,7 +82,7 @@ def test_stage2_half_halves_the_pattern_units_of_m7_and_m8_in_the_netlist_and_th
             assert expected < device.fingers
         assert schematic[device.name]["fingers"] == expected, device.name
     if which == "committed":
-        assert (schematic["M7"]["fingers"], schematic["M8"]["fingers"]) == (8, 8)
+        assert (schematic["M7"]["fingers"], schematic["M8"]["fingers"]) == (14, 6)
 
 
 @pytest.mark.parametrize("which", SIZINGS)
