@@ -233,9 +233,10 @@ seed 20261226). Its findings are covered here as the work reaches them.
      - With the GBW limit halved in a copy of the specification, the run took the same path and returned the same
        1,801 um2.
      - high
-     - The run no longer starts from the committed sizing. The three specifications of the project's own (a lower
-       GBW limit, a heavier load) are not sized yet.
-     - Later work: ``sizer:own_specifications`` in ``signoff/pending``.
+     - The run no longer starts from the committed sizing, and the first guess takes GBW from the
+       specification's guarded limit.
+     - The GBW family of own specifications (2.5 to 10 MHz) in ``doc/ota_sizing.md``, section Families of own
+       specifications, and row S1 of the table on the search.
    * - T4
      - Three mutants lived under pytest: ``best_area`` returning the greatest feasible area, ``worst_figures``
        taking the greatest headroom, and ``Problem`` keeping a path in place of the loaded sizing.
@@ -390,7 +391,8 @@ that gives its worst errors.
        node on every model-bin edge inside the space, and they hold the model's whole charge matrix. A size off
        the grid is refused and a bias off it voids the point.
      - ``tests/test_tables.py``: five fingers between the grid's nodes against a direct .op, the old tables' two
-       cases among them, and the grid's bin edges. ``tests/test_screen.py``: the table model against the batch evaluator on
+       cases among them, and the grid's bin edges. ``tests/test_screen.py``: the table model against the batch
+       evaluator on
        eleven sizings at all 81 points.
    * - T2
      - The search's swing figure was vdd less the saturation voltages of M7 and M8, 110 mV under the swing bench
@@ -399,8 +401,8 @@ that gives its worst errors.
      - The batch evaluator runs the swing bench's inverting gain of -1 as a DC sweep in a second deck, and the
        table model takes the same measure from the inverting stage.
      - ``tests/test_batch.py`` and ``tests/test_screen.py``: both within 20 mV of the swing bench at tt 27 C
-       1.2 V and fs 85 C 1.08 V. ``make size`` no longer writes the committed sizing (``sizer:same_sizing`` in
-       ``signoff/pending``).
+       1.2 V and fs 85 C 1.08 V. ``make size`` wrote sizings other than the committed one after this change, until the
+       committed sizing was written by ``make size`` again at commit 74e9f76.
    * - T3
      - The first guess scaled a finger's current past the tables' widest finger but not its gm, so the pair's
        gm/ID read 15% low, the aim of 25 fell deep in weak inversion, and the pair took the space's largest
@@ -553,3 +555,64 @@ committed sizing, the sizing of commit e5477f7 and one that a fresh ``make`` wro
        sa, sb, W and L, and the count of dummies) equal those read from the layout writer's drawing, from each
        via to the net of the metal2 track under it, and the MiM cells and RZ agree. ``tests/test_sizing.py``:
        the five refused cases in ``tests/cases/``. ``tests/test_batch.py``: the deck's key and its cells.
+
+
+The search on the table model
+-----------------------------
+
+Findings R18 and R20, and two measures of the review of commit e5477f7 that the plan's search answers: on three
+specifications that the project had not seen, ``linsize size`` returned a design 14% larger than one known to meet
+the first, and none at all for the other two; and its 32 TPE trials found no feasible trial on the locked
+specification, so all of the area came from the trust region.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R18
+     - At 2.34 candidate-points a core-second, one trust region from the guess spent 9,336 candidate-points in
+       499 s on 8 cores, and the plan's stages would not fit in 5 minutes.
+     - high
+     - Each stage has a count and runs every candidate at all 81 points. The global stage and the polishing
+       trust regions run on the table model; the trust regions in ngspice take their slopes from the table
+       model, pick each move with the table model corrected by the error that ngspice found nearest, and race
+       for three steps before the best goes on; NSGA-II runs on the table model and ngspice runs only its
+       finalists. TPE runs only when asked for.
+     - The README's Optimiser section gives the counts of ``make size`` at commit 74e9f76 against the rates of
+       ``linsize bench``: 1,134 candidate-points in ngspice against 9,336 before. The run took 7.7 min, not 5
+       (``sizer:size_time`` in ``signoff/pending``). ``tests/test_search.py``: the global stage and the
+       refinement on the closed-form problem, the latter through a table model 10% off that the runs correct.
+   * - R20
+     - The monotone-area rule would list misses that are not the search's.
+     - medium
+     - The rule is applied to the binding-only designs: along each axis the stricter specification's design
+       runs under the looser one's problem at all 81 points, and a break is listed only where it is feasible
+       there and smaller than the looser run's design.
+     - ``doc/families.py`` and ``doc/ota_families.json``; ``tests/test_families_report.py`` holds every break
+       to a ``sizer:monotone`` row of ``signoff/pending``. The runs at commits fbe1ed5 and b103f13, whose
+       source is the same, sized every member, and none of the nine pairs breaks the rule.
+   * - S1
+     - On specifications that the project had not seen, the tool returned a larger design than a known one, or
+       none.
+     - high
+     - The families of own specifications in ``tests/cases/`` (``families.toml``, and the members written by
+       ``family_specifications.py``) change one row or the load of the locked table each, and each is sized from the
+       specification alone with the budget of ``make size``.
+     - ``tests/test_families.py``: each member loads with exactly its change, and a garbled row fails with a
+       message that names it. Every member sized at commits fbe1ed5 and b103f13 (``doc/ota_sizing.md``,
+       Families of own specifications): 1,605.6, 1,552.9 and 1,443.7 um2 at 4, 3 and 2 pF, and 2,488.6, 2,427.9, 1,443.7 and
+       1,173.1 um2 at 10, 7.5, 5 and 2.5 MHz.
+   * - S2
+     - From the guess alone, 32 TPE trials found no feasible trial on the locked specification.
+     - medium
+     - The global stage replaces TPE. In ``make size`` at commit 74e9f76 it kept seven candidates that the
+       table model finds feasible with the guard bands, and the first design that met every constraint at every
+       point in ngspice was the third candidate run there.
+     - ``doc/ota_sizing.md``, Speed comparison, against a start from random draws alone with the same seed and
+       counts: the random start ended at 1,597.4 um2 against 1,443.7 um2 from the guess, with 15 candidates in
+       ngspice against 14.

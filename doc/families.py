@@ -14,8 +14,8 @@
     python3 doc/families.py markdown
                                    (prints the section for a document from doc/ota_families.json)
 
-J is 2 unless given. A member's folder is removed before its run, because the Optuna study kept there would
-otherwise carry on from the last one. The report refuses a member that was never run unless --partial is given, and
+J is 2 unless given. A member's folder is removed before its run, so that nothing of an earlier run (a TPE study
+where --trials is given) carries over. The report refuses a member that was never run unless --partial is given, and
 then lists it under "not_run".
 """
 

@@ -10,7 +10,7 @@ from linsize import spec
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests/cases"))
 
-import families  # noqa: E402
+import family_specifications as families  # noqa: E402
 
 LOCKED = "signoff/ota.toml"
 AXES = tomllib.loads((ROOT / "tests/cases/families.toml").read_text())["axis"]

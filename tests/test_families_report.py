@@ -77,12 +77,8 @@ def test_a_pair_breaks_only_where_the_stricter_sizing_is_smaller_and_meets_the_l
 
 
 def test_the_order_of_the_axis_decides_which_sizing_is_carried_over(tmp_path):
-    sized(tmp_path, "gbw10", 900.0)
-    sized(tmp_path, "locked", 1000.0)
-    sized(tmp_path, "gbw2p5", 800.0)
-    crossed(tmp_path, "gbw10", "locked", True, 900.0)
+    three_sized(tmp_path)
     crossed(tmp_path, "locked", "gbw10", True, 1000.0)
-    crossed(tmp_path, "locked", "gbw2p5", True, 1000.0)
     crossed(tmp_path, "gbw2p5", "locked", True, 800.0)
     assert pair(families.collect(tmp_path, gbw_axis()), "gbw10")["breaks"]
     reversed_data = families.collect(tmp_path, gbw_axis(("gbw2p5", "locked", "gbw10")))

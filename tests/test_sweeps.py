@@ -45,8 +45,8 @@ def test_every_finger_gives_every_current(tmp_path):
 
 
 # Written on the first sizing, whose sink finger the sweep deck draws (6/2 um). At the tool's sizing M5's VDSAT is
-# 79.6 mV against the sweep's 48.8 mV at 1 uA, and the bench's headroom, which takes VDS from the device's own
-# figure (@m[vds]), stands 0.139 mV under the tail node's voltage less the floor, past the case's 0.1 mV.
+# 67.6 mV against the sweep's 48.8 mV at 1 uA, and the bench's headroom, which takes VDS from the device's own
+# figure (@m[vds]), stands 0.131 mV under the tail node's voltage less the floor, past the case's 0.1 mV.
 @pytest.mark.xfail(strict=True, reason="tests:sink_sweep in signoff/pending")
 def test_sink_vdsat_agrees_with_the_ota_at_fs_cold(tmp_path):
     rows, failed = sweep(tmp_path / "sweep", "fs", -40)
