@@ -560,10 +560,10 @@ committed sizing, the sizing of commit e5477f7 and one that a fresh ``make`` wro
 The search on the table model
 -----------------------------
 
-Findings R18 and R20, and two measures of the review of commit e5477f7 that the plan's search answers: on three
-specifications that the project had not seen, ``linsize size`` returned a design 14% larger than one known to meet
-the first, and none at all for the other two; and its 32 TPE trials found no feasible trial on the locked
-specification, so all of the area came from the trust region.
+Findings R18 and R20, and two measures of the review of commit e5477f7 that the search on the table model
+answers. On three specifications that the project had not seen, ``linsize size`` returned a design 14% larger than
+one known to meet the first, and none at all for the other two. Its 32 TPE trials found no feasible trial on the
+locked specification, so all of the area came from the trust region.
 
 .. list-table::
    :header-rows: 1
@@ -576,7 +576,7 @@ specification, so all of the area came from the trust region.
      - Covered by
    * - R18
      - At 2.34 candidate-points a core-second, one trust region from the guess spent 9,336 candidate-points in
-       499 s on 8 cores, and the plan's stages would not fit in 5 minutes.
+       499 s on 8 cores, and refining from several starts with NSGA-II in ngspice would not fit in 5 minutes.
      - high
      - Each stage has a count and runs every candidate at all 81 points. The global stage and the polishing
        trust regions run on the table model; the trust regions in ngspice take their slopes from the table

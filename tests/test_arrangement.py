@@ -6,7 +6,7 @@ import pytest
 from linsize import arrangement, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
-OTA = sizing.load(ROOT / "designs/ota/sizing.toml")
+OTA = sizing.load(ROOT / "tests/cases/sizing_arranged.toml")
 
 
 def folded(design, name, folds, **fingers):

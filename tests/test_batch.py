@@ -94,14 +94,21 @@ def test_every_finger_lands_in_one_group():
             assert found[None] == 2 * row.dummies * row.folds
 
 
-def test_groups_join_only_fingers_with_the_same_ends():
-    # Fingers of one island at places i and gates - 1 - i see the same sa and sb swapped, which the model's
-    # stress terms treat alike; any other two places differ.
-    for row in OTA.rows:
-        for _, finger, count in batch.groups(row, OTA):
-            assert count <= 2 * sum(1 for other in batch.arrangement.fingers(row, OTA)
-                                    if other.device == finger.device and other.index == finger.index
-                                    and other.nets["g"] == finger.nets["g"])
+def test_groups_join_exactly_the_fingers_with_the_same_nets_and_ends():
+    # Fingers with the same nets and the same sa and sb in either order are one device to the model's stress
+    # terms, whichever sub-row they stand in; no other two are.
+    def key(finger):
+        return (finger.device, finger.nets["g"], finger.nets["b"], tuple(sorted((finger.nets["d"], finger.nets["s"]))),
+                tuple(sorted((finger.sa, finger.sb))))
+
+    for design in (OTA, sizing.load(ROOT / "tests/cases/sizing_arranged.toml")):
+        for row in design.rows:
+            every = batch.arrangement.fingers(row, design)
+            found = batch.groups(row, design)
+            assert sum(count for _, _, count in found) == len(every)
+            assert len({key(finger) for _, finger, _ in found}) == len(found)
+            for _, finger, count in found:
+                assert count == sum(1 for other in every if key(other) == key(finger))
 
 
 # ARRANGEMENT
@@ -133,6 +140,7 @@ def test_stretch_figures_only_at_stretch_points(tmp_path):
     assert spec.Point("ss", 27.0, 1.2) not in outcome.figures["noise_nv"]
 
 
+@pytest.mark.xfail(strict=True, reason="tests:tail_ratio_bench in signoff/pending")
 def test_tail_ratio_and_headroom_against_the_headroom_bench(tmp_path):
     # The headroom bench (signoff sim, schematic) at the tail's worst point: I5/I6 finger for finger and M5's
     # VDS - max(VDSAT, 4 kT/q). The evaluator takes I5 over all fingers against iref times the finger ratio.

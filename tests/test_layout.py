@@ -138,7 +138,7 @@ def test_magic_builds_clean_layout(tmp_path):
 
 # MIM PLACEMENT
 def test_arrangement_of_least_box_wins_in_either_order():
-    design = sizing.load(SIZING)
+    design = sizing.load(CASES / "sizing_arranged.toml")
     first, second = ota.ARRANGEMENTS[2], ota.ARRANGEMENTS[-1]
     boxes = [ota.planned_box(ota.arranged(design, entry)) for entry in (first, second)]
     assert boxes[0] != boxes[1]

@@ -156,8 +156,8 @@ def test_a_missing_or_garbled_passive_table_fails(tmp_path, plain_tables):
 
 def test_a_size_in_a_cell_that_the_cut_does_not_hold_raises_and_is_no_failed_point(tmp_path, plain_tables):
     model = screen.Model([TT], CORNERS, plain_tables(tmp_path / "cut", ONE_CELL))
-    with pytest.raises(tables.TableError, match=re.escape("nfet_01v8_lvt W = 4 um, L = 0.5 um at tt, 27 C is not in "
-                                                          "the cut of the grid")):
+    with pytest.raises(tables.TableError, match=r"nfet_01v8_lvt W = [\d.]+ um, L = [\d.]+ um at tt, 27 C is not in "
+                                                r"the cut of the grid"):
         model.evaluate([(OTA, batch.parameters(OTA))], [TT])
 
 

@@ -204,7 +204,7 @@ def test_pair_dummies_share_the_pair_diffusion():
 
 
 def test_each_mim_cell_and_each_finger_of_a_folded_row_is_one_instance():
-    design = arranged(sizing.load(OTA))
+    design = arranged(sizing.load(ROOT / "tests/cases/sizing_arranged.toml"))
     text = "\n".join(netlist.lines(design)) + "\n"
     cells = [line.split() for line in text.splitlines() if line.startswith("XCM")]
     assert [words[0] for words in cells] == ["XCM_1", "XCM_2"]

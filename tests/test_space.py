@@ -10,7 +10,7 @@ from linsize import area, arrangement, kit, sizing, space
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
-TEMPLATE = sizing.load(ROOT / "designs/ota/sizing.toml")
+TEMPLATE = sizing.load(ROOT / "tests/cases/sizing_arranged.toml")
 SPACE = space.load(ROOT / "designs/ota/space.toml")
 # The committed sizing before its arrangement: one 17 x 17.5 um MiM cell, unfolded rows and RZ horizontal
 PLAIN = dataclasses.replace(space.plain(TEMPLATE), capacitors=(
@@ -18,9 +18,9 @@ PLAIN = dataclasses.replace(space.plain(TEMPLATE), capacitors=(
 
 
 # SIZING SPACE
-def test_parameters_give_back_the_committed_sizing():
+def test_parameters_give_back_an_arranged_sizing():
     # CM's two cells of 8.07 x 18.26 um go back to the one cell that they were arranged from.
-    design = sizing.load(ROOT / "designs/ota/sizing.toml")
+    design = TEMPLATE
     params = SPACE.params_of(design)
     again = SPACE.design_of(design, params)
     assert SPACE.snap(params) == params
@@ -133,8 +133,10 @@ def test_the_area_fit_draws_the_sizings_of_its_report():
 
 # READER
 def test_a_space_reads_back_the_committed_sizing_and_fits_it():
+    committed = sizing.load(ROOT / "designs/ota/sizing.toml")
+    SPACE.check(committed)
     SPACE.check(TEMPLATE)
-    assert space.of_template(TEMPLATE) == SPACE
+    assert space.of_template(committed) == SPACE
     assert SPACE.names[0] == "units_M1" and SPACE.variable("cm_w").step == 0.5 and SPACE.variable("wf_pair").step == 0.05
     assert SPACE.ties == {"M2": "M1", "M4": "M3"}
 

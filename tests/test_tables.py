@@ -321,7 +321,7 @@ def test_the_cut_adds_the_cells_of_the_sizing_at_every_setting(tmp_path, monkeyp
     monkeypatch.setattr(tables, "build", build)
     monkeypatch.setattr(tables, "index", lambda folder: built)
     assert cli.main(["tables", "--folder", str(tmp_path / "cut"), "--cut", str(path), "--sizing",
-                     str(ROOT / "designs/ota/sizing.toml")]) == 0
+                     str(ROOT / "tests/cases/sizing_arranged.toml")]) == 0
     # M1 and M2 are 4.4 by 0.65 um and M3 and M4 4 by 1.35 um.
     assert {(4.0, 0.5), (4.99, 0.7), (1.0, 0.5)} <= set(built["ss", "nfet_01v8_lvt", -40.0])
     assert {(4.0, 1.2), (4.99, 1.49), (1.0, 0.35)} <= set(built["tt", "pfet_01v8_lvt", 27.0])
