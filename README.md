@@ -268,8 +268,8 @@ with less area than the looser run, so no `sizer:monotone` row stands. The swing
 design already meets, gave the same sizing as the locked table.
 
 `doc/ota_sizing.md` has the rest: the worst figures after extraction, the stretch rows, the speed comparison and
-every family member's worst figures. `doc/ota_characterisation.md`, `doc/ota_headroom.md` and `doc/ota_mismatch.md` describe earlier
-sizings, each at the commit it names, and were not run again on this one.
+every family member's worst figures. `doc/ota_characterisation.md`, `doc/ota_headroom.md` and
+`doc/ota_mismatch.md` describe earlier sizings, each at the commit it names, and were not run again on this one.
 
 ## Layout
 
@@ -340,9 +340,10 @@ for every code (12 values), so that a dead or misrouted channel fails a row.
   the proof's and the area fit's reports), a loaded sizing that can't be changed in place, and the search on a
   problem whose least area is known in closed form (with its TPE study stopped and resumed, the trust region
   from three starts, the global stage from three seeds, and the race through a table model 10% off), the
-  families of own specifications and their report. Two cases fail (the tail mirror, and the sink sweep written on the first sizing) and are
-  marked xfail with strict=True; they stand in `signoff/pending`. `tests/test_faults.py` plants each circuit
-  fault in a copy of the tool and holds the netlist and the layout script of two sizings to its rule.
+  families of own specifications and their report. Three cases fail (the tail mirror, the sink sweep written on
+  the first sizing, and the tail ratio against the headroom bench) and are marked xfail with strict=True; they
+  stand in `signoff/pending`. `tests/test_faults.py` plants each circuit fault in a copy of the tool and holds
+  the netlist and the layout script of two sizings to its rule.
 - `linsize area-check designs/ota/sizing.toml build/ota/ota.gds`: `checks:area_model`, the area model against
   the built layout's bounding box within 3%.
 - `linsize check build/ota/ota.gds`: `checks:rings` (every island with gates lies in a closed tap ring of its own
