@@ -174,7 +174,7 @@ def worst_figures(rows, figures, points):
 def stretch_figures(design, figures, stretch_points, coefficients, typical):
     """The worst search figure of each stretch row over the stretch points; offset at the typical point only."""
     def every(name):
-        return [value for point in stretch_points for value in figures[name].get(point, [math.nan])]
+        return [value for point in stretch_points for value in figures.get(name, {}).get(point, [math.nan])]
     gm_pair = figures["gm_m1"].get(typical, [math.nan])[0]
     gm_load = figures["gm_m3"].get(typical, [math.nan])[0]
     out = {"offset_sigma": offset_sigma(design, gm_pair, gm_load, coefficients)}
@@ -423,7 +423,6 @@ class Problem:
             results[index] = result
         return results
 
-
     # TABLE MODEL
     def table(self):
         """The table model at every binding point, loaded once."""
@@ -507,11 +506,8 @@ MODELLED_STRETCH = ("offset_sigma", "slew")   # the table model has no noise or 
 
 def modelled_stretch(design, figures, stretch_points, coefficients, typical):
     """Offset sigma and the slew estimate from the table model's figures, as stretch_figures gives them."""
-    gm_pair = figures["gm_m1"].get(typical, [math.nan])[0]
-    gm_load = figures["gm_m3"].get(typical, [math.nan])[0]
-    slew = [value for point in stretch_points for value in figures["slew_est"].get(point, [math.nan])]
-    return {"offset_sigma": offset_sigma(design, gm_pair, gm_load, coefficients),
-            "slew": min(slew) if slew and all(map(math.isfinite, slew)) else math.nan}
+    found = stretch_figures(design, figures, stretch_points, coefficients, typical)
+    return {name: found[name] for name in MODELLED_STRETCH}
 
 
 def sizing_table(design):

@@ -423,9 +423,8 @@ class Region:
     """One trust region whose centres ngspice runs at every point. propose() gives the next candidate, or None once
     the region has ended, and tell() takes ngspice's result for it."""
 
-    def __init__(self, problem, start, steps, corrections, label="", log=None, searches=(True,)):
+    def __init__(self, problem, start, steps, corrections, label="", log=None):
         self.problem, self.steps, self.corrections, self.label, self.log = problem, steps, corrections, label, log
-        self.searches = searches
         self.axes = Axes(problem)
         self.points = problem.all_points()
         self.areas = {}
@@ -524,8 +523,8 @@ class Region:
                     starts.insert(0, lp)
             found = [starts[0]] if move is not None else []
             # The search of the area model costs far more than the linear programme, so it runs at the full box only.
-            for greedy in self.searches if scale == 1.0 else ():
-                found.append(model_search(self.problem, starts, score, axes.names, axes.grid, inside, greedy)[0])
+            if scale == 1.0:
+                found.append(model_search(self.problem, starts, score, axes.names, axes.grid, inside, True)[0])
             for params in found:
                 if params is not None and params != centre.result.params and all(params != other
                                                                                   for other, _ in tried):
@@ -562,32 +561,23 @@ def least(results):
     return found
 
 
-def refine(problem, starts, steps=None, race_steps=None, corrections=None, progress=True, log=None, table=False):
-    """Trust regions from every start, run at every point in ngspice, or on the table model with table: they race
-    for race_steps steps, each step's candidates in one batch, and the one whose standing is best by Deb's rule goes
-    on alone to steps. Returns the best result of all the regions by Deb's rule, the regions, and the one that went
-    on."""
+def refine(problem, starts, steps=None, race_steps=None, corrections=None, progress=True, log=None):
+    """Trust regions from every start, run at every point in ngspice: they race for race_steps steps, each step's
+    candidates in one batch, and the one whose standing is best by Deb's rule goes on alone to steps. Returns the
+    best result of all the regions by Deb's rule, the regions, and the one that went on."""
     steps = STEPS if steps is None else steps
     race_steps = RACE_STEPS if race_steps is None else race_steps
     everywhere = problem.all_points()
-    if table:
-        corrections = None
+    corrections = corrections if corrections is not None else Corrections(problem)
 
-        def evaluate(params_list):
-            return problem.modelled(params_list)
-    else:
-        corrections = corrections if corrections is not None else Corrections(problem)
+    def evaluate(params_list):
+        results = problem.evaluate(params_list, everywhere)
+        corrections.add(results)
+        return results
 
-        def evaluate(params_list):
-            results = problem.evaluate(params_list, everywhere)
-            corrections.add(results)
-            return results
     found = evaluate(starts)
-    label = "table model, " if table else ""
-    # On the table model a step's moves cost little to run, so they come from the linear programme alone, with no
-    # search of the area model around it.
-    regions = [Region(problem, result, steps, corrections, f"{label}start {index + 1}: ", log,
-                      () if table else (True,)) for index, result in enumerate(found) if math.isfinite(result.area)]
+    regions = [Region(problem, result, steps, corrections, f"start {index + 1}: ", log)
+               for index, result in enumerate(found) if math.isfinite(result.area)]
     if not regions:
         raise Infeasible("the layout writer refuses every start", least(found).constraints if found else None)
 
@@ -602,7 +592,7 @@ def refine(problem, starts, steps=None, race_steps=None, corrections=None, progr
             leader = least(region.standing() for region in live)
             state = (f"{leader.area:.0f} um2" if leader.feasible
                      else f"violation {violation(leader):.3f}, {leader.area:.0f} um2")
-            sys.stderr.write(f"\rtrust region{' on the table model' if table else ''}, {len(live)} regions, step "
+            sys.stderr.write(f"\rtrust region, {len(live)} regions, step "
                              f"{max(region.taken for region in live)}/{steps}: {state}   ")
             sys.stderr.flush()
         return True
