@@ -182,11 +182,12 @@ model's view of a candidate, and `linsize.search` runs the stages. The engine's 
 - **Objective.** The area model's prediction of the bounding box (`designs/ota/area_model.json`), each candidate
   drawn in the least-box arrangement of the layout writer's list, which the written sizing carries.
 - **Constraints.** Each binding row at every one of the 81 points with a guard band of the optimiser's own (3 deg
-  of phase margin, 10% of GBW, 1 dB of gain, 0.05 V of swing, none on supply current). The headroom
-  VDS - max(VDSAT, 4 kT/q) of every device at every point is held at 21 mV, a millivolt over the repairs' 20 mV,
-  because the headroom bench read M5 0.3 mV under the batch evaluator on a sizing held at 20.004 mV. The nulling
-  zero stays at or above the loop's crossing, the model area under 95% of the area row, and the layout writer must
-  accept the sizing. Each constraint counts in units of its guard band.
+  of phase margin, 10% of GBW, 1 dB of gain, 0.05 V of swing, none on supply current). The headroom VDS -
+  max(VDSAT, 4 kT/q) of every device at every point is held at 21 mV, a millivolt over the repairs' 20 mV, because
+  on the sizing that `make size` wrote at commit f90f81b, held by the batch evaluator at 20.004 mV, the headroom
+  bench of `tests/test_headroom.py` read M5 at 19.7 mV. The nulling zero stays at or above the loop's crossing,
+  the model area under 95% of the area row, and the layout writer must accept the sizing. Each constraint counts
+  in units of its guard band.
 - **Tail mirror.** The tail current within 5% of its mirror value is a goal of the second objective, not a
   constraint: see `doc/ota_sizing.md`, section Tail mirror. It stays listed in `signoff/pending`.
 
