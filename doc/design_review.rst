@@ -616,3 +616,24 @@ locked specification, so all of the area came from the trust region.
      - ``doc/ota_sizing.md``, Speed comparison, against a start from random draws alone with the same seed and
        counts: the random start ended at 1,597.4 um2 against 1,443.7 um2 from the guess, with 15 candidates in
        ngspice against 14.
+
+
+Conditions and views
+--------------------
+
+Gaps found in the landed project after the search on the table model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - No document named the swing bench's 100 kOhm resistors or the inputs held at vcm.
+     - low
+     - The README's Specification section states both, and the sizing report's swing row names the resistors.
+     - Documents only.

@@ -55,6 +55,10 @@ BINDING = [("dc_gain", "dB", "min", 60, 2), ("gbw", "MHz", "min", 5, 3), ("phase
 STRETCH = [("offset_sigma", "mV", "max", 3, 2), ("noise", "nV/rtHz", "max", 50, 1), ("psrr", "dB", "min", 50, 1),
            ("slew", "V/us", "min", 3, 2)]
 MEASURED = [("offset_systematic", "mV", 2), ("cmrr", "dB", 1), ("output_impedance", "kOhm", 0), ("step_gbw", "MHz", 2)]
+# The circuit that a row's figure depends on, after its limit
+CIRCUIT = {"output_swing": "in the inverting gain of -1 with 100 kOhm input and feedback resistors"}
+SWING_NOTE = ("With 10 kOhm resistors the swing fails the row at low supply and 85 C, because M7 must carry their "
+              "current.")
 # Runs of `linsize size` that held the tail window as a constraint, with the code between commit 410228c and
 # b44b4c9 (each from a clean build/size folder). In these runs a trial that failed the screen kept the violations of
 # the screen points alone, so a least violation near zero is a floor, not a figure of the dominant points; the
@@ -274,7 +278,7 @@ def stretch_section(report):
 def worst_section(signed, box):
     out = ["## Worst extracted figure of every row", "", "| row | limit | worst | where |", "|---|---|---|---|"]
     for name, unit, kind, limit, digits in BINDING + STRETCH:
-        bound = f"{'at least' if kind == 'min' else 'at most'} {limit:g} {unit}"
+        bound = f"{'at least' if kind == 'min' else 'at most'} {limit:g} {unit} {CIRCUIT.get(name, '')}".rstrip()
         if name not in signed:
             out.append(f"| {name} | {bound} | no figure | |")
             continue
@@ -285,7 +289,7 @@ def worst_section(signed, box):
             low, high = worst(signed[name], "min"), worst(signed[name], "max")
             out.append(f"| {name} | measured | {low[1]:.{digits}f} to {high[1]:.{digits}f} {unit} | "
                        f"{place(low[0])}; {place(high[0])} |")
-    out += [f"| area | at most 5000 um2 | {box:,.0f} um2 | bounding box |", ""]
+    out += [f"| area | at most 5000 um2 | {box:,.0f} um2 | bounding box |", "", SWING_NOTE, ""]
     return out
 
 

@@ -66,6 +66,14 @@ engine's proof and `linsize hand` take it from there. The sizing file's `[block]
 vcm and iref equal to the `[block]`.
 `tests/cases/ota_load4pf.toml` is the project's own test specification with every corner at 4 pF.
 
+Every row holds with both inputs at vcm = 0.6 V. As a unity-gain follower of the mux's 0.2 to 1.0 V the OTA fails
+toward either end of that range, where its loop gain and bandwidth collapse, so behind the mux its inputs stay at
+vcm, as in the inverting gain.
+
+The output_swing row is measured in the inverting gain of -1 with 100 kOhm input and feedback resistors (`rbench`
+in `benches/ota/swing.sp`). With 10 kOhm resistors the swing fails the row at low supply and 85 C, because M7 must
+carry their current.
+
 ## Equation engine
 
 `linsize.engine` codes the lecture's analysis of the two-stage Miller OTA (Two Stage Miller OTA, ECEN474 Lecture

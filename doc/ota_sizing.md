@@ -52,7 +52,7 @@ The chosen sizing meets noise, offset_sigma, psrr, slew by the search figures, a
 | gbw | at least 5 MHz | 6.533 MHz | ss_rc_high, 85 C, 1.08 V |
 | phase_margin | at least 55 deg | 58.62 deg | ff_rc_low, 85 C, 1.08 V |
 | supply_current | at most 80 uA | 36.43 uA | sf, 85 C, 1.32 V |
-| output_swing | at least 0.6 V | 0.918 V | fs, 85 C, 1.08 V |
+| output_swing | at least 0.6 V in the inverting gain of -1 with 100 kOhm input and feedback resistors | 0.918 V | fs, 85 C, 1.08 V |
 | offset_sigma | at most 3 mV | 2.57 mV | tt, sigma of 30 samples |
 | noise | at most 50 nV/rtHz | 40.9 nV/rtHz | ss_rc_high |
 | psrr | at least 50 dB | 56.8 dB | ss_rc_high |
@@ -62,6 +62,8 @@ The chosen sizing meets noise, offset_sigma, psrr, slew by the search figures, a
 | output_impedance | measured | 86 to 94 kOhm | sf; fs |
 | step_gbw | measured | 10.71 to 15.04 MHz | ss_rc_high; ff_rc_low |
 | area | at most 5000 um2 | 1,443 um2 | bounding box |
+
+With 10 kOhm resistors the swing fails the row at low supply and 85 C, because M7 must carry their current.
 
 ## Speed comparison
 
