@@ -637,3 +637,8 @@ Gaps found in the landed project after the search on the table model.
      - low
      - The README's Specification section states both, and the sizing report's swing row names the resistors.
      - Documents only.
+   * - V2
+     - The LEF gave no pin a USE or DIRECTION, so vdd and vss read as signal pins.
+     - medium
+     - The layout writer's port labels set each pin's class and use in Magic.
+     - ``tests/test_lef.py`` on the built LEF, and copies with a supply's USE removed.

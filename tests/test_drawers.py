@@ -155,11 +155,11 @@ def test_labels_and_devices_in_the_script():
     sketch = drawing.Drawing()
     sketch.instances.append(drawing.Instance("M1_1", "nfet_01v8_lvt", 1500, 2000, {"w": 1000, "l": 500, "nf": 2}))
     sketch.rect("m2", 0, 0, 3000, 320)
-    sketch.label("out", "m2", 1000, 160, True)
-    sketch.label("tail", "m2", 2000, 160, False)
+    sketch.label("out", "m2", 1000, 160, ("output", "analog"))
+    sketch.label("tail", "m2", 2000, 160)
     text = drawing.tcl(sketch, "cell")
-    assert "tag out m2 0.900 0.060 1.100 0.260 1" in text
-    assert "tag tail m2 1.900 0.060 2.100 0.260 0" in text
+    assert "tag out m2 0.900 0.060 1.100 0.260 output analog\n" in text
+    assert "tag tail m2 1.900 0.060 2.100 0.260\n" in text
     assert "device M1_1 sky130_fd_pr__nfet_01v8_lvt 1.500 2.000 0 {w 1 l 0.5 nf 2 m 1 guard 0" in text
     assert text.index("rect m2") < text.index("# LABELS") < text.index("gds write cell")
 

@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import shutil
 import subprocess
@@ -104,6 +105,20 @@ def test_missing_sizing_fails(tmp_path, capsys):
 def test_garbled_sizing_fails(tmp_path, capsys):
     assert cli.main(["layout", str(CASES / "layout_garbled.toml"), str(tmp_path / "ota.tcl")]) == 1
     assert "not TOML" in capsys.readouterr().err
+
+
+# PORTS
+def test_every_port_is_a_pin_with_its_direction_and_use():
+    labels = ota.plan(sizing.load(SIZING)).labels
+    pins = {label[0]: label[-1] for label in labels if label[-1]}
+    assert pins == {"inp": ("input", "analog"), "inn": ("input", "analog"), "ibias": ("input", "analog"),
+                    "out": ("output", "analog"), "vdd": ("inout", "power"), "vss": ("inout", "ground")}
+
+
+def test_a_port_with_no_direction_is_refused():
+    design = sizing.load(SIZING)
+    with pytest.raises(ota.LayoutError, match="port n1 has no direction or use"):
+        ota.plan(dataclasses.replace(design, ports=design.ports + ("n1",)))
 
 
 # MAGIC

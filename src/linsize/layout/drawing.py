@@ -74,7 +74,8 @@ class Drawing:
         self.rect("m3", x - VIA3 - VIA3_END, y - VIA3, x + VIA3 + VIA3_END, y + VIA3)
         self.rect("m4", x - VIA3 - VIA3_TOP, y - VIA3 - VIA3_TOP, x + VIA3 + VIA3_TOP, y + VIA3 + VIA3_TOP)
 
-    def label(self, net, layer, x, y, port):
+    def label(self, net, layer, x, y, port=None):
+        """A label on net, and a pin where port gives its class and use in Magic's terms (input, power)."""
         self.labels.append((net, layer, x - LABEL, y - LABEL, x + LABEL, y + LABEL, port))
 
 
@@ -108,10 +109,14 @@ proc rect {{layer x0 y0 x1 y1}} {{
     paint $layer
 }}
 
-proc tag {{net layer x0 y0 x1 y1 port}} {{
+proc tag {{net layer x0 y0 x1 y1 {{class {{}}}} {{use {{}}}}}} {{
     box values $x0 $y0 $x1 $y1
     label $net c $layer
-    if {{$port}} {{port make}}
+    if {{$class ne {{}}}} {{
+        port make
+        port class $class
+        port use $use
+    }}
 }}
 """
 
@@ -134,7 +139,8 @@ def tcl(drawing, cell):
 
     lines.append("\n# LABELS")
     for net, layer, x0, y0, x1, y1, port in drawing.labels:
-        lines.append(f"tag {net} {layer} {um(x0)} {um(y0)} {um(x1)} {um(y1)} {int(port)}")
+        role = f" {port[0]} {port[1]}" if port else ""
+        lines.append(f"tag {net} {layer} {um(x0)} {um(y0)} {um(x1)} {um(y1)}{role}")
 
     lines.append("\n# OUTPUT")
     lines.append("select top cell")

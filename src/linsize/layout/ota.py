@@ -38,6 +38,11 @@ BOTTOM_FEED = 350      # bottom plate strap centre left of capm; its via2 keeps 
 
 ROWS = {"pair": "n", "sink": "n", "load": "p", "driver": "p"}
 
+# PORTS
+# Magic's port class and use of each pin, which its LEF writes as DIRECTION and USE
+PORTS = {"inp": ("input", "analog"), "inn": ("input", "analog"), "ibias": ("input", "analog"),
+         "out": ("output", "analog"), "vdd": ("inout", "power"), "vss": ("inout", "ground")}
+
 
 def mim_cell(capm_left, capm_bottom, width, length):
     """The MiM cell's metal3 box, which reaches past capm on the right to the bottom plate's via column."""
@@ -379,10 +384,12 @@ def plan(design):
     for port in design.ports:
         if port not in anchors:
             raise LayoutError(f"port {port} has no metal in the layout")
-        drawing.label(port, *anchors[port], True)
+        if port not in PORTS:
+            raise LayoutError(f"port {port} has no direction or use")
+        drawing.label(port, *anchors[port], PORTS[port])
     for net in sorted(nets - set(design.ports)):
         if net in anchors:
-            drawing.label(net, *anchors[net], False)
+            drawing.label(net, *anchors[net])
     return drawing
 
 

@@ -312,6 +312,19 @@ holds a `tool:` row for it. `doc/ota_layout.md` gives the box and utilisation of
 before and after, with the counts of the kit's older deck from `make feol`, and the design review (R19, R23)
 reads each of that deck's flags against the rule.
 
+Magic writes the LEF abstract with the class and use that the floorplan gives each port (`PORTS` in
+`src/linsize/layout/ota.py`), so a place-and-route flow finds the block's supplies and the direction of every pin:
+
+| pin | DIRECTION | USE |
+|---|---|---|
+| inp, inn, ibias | INPUT | ANALOG |
+| out | OUTPUT | ANALOG |
+| vdd | INOUT | POWER |
+| vss | INOUT | GROUND |
+
+The sign-off's lef check does not read a pin's use or direction, so `tests/test_lef.py` reads them in the built
+LEF and `signoff/pending` holds a `tool:` row for it.
+
 The sizing that stood before the search on the table model, arranged at commit d7dc75e with four sink sub-rows,
 two driver sub-rows, CM as two cells of 8.07 x 18.26 um and RZ vertical, is 35.21 x 37.89 um (1,334 um2,
 utilisation 0.65) against 61.51 x 23.63 um (1,453 um2, 0.53) on the floorplan before.
@@ -338,7 +351,8 @@ for every code (12 values), so that a dead or misrouted channel fails a row.
 - pytest: the sizing reader and the netlist writer at and past each kit limit, the layout script against the
   netlist, the benches against stand-ins whose figures follow in closed form, the extracted netlist's
   operating point against the schematic's at tt (within 2%), the own layout checks on the built GDS and on
-  copies with one fault each, the capm check on a case for each layer it guards, the layout drawers (a row, a
+  copies with one fault each, the pins' directions and uses in the built LEF and in copies with a supply's use
+  taken out, the capm check on a case for each layer it guards, the layout drawers (a row, a
   stepped tap ring, tracks and straps, labels) on small cases, the folds of a row (the pair's two-dimensional
   common centroid, odd units, every finger kept), every arrangement of the writer's list built by Magic with a
   clean full DRC and the own checks, and in each of them the netlist's fingers (nets, sa, sb, dummies) and MiM
