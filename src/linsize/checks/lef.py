@@ -1,6 +1,5 @@
 """The pins of a LEF macro with their DIRECTION and USE, and the pins that differ from a block's ports."""
 
-import re
 from pathlib import Path
 
 DIRECTIONS = ("INPUT", "OUTPUT", "OUTPUT TRISTATE", "INOUT", "FEEDTHRU")
